@@ -1,6 +1,7 @@
-* lna_nc: inductorless noise-cancelling wideband LNA, IHP SG13G2 (first hand-sized netlist)
+* lna_nc: inductorless noise-cancelling wideband LNA, IHP SG13G2
+* Rendered from designs/lna_nc/lna_nc.spice.j2 by arquel; edit the sizing, not this file.
 * Pins: in out vdd vss trim0 trim1 trim2 (trim bits driven 0 V or VDD)
-* Only kit devices: npn13G2, rppd, cap_cmim, sg13_hv_pmos, sg13_hv_nmos. No ideal element.
+* Kit devices only (npn13G2, rppd, cap_cmim, sg13_hv_pmos, sg13_hv_nmos): no ideal element.
 .subckt lna_nc in out vdd vss trim0 trim1 trim2
 * bias reference: diode-connected PMOS unit + rppd to vss; gate held to vdd at RF by a MIM cap
 XPB pg pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1
@@ -16,28 +17,28 @@ XRT vdd m vss rppd w=1u l=8u b=0 m=1
 XCF m vss cap_cmim w=30u l=30u
 XRH m b3 vss rppd w=1u l=20u b=0 m=1
 XQ3 vdd b3 out vss npn13G2 Nx=2
-* cancelling common-emitter stage (fixed part) and its PMOS current source
+* cancelling common-emitter stage (fixed part, two devices since Nx <= 10) and its PMOS source
 XQ2A out in vss vss npn13G2 Nx=6
 XQ2B out in vss vss npn13G2 Nx=6
 XP2 out pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=8
-* 3-bit binary-weighted trim: HBT leg with emitter switch + PMOS leg with series switch
+* 3-bit binary-weighted trim on Q2 and P2: bit k adds an HBT leg of Nx=2^k (emitter switch)
+* and a PMOS leg of 2^k units (series switch), so each leg pair adds to Q2 and P2 together.
 XQT0 out in e0 vss npn13G2 Nx=1
 XNT0 e0 trim0 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-XQT1 out in e1 vss npn13G2 Nx=2
-XNT1 e1 trim1 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2
-XQT2 out in e2 vss npn13G2 Nx=4
-XNT2 e2 trim2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4
 XPT0 d0 pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1
 XST0 out tb0 d0 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=1
-XPT1 d1 pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=2
-XST1 out tb1 d1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
-XPT2 d2 pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=4
-XST2 out tb2 d2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
-* trim-bit inverters (the PMOS leg switches want the complement)
 XIN0 tb0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP0 tb0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XQT1 out in e1 vss npn13G2 Nx=2
+XNT1 e1 trim1 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2
+XPT1 d1 pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=2
+XST1 out tb1 d1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
 XIN1 tb1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP1 tb1 trim1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XQT2 out in e2 vss npn13G2 Nx=4
+XNT2 e2 trim2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4
+XPT2 d2 pg vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=4
+XST2 out tb2 d2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
 XIN2 tb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP2 tb2 trim2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * supply decoupling

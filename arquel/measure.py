@@ -1,0 +1,198 @@
+"""Turn what ngspice wrote into measured figures (SI units in, dB/dBm/mA out where named)."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+K_B = 1.380649e-23  #: Boltzmann constant, J/K
+T0 = 290.0          #: noise-figure reference temperature, K (IEEE), not ngspice's 27 C
+
+#: npn13G2 limits (KIT-NOTES / model card): pair voltage invariant and model validity box
+V_PAIR_MAX = 1.5
+VBE_BOX = (0.65, 0.96)
+VCE_BOX = (0.4, 2.0)
+IC_MAX_PER_NX = 3e-3
+IC_OFF = 1e-6  #: below this a device is a switched-off trim leg; its box is not checked
+
+
+def read_table(path: Path) -> dict[str, np.ndarray]:
+    """Read a ``wrdata`` file written with ``wr_vecnames`` and ``wr_singlescale``.
+
+    Complex vectors appear as two columns of the same name (real, imaginary); they are merged.
+    """
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    out: dict[str, np.ndarray] = {}
+    j = 0
+    while j < len(names):
+        if j + 1 < len(names) and names[j + 1] == names[j]:
+            out[names[j]] = data[:, j] + 1j * data[:, j + 1]
+            j += 2
+        else:
+            out[names[j]] = data[:, j]
+            j += 1
+    return out
+
+
+@dataclass
+class SmallSignal:
+    """Small-signal results of one candidate at one corner (arrays over ``freq`` in Hz)."""
+
+    freq: np.ndarray
+    s: np.ndarray          # (n, 2, 2) complex
+    nf_db: np.ndarray      # .noise NF against 4 k T0 RS
+    nf_sp_db: np.ndarray   # ngspice .sp NF (its own temperature)
+    gain_v: np.ndarray     # |v(out)/v(source EMF)|
+    inoise: np.ndarray     # input-referred DUT noise, V/sqrt(Hz), referred to the source EMF
+    tvdd: np.ndarray       # complex VDD -> output transfer (reference 001, eq. 5)
+    idd_ma: float
+    op: dict[str, float]
+
+
+def nf_from_inoise(inoise: np.ndarray, rs: float, t0: float = T0) -> np.ndarray:
+    """NF in dB from the DUT's input-referred noise voltage (V/sqrt(Hz)) with noiseless ports.
+
+    F = 1 + v_n^2 / (4 k T0 RS): the port sources of ngspice are noiseless, so ``inoise`` holds
+    only the amplifier's own noise, referred to the source EMF.
+    """
+    return 10 * np.log10(1 + np.abs(inoise) ** 2 / (4 * K_B * t0 * rs))
+
+
+def small_signal(run, i: int, rs: float) -> SmallSignal:
+    sp = read_table(run.file(i, "sp"))
+    nz = read_table(run.file(i, "nz"))
+    ps = read_table(run.file(i, "ps"))
+    op = {k: float(v[0].real) for k, v in read_table(run.file(i, "op")).items()}
+    s = np.empty((len(sp["frequency"]), 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = sp["s11"], sp["s21"], sp["s12"], sp["s22"]
+    inoise = nz["inoise_spectrum"].real
+    return SmallSignal(
+        freq=sp["frequency"].real, s=s, nf_db=nf_from_inoise(inoise, rs),
+        nf_sp_db=sp["nfsp"].real, gain_v=nz["onoise_spectrum"].real / inoise, inoise=inoise,
+        tvdd=ps["tvdd"], idd_ma=op["idd"] * 1e3, op=op)
+
+
+def band(freq: np.ndarray, y: np.ndarray, lo_ghz: float, hi_ghz: float) -> np.ndarray:
+    """Values of *y* at frequencies inside [lo, hi] GHz (ends included with 0.1 % slack)."""
+    m = (freq >= lo_ghz * 1e9 * 0.999) & (freq <= hi_ghz * 1e9 * 1.001)
+    if not m.any():
+        raise ValueError(f"no simulated frequency inside {lo_ghz}-{hi_ghz} GHz")
+    return y[m]
+
+
+def db20(x: np.ndarray) -> np.ndarray:
+    return 20 * np.log10(np.abs(x))
+
+
+def supply_aware_nf(ss: SmallSignal, rs: float, v_tone: float, rbw_hz: float) -> np.ndarray:
+    """Supply-aware NF (reference 001, eq. 7) in dB, as a curve: the tone assumed at each f.
+
+    The output noise power gains |T_vdd(f)|^2 * (v_tone^2/2)/RBW beside the circuit's own noise;
+    both are compared with the source's 4 k T0 RS amplified by the same gain.
+    """
+    n_src = 4 * K_B * T0 * rs
+    n_dut = np.abs(ss.inoise) ** 2
+    n_sup = np.abs(ss.tvdd) ** 2 * (v_tone ** 2 / 2) / rbw_hz / ss.gain_v ** 2
+    return 10 * np.log10(1 + (n_dut + n_sup) / n_src)
+
+
+# ---------------------------------------------------------------- large signal (fourier)
+_FROW = re.compile(r"^\s*(\d+)\s+([-+\d.eE]+)\s+([-+\d.eE]+)\s+([-+\d.eE]+)")
+
+
+def fourier_bins(text: str) -> dict[int, tuple[float, float]]:
+    """Parse an ngspice ``fourier`` table: harmonic index -> (frequency Hz, magnitude V)."""
+    bins = {}
+    started = False
+    for ln in text.splitlines():
+        if ln.strip().lower().startswith("harmonic"):
+            started = True
+            continue
+        if started:
+            m = _FROW.match(ln)
+            if m:
+                bins[int(m.group(1))] = (float(m.group(2)), float(m.group(3)))
+    if not bins:
+        raise ValueError("no fourier table in ngspice output")
+    return bins
+
+
+def dbm(v_peak: float, r: float) -> float:
+    """Power in dBm of a sine of peak amplitude *v_peak* (V) into *r* ohm."""
+    return 10 * np.log10(max(v_peak, 1e-30) ** 2 / (2 * r) / 1e-3)
+
+
+def amp_for_dbm(p_dbm: float, rs: float) -> float:
+    """EMF peak amplitude (V) of a source of resistance *rs* with available power *p_dbm*."""
+    return float(np.sqrt(8 * rs * 1e-3 * 10 ** (p_dbm / 10)))
+
+
+def iip3(bins: dict, fgrid: float, f1: float, f2: float, pin_dbm: float, rl: float) -> dict:
+    """IIP3 (dBm) from coherent bins: IIP3 = Pin + (P_fund - P_IM3)/2, tones and products averaged."""
+    def p(f):
+        return dbm(bins[int(round(f / fgrid))][1], rl)
+    pf = (p(f1) + p(f2)) / 2
+    pim = (p(2 * f1 - f2) + p(2 * f2 - f1)) / 2
+    return {"iip3_dbm": pin_dbm + (pf - pim) / 2, "pout_dbm": pf, "pim3_dbm": pim,
+            "gain_db": pf - pin_dbm}
+
+
+def p1db(pins: list[float], pouts: list[float]) -> dict:
+    """Input 1 dB compression (dBm) by interpolating gain(Pin) against its small-signal value."""
+    pins_a, g = np.asarray(pins), np.asarray(pouts) - np.asarray(pins)
+    g0 = g[0]
+    drop = g0 - g
+    k = np.nonzero(drop >= 1.0)[0]
+    if len(k) == 0:
+        return {"p1db_dbm": float("inf"), "gain0_db": float(g0), "reached": False}
+    k = k[0]
+    x = np.interp(1.0, [drop[k - 1], drop[k]], [pins_a[k - 1], pins_a[k]]) if k > 0 else pins_a[0]
+    return {"p1db_dbm": float(x), "gain0_db": float(g0), "reached": True}
+
+
+_PRINT = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)", re.M)
+
+
+def printed(text: str) -> dict[str, float]:
+    """``name = value`` lines printed by ngspice."""
+    return {m.group(1): float(m.group(2)) for m in _PRINT.finditer(text)}
+
+
+def op_violations(op: dict[str, float], hbts: list[dict]) -> list[str]:
+    """DC checks of every npn13G2: each terminal pair <= 1.5 V, and the model validity box."""
+    bad = []
+    for q in hbts:
+        t = q["tag"]
+        ic = op[f"ic_{t}"]
+        for pair in ("vbe", "vbc", "vce", "vcs"):
+            if abs(op[f"{pair}_{t}"]) > V_PAIR_MAX:
+                bad.append(f"{q['name']}: |{pair}| = {abs(op[f'{pair}_{t}']):.3f} V > {V_PAIR_MAX} V")
+        if ic < IC_OFF:
+            continue
+        nx = float(q["nx"]) if not str(q["nx"]).startswith("{") else float(op.get(f"nx_{t}", 1))
+        if not VBE_BOX[0] <= op[f"vbe_{t}"] <= VBE_BOX[1]:
+            bad.append(f"{q['name']}: Vbe = {op[f'vbe_{t}']:.3f} V outside model box {VBE_BOX}")
+        if not VCE_BOX[0] <= op[f"vce_{t}"] <= VCE_BOX[1]:
+            bad.append(f"{q['name']}: Vce = {op[f'vce_{t}']:.3f} V outside model box {VCE_BOX}")
+        if ic > IC_MAX_PER_NX * nx:
+            bad.append(f"{q['name']}: Ic = {ic*1e3:.2f} mA > 3 mA x Nx")
+    return bad
+
+
+def tran_violations(text: str, hbts: list[dict]) -> tuple[float, list[str]]:
+    """Largest HBT terminal-pair voltage over a transient and the pairs above 1.5 V."""
+    vals = printed(text)
+    worst, bad = 0.0, []
+    for q in hbts:
+        for pair in ("be", "bc", "ce", "cs"):
+            v = vals.get(f"t{pair}_{q['tag']}")
+            if v is None:
+                continue
+            worst = max(worst, v)
+            if v > V_PAIR_MAX:
+                bad.append(f"{q['name']}: max |V{pair}| = {v:.3f} V > {V_PAIR_MAX} V (transient)")
+    return worst, bad

@@ -1,0 +1,118 @@
+"""Render the topology template into a netlist and read device lists back out of it.
+
+The template (``designs/<block>/<block>.spice.j2``) is rendered either *concrete* (every value a
+number: the committed sized netlist) or *symbolic* (values as ``{name}`` so that ngspice's
+``alterparam`` can switch candidates inside one process, without reloading the models).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import yaml
+
+#: Terminal names of the kit devices we draw, in instance-line order.
+TERMINALS: dict[str, tuple[str, ...]] = {
+    "npn13G2": ("c", "b", "e", "sub"),
+    "rppd": ("a", "b", "sub"),
+    "cap_cmim": ("p", "m"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+}
+
+
+class NetlistError(ValueError):
+    """A netlist or sizing file that cannot be used; the message names the file and the field."""
+
+
+@dataclass
+class Device:
+    """One kit-device instance of a subcircuit."""
+
+    name: str
+    model: str
+    nodes: dict[str, str]
+    params: dict[str, str] = field(default_factory=dict)
+
+
+@dataclass
+class Subckt:
+    name: str
+    pins: list[str]
+    devices: list[Device]
+
+    def by_model(self, model: str) -> list[Device]:
+        return [d for d in self.devices if d.model == model]
+
+
+def load_sizing(path: Path) -> dict[str, str | int | float]:
+    """Read ``sizing.yaml``: variable name -> value (SPICE string or number)."""
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except yaml.YAMLError as exc:
+        raise NetlistError(f"{path}: malformed YAML: {exc}") from exc
+    if not isinstance(data, dict):
+        raise NetlistError(f"{path}: expected a mapping of sizing variables")
+    return data
+
+
+def _env(design_dir: Path) -> jinja2.Environment:
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(design_dir)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render_netlist(design_dir: Path, sizing: dict, symbolic: bool = False) -> str:
+    """Render ``<block>.spice.j2`` of *design_dir*.
+
+    Args:
+        design_dir: folder holding the template (its name is the block name).
+        sizing: variable -> value.
+        symbolic: if True, values become ``{name}`` references to ``.param`` lines of the deck.
+    """
+    design_dir = Path(design_dir)
+    name = design_dir.name
+    tmpl = _env(design_dir).get_template(f"{name}.spice.j2")
+
+    def v(key: str) -> str:
+        if key not in sizing:
+            raise NetlistError(f"{design_dir / 'sizing.yaml'}: missing sizing variable '{key}'")
+        return "{" + key + "}" if symbolic else str(sizing[key])
+
+    return tmpl.render(v=v)
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
+
+
+def parse_subckt(text: str, source: str = "<netlist>") -> Subckt:
+    """Parse the first ``.subckt`` of *text* into kit-device instances (X-prefixed lines)."""
+    lines = [ln.strip() for ln in text.splitlines()]
+    sub: Subckt | None = None
+    for ln in lines:
+        if not ln or ln.startswith("*"):
+            continue
+        m = _SUBCKT.match(ln)
+        if m:
+            sub = Subckt(m.group(1), m.group(2).split(), [])
+            continue
+        if sub is None:
+            continue
+        if ln.lower().startswith(".ends"):
+            return sub
+        if ln[0] in "Xx":
+            toks = ln.split()
+            params = dict(t.split("=", 1) for t in toks if "=" in t)
+            pos = [t for t in toks[1:] if "=" not in t]
+            model = pos[-1]
+            terms = TERMINALS.get(model)
+            if terms is None:
+                raise NetlistError(f"{source}: instance {toks[0]}: unknown model '{model}'")
+            if len(pos) - 1 != len(terms):
+                raise NetlistError(f"{source}: instance {toks[0]}: expected {len(terms)} nodes")
+            sub.devices.append(Device(toks[0], model, dict(zip(terms, pos[:-1])), params))
+    raise NetlistError(f"{source}: no complete .subckt found")

@@ -1,0 +1,161 @@
+"""Run ngspice 45 in batch on decks rendered from the bench templates.
+
+One ngspice process per (bench, corner) evaluates every candidate of a batch: the deck's control
+section switches candidates with ``alterparam`` + ``reset``, so the kit's models are read once per
+corner, never once per candidate. A failing candidate is reported with its index and corner; the
+other candidates' results are kept.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Protocol, Sequence
+
+import jinja2
+
+from .netlist import load_sizing, parse_subckt, render_netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_DIR = ROOT / "benches"
+
+#: Number of ngspice processes started by this Python process (read by the batching test).
+PROCESS_COUNT = 0
+
+
+class SimError(RuntimeError):
+    """ngspice could not run a deck at all (missing PDK, simulator absent, deck error)."""
+
+
+class CornerLike(Protocol):
+    name: str
+    libs: Sequence[tuple[str, str]]
+    temp_c: float
+    vdd: float
+
+
+@dataclass
+class BatchRun:
+    """What one ngspice process left behind."""
+
+    bench: str
+    corner: str
+    workdir: Path
+    n: int
+    stdout: str
+    returncode: int
+    errors: dict[int, str] = field(default_factory=dict)
+
+    def file(self, i: int, suffix: str) -> Path:
+        return self.workdir / f"{i}_{suffix}.txt"
+
+    def section(self, tag: str) -> str:
+        """Text printed between ``@@<tag>`` and the next ``@@`` marker."""
+        m = re.search(r"^@@" + re.escape(tag) + r"\s*\n(.*?)(?=^@@|\Z)", self.stdout, re.M | re.S)
+        return m.group(1) if m else ""
+
+
+def pdk_paths() -> tuple[Path, Path]:
+    """Return (kit root, kit .spiceinit); raise SimError naming what is missing."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    init = root / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise SimError(f"PDK not found: {init} does not exist (set PDK_ROOT to the folder holding ihp-sg13g2)")
+    return root, init
+
+
+def hbt_probes(netlist_text: str, inst: str = "x1", pins: Sequence[str] = ()) -> list[dict]:
+    """ngspice expressions for the terminal voltages and Ic of every npn13G2 in the DUT.
+
+    Pins of the subckt map to the deck's top-level nets (order of ``X1 in out vdd 0 t0 t1 t2``).
+    """
+    sub = parse_subckt(netlist_text)
+    top = dict(zip(sub.pins, pins or ("in", "out", "vdd", "0", "t0", "t1", "t2")))
+
+    def node(n: str) -> str:
+        if n in top:
+            return "0" if top[n] == "0" else f"v({top[n]})"
+        return f"v({inst}.{n})"
+
+    out = []
+    for d in sub.by_model("npn13G2"):
+        tag = d.name.lower().lstrip("x")
+        out.append({
+            "tag": tag, "name": d.name, "nx": d.params.get("Nx", "1"),
+            "c": node(d.nodes["c"]), "b": node(d.nodes["b"]), "e": node(d.nodes["e"]),
+            "ic": f"@q.{inst}.{d.name.lower()}.qnpn13g2[ic]",
+        })
+    return out
+
+
+def render_bench(bench: str, design_dir: Path, corner: CornerLike, candidates: list[dict],
+                 dut_file: str = "dut.spice", netlist_text: str | None = None, **args) -> str:
+    """Render ``benches/<bench>.cir.j2`` for one corner and a batch of candidates."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCH_DIR)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    if netlist_text is None:
+        netlist_text = render_netlist(design_dir, load_sizing(Path(design_dir) / "sizing.yaml"), True)
+    ctx = dict(bench=bench, block=Path(design_dir).name, corner=corner, candidates=candidates,
+               dut_file=dut_file, hbts=hbt_probes(netlist_text), vdd=corner.vdd)
+    ctx.update(args)
+    return env.get_template(f"{bench}.cir.j2").render(**ctx)
+
+
+def run_batch(bench: str, design_dir: Path, corner: CornerLike, candidates: list[dict],
+              workdir: Path, netlist_text: str | None = None, timeout_s: float = 1800,
+              **args) -> BatchRun:
+    """Render and run one bench at one corner for all *candidates* in a single ngspice process.
+
+    Args:
+        bench: template name under ``benches/`` (without ``.cir.j2``).
+        design_dir: the block's design folder.
+        corner: corner set (libs, temperature, supply).
+        candidates: parameter dicts; each holds every symbolic sizing variable and the trim bits.
+        workdir: empty or reusable folder under ``build/``; outputs are ``<i>_<kind>.txt``.
+        netlist_text: symbolic DUT netlist (default: rendered from the design's template).
+    Returns:
+        The run; ``errors`` maps candidate index -> message for candidates that left no output.
+    """
+    global PROCESS_COUNT
+    _, init = pdk_paths()
+    if not candidates:
+        raise ValueError("run_batch: empty candidate list")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for old in workdir.glob("*_*.txt"):
+        old.unlink()
+    if netlist_text is None:
+        netlist_text = render_netlist(design_dir, load_sizing(Path(design_dir) / "sizing.yaml"), True)
+    (workdir / "dut.spice").write_text(netlist_text)
+    shutil.copy(init, workdir / ".spiceinit")
+    deck = render_bench(bench, design_dir, corner, candidates, netlist_text=netlist_text, **args)
+    (workdir / f"{bench}.cir").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(init.parents[3]))
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found on PATH")
+    PROCESS_COUNT += 1
+    try:
+        proc = subprocess.run(["ngspice", "-b", f"{bench}.cir"], cwd=workdir, env=env,
+                              capture_output=True, text=True, timeout=timeout_s)
+        out, rc = proc.stdout + proc.stderr, proc.returncode
+    except subprocess.TimeoutExpired as exc:
+        out, rc = (exc.stdout or b"").decode(errors="replace") if isinstance(exc.stdout, bytes) else (exc.stdout or ""), -9
+    (workdir / f"{bench}.log").write_text(out)
+    run = BatchRun(bench, corner.name, workdir, len(candidates), out, rc)
+    # a candidate whose section shows a convergence failure or left no op file is an error
+    for i in range(len(candidates)):
+        sec = run.section(f"cand {i}")
+        msg = None
+        if not run.file(i, "op").exists():
+            msg = "no operating point (did not converge or deck error)"
+        elif re.search(r"(timestep too small|singular matrix|no convergence|simulation\(s\) aborted)", sec, re.I):
+            msg = "ngspice: " + re.search(r"[^\n]*(timestep too small|singular matrix|no convergence|aborted)[^\n]*", sec, re.I).group(0).strip()
+        if msg:
+            run.errors[i] = f"{bench} candidate {i} at corner '{corner.name}': {msg} (log {workdir / (bench + '.log')})"
+    if "@@done" not in out and not run.errors:
+        run.errors[len(candidates) - 1] = (f"{bench} at corner '{corner.name}': ngspice stopped early (rc={rc}); "
+                                           f"see {workdir / (bench + '.log')}")
+    return run

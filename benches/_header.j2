@@ -1,0 +1,16 @@
+* arquel bench {{ bench }}: {{ block }} at corner {{ corner.name }} ({{ corner.temp_c }} C), {{ candidates|length }} candidate(s)
+* Rendered from benches/{{ bench }}.cir.j2; one ngspice process per corner evaluates every candidate.
+{%- for f, s in corner.libs %}
+.lib {{ f }} {{ s }}
+{%- endfor %}
+.temp {{ corner.temp_c }}
+.options savecurrents=0
+* parameters of the first candidate; later candidates change them with alterparam + reset
+.param {% for k, v in candidates[0].items() %}{{ k }}={{ v }} {% endfor %}
+.include {{ dut_file }}
+* ---- board / bench parts (ideal; never inside the block) ----
+VDD vdd 0 dc {{ vdd }} {{ vdd_extra|default('') }}
+VT0 t0 0 dc {tb0*{{ vdd }}}
+VT1 t1 0 dc {tb1*{{ vdd }}}
+VT2 t2 0 dc {tb2*{{ vdd }}}
+X1 in out vdd 0 t0 t1 t2 {{ block }}

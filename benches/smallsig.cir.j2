@@ -1,0 +1,33 @@
+{% include "_header.j2" %}
+* 50 ohm ports (noiseless in ngspice: .noise then gives the DUT's own noise), board DC blocks
+V1 p1 0 dc 0 ac 0 portnum 1 z0 {{ rs }}
+V2 p2 0 dc 0 ac 0 portnum 2 z0 {{ rl }}
+CB1 p1 in {{ cblock }}
+CB2 p2 out {{ cblock }}
+.control
+set wr_singlescale
+set wr_vecnames
+{%- for cand in candidates %}
+{%- set i = loop.index0 %}
+{% include "_cand.j2" %}
+sp dec {{ ppd }} {{ fstart }} {{ fstop }} 1
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+let nfsp = nf
+wrdata {{ i }}_sp.txt s11 s21 s12 s22 nfsp
+noise v(p2) V1 dec {{ ppd }} {{ fstart }} {{ fstop }}
+setplot noise1
+wrdata {{ i }}_nz.txt inoise_spectrum onoise_spectrum
+* supply transfer VDD -> output (reference 001, eq. 5): unit ac on VDD, input port quiet
+alter vdd ac = 1
+ac dec {{ ppd }} {{ fstart }} {{ fstop }}
+let tvdd = v(p2)
+wrdata {{ i }}_ps.txt tvdd
+alter vdd ac = 0
+destroy all
+{%- endfor %}
+echo "@@done"
+.endc
+.end

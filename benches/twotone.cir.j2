@@ -1,0 +1,24 @@
+{% include "_header.j2" %}
+* two equal tones from a 50 ohm source (available power {{ pin_dbm }} dBm each), 50 ohm load
+VA s1 0 dc 0 sin(0 {{ amp }} {{ f1 }})
+VB s s1 dc 0 sin(0 {{ amp }} {{ f2 }})
+RS s p1 {{ rs }}
+RL p2 0 {{ rl }}
+CB1 p1 in {{ cblock }}
+CB2 p2 out {{ cblock }}
+.options reltol=1e-4 vntol=1e-7
+.control
+set fourgridsize=20000
+set nfreqs={{ nharm }}
+{%- for cand in candidates %}
+{%- set i = loop.index0 %}
+{% include "_cand.j2" %}
+tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
+echo "@@fourier {{ i }}"
+fourier {{ fgrid }} v(p2)
+{% include "_tranmax.j2" %}
+destroy all
+{%- endfor %}
+echo "@@done"
+.endc
+.end

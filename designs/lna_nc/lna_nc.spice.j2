@@ -1,0 +1,40 @@
+{#- Topology template of lna_nc. Rendered two ways:
+    concrete  (every value a number)      -> the committed sized netlist lna_nc.spice
+    symbolic  (values as {param} refs)    -> the batch deck, where alterparam changes a candidate
+    v(name) gives either the number or the brace expression. -#}
+* lna_nc: inductorless noise-cancelling wideband LNA, IHP SG13G2
+* Rendered from designs/lna_nc/lna_nc.spice.j2 by arquel; edit the sizing, not this file.
+* Pins: in out vdd vss trim0 trim1 trim2 (trim bits driven 0 V or VDD)
+* Kit devices only (npn13G2, rppd, cap_cmim, sg13_hv_pmos, sg13_hv_nmos): no ideal element.
+.subckt lna_nc in out vdd vss trim0 trim1 trim2
+* bias reference: diode-connected PMOS unit + rppd to vss; gate held to vdd at RF by a MIM cap
+XPB pg pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m=1
+XRB pg vss vss rppd w=1u l={{ v('rb_l') }} b=0 m=1
+XCG pg vdd cap_cmim w=30u l=30u
+* stage 1: shunt-feedback common emitter, PMOS current-source load
+XQ1 x in vss vss npn13G2 Nx={{ v('nx1') }}
+XP1 x pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp1') }}
+XRF x in vss rppd w={{ v('rf_w') }} l={{ v('rf_l') }} b=0 m=1
+* high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd
+XCHP x b3 cap_cmim w=30u l=30u
+XRT vdd m vss rppd w=1u l=8u b=0 m=1
+XCF m vss cap_cmim w=30u l=30u
+XRH m b3 vss rppd w=1u l=20u b=0 m=1
+XQ3 vdd b3 out vss npn13G2 Nx={{ v('nx3') }}
+* cancelling common-emitter stage (fixed part, two devices since Nx <= 10) and its PMOS source
+XQ2A out in vss vss npn13G2 Nx={{ v('nx2a') }}
+XQ2B out in vss vss npn13G2 Nx={{ v('nx2b') }}
+XP2 out pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp2') }}
+* 3-bit binary-weighted trim on Q2 and P2: bit k adds an HBT leg of Nx=2^k (emitter switch)
+* and a PMOS leg of 2^k units (series switch), so each leg pair adds to Q2 and P2 together.
+{%- for k in range(3) %}
+XQT{{k}} out in e{{k}} vss npn13G2 Nx={{ 2**k }}
+XNT{{k}} e{{k}} trim{{k}} vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m={{ 2**k }}
+XPT{{k}} d{{k}} pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ 2**k }}
+XST{{k}} out tb{{k}} d{{k}} vdd sg13_hv_pmos w=10u l=0.45u ng=1 m={{ 2**k }}
+XIN{{k}} tb{{k}} trim{{k}} vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XIP{{k}} tb{{k}} trim{{k}} vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+{%- endfor %}
+* supply decoupling
+XCD vdd vss cap_cmim w=40u l=40u
+.ends lna_nc
