@@ -1,0 +1,70 @@
+"""``arquel`` command line.
+
+Subcommands are registered in :data:`COMMANDS` as
+``name -> (help, add_arguments(parser), run(args) -> exit code)``.
+To add one, write those two functions and add an entry (or call
+:func:`register` from another module before :func:`main` runs).
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+from typing import Callable
+
+AddArgs = Callable[[argparse.ArgumentParser], None]
+Run = Callable[[argparse.Namespace], int]
+
+
+def _handcalc_args(p: argparse.ArgumentParser) -> None:
+    p.add_argument("design", type=Path, help="design directory holding spec.yaml (e.g. designs/lna_nc)")
+    p.add_argument("--nx1", type=int, default=2, help="Q1 (= Q3) emitter count Nx (default 2)")
+    p.add_argument("--temp", type=float, default=27.0, help="temperature, C (default 27)")
+
+
+def _handcalc_run(args: argparse.Namespace) -> int:
+    from .handcalc import format_sizing, initial_sizing
+    from .spec import load_spec
+
+    spec = load_spec(args.design)
+    print(format_sizing(initial_sizing(spec, nx1=args.nx1, temp_c=args.temp), spec))
+    return 0
+
+
+COMMANDS: dict[str, tuple[str, AddArgs, Run]] = {
+    "handcalc": ("print the first-order hand sizing of a design", _handcalc_args, _handcalc_run),
+}
+
+
+def register(name: str, help_text: str, add_args: AddArgs, run: Run) -> None:
+    """Add a subcommand ``name``."""
+    COMMANDS[name] = (help_text, add_args, run)
+
+
+def build_parser() -> argparse.ArgumentParser:
+    """The top-level parser with one subparser per :data:`COMMANDS` entry."""
+    parser = argparse.ArgumentParser(prog="arquel", description="Arquel: analog/RF sizing on IHP SG13G2")
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name, (help_text, add_args, run) in COMMANDS.items():
+        sp = sub.add_parser(name, help=help_text)
+        add_args(sp)
+        sp.set_defaults(_run=run)
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    """Entry point of the ``arquel`` console script; returns the exit code."""
+    from .corners import CornerError
+    from .spec import SpecError
+
+    args = build_parser().parse_args(argv)
+    try:
+        return int(args._run(args) or 0)
+    except (SpecError, CornerError) as e:
+        print(f"arquel: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,145 @@
+"""Corner sets: ``corners.yaml`` -> typed :class:`Corner` objects.
+
+A corner names one section of each kit corner library (cornerHBT.lib,
+cornerMOShv.lib, cornerRES.lib, cornerCAP.lib), a temperature in C, a supply
+in V and whether it draws local mismatch (``_mismatch`` sections).
+"""
+
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any
+
+import yaml
+
+LIB_KINDS = ("hbt", "mos", "res", "cap")
+CORNER_FIELDS = set(LIB_KINDS) | {"temp_c", "vdd", "mismatch"}
+
+
+class CornerError(ValueError):
+    """corners.yaml is malformed or names an unknown corner; names the file."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner: ``libs`` as (library file, section) pairs, ``temp_c`` in C, ``vdd`` in V."""
+
+    name: str
+    libs: list[tuple[str, str]]
+    temp_c: float
+    vdd: float
+    mismatch: bool = False
+
+    def lib_lines(self) -> list[str]:
+        """The ``.lib FILE SECTION`` lines loading this corner (kit models dir on the path)."""
+        return [f".lib {f} {s}" for f, s in self.libs]
+
+    def temp_line(self) -> str:
+        """The ``.temp`` line for this corner."""
+        return f".temp {self.temp_c:g}"
+
+
+@dataclass(frozen=True)
+class CornerSet:
+    """All corners of one design plus the trim ``temperatures`` (C)."""
+
+    path: Path
+    corners: dict[str, Corner]
+    temperatures: list[float]
+
+    def corner(self, name: str) -> Corner:
+        """Corner ``name``; raises :class:`CornerError` naming the file and the corner."""
+        try:
+            return self.corners[name]
+        except KeyError:
+            raise CornerError(f"{self.path}: unknown corner {name!r} "
+                              f"(known: {', '.join(self.corners)})") from None
+
+    def names(self) -> list[str]:
+        """Corner names in file order."""
+        return list(self.corners)
+
+
+def _fail(path: Path, where: str, msg: str) -> CornerError:
+    return CornerError(f"{path}: {where}: {msg}")
+
+
+def load_corners(path: str | Path) -> CornerSet:
+    """Load ``corners.yaml`` (or the one inside a design directory)."""
+    p = Path(path)
+    if p.is_dir():
+        p = p / "corners.yaml"
+    try:
+        raw: Any = yaml.safe_load(p.read_text())
+    except OSError as e:
+        raise CornerError(f"{p}: cannot read: {e.strerror}") from None
+    except yaml.YAMLError as e:
+        raise CornerError(f"{p}: malformed YAML: {e}") from None
+    if not isinstance(raw, dict):
+        raise _fail(p, "top", "expected a mapping")
+    files = raw.get("lib_files")
+    if not isinstance(files, dict) or set(files) != set(LIB_KINDS):
+        raise _fail(p, "lib_files", f"expected a mapping with keys {', '.join(LIB_KINDS)}")
+    temps = raw.get("temperatures", [])
+    if not isinstance(temps, list) or not all(isinstance(t, (int, float)) for t in temps):
+        raise _fail(p, "temperatures", "expected a list of numbers (C)")
+    craw = raw.get("corners")
+    if not isinstance(craw, dict) or not craw:
+        raise _fail(p, "corners", "expected a non-empty mapping")
+    corners: dict[str, Corner] = {}
+    for name, c in craw.items():
+        where = f"corners.{name}"
+        if not isinstance(c, dict):
+            raise _fail(p, where, "expected a mapping")
+        unknown = sorted(set(c) - CORNER_FIELDS)
+        if unknown:
+            raise _fail(p, f"{where}.{unknown[0]}", "unknown field")
+        for req in (*LIB_KINDS, "temp_c", "vdd"):
+            if req not in c:
+                raise _fail(p, f"{where}.{req}", "missing field")
+        mismatch = bool(c.get("mismatch", False))
+        libs = [(str(files[k]), str(c[k])) for k in LIB_KINDS]
+        if mismatch != all(s.endswith("_mismatch") for _, s in libs):
+            raise _fail(p, f"{where}.mismatch", "mismatch: true iff every section is a _mismatch one")
+        corners[str(name)] = Corner(name=str(name), libs=libs, temp_c=float(c["temp_c"]),
+                                    vdd=float(c["vdd"]), mismatch=mismatch)
+    return CornerSet(path=p, corners=corners, temperatures=[float(t) for t in temps])
+
+
+def corner(name: str, path: str | Path) -> Corner:
+    """Corner ``name`` from the corners file ``path`` (clear error if unknown)."""
+    return load_corners(path).corner(name)
+
+
+def lib_lines(name: str, path: str | Path) -> list[str]:
+    """``.lib`` lines for corner ``name`` of the corners file ``path``."""
+    return corner(name, path).lib_lines()
+
+
+def kit_models_dir(pdk_root: str | None = None) -> Path:
+    """The kit's ngspice models directory ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models)."""
+    root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def kit_sections(lib_file: Path) -> set[str]:
+    """Section names declared by ``.LIB name`` lines in a kit library (lower case)."""
+    pat = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+    return {m.group(1).lower() for line in lib_file.read_text(errors="replace").splitlines()
+            if (m := pat.match(line))}
+
+
+def missing_sections(cs: CornerSet, models_dir: Path) -> list[str]:
+    """``file:section`` strings referenced by ``cs`` but absent from the kit libraries."""
+    cache: dict[str, set[str]] = {}
+    missing = []
+    for c in cs.corners.values():
+        for f, s in c.libs:
+            if f not in cache:
+                cache[f] = kit_sections(models_dir / f)
+            if s.lower() not in cache[f]:
+                missing.append(f"{f}:{s}")
+    return missing

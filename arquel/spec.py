@@ -1,0 +1,253 @@
+"""Specification loader: ``spec.yaml`` -> typed :class:`Spec`.
+
+A spec file has two top-level blocks:
+
+``design``
+    ``rs_ohm`` (source/load resistance, ohm), ``vdd`` (V) and ``bounds``
+    (optimiser variables, ``name: [low, high]``), optional ``name``.
+``rows``
+    one entry per row of the brief's table (all ten are required). Each row
+    has ``brief`` (the brief's text, unchanged), ``limit`` (frozen number),
+    ``unit``, ``kind`` (min|max|equal) and, where the brief gives them,
+    ``band`` ([f_lo_GHz, f_hi_GHz]), ``f_GHz``, ``tone_spacing_MHz``;
+    ``reason`` only where ``limit`` differs from the brief; ``tol`` (same
+    unit) for ``equal`` rows; ``note`` free text.
+
+Every validation problem raises :class:`SpecError` naming the file and the
+field (``rows.s21.band`` style).
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any
+
+import yaml
+
+#: Required rows and the unit each must use.
+ROW_UNITS: dict[str, str] = {
+    "supply": "V",
+    "supply_current": "mA",
+    "s21": "dB",
+    "nf": "dB",
+    "s11": "dB",
+    "s22": "dB",
+    "iip3": "dBm",
+    "p1db_in": "dBm",
+    "supply_rejection": "dB",
+    "area": "mm2",
+}
+
+KINDS = ("min", "max", "equal")
+ROW_FIELDS = {"brief", "limit", "unit", "kind", "band", "f_GHz", "tone_spacing_MHz",
+              "reason", "tol", "note"}
+DESIGN_FIELDS = {"name", "rs_ohm", "vdd", "bounds"}
+TOP_FIELDS = {"design", "rows"}
+BAND_MIN_GHZ = 0.01
+BAND_MAX_GHZ = 100.0
+
+
+class SpecError(ValueError):
+    """A spec file is malformed; the message names the file and the field."""
+
+
+@dataclass(frozen=True)
+class Row:
+    """One frozen specification row.
+
+    ``limit`` is in ``unit``; ``band`` is (f_lo, f_hi) in GHz or None;
+    ``f_ghz`` a single test frequency in GHz; ``tone_spacing_mhz`` in MHz.
+    """
+
+    name: str
+    brief: str
+    limit: float
+    unit: str
+    kind: str
+    band: tuple[float, float] | None = None
+    f_ghz: float | None = None
+    tone_spacing_mhz: float | None = None
+    reason: str | None = None
+    tol: float = 0.0
+    note: str | None = None
+
+
+@dataclass(frozen=True)
+class Design:
+    """Design-level constants: ``rs_ohm`` (ohm), ``vdd`` (V), optimiser ``bounds``."""
+
+    rs_ohm: float
+    vdd: float
+    bounds: dict[str, tuple[float, float]]
+    name: str = ""
+
+
+@dataclass(frozen=True)
+class Spec:
+    """A loaded spec: its source ``path``, ``design`` block and ``rows`` by name."""
+
+    path: Path
+    design: Design
+    rows: dict[str, Row] = field(default_factory=dict)
+
+    def row(self, name: str) -> Row:
+        """Row ``name``; raises :class:`SpecError` if the spec has no such row."""
+        try:
+            return self.rows[name]
+        except KeyError:
+            raise SpecError(f"{self.path}: no row {name!r} (rows: {', '.join(self.rows)})") from None
+
+    def check(self, row: str | Row, measured: float) -> tuple[bool, float]:
+        """Hold ``measured`` (in the row's unit) against the row's frozen limit.
+
+        Returns ``(passed, margin)``; ``margin`` is in the row's unit, positive
+        when passing, negative when failing (for ``equal`` rows: ``tol`` minus
+        the absolute error).
+        """
+        r = row if isinstance(row, Row) else self.row(row)
+        if r.kind == "min":
+            margin = measured - r.limit
+        elif r.kind == "max":
+            margin = r.limit - measured
+        else:
+            margin = r.tol - abs(measured - r.limit)
+        if math.isnan(margin):
+            return False, margin
+        return margin >= 0.0, margin
+
+
+def _err(path: Path, where: str, msg: str) -> SpecError:
+    return SpecError(f"{path}: {where}: {msg}")
+
+
+def _number(path: Path, where: str, value: Any) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise _err(path, where, f"expected a number, got {value!r}")
+    v = float(value)
+    if not math.isfinite(v):
+        raise _err(path, where, f"expected a finite number, got {value!r}")
+    return v
+
+
+def _mapping(path: Path, where: str, value: Any, allowed: set[str]) -> dict[str, Any]:
+    if not isinstance(value, dict):
+        raise _err(path, where, f"expected a mapping, got {type(value).__name__}")
+    unknown = sorted(str(k) for k in value if k not in allowed)
+    if unknown:
+        raise _err(path, f"{where}.{unknown[0]}" if where else unknown[0],
+                   f"unknown field (allowed: {', '.join(sorted(allowed))})")
+    return value
+
+
+def _pair(path: Path, where: str, value: Any) -> tuple[float, float]:
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        raise _err(path, where, f"expected [low, high], got {value!r}")
+    lo, hi = (_number(path, where, v) for v in value)
+    return lo, hi
+
+
+def _parse_band(path: Path, where: str, value: Any) -> tuple[float, float]:
+    lo, hi = _pair(path, where, value)
+    if lo >= hi:
+        raise _err(path, where, f"band low {lo} GHz must be below high {hi} GHz")
+    if lo < BAND_MIN_GHZ or hi > BAND_MAX_GHZ:
+        raise _err(path, where, f"band [{lo}, {hi}] GHz outside {BAND_MIN_GHZ}..{BAND_MAX_GHZ} GHz")
+    return lo, hi
+
+
+def _parse_row(path: Path, name: str, raw: Any) -> Row:
+    where = f"rows.{name}"
+    d = _mapping(path, where, raw, ROW_FIELDS)
+    for req in ("brief", "limit", "unit", "kind"):
+        if req not in d:
+            raise _err(path, f"{where}.{req}", "missing field")
+    if not isinstance(d["brief"], str) or not d["brief"].strip():
+        raise _err(path, f"{where}.brief", "expected the brief's text figure")
+    limit = _number(path, f"{where}.limit", d["limit"])
+    unit = d["unit"]
+    if unit != ROW_UNITS[name]:
+        raise _err(path, f"{where}.unit", f"row {name!r} must be in {ROW_UNITS[name]!r}, got {unit!r}")
+    kind = d["kind"]
+    if kind not in KINDS:
+        raise _err(path, f"{where}.kind", f"expected one of {', '.join(KINDS)}, got {kind!r}")
+    band = _parse_band(path, f"{where}.band", d["band"]) if "band" in d else None
+    f_ghz = None
+    if "f_GHz" in d:
+        f_ghz = _number(path, f"{where}.f_GHz", d["f_GHz"])
+        if not BAND_MIN_GHZ <= f_ghz <= BAND_MAX_GHZ:
+            raise _err(path, f"{where}.f_GHz", f"{f_ghz} GHz outside {BAND_MIN_GHZ}..{BAND_MAX_GHZ} GHz")
+    spacing = None
+    if "tone_spacing_MHz" in d:
+        spacing = _number(path, f"{where}.tone_spacing_MHz", d["tone_spacing_MHz"])
+        if spacing <= 0:
+            raise _err(path, f"{where}.tone_spacing_MHz", "must be positive")
+    tol = _number(path, f"{where}.tol", d["tol"]) if "tol" in d else 0.0
+    if tol < 0:
+        raise _err(path, f"{where}.tol", "must be >= 0")
+    for txt in ("reason", "note"):
+        if txt in d and not isinstance(d[txt], str):
+            raise _err(path, f"{where}.{txt}", "expected text")
+    return Row(name=name, brief=d["brief"], limit=limit, unit=unit, kind=kind, band=band,
+               f_ghz=f_ghz, tone_spacing_mhz=spacing, reason=d.get("reason"), tol=tol,
+               note=d.get("note"))
+
+
+def _parse_design(path: Path, raw: Any) -> Design:
+    d = _mapping(path, "design", raw, DESIGN_FIELDS)
+    for req in ("rs_ohm", "vdd", "bounds"):
+        if req not in d:
+            raise _err(path, f"design.{req}", "missing field")
+    rs = _number(path, "design.rs_ohm", d["rs_ohm"])
+    vdd = _number(path, "design.vdd", d["vdd"])
+    if rs <= 0:
+        raise _err(path, "design.rs_ohm", "must be positive")
+    if vdd <= 0:
+        raise _err(path, "design.vdd", "must be positive")
+    braw = d["bounds"]
+    if not isinstance(braw, dict) or not braw:
+        raise _err(path, "design.bounds", "expected a non-empty mapping name: [low, high]")
+    bounds: dict[str, tuple[float, float]] = {}
+    for var, pair in braw.items():
+        where = f"design.bounds.{var}"
+        lo, hi = _pair(path, where, pair)
+        if lo > hi:
+            raise _err(path, where, f"low {lo} > high {hi}")
+        bounds[str(var)] = (lo, hi)
+    return Design(rs_ohm=rs, vdd=vdd, bounds=bounds, name=str(d.get("name", "")))
+
+
+def load_spec(path: str | Path) -> Spec:
+    """Load and validate a spec YAML file (or a design directory holding ``spec.yaml``)."""
+    p = Path(path)
+    if p.is_dir():
+        p = p / "spec.yaml"
+    try:
+        text = p.read_text()
+    except OSError as e:
+        raise SpecError(f"{p}: cannot read: {e.strerror}") from None
+    try:
+        raw = yaml.safe_load(text)
+    except yaml.MarkedYAMLError as e:
+        mark = e.problem_mark or e.context_mark
+        loc = f"line {mark.line + 1}, column {mark.column + 1}" if mark else "unknown line"
+        raise SpecError(f"{p}: malformed YAML at {loc}: {e.problem or e}") from None
+    except yaml.YAMLError as e:
+        raise SpecError(f"{p}: malformed YAML: {e}") from None
+    top = _mapping(p, "", raw, TOP_FIELDS)
+    for req in ("design", "rows"):
+        if req not in top:
+            raise _err(p, req, "missing block")
+    design = _parse_design(p, top["design"])
+    rows_raw = top["rows"]
+    if not isinstance(rows_raw, dict):
+        raise _err(p, "rows", "expected a mapping of row name -> row")
+    unknown = [str(k) for k in rows_raw if k not in ROW_UNITS]
+    if unknown:
+        raise _err(p, f"rows.{unknown[0]}", f"unknown row (rows: {', '.join(ROW_UNITS)})")
+    missing = [k for k in ROW_UNITS if k not in rows_raw]
+    if missing:
+        raise _err(p, f"rows.{missing[0]}", "missing row (all ten rows of the brief stay for ever)")
+    rows = {name: _parse_row(p, name, rows_raw[name]) for name in ROW_UNITS}
+    return Spec(path=p, design=design, rows=rows)
