@@ -1,0 +1,88 @@
+# spec.yaml without the p1db_in row
+design:
+  name: lna_nc
+  rs_ohm: 50
+  vdd: 1.5
+  bounds:
+    A:
+    - 4
+    - 12
+    nx1:
+    - 1
+    - 4
+    rf_l_um:
+    - 1.0
+    - 4.0
+    i_unit_mA:
+    - 0.1
+    - 0.4
+    p2_units:
+    - 4
+    - 14
+rows:
+  supply:
+    brief: 1.5 V
+    limit: 1.5
+    unit: V
+    kind: equal
+    tol: 0.0
+  supply_current:
+    brief: <= 8 mA
+    limit: 8.0
+    unit: mA
+    kind: max
+  s21:
+    brief: '>= 15 dB over 0.2-4 GHz'
+    limit: 15.0
+    unit: dB
+    kind: min
+    band:
+    - 0.2
+    - 4.0
+  nf:
+    brief: <= 3.5 dB over 0.5-4 GHz
+    limit: 3.5
+    unit: dB
+    kind: max
+    band:
+    - 0.5
+    - 4.0
+  s11:
+    brief: <= -10 dB (band 0.2-4 GHz)
+    limit: -10.0
+    unit: dB
+    kind: max
+    band:
+    - 0.2
+    - 4.0
+  s22:
+    brief: <= -10 dB (band 0.2-4 GHz)
+    limit: -10.0
+    unit: dB
+    kind: max
+    band:
+    - 0.2
+    - 4.0
+  iip3:
+    brief: '>= -12 dBm, two tones near 2 GHz'
+    limit: -12.0
+    unit: dBm
+    kind: min
+    f_GHz: 2.0
+    tone_spacing_MHz: 10
+  supply_rejection:
+    brief: '>= 15 dB across the band'
+    limit: 15.0
+    unit: dB
+    kind: min
+    band:
+    - 0.2
+    - 4.0
+    note: VDD-to-output transfer, 50 ohm ports; the supply bench also injects a 50
+      mV tone near 0.9 GHz
+  area:
+    brief: <= 0.04 mm2
+    limit: 0.04
+    unit: mm2
+    kind: max
+    note: without pads
