@@ -1,0 +1,764 @@
+"""Generate the lna_nc layout (GDS) from the sized SPICE netlist.
+
+Run inside KLayout with the IHP SG13G2 technology on KLAYOUT_PATH:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+    klayout -zz -r layout/gen_lna.py -rd netlist=designs/lna_nc/lna_nc.spice \
+            -rd out=build/layout/lna_nc.gds [-rd fault=noguard|rfshort|spacing]
+
+Every device is an SG13_dev PCell (npn13G2, rppd, cmim, pmosHV, nmosHV) sized from
+the netlist. Devices sit in rows by kind (HBTs in a contacted p+ guard ring, NMOS +
+p-taps + poly resistors, PMOS + n-taps in one NWell, MIM caps). Every terminal is
+brought out of its device on a Metal2 strap to a Metal3 track in the channel beside
+its row; nets that appear in more than one channel are joined by a Metal4 trunk in
+a column on the right. Pins are text labels on Metal2 (10/25).
+
+Faults (for the tests, never for sign-off):
+  noguard  leave out the HBT guard ring
+  rfshort  short the RF feedback resistor with a Metal1 shape
+  spacing  pull two HBTs together so their emitters violate spacing rules
+"""
+import os
+import sys
+
+import pya
+
+HERE = None
+try:
+    HERE = os.path.dirname(os.path.abspath(__file__))
+except NameError:
+    pass
+if not HERE or not os.path.exists(os.path.join(HERE, "spice_parse.py")):
+    HERE = os.path.join(os.getcwd(), "layout")
+sys.path.insert(0, HERE)
+
+import spice_parse  # noqa: E402
+
+# ---------------------------------------------------------------- layers
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TEXT": (63, 0),
+}
+
+# ---------------------------------------------------------------- rule-derived sizes (um)
+VIA = 0.19          # Via1..Via4 size
+PAD = 0.31          # metal pad around a single via (>= 0.05 endcap all round)
+SW = 0.31           # Metal2 strap width (same as PAD: no 5 nm steps)
+TRK_W = 0.40        # Metal3 signal track width
+PWR_W = 1.00        # Metal3 power track width
+TRK_SP = 0.50       # Metal3 track space
+TRUNK_W = 0.50      # Metal4 trunk width
+PWR_TRUNK_W = 1.00
+TRUNK_SP = 0.60
+CH_MARGIN = 0.80    # macro edge to first track edge
+ROW_GAP = 1.20      # between a channel and the next one
+MACRO_GAP = 1.00    # between macros in a row
+POWER = ("vdd", "vss")
+
+
+def um(v):
+    return int(round(v * 1000.0))
+
+
+def snap(v, g=0.005):
+    return round(round(v / g) * g, 4)
+
+
+class Canvas(object):
+    """Shape sink with a local offset."""
+
+    def __init__(self, layout, cell):
+        self.ly = layout
+        self.cell = cell
+        self.li = {}
+        for k, (a, b) in L.items():
+            self.li[k] = layout.layer(a, b)
+
+    def box(self, layer, x1, y1, x2, y2):
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        self.cell.shapes(self.li[layer]).insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
+
+    def cbox(self, layer, xc, yc, w, h=None):
+        h = w if h is None else h
+        self.box(layer, xc - w / 2.0, yc - h / 2.0, xc + w / 2.0, yc + h / 2.0)
+
+    def text(self, layer, s, x, y):
+        self.cell.shapes(self.li[layer]).insert(pya.Text(s, pya.Trans(pya.Point(um(x), um(y)))))
+
+    def via1(self, x, y, m1=True):
+        self.cbox("Via1", x, y, VIA)
+        if m1:
+            self.cbox("Metal1", x, y, PAD)
+        self.cbox("Metal2", x, y, PAD)
+
+
+# ---------------------------------------------------------------- macros
+class Pin(object):
+    def __init__(self, net, x, side):
+        self.net = net      # net name
+        self.x = x          # local x of the strap centre
+        self.side = side    # 'top' or 'bot': strap leaves through that macro edge
+        self.abs_x = None
+
+
+class Macro(object):
+    """A placed block with local bbox (x0, y0, x1, y1) and M2 pins on its edges.
+
+    draw(cv, ox, oy) must put Metal2 at each pin from the inside up to the edge
+    (the router continues the strap from the edge into the channel).
+    """
+    kind = "macro"
+    name = ""
+    x0 = y0 = x1 = y1 = 0.0
+
+    def __init__(self):
+        self.pins = []
+        self.ox = self.oy = 0.0
+
+    @property
+    def w(self):
+        return self.x1 - self.x0
+
+    @property
+    def h(self):
+        return self.y1 - self.y0
+
+    def edge_y(self, side):
+        return self.oy + (self.y1 if side == "top" else self.y0)
+
+
+def pcell(layout, name, params):
+    c = layout.create_cell(name, "SG13_dev", params)
+    if c is None:
+        raise RuntimeError("PCell %s %r not available (KLAYOUT_PATH/SG13_dev?)" % (name, params))
+    return c
+
+
+def cell_shapes(layout, cell, layer):
+    li = layout.find_layer(*L[layer])
+    if li is None:
+        return []
+    r = pya.Region(cell.begin_shapes_rec(li)).merged()
+    return sorted([p.bbox() for p in r.each()], key=lambda b: (b.left, b.bottom))
+
+
+def dbox(b):
+    return (b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0)
+
+
+def place_inst(cv, cell, x, y, name):
+    inst = cv.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
+    inst.set_property("name", name)
+    return inst
+
+
+class MosMacro(Macro):
+    """sg13_hv_pmos / sg13_hv_nmos: one PCell with ng*m fingers (LVS combines them).
+
+    Source stripes (even) -> Metal1 bar below the Activ -> pins at the bottom.
+    Drain stripes (odd)   -> Metal2 bar above the gate bar -> pins at the top.
+    Gates                 -> GatPoly bar above the Activ, contact right of it -> pin at top.
+    """
+
+    def __init__(self, layout, dev, pmos):
+        Macro.__init__(self)
+        self.kind = "pmos" if pmos else "nmos"
+        self.name = dev.base
+        self.dev = dev
+        w = dev.num("w")
+        l = dev.num("l")
+        ng = int(round(dev.num("ng", 1)))
+        m = int(round(dev.num("m", 1)))
+        self.params = {"w": "%gu" % round(w * m * 1e6, 4), "l": "%gu" % round(l * 1e6, 4),
+                       "ng": ng * m}
+        self.cell = pcell(layout, "pmosHV" if pmos else "nmosHV", self.params)
+        act = dbox(cell_shapes(layout, self.cell, "Activ")[0])
+        self.act = act
+        self.stripes = [dbox(b) for b in cell_shapes(layout, self.cell, "Metal1")]
+        self.polys = [dbox(b) for b in cell_shapes(layout, self.cell, "GatPoly")]
+        wf = act[3]
+        self.wf = wf
+        self.y_spad = -0.60                   # source pad centre
+        self.y_gbar = (wf + 0.30, wf + 0.66)  # gate poly bar
+        self.y_dpad = wf + 1.25               # drain / gate via pads
+        self.x_g = snap(act[2] + 0.65)
+        self.x0 = -0.62 - 0.3
+        self.x1 = self.x_g + 0.155 + 0.8
+        self.y0 = self.y_spad - 0.155 - 0.6
+        self.y1 = self.y_dpad + 0.155 + 0.6
+        s_net, d_net, g_net = dev.net("s"), dev.net("d"), dev.net("g")
+        for i, st in enumerate(self.stripes):
+            xc = snap((st[0] + st[2]) / 2.0)
+            if i % 2 == 0:
+                self.pins.append(Pin(s_net, xc, "bot"))
+            else:
+                self.pins.append(Pin(d_net, xc, "top"))
+        self.pins.append(Pin(g_net, self.x_g, "top"))
+
+    def draw(self, cv, ox, oy):
+        place_inst(cv, self.cell, ox, oy, self.name)
+        s = [st for i, st in enumerate(self.stripes) if i % 2 == 0]
+        d = [st for i, st in enumerate(self.stripes) if i % 2 == 1]
+        ys = self.y_spad
+        for st in s:
+            xc = (st[0] + st[2]) / 2.0
+            cv.box("Metal1", ox + st[0], oy + ys, ox + st[2], oy + 0.0)
+            cv.via1(ox + xc, oy + ys)
+            cv.box("Metal2", ox + xc - SW / 2, oy + self.y0, ox + xc + SW / 2, oy + ys)
+        if len(s) > 1:
+            xa = (s[0][0] + s[0][2]) / 2.0
+            xb = (s[-1][0] + s[-1][2]) / 2.0
+            cv.box("Metal1", ox + xa - PAD / 2, oy + ys - PAD / 2, ox + xb + PAD / 2, oy + ys + PAD / 2)
+        yd = self.y_dpad
+        for st in d:
+            xc = (st[0] + st[2]) / 2.0
+            cv.box("Metal1", ox + st[0], oy + self.wf, ox + st[2], oy + yd)
+            cv.via1(ox + xc, oy + yd)
+            cv.box("Metal2", ox + xc - SW / 2, oy + yd, ox + xc + SW / 2, oy + self.y1)
+        if len(d) > 1:
+            xa = (d[0][0] + d[0][2]) / 2.0
+            xb = (d[-1][0] + d[-1][2]) / 2.0
+            cv.box("Metal2", ox + xa - PAD / 2, oy + yd - PAD / 2, ox + xb + PAD / 2, oy + yd + PAD / 2)
+        # gate: extend every finger to a poly bar, contact right of the Activ
+        gb0, gb1 = self.y_gbar
+        for p in self.polys:
+            cv.box("GatPoly", ox + p[0], oy + p[3] - 0.01, ox + p[2], oy + gb1)
+        xg = self.x_g
+        cv.box("GatPoly", ox + self.polys[0][0], oy + gb0, ox + xg + 0.15, oy + gb1)
+        yc = (gb0 + gb1) / 2.0
+        cv.cbox("Cont", ox + xg, oy + yc, 0.16)
+        cv.box("Metal1", ox + xg - PAD / 2, oy + yc - 0.13, ox + xg + PAD / 2, oy + yd)
+        cv.via1(ox + xg, oy + yd)
+        cv.box("Metal2", ox + xg - SW / 2, oy + yd, ox + xg + SW / 2, oy + self.y1)
+
+
+class TapMacro(Macro):
+    """Hand-drawn well/substrate tie: Activ strip with a contact column and Metal1.
+
+    ntap (in the PMOS NWell): Activ without pSD, net vdd.
+    ptap (NMOS row): Activ + pSD, net vss.
+    """
+
+    def __init__(self, kind, net, height):
+        Macro.__init__(self)
+        self.kind = kind
+        self.net = net
+        self.hgt = max(1.0, height)
+        self.aw = 0.36
+        self.x0, self.x1 = -0.9, self.aw + 0.9
+        self.y_pad = self.hgt + 1.25
+        self.y0 = -0.60 - 0.155 - 0.6
+        self.y1 = self.y_pad + 0.155 + 0.6
+        self.xc = self.aw / 2.0
+        self.pins.append(Pin(net, self.xc, "top"))
+
+    def draw(self, cv, ox, oy):
+        aw, h = self.aw, self.hgt
+        cv.box("Activ", ox, oy, ox + aw, oy + h)
+        if self.kind == "ptap":
+            cv.box("pSD", ox - 0.2, oy - 0.2, ox + aw + 0.2, oy + h + 0.2)
+        n = int((h - 0.14 - 0.16) / 0.36) + 1
+        y = 0.07 + (h - 0.14 - 0.16 - (n - 1) * 0.36) / 2.0
+        for i in range(n):
+            cv.box("Cont", ox + 0.10, oy + snap(y + i * 0.36), ox + 0.26, oy + snap(y + i * 0.36) + 0.16)
+        cv.box("Metal1", ox + 0.025, oy, ox + aw - 0.025, oy + self.y_pad)
+        cv.via1(ox + self.xc, oy + self.y_pad)
+        cv.box("Metal2", ox + self.xc - SW / 2, oy + self.y_pad, ox + self.xc + SW / 2, oy + self.y1)
+
+
+class RppdMacro(Macro):
+    """rppd: one PCell per unit (m units side by side); a -> bottom, b -> top."""
+
+    def __init__(self, layout, dev, unit):
+        Macro.__init__(self)
+        self.kind = "rppd"
+        self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
+        self.dev = dev
+        self.params = {"w": "%gu" % round(dev.num("w") * 1e6, 4),
+                       "l": "%gu" % round(dev.num("l") * 1e6, 4),
+                       "b": int(round(dev.num("b", 0)))}
+        self.cell = pcell(layout, "rppd", self.params)
+        pads = [dbox(b) for b in cell_shapes(layout, self.cell, "Metal1")]
+        pads.sort(key=lambda b: b[1])
+        self.pad_a, self.pad_b = pads[0], pads[-1]
+        bb = dbox(self.cell.bbox())
+        self.x0, self.x1 = bb[0] - 0.4, bb[2] + 0.4
+        self.y0, self.y1 = bb[1] - 0.6, bb[3] + 0.6
+        self.xc = snap((self.pad_a[0] + self.pad_a[2]) / 2.0)
+        self.pins.append(Pin(dev.net("a"), self.xc, "bot"))
+        self.pins.append(Pin(dev.net("b"), self.xc, "top"))
+
+    def pad_centres(self):
+        ya = (self.pad_a[1] + self.pad_a[3]) / 2.0
+        yb = (self.pad_b[1] + self.pad_b[3]) / 2.0
+        return ya, yb
+
+    def draw(self, cv, ox, oy):
+        place_inst(cv, self.cell, ox, oy, self.name)
+        ya, yb = self.pad_centres()
+        x = self.xc
+        cv.via1(ox + x, oy + ya, m1=False)
+        cv.via1(ox + x, oy + yb, m1=False)
+        cv.box("Metal2", ox + x - SW / 2, oy + self.y0, ox + x + SW / 2, oy + ya)
+        cv.box("Metal2", ox + x - SW / 2, oy + yb, ox + x + SW / 2, oy + self.y1)
+
+
+class NpnMacro(Macro):
+    """npn13G2 PCell; C (top Metal1) -> top pin, B (bottom Metal1) and E (Metal2) -> bottom."""
+
+    def __init__(self, layout, dev, unit):
+        Macro.__init__(self)
+        self.kind = "npn"
+        self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
+        self.dev = dev
+        self.nx = int(round(dev.num("nx", 1)))
+        self.cell = pcell(layout, "npn13G2", {"Nx": self.nx})
+        m1 = [dbox(b) for b in cell_shapes(layout, self.cell, "Metal1")]
+        m1.sort(key=lambda b: b[1])
+        self.bbar, self.cbar = m1[0], m1[-1]
+        self.eplate = dbox(cell_shapes(layout, self.cell, "Metal2")[0])
+        bb = dbox(self.cell.bbox())
+        self.bb = bb
+        self.x0, self.x1 = bb[0] - 0.3, bb[2] + 0.3
+        self.y0, self.y1 = bb[1] - 0.3, bb[3] + 0.3
+        self.xc_c = snap((self.cbar[0] + self.cbar[2]) / 2.0)
+        self.x_b = snap(self.bbar[0] + PAD / 2.0)
+        self.x_e = snap(self.eplate[2] - 0.45)
+        self.y_cpad = 2.2
+        self.y_bpad = -2.2
+        self.pins.append(Pin(dev.net("c"), self.xc_c, "top"))
+        self.pins.append(Pin(dev.net("b"), self.x_b, "bot"))
+        self.pins.append(Pin(dev.net("e"), self.x_e, "bot"))
+
+    def draw(self, cv, ox, oy):
+        place_inst(cv, self.cell, ox, oy, self.name)
+        c = self.cbar
+        x = self.xc_c
+        cv.box("Metal1", ox + x - PAD / 2, oy + c[1], ox + x + PAD / 2, oy + self.y_cpad)
+        cv.via1(ox + x, oy + self.y_cpad)
+        cv.box("Metal2", ox + x - SW / 2, oy + self.y_cpad, ox + x + SW / 2, oy + self.y1)
+        b = self.bbar
+        x = self.x_b
+        cv.box("Metal1", ox + x - PAD / 2, oy + self.y_bpad, ox + x + PAD / 2, oy + b[3])
+        cv.via1(ox + x, oy + self.y_bpad)
+        cv.box("Metal2", ox + x - SW / 2, oy + self.y0, ox + x + SW / 2, oy + self.y_bpad)
+        x = self.x_e
+        cv.box("Metal2", ox + x - SW / 2, oy + self.y0, ox + x + SW / 2, oy + self.eplate[1] + 0.01)
+
+
+class CapMacro(Macro):
+    """cap_cmim: PCell; p -> TopMetal1 plate, m -> Metal5 plate; both via stacks to M2 at the bottom."""
+
+    def __init__(self, layout, dev, unit):
+        Macro.__init__(self)
+        self.kind = "cmim"
+        self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
+        self.dev = dev
+        self.cw = dev.num("w") * 1e6
+        self.cl = dev.num("l") * 1e6
+        self.params = {"w": "%gu" % round(self.cw, 4), "l": "%gu" % round(self.cl, 4)}
+        self.cell = pcell(layout, "cmim", self.params)
+        tm = dbox(cell_shapes(layout, self.cell, "TopMetal1")[0])
+        self.tm = tm
+        self.x0, self.x1 = -0.6 - 1.0, self.cw + 0.6 + 1.0
+        self.y_stack = -4.2
+        self.y0 = self.y_stack - 1.3
+        self.y1 = self.cl + 0.6 + 1.0
+        # top-plate tab on the left quarter, bottom-plate tab on the right quarter
+        self.x_top = snap(max(tm[0] + 1.0, self.cw * 0.25))
+        self.x_bot = snap(min(self.cw + 0.6 - 0.6, self.cw * 0.75))
+        if self.x_bot - self.x_top < 3.5:
+            self.x_top = snap(tm[0] + 1.0)
+            self.x_bot = snap(self.x_top + 3.5)
+        self.pins.append(Pin(dev.net("p"), self.x_top, "bot"))
+        self.pins.append(Pin(dev.net("m"), self.x_bot, "bot"))
+
+    def _stack(self, cv, x, y):
+        """Metal5 -> Via4 -> M4 -> Via3 -> M3 -> Via2 -> M2 at (x, y)."""
+        cv.cbox("Via4", x, y, VIA)
+        cv.cbox("Metal4", x, y, 0.5)     # M4.d / M3.d: area >= 0.144 um2
+        cv.cbox("Via3", x, y, VIA)
+        cv.cbox("Metal3", x, y, 0.5)
+        cv.cbox("Via2", x, y, VIA)
+        cv.cbox("Metal2", x, y, PAD)
+
+    def draw(self, cv, ox, oy):
+        place_inst(cv, self.cell, ox, oy, self.name)
+        ys = self.y_stack
+        # bottom plate: Metal5 tab down from the plate to the stack
+        xb = self.x_bot
+        cv.box("Metal5", ox + xb - 0.5, oy + ys - 0.5, ox + xb + 0.5, oy - 0.3)
+        self._stack(cv, ox + xb, oy + ys)
+        cv.box("Metal2", ox + xb - SW / 2, oy + self.y0, ox + xb + SW / 2, oy + ys)
+        # top plate: TopMetal1 tab down out of the cap, TopVia1 to a Metal5 island
+        xt = self.x_top
+        cv.box("TopMetal1", ox + xt - 1.0, oy + ys - 1.0, ox + xt + 1.0, oy + self.tm[1] + 1.0)
+        cv.cbox("TopVia1", ox + xt, oy + ys, 0.42)
+        cv.cbox("Metal5", ox + xt, oy + ys, 1.0)
+        self._stack(cv, ox + xt, oy + ys)
+        cv.box("Metal2", ox + xt - SW / 2, oy + self.y0, ox + xt + SW / 2, oy + ys)
+
+
+class GuardRing(object):
+    """Contacted p+ substrate ring (Activ + pSD + Cont + Metal1) around a row of HBTs."""
+
+    AW = 0.60      # Activ / Metal1 ring width
+    PSD = 0.20     # pSD enclosure of the ring Activ
+    GAP = 1.20     # HBT macro bbox to ring inner edge
+
+    def __init__(self, x0, y0, x1, y1):
+        self.inner = (x0, y0, x1, y1)
+        a = self.AW
+        self.outer = (x0 - a, y0 - a, x1 + a, y1 + a)
+
+    def draw(self, cv):
+        x0, y0, x1, y1 = self.outer
+        a = self.AW
+        ix0, iy0, ix1, iy1 = self.inner
+        for lay in ("Activ", "Metal1"):
+            cv.box(lay, x0, y0, x1, iy0)
+            cv.box(lay, x0, iy1, x1, y1)
+            cv.box(lay, x0, iy0, ix0, iy1)
+            cv.box(lay, ix1, iy0, x1, iy1)
+        p = self.PSD
+        cv.box("pSD", x0 - p, y0 - p, x1 + p, iy0 + p)
+        cv.box("pSD", x0 - p, iy1 - p, x1 + p, y1 + p)
+        cv.box("pSD", x0 - p, iy0 - p, ix0 + p, iy1 + p)
+        cv.box("pSD", ix1 - p, iy0 - p, x1 + p, iy1 + p)
+        # contacts: 0.16 at 0.40 pitch along the ring centre line
+        cs, pitch = 0.16, 0.40
+        cx0, cy0 = x0 + a / 2.0, y0 + a / 2.0
+        cx1, cy1 = x1 - a / 2.0, y1 - a / 2.0
+        n = int((cx1 - cx0) / pitch)
+        step = (cx1 - cx0) / n
+        for i in range(n + 1):
+            x = snap(cx0 + i * step)
+            cv.cbox("Cont", x, cy0, cs)
+            cv.cbox("Cont", x, cy1, cs)
+        n = int((cy1 - cy0) / pitch)
+        step = (cy1 - cy0) / n
+        for i in range(1, n):
+            y = snap(cy0 + i * step)
+            cv.cbox("Cont", cx0, y, cs)
+            cv.cbox("Cont", cx1, y, cs)
+
+
+# ---------------------------------------------------------------- rows and routing
+class Row(object):
+    def __init__(self, kind):
+        self.kind = kind
+        self.macros = []
+        self.ring = None
+        self.y_base = 0.0     # y of the row's bottom edge (macro y0 aligned here)
+        self.height = 0.0
+        self.x_end = 0.0
+        self.extra_pins = []  # (net, abs_x, side, abs_edge_y) pins not in macros (ring)
+
+
+def build_macros(layout, sc):
+    macros = {"npn": [], "nmos": [], "rppd": [], "pmos": [], "cmim": []}
+    for d in sc.devices:
+        m = int(round(d.num("m", 1)))
+        if d.kind == "pmos":
+            macros["pmos"].append(MosMacro(layout, d, True))
+        elif d.kind == "nmos":
+            macros["nmos"].append(MosMacro(layout, d, False))
+        elif d.kind == "rppd":
+            for u in range(m):
+                macros["rppd"].append(RppdMacro(layout, d, u))
+        elif d.kind == "npn":
+            for u in range(m):
+                macros["npn"].append(NpnMacro(layout, d, u))
+        elif d.kind == "cmim":
+            for u in range(m):
+                macros["cmim"].append(CapMacro(layout, d, u))
+    return macros
+
+
+def pack(row, items, x_start, gap=MACRO_GAP, tap_factory=None, tap_every=14.0):
+    """Place macros left to right from x_start, inserting taps every tap_every um."""
+    x = x_start
+    last_tap = None
+    if tap_factory is not None:
+        t = tap_factory()
+        t.ox = x - t.x0
+        row.macros.append(t)
+        x = t.ox + t.x1 + gap
+        last_tap = t.ox
+    for m in items:
+        if tap_factory is not None and (x - m.x0 + m.x1) - last_tap > 2 * tap_every:
+            t = tap_factory()
+            t.ox = x - t.x0
+            row.macros.append(t)
+            x = t.ox + t.x1 + gap
+            last_tap = t.ox
+        m.ox = x - m.x0
+        row.macros.append(m)
+        x = m.ox + m.x1 + gap
+    if tap_factory is not None:
+        t = tap_factory()
+        t.ox = x - t.x0
+        row.macros.append(t)
+        x = t.ox + t.x1 + gap
+    return x
+
+
+def generate(netlist, out, fault=""):
+    sc = spice_parse.parse(netlist)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(sc.name)
+    cv = Canvas(layout, top)
+    macros = build_macros(layout, sc)
+
+    rows = []
+    # --- row 0: HBTs inside the guard ring
+    r = Row("npn")
+    ring_gap = GuardRing.GAP
+    x = GuardRing.AW + ring_gap + 0.3
+    npns = macros["npn"]
+    for i, m in enumerate(npns):
+        m.ox = x - m.x0
+        if fault == "spacing" and i == 1:
+            # pull the second HBT onto the first: emitter-to-emitter spacing cut
+            prev = npns[0]
+            m.ox = prev.ox + (prev.bb[2] - prev.bb[0]) * 0.5
+        r.macros.append(m)
+        x = m.ox + m.x1 + MACRO_GAP
+    rows.append(r)
+    # --- row 1: NMOS (+ p-taps) and poly resistors
+    r = Row("nmos")
+    nm = macros["nmos"]
+    hmax = max([m.wf for m in nm] + [1.0])
+    x = pack(r, nm, 0.0, tap_factory=lambda: TapMacro("ptap", "vss", hmax)) if nm else 0.0
+    r.tgo_span = (0.0, x - MACRO_GAP) if nm else None
+    x += 2.0 if nm else 0.0
+    pack(r, macros["rppd"], x)
+    rows.append(r)
+    # --- row 2: PMOS (+ n-taps) in one NWell
+    r = Row("pmos")
+    pm = macros["pmos"]
+    hmax = max([m.wf for m in pm] + [1.0])
+    if pm:
+        pack(r, pm, 0.0, tap_factory=lambda: TapMacro("ntap", "vdd", hmax))
+    rows.append(r)
+    # --- row 3: MIM caps
+    r = Row("cmim")
+    pack(r, macros["cmim"], 0.0, gap=3.0)
+    rows.append(r)
+    rows = [rw for rw in rows if rw.macros]
+
+    # --- vertical placement: each row gets a bottom and a top channel
+    pins_by_ch = {}
+
+    def ch_nets(ri, side):
+        nets = []
+        for m in rows[ri].macros:
+            for p in m.pins:
+                if p.side == side and p.net not in nets:
+                    nets.append(p.net)
+        for (net, ax, sd) in rows[ri].extra_pins:
+            if sd == side and net not in nets:
+                nets.append(net)
+        return nets
+
+    def track_w(net):
+        return PWR_W if net in POWER else TRK_W
+
+    # guard ring around the HBT row (row 0) becomes part of the row geometry
+    for ri, rw in enumerate(rows):
+        if rw.kind == "npn" and fault != "noguard":
+            ymin = min(m.y0 for m in rw.macros)
+            ymax = max(m.y1 for m in rw.macros)
+            xmin = min(m.ox + m.x0 for m in rw.macros)
+            xmax = max(m.ox + m.x1 for m in rw.macros)
+            # ring coordinates are relative to the row base (filled in below)
+            rw.ring_rel = (xmin - ring_gap, ymin - ring_gap, xmax + ring_gap, ymax + ring_gap)
+            xr = xmin - ring_gap - GuardRing.AW / 2.0
+            rw.extra_pins.append(("vss", snap(xr), "bot"))
+            rw.extra_pins.append(("vss", snap(xmax + ring_gap + GuardRing.AW / 2.0), "bot"))
+        else:
+            rw.ring_rel = None
+
+    y = 0.0
+    channels = []   # dicts: row, side, nets -> track y
+    for ri, rw in enumerate(rows):
+        for side in ("bot", "top"):
+            nets = ch_nets(ri, side)
+            ch = {"row": ri, "side": side, "nets": nets, "y": {}}
+            if side == "bot":
+                yy = y
+                for net in reversed(nets):
+                    w = track_w(net)
+                    ch["y"][net] = yy + w / 2.0
+                    yy += w + TRK_SP
+                if nets:
+                    yy += CH_MARGIN - TRK_SP
+                # row sits above
+                ymin = min(m.y0 for m in rw.macros)
+                ymax = max(m.y1 for m in rw.macros)
+                if rw.ring_rel is not None:
+                    ymin = min(ymin, rw.ring_rel[1] - GuardRing.AW - 0.5)
+                    ymax = max(ymax, rw.ring_rel[3] + GuardRing.AW + 0.5)
+                rw.y_base = yy - ymin     # macro oy so that lowest edge sits at yy
+                rw.y_lo = yy
+                rw.y_hi = rw.y_base + ymax
+                y = rw.y_hi
+            else:
+                yy = y + (CH_MARGIN if nets else 0.0)
+                for net in nets:
+                    w = track_w(net)
+                    ch["y"][net] = yy + w / 2.0
+                    yy += w + TRK_SP
+                y = yy - (TRK_SP if nets else 0.0) + ROW_GAP
+            channels.append(ch)
+
+    for rw in rows:
+        for m in rw.macros:
+            m.oy = rw.y_base
+
+    x_right = 0.0
+    for rw in rows:
+        for m in rw.macros:
+            x_right = max(x_right, m.ox + m.x1)
+        if rw.ring_rel is not None:
+            x_right = max(x_right, rw.ring_rel[2] + GuardRing.AW)
+
+    # --- draw macros, wells, ring
+    for rw in rows:
+        for m in rw.macros:
+            m.draw(cv, m.ox, m.oy)
+        if rw.kind == "pmos":
+            xs = [m.ox + m.x0 for m in rw.macros] + [m.ox + m.x1 for m in rw.macros]
+            ys = [m.oy - 0.62 for m in rw.macros]
+            ye = [m.oy + (m.wf if hasattr(m, "wf") else m.hgt) + 0.62 for m in rw.macros]
+            # NW.e1: >= 0.62 NWell enclosure of the end n-taps (tap Activ is 0.9 inside)
+            cv.box("NWell", min(xs) + 0.2, min(ys), max(xs) - 0.2, max(ye))
+            cv.box("ThickGateOx", min(xs) + 0.2, min(ys), max(xs) - 0.2, max(ye))
+        if rw.kind == "nmos" and getattr(rw, "tgo_span", None):
+            nm = [m for m in rw.macros if m.kind in ("nmos", "ptap")]
+            xs = [m.ox + m.x0 for m in nm] + [m.ox + m.x1 for m in nm]
+            ys = [m.oy - 0.62 for m in nm]
+            ye = [m.oy + (m.wf if hasattr(m, "wf") else m.hgt) + 0.62 for m in nm]
+            cv.box("ThickGateOx", min(xs) + 0.3, min(ys), max(xs) - 0.3, max(ye))
+        if rw.ring_rel is not None:
+            x0, y0, x1, y1 = rw.ring_rel
+            ring = GuardRing(x0, y0 + rw.y_base, x1, y1 + rw.y_base)
+            ring.draw(cv)
+            rw.ring = ring
+            for (net, ax, sd) in rw.extra_pins:
+                yv = ring.outer[1] + GuardRing.AW / 2.0
+                cv.via1(ax, yv, m1=False)
+                cv.box("Metal2", ax - SW / 2, rw.y_lo, ax + SW / 2, yv)
+
+    # --- routing
+    # collect strap endpoints per (channel, net)
+    ch_index = {}
+    for ci, ch in enumerate(channels):
+        ch_index[(ch["row"], ch["side"])] = ci
+    net_pts = {}      # net -> list of (ci, x)
+    for ri, rw in enumerate(rows):
+        pins = []
+        for m in rw.macros:
+            for p in m.pins:
+                pins.append((p.net, m.ox + p.x, p.side, m.edge_y(p.side)))
+        for (net, ax, sd) in rw.extra_pins:
+            pins.append((net, ax, sd, rw.y_lo if sd == "bot" else rw.y_hi))
+        for (net, ax, side, ey) in pins:
+            ci = ch_index[(ri, side)]
+            ty = channels[ci]["y"][net]
+            hw = max(track_w(net) / 2.0, PAD / 2.0)
+            if side == "bot":
+                cv.box("Metal2", ax - SW / 2, ty - hw, ax + SW / 2, ey)
+            else:
+                cv.box("Metal2", ax - SW / 2, ey, ax + SW / 2, ty + hw)
+            cv.cbox("Via2", ax, ty, VIA)
+            net_pts.setdefault(net, []).append((ci, ax))
+
+    # trunks for nets spanning several channels
+    multi = [n for n in net_pts if len(set(ci for ci, _ in net_pts[n])) > 1]
+    multi.sort(key=lambda n: (n not in POWER, n))
+    trunk_x = {}
+    xt = x_right + 2.0
+    for n in multi:
+        w = PWR_TRUNK_W if n in POWER else TRUNK_W
+        trunk_x[n] = xt + w / 2.0
+        xt += w + TRUNK_SP
+    for n, pts in net_pts.items():
+        by_ch = {}
+        for ci, x in pts:
+            by_ch.setdefault(ci, []).append(x)
+        ys = []
+        for ci, xs in by_ch.items():
+            ty = channels[ci]["y"][n]
+            tw = track_w(n)
+            xa = min(xs) - PAD / 2.0 - 0.05
+            xb = max(xs) + PAD / 2.0 + 0.05
+            if n in trunk_x:
+                tw_ = PWR_TRUNK_W if n in POWER else TRUNK_W
+                xb = trunk_x[n] + tw_ / 2.0
+                cv.cbox("Via3", trunk_x[n], ty, VIA)
+                if n in POWER:
+                    cv.cbox("Via3", trunk_x[n], ty, VIA)
+            cv.box("Metal3", xa, ty - tw / 2.0, xb, ty + tw / 2.0)
+            ys.append(ty)
+        if n in trunk_x:
+            tw_ = PWR_TRUNK_W if n in POWER else TRUNK_W
+            hw = max(track_w(n), tw_) / 2.0
+            cv.box("Metal4", trunk_x[n] - tw_ / 2.0, min(ys) - hw, trunk_x[n] + tw_ / 2.0, max(ys) + hw)
+
+    # --- pins: Metal2 label on the first strap of each port net, inside the metal
+    labelled = set()
+    for ri, rw in enumerate(rows):
+        for m in rw.macros:
+            for p in m.pins:
+                if p.net in sc.pins and p.net not in labelled:
+                    ey = m.edge_y(p.side)
+                    ci = ch_index[(ri, p.side)]
+                    ty = channels[ci]["y"][p.net]
+                    cv.text("Metal2.text", p.net, m.ox + p.x, (ey + ty) / 2.0)
+                    labelled.add(p.net)
+    missing = [p for p in sc.pins if p not in labelled]
+    if missing:
+        raise RuntimeError("ports without a device pin: %s" % missing)
+
+    # --- planted faults
+    if fault == "rfshort":
+        rf = [m for m in macros["rppd"] if m.dev.base.upper() == "RF"]
+        if not rf:
+            raise RuntimeError("no RF resistor to short")
+        m = rf[0]
+        cv.box("Metal1", m.ox + m.pad_a[0], m.oy + m.pad_a[1], m.ox + m.pad_a[2], m.oy + m.pad_b[3])
+    layout.cleanup()
+    d = os.path.dirname(out)
+    if d and not os.path.isdir(d):
+        os.makedirs(d)
+    layout.write(out)
+    bb = top.dbbox()
+    return bb
+
+
+def _main():
+    g = globals()
+    netlist = g.get("netlist") or os.environ.get("LNA_NETLIST", "designs/lna_nc/lna_nc.spice")
+    out = g.get("out") or os.environ.get("LNA_GDS", "build/layout/lna_nc.gds")
+    fault = g.get("fault") or ""
+    if fault not in ("", "none", "noguard", "rfshort", "spacing"):
+        raise SystemExit("unknown fault %r" % fault)
+    if fault == "none":
+        fault = ""
+    bb = generate(netlist, out, fault)
+    print("gen_lna: wrote %s  bbox %.2f x %.2f um = %.5f mm2%s" % (
+        out, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6,
+        ("  fault=" + fault) if fault else ""))
+
+
+_main()
