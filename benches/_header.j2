@@ -4,7 +4,6 @@
 .lib {{ f }} {{ s }}
 {%- endfor %}
 .temp {{ corner.temp_c }}
-.options savecurrents=0
 * parameters of the first candidate; later candidates change them with alterparam + reset
 .param {% for k, v in candidates[0].items() %}{{ k }}={{ v }} {% endfor %}
 .include {{ dut_file }}

@@ -7,6 +7,10 @@ CB2 p2 out {{ cblock }}
 .control
 set wr_singlescale
 set wr_vecnames
+{%- if seed is defined %}
+* fixed seed: the same mismatch samples on every run; each reset draws the next sample
+setseed {{ seed }}
+{%- endif %}
 {%- for cand in candidates %}
 {%- set i = loop.index0 %}
 {% include "_cand.j2" %}

@@ -1,0 +1,139 @@
+"""Bench drivers: render a bench for a batch of candidates at one corner, run it, measure it.
+
+Each function runs ONE ngspice process for all candidates and returns one result per candidate
+(a dict of figures, or an ``error`` entry naming the candidate and corner).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure as M
+from .runner import BatchRun, hbt_probes, run_batch
+
+RS = 50.0  #: source / port impedance, ohm
+RL = 50.0  #: load / port impedance, ohm
+CBLOCK = "100p"  #: board DC blocks (bench only; named in the datasheet)
+
+
+@dataclass(frozen=True)
+class Form:
+    """Run lengths of the benches: ``SHORT`` for CI, ``FULL`` for the datasheet."""
+
+    ppd: int            # points per decade, small signal
+    tstep: float        # transient step, s
+    settle: float       # settling time before the Fourier window, s
+    p1db_pins: tuple    # input powers of the compression sweep, dBm
+    twotone_pin: float  # per-tone available power, dBm
+
+
+SHORT = Form(ppd=20, tstep=5e-12, settle=30e-9, p1db_pins=tuple(range(-36, -9, 3)), twotone_pin=-30.0)
+FULL = Form(ppd=60, tstep=2.5e-12, settle=60e-9, p1db_pins=tuple(range(-36, -7, 1)), twotone_pin=-30.0)
+
+
+def _err(run: BatchRun, i: int) -> dict | None:
+    return {"error": run.errors[i]} if i in run.errors else None
+
+
+def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_text=None, **extra):
+    """S-parameters (.sp), NF (.noise vs 4kT0RS), VDD->out transfer (.ac), operating point."""
+    run = run_batch("smallsig", design_dir, corner, cands, Path(workdir) / "smallsig",
+                    netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, ppd=form.ppd,
+                    fstart=1e8, fstop=6e9, **extra)
+    out = []
+    for i in range(len(cands)):
+        e = _err(run, i)
+        if e is None:
+            try:
+                out.append(M.small_signal(run, i, RS))
+            except (OSError, ValueError, KeyError) as exc:
+                e = {"error": f"smallsig candidate {i} at corner '{corner.name}': unreadable output: {exc}"}
+        if e is not None:
+            out.append(e)
+    return out, run
+
+
+def twotone(design_dir, corner, cands, workdir, form: Form = SHORT, f1=2.00e9, f2=2.01e9,
+            netlist_text=None):
+    """Two-tone transient near 2 GHz; IIP3 from coherent ``fourier`` bins on a 10 MHz grid."""
+    fgrid = f2 - f1
+    tstop = form.settle + 1 / fgrid
+    pin = form.twotone_pin
+    run = run_batch("twotone", design_dir, corner, cands, Path(workdir) / "twotone",
+                    netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, pin_dbm=pin,
+                    amp=M.amp_for_dbm(pin, RS), f1=f1, f2=f2, fgrid=fgrid,
+                    nharm=int(round((2 * f2 - f1) / fgrid)) + 2, tstep=form.tstep, tstop=tstop)
+    hb = hbt_probes(netlist_text or (Path(workdir) / "twotone" / "dut.spice").read_text())
+    out = []
+    for i in range(len(cands)):
+        e = _err(run, i)
+        if e:
+            out.append(e)
+            continue
+        try:
+            r = M.iip3(M.fourier_bins(run.section(f"fourier {i}")), fgrid, f1, f2, pin, RL)
+            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
+            out.append(r)
+        except (ValueError, KeyError) as exc:
+            out.append({"error": f"twotone candidate {i} at corner '{corner.name}': {exc}"})
+    return out, run
+
+
+def compression(design_dir, corner, cands, workdir, form: Form = SHORT, f0=2.0e9, netlist_text=None):
+    """Single-tone power sweep at f0; input P1dB by interpolation of the gain drop."""
+    fgrid = f0 / 10  # Fourier window of 10 signal periods
+    pins = list(form.p1db_pins)
+    run = run_batch("p1db", design_dir, corner, cands, Path(workdir) / "p1db",
+                    netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, f0=f0, fgrid=fgrid,
+                    amps=[M.amp_for_dbm(p, RS) for p in pins], nharm=12, tstep=form.tstep,
+                    tstop=form.settle + 1 / fgrid)
+    hb = hbt_probes(netlist_text or (Path(workdir) / "p1db" / "dut.spice").read_text())
+    out = []
+    for i in range(len(cands)):
+        e = _err(run, i)
+        if e:
+            out.append(e)
+            continue
+        try:
+            pouts = [M.dbm(M.fourier_bins(run.section(f"fourier {i} {k}"))[10][1], RL)
+                     for k in range(len(pins))]
+            r = M.p1db(pins, pouts)
+            r["pins"], r["pouts"] = pins, pouts
+            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
+            out.append(r)
+        except (ValueError, KeyError) as exc:
+            out.append({"error": f"p1db candidate {i} at corner '{corner.name}': {exc}"})
+    return out, run
+
+
+def supply_tone(design_dir, corner, cands, workdir, form: Form = SHORT, fsup=0.9e9, fsig=1.0e9,
+                vtone=0.05, pin_dbm=-40.0, netlist_text=None):
+    """Reference 001's bench: 50 mV tone on VDD near 900 MHz with a -40 dBm input tone.
+
+    Returns the output spur at fsup (V peak) and the implied |T_vdd| = spur / vtone.
+    """
+    fgrid = 100e6  # common grid of 0.9 and 1.0 GHz
+    run = run_batch("supply", design_dir, corner, cands, Path(workdir) / "supply",
+                    netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, vtone=vtone, fsup=fsup,
+                    fsig=fsig, pin_dbm=pin_dbm, amp=M.amp_for_dbm(pin_dbm, RS), fgrid=fgrid,
+                    nharm=12, tstep=form.tstep, tstop=form.settle + 1 / fgrid,
+                    vdd_extra=f"sin({corner.vdd} {vtone} {fsup})")
+    hb = hbt_probes(netlist_text or (Path(workdir) / "supply" / "dut.spice").read_text())
+    out = []
+    for i in range(len(cands)):
+        e = _err(run, i)
+        if e:
+            out.append(e)
+            continue
+        try:
+            b = M.fourier_bins(run.section(f"fourier {i}"))
+            spur = b[int(round(fsup / fgrid))][1]
+            sig = b[int(round(fsig / fgrid))][1]
+            r = {"spur_v": spur, "tvdd_tran": spur / vtone, "sig_v": sig, "fsup": fsup}
+            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
+            out.append(r)
+        except (ValueError, KeyError) as exc:
+            out.append({"error": f"supply candidate {i} at corner '{corner.name}': {exc}"})
+    return out, run
