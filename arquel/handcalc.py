@@ -182,6 +182,24 @@ def follower_bias_rejection_db(f_hz: float, r_ohm: float, c_f: float) -> float:
     return -db20(0.5 * h)
 
 
+def supply_to_output(f_hz: float, r_t: float, c_f: float, gm_p2: float, gm_ref: float,
+                     r_b: float, c_g: float, rs: float) -> complex:
+    """VDD-to-output voltage transfer (V/V, complex) of the two uncancelled paths.
+
+    Follower path: VDD -> RC low-pass (``r_t``, ``c_f``) -> Q3 base -> out,
+    halved by 1/gm3 against RL.  P2 path: the PMOS gate node ``pg`` sits on a
+    diode-connected reference (1/``gm_ref``) to VDD, bypassed by ``c_g``, with
+    ``r_b`` to ground; VDD moves P2's Vsg by Z1/(Z1 + r_b), Z1 = (1/gm_ref)||c_g,
+    and P2 (``gm_p2``) drives that into rs/2.  P1's share is injected at Q1's
+    collector and cancels like its noise, so it is left out.  Ohm, F, S, Hz.
+    """
+    w = 2.0 * math.pi * f_hz
+    follower = 0.5 / (1.0 + 1j * w * r_t * c_f)
+    z1 = 1.0 / (gm_ref + 1j * w * c_g)
+    p2 = gm_p2 * z1 / (z1 + r_b) * rs / 2.0
+    return follower + p2
+
+
 @dataclass
 class Sizing:
     """Result of :func:`initial_sizing`; ``values`` maps name -> (value, unit)."""

@@ -55,3 +55,13 @@ def test_cli_bad_spec(tmp_path, capsys):
     (tmp_path / "spec.yaml").write_text("design: [\n")
     assert main(["handcalc", str(tmp_path)]) == 2
     assert "malformed YAML" in capsys.readouterr().err
+
+
+def test_supply_to_output_paths():
+    f, rt, cf = 0.2e9, 2080.0, 1.35e-12
+    follower_only = hc.supply_to_output(f, rt, cf, 0.0, 2.6e-3, 780.0, 1.35e-12, 50.0)
+    assert -20 * __import__("math").log10(abs(follower_only)) == pytest.approx(
+        hc.follower_bias_rejection_db(f, rt, cf), abs=1e-9)
+    # P2's gate not tracking VDD costs rejection: draft bias is ~7 dB worse at 0.2 GHz
+    both = hc.supply_to_output(f, rt, cf, 0.029, 2.6e-3, 780.0, 1.35e-12, 50.0)
+    assert abs(both) > 2 * abs(follower_only)
