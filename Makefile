@@ -13,7 +13,6 @@ all: test
 # Reinstall only when requirements.txt or pyproject.toml change.
 $(VENV_STAMP): requirements.txt pyproject.toml
 	test -x $(VENV)/bin/python || $(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -r requirements.txt
 	$(VENV)/bin/pip install -q -e .
 	touch $@
