@@ -10,27 +10,35 @@
 * bias reference: diode-connected PMOS unit + rppd to vss; gate held to vdd at RF by a MIM cap
 XPB pg pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m=1
 XRB pg vss vss rppd w=1u l={{ v('rb_l') }} b=0 m=1
-XCG pg vdd cap_cmim w=30u l=30u
+* RC filter to the mirror gates: keeps their Vsg steady when vdd moves (supply rejection) and
+* filters the reference's noise out of P1/P2
+XRG pg pgm vss rppd w=1u l=40u b=0 m=1
+XCG pgm vdd cap_cmim w=30u l=30u
 * stage 1: shunt-feedback common emitter, PMOS current-source load
 XQ1 x in vss vss npn13G2 Nx={{ v('nx1') }}
-XP1 x pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp1') }}
+XP1 x pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp1') }}
 XRF x in vss rppd w={{ v('rf_w') }} l={{ v('rf_l') }} b=0 m=1
 * high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd
 XCHP x b3 cap_cmim w=30u l=30u
-XRT vdd m vss rppd w=1u l=8u b=0 m=1
-XCF m vss cap_cmim w=30u l=30u
+XRT vdd m vss rppd w=1u l=16u b=0 m=1
+XCF m vss cap_cmim w=40u l=40u
 XRH m b3 vss rppd w=1u l=20u b=0 m=1
-XQ3 vdd b3 out vss npn13G2 Nx={{ v('nx3') }}
+* collector resistor keeps Q3's collector-substrate voltage below 1.5 V with ripple on vdd
+XRC3 vdd c3 vss rppd w=2u l={{ v('rc3_l') }} b=0 m=1
+XQ3 c3 b3 e3 vss npn13G2 Nx={{ v('nx3') }}
+* emitter resistor: lets Q3 run at a higher current (output swing, P1dB) while 1/gm3 + RE stays
+* near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
+XRE e3 out vss rppd w={{ v('re_w') }} l=0.5u b=0 m=1
 * cancelling common-emitter stage (fixed part, two devices since Nx <= 10) and its PMOS source
 XQ2A out in vss vss npn13G2 Nx={{ v('nx2a') }}
 XQ2B out in vss vss npn13G2 Nx={{ v('nx2b') }}
-XP2 out pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp2') }}
+XP2 out pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp2') }}
 * 3-bit binary-weighted trim on Q2 and P2: bit k adds an HBT leg of Nx=2^k (emitter switch)
 * and a PMOS leg of 2^k units (series switch), so each leg pair adds to Q2 and P2 together.
 {%- for k in range(3) %}
 XQT{{k}} out in e{{k}} vss npn13G2 Nx={{ 2**k }}
 XNT{{k}} e{{k}} trim{{k}} vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m={{ 2**k }}
-XPT{{k}} d{{k}} pg vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ 2**k }}
+XPT{{k}} d{{k}} pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ 2**k }}
 XST{{k}} out tb{{k}} d{{k}} vdd sg13_hv_pmos w=10u l=0.45u ng=1 m={{ 2**k }}
 XIN{{k}} tb{{k}} trim{{k}} vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP{{k}} tb{{k}} trim{{k}} vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
