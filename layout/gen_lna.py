@@ -59,6 +59,9 @@ CH_MARGIN = 0.80    # macro edge to first track edge
 ROW_GAP = 1.20      # between a channel and the next one
 MACRO_GAP = 1.00    # between macros in a row
 POWER = ("vdd", "vss")
+ROW_WIDTH = 0.0     # um; 0 = automatic (width of the HBT row)
+MAX_FINGERS = 16    # fingers per MOS PCell (keeps every P+ point near an n-tap, LU.a)
+FAULT_OVERLAP = 1.5  # um of PCell bbox overlap between two HBTs for fault=spacing (Act.b)
 
 
 def um(v):
@@ -156,7 +159,7 @@ def dbox(b):
 
 def place_inst(cv, cell, x, y, name):
     inst = cv.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
-    inst.set_property("name", name)
+    inst.set_property(1, name)   # GDS PROPATTR 1 = instance name (guard check)
     return inst
 
 
@@ -168,15 +171,14 @@ class MosMacro(Macro):
     Gates                 -> GatPoly bar above the Activ, contact right of it -> pin at top.
     """
 
-    def __init__(self, layout, dev, pmos):
+    def __init__(self, layout, dev, pmos, m, unit=0):
         Macro.__init__(self)
         self.kind = "pmos" if pmos else "nmos"
-        self.name = dev.base
+        self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
         self.dev = dev
         w = dev.num("w")
         l = dev.num("l")
         ng = int(round(dev.num("ng", 1)))
-        m = int(round(dev.num("m", 1)))
         self.params = {"w": "%gu" % round(w * m * 1e6, 4), "l": "%gu" % round(l * 1e6, 4),
                        "ng": ng * m}
         self.cell = pcell(layout, "pmosHV" if pmos else "nmosHV", self.params)
@@ -275,7 +277,9 @@ class TapMacro(Macro):
 
 
 class RppdMacro(Macro):
-    """rppd: one PCell per unit (m units side by side); a -> bottom, b -> top."""
+    """rppd: one PCell per unit (m units side by side), turned by 90 degrees so that a long
+    resistor costs row width, not row height. a -> right pad, strap down; b -> left pad,
+    strap up."""
 
     def __init__(self, layout, dev, unit):
         Macro.__init__(self)
@@ -286,29 +290,30 @@ class RppdMacro(Macro):
                        "l": "%gu" % round(dev.num("l") * 1e6, 4),
                        "b": int(round(dev.num("b", 0)))}
         self.cell = pcell(layout, "rppd", self.params)
-        pads = [dbox(b) for b in cell_shapes(layout, self.cell, "Metal1")]
-        pads.sort(key=lambda b: b[1])
-        self.pad_a, self.pad_b = pads[0], pads[-1]
-        bb = dbox(self.cell.bbox())
-        self.x0, self.x1 = bb[0] - 0.4, bb[2] + 0.4
+        self.rot = pya.DTrans(pya.DTrans.R90)
+        pads = []
+        for b in cell_shapes(layout, self.cell, "Metal1"):
+            pads.append((b.bottom, dbox(b.to_dtype(0.001).transformed(self.rot).to_itype(0.001))))
+        pads.sort(key=lambda t: t[0])
+        self.pad_a, self.pad_b = pads[0][1], pads[-1][1]
+        bb = dbox(self.cell.bbox().to_dtype(0.001).transformed(self.rot).to_itype(0.001))
+        self.x0, self.x1 = bb[0] - 0.5, bb[2] + 0.5
         self.y0, self.y1 = bb[1] - 0.6, bb[3] + 0.6
-        self.xc = snap((self.pad_a[0] + self.pad_a[2]) / 2.0)
-        self.pins.append(Pin(dev.net("a"), self.xc, "bot"))
-        self.pins.append(Pin(dev.net("b"), self.xc, "top"))
-
-    def pad_centres(self):
-        ya = (self.pad_a[1] + self.pad_a[3]) / 2.0
-        yb = (self.pad_b[1] + self.pad_b[3]) / 2.0
-        return ya, yb
+        self.xa = snap((self.pad_a[0] + self.pad_a[2]) / 2.0)
+        self.xb = snap((self.pad_b[0] + self.pad_b[2]) / 2.0)
+        self.yc = snap((self.pad_a[1] + self.pad_a[3]) / 2.0)
+        self.pins.append(Pin(dev.net("a"), self.xa, "bot"))
+        self.pins.append(Pin(dev.net("b"), self.xb, "top"))
 
     def draw(self, cv, ox, oy):
-        place_inst(cv, self.cell, ox, oy, self.name)
-        ya, yb = self.pad_centres()
-        x = self.xc
-        cv.via1(ox + x, oy + ya, m1=False)
-        cv.via1(ox + x, oy + yb, m1=False)
-        cv.box("Metal2", ox + x - SW / 2, oy + self.y0, ox + x + SW / 2, oy + ya)
-        cv.box("Metal2", ox + x - SW / 2, oy + yb, ox + x + SW / 2, oy + self.y1)
+        inst = cv.cell.insert(pya.CellInstArray(self.cell.cell_index(),
+                                                pya.Trans(pya.Trans.R90, um(ox), um(oy))))
+        inst.set_property(1, self.name)
+        y = self.yc
+        cv.via1(ox + self.xa, oy + y, m1=False)
+        cv.via1(ox + self.xb, oy + y, m1=False)
+        cv.box("Metal2", ox + self.xa - SW / 2, oy + self.y0, ox + self.xa + SW / 2, oy + y)
+        cv.box("Metal2", ox + self.xb - SW / 2, oy + y, ox + self.xb + SW / 2, oy + self.y1)
 
 
 class NpnMacro(Macro):
@@ -467,10 +472,16 @@ def build_macros(layout, sc):
     macros = {"npn": [], "nmos": [], "rppd": [], "pmos": [], "cmim": []}
     for d in sc.devices:
         m = int(round(d.num("m", 1)))
-        if d.kind == "pmos":
-            macros["pmos"].append(MosMacro(layout, d, True))
-        elif d.kind == "nmos":
-            macros["nmos"].append(MosMacro(layout, d, False))
+        if d.kind in ("pmos", "nmos"):
+            # m units as one PCell with ng*m fingers, split so no block exceeds MAX_FINGERS
+            ng = int(round(d.num("ng", 1)))
+            per = max(1, MAX_FINGERS // ng)
+            left, u = m, 0
+            while left > 0:
+                k = min(per, left)
+                macros[d.kind].append(MosMacro(layout, d, d.kind == "pmos", k, u))
+                left -= k
+                u += 1
         elif d.kind == "rppd":
             for u in range(m):
                 macros["rppd"].append(RppdMacro(layout, d, u))
@@ -483,32 +494,49 @@ def build_macros(layout, sc):
     return macros
 
 
-def pack(row, items, x_start, gap=MACRO_GAP, tap_factory=None, tap_every=14.0):
-    """Place macros left to right from x_start, inserting taps every tap_every um."""
-    x = x_start
-    last_tap = None
-    if tap_factory is not None:
-        t = tap_factory()
-        t.ox = x - t.x0
-        row.macros.append(t)
-        x = t.ox + t.x1 + gap
-        last_tap = t.ox
-    for m in items:
-        if tap_factory is not None and (x - m.x0 + m.x1) - last_tap > 2 * tap_every:
-            t = tap_factory()
-            t.ox = x - t.x0
-            row.macros.append(t)
-            x = t.ox + t.x1 + gap
-            last_tap = t.ox
+def pack_rows(kind, items, width, gap=MACRO_GAP, tap_factory=None, tap_every=14.0):
+    """Pack macros left to right into rows no wider than `width` (a macro wider than that
+    gets a row of its own). With tap_factory every row starts and ends with a tap and gets
+    one wherever the next macro would end more than 2*tap_every um after the last tap."""
+    rows = []
+    r = None
+    x = last_tap = 0.0
+
+    def add(m):
         m.ox = x - m.x0
-        row.macros.append(m)
-        x = m.ox + m.x1 + gap
-    if tap_factory is not None:
-        t = tap_factory()
-        t.ox = x - t.x0
-        row.macros.append(t)
-        x = t.ox + t.x1 + gap
-    return x
+        r.macros.append(m)
+        return m.ox + m.x1 + gap
+
+    def new_row():
+        rr = Row(kind)
+        rows.append(rr)
+        return rr
+
+    for m in items:
+        need = m.x1 - m.x0
+        if r is not None and x + need > width:
+            if tap_factory is not None:
+                x = add(tap_factory())
+            r = None
+        if r is None:
+            r = new_row()
+            x = 0.0
+            if tap_factory is not None:
+                t = tap_factory()
+                x = add(t)
+                last_tap = t.ox
+        if tap_factory is not None and (x + need) - last_tap > 2 * tap_every:
+            t = tap_factory()
+            x = add(t)
+            last_tap = t.ox
+        x = add(m)
+    if r is not None and tap_factory is not None:
+        add(tap_factory())
+    return rows
+
+
+def row_width(rw):
+    return max(m.ox + m.x1 for m in rw.macros) - min(m.ox + m.x0 for m in rw.macros)
 
 
 def generate(netlist, out, fault=""):
@@ -520,7 +548,7 @@ def generate(netlist, out, fault=""):
     macros = build_macros(layout, sc)
 
     rows = []
-    # --- row 0: HBTs inside the guard ring
+    # --- HBTs in one row inside the guard ring
     r = Row("npn")
     ring_gap = GuardRing.GAP
     x = GuardRing.AW + ring_gap + 0.3
@@ -528,32 +556,24 @@ def generate(netlist, out, fault=""):
     for i, m in enumerate(npns):
         m.ox = x - m.x0
         if fault == "spacing" and i == 1:
-            # pull the second HBT onto the first: emitter-to-emitter spacing cut
+            # push the second HBT into the first one's keep-out (emitter spacing cut)
             prev = npns[0]
-            m.ox = prev.ox + (prev.bb[2] - prev.bb[0]) * 0.5
+            m.ox = prev.ox + prev.bb[2] - m.bb[0] - FAULT_OVERLAP
         r.macros.append(m)
         x = m.ox + m.x1 + MACRO_GAP
-    rows.append(r)
-    # --- row 1: NMOS (+ p-taps) and poly resistors
-    r = Row("nmos")
+    if npns:
+        rows.append(r)
+    # row width target: the HBT row, or the widest macro, or ROW_WIDTH if given
+    width = ROW_WIDTH or max([x + ring_gap + GuardRing.AW] +
+                             [m.x1 - m.x0 for k in macros for m in macros[k]] + [60.0])
     nm = macros["nmos"]
     hmax = max([m.wf for m in nm] + [1.0])
-    x = pack(r, nm, 0.0, tap_factory=lambda: TapMacro("ptap", "vss", hmax)) if nm else 0.0
-    r.tgo_span = (0.0, x - MACRO_GAP) if nm else None
-    x += 2.0 if nm else 0.0
-    pack(r, macros["rppd"], x)
-    rows.append(r)
-    # --- row 2: PMOS (+ n-taps) in one NWell
-    r = Row("pmos")
+    rows += pack_rows("nmos", nm, width, tap_factory=lambda: TapMacro("ptap", "vss", hmax))
+    rows += pack_rows("rppd", macros["rppd"], width)
     pm = macros["pmos"]
     hmax = max([m.wf for m in pm] + [1.0])
-    if pm:
-        pack(r, pm, 0.0, tap_factory=lambda: TapMacro("ntap", "vdd", hmax))
-    rows.append(r)
-    # --- row 3: MIM caps
-    r = Row("cmim")
-    pack(r, macros["cmim"], 0.0, gap=3.0)
-    rows.append(r)
+    rows += pack_rows("pmos", pm, width, tap_factory=lambda: TapMacro("ntap", "vdd", hmax))
+    rows += pack_rows("cmim", macros["cmim"], width, gap=3.0)
     rows = [rw for rw in rows if rw.macros]
 
     # --- vertical placement: each row gets a bottom and a top channel
@@ -643,7 +663,7 @@ def generate(netlist, out, fault=""):
             # NW.e1: >= 0.62 NWell enclosure of the end n-taps (tap Activ is 0.9 inside)
             cv.box("NWell", min(xs) + 0.2, min(ys), max(xs) - 0.2, max(ye))
             cv.box("ThickGateOx", min(xs) + 0.2, min(ys), max(xs) - 0.2, max(ye))
-        if rw.kind == "nmos" and getattr(rw, "tgo_span", None):
+        if rw.kind == "nmos":
             nm = [m for m in rw.macros if m.kind in ("nmos", "ptap")]
             xs = [m.ox + m.x0 for m in nm] + [m.ox + m.x1 for m in nm]
             ys = [m.oy - 0.62 for m in nm]
@@ -736,7 +756,8 @@ def generate(netlist, out, fault=""):
         if not rf:
             raise RuntimeError("no RF resistor to short")
         m = rf[0]
-        cv.box("Metal1", m.ox + m.pad_a[0], m.oy + m.pad_a[1], m.ox + m.pad_a[2], m.oy + m.pad_b[3])
+        pa, pb = m.pad_a, m.pad_b
+        cv.box("Metal1", m.ox + min(pa[0], pb[0]), m.oy + pa[1], m.ox + max(pa[2], pb[2]), m.oy + pa[3])
     layout.cleanup()
     d = os.path.dirname(out)
     if d and not os.path.isdir(d):
@@ -751,6 +772,11 @@ def _main():
     netlist = g.get("netlist") or os.environ.get("LNA_NETLIST", "designs/lna_nc/lna_nc.spice")
     out = g.get("out") or os.environ.get("LNA_GDS", "build/layout/lna_nc.gds")
     fault = g.get("fault") or ""
+    global FAULT_OVERLAP, ROW_WIDTH
+    if g.get("width"):
+        ROW_WIDTH = float(g.get("width"))
+    if g.get("overlap"):
+        FAULT_OVERLAP = float(g.get("overlap"))
     if fault not in ("", "none", "noguard", "rfshort", "spacing"):
         raise SystemExit("unknown fault %r" % fault)
     if fault == "none":

@@ -1,0 +1,63 @@
+# Layout of lna_nc: GDS from the sized netlist, kit DRC/LVS, guard-ring and area checks.
+# Included by the top Makefile (-include mk/*.mk). Every target exits non-zero on failure.
+#   make layout      GDS + PNG + area report (build/layout/area.txt)
+#   make drc         kit full DRC (extra rules on, density off); fails on any marker
+#   make lvs         kit LVS (deep); fails unless "Congratulations! Netlists match."
+#   make guardcheck  contacted p+ guard ring around Q1/Q2 on vss (our own check)
+#   make area        bounding box <= LNA_AREA_MM2
+#   make signoff     all of the above
+
+KLAYOUT       ?= klayout
+EDA_PYTHON    ?= /opt/eda/bin/python
+KIT_KLAYOUT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KL            := KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz
+LNA_NETLIST   ?= designs/lna_nc/lna_nc.spice
+LAYOUT_BUILD  ?= build/layout
+LNA_GDS       := $(LAYOUT_BUILD)/lna_nc.gds
+LNA_CDL       := $(LAYOUT_BUILD)/lna_nc.cdl
+LNA_PNG       ?= designs/lna_nc/layout.png
+LNA_AREA_MM2  ?= 0.04
+DRC_DIR       ?= build/drc
+LVS_DIR       ?= build/lvs
+LAYOUT_NPROC  ?= $(shell nproc 2>/dev/null || echo 1)
+LAYOUT_SRC    := layout/gen_lna.py layout/spice_parse.py
+
+.PHONY: layout drc lvs guardcheck area signoff
+
+$(LNA_GDS): $(LNA_NETLIST) $(LAYOUT_SRC)
+	@mkdir -p $(LAYOUT_BUILD)
+	$(KL) -r layout/gen_lna.py -rd netlist=$(LNA_NETLIST) -rd out=$@
+
+$(LNA_CDL): $(LNA_NETLIST) layout/write_cdl.py layout/spice_parse.py
+	@mkdir -p $(LAYOUT_BUILD)
+	python3 layout/write_cdl.py $(LNA_NETLIST) $@
+
+$(LNA_PNG): $(LNA_GDS) layout/render_png.py
+	$(KL) -r layout/render_png.py -rd gds=$(LNA_GDS) -rd png=$@
+
+layout: $(LNA_GDS) $(LNA_PNG)
+	@$(KL) -r layout/area.py -rd gds=$(LNA_GDS) -rd limit=$(LNA_AREA_MM2) -rd out=$(LAYOUT_BUILD)/area.txt
+
+area: $(LNA_GDS)
+	@$(KL) -r layout/area.py -rd gds=$(LNA_GDS) -rd limit=$(LNA_AREA_MM2) -rd out=$(LAYOUT_BUILD)/area.txt -rd check=1
+
+drc: $(LNA_GDS)
+	@rm -rf $(DRC_DIR) && mkdir -p $(DRC_DIR)
+	-$(EDA_PYTHON) $(KIT_KLAYOUT)/tech/drc/run_drc.py --path=$(LNA_GDS) --topcell=lna_nc \
+	  --run_dir=$(DRC_DIR) --no_density --mp=$(LAYOUT_NPROC) > $(DRC_DIR)/run_drc.log 2>&1
+	@python3 layout/lyrdb_count.py $(DRC_DIR)/*_full.lyrdb
+
+lvs: $(LNA_GDS) $(LNA_CDL)
+	@rm -rf $(LVS_DIR) && mkdir -p $(LVS_DIR)
+	-$(EDA_PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$(LNA_GDS) --netlist=$(LNA_CDL) \
+	  --topcell=lna_nc --run_dir=$(LVS_DIR) --run_mode=deep > $(LVS_DIR)/run_lvs.log 2>&1
+	@if grep -q "Congratulations! Netlists match." $(LVS_DIR)/run_lvs.log; then \
+	  echo "LVS: Congratulations! Netlists match. (log $(LVS_DIR)/run_lvs.log)"; \
+	else echo "LVS: FAIL, netlists do not match (log $(LVS_DIR)/run_lvs.log)"; \
+	  grep -iE "error|mismatch" $(LVS_DIR)/run_lvs.log | tail -5; exit 1; fi
+
+guardcheck: $(LNA_GDS)
+	$(KL) -r layout/guard_check.py -rd gds=$(LNA_GDS) -rd topcell=lna_nc -rd net=vss \
+	  -rd report=$(LAYOUT_BUILD)/guard.txt
+
+signoff: layout drc lvs guardcheck area
