@@ -15,6 +15,7 @@ a column on the right. Pins are text labels on Metal2 (10/25).
 
 Faults (for the tests, never for sign-off):
   noguard  leave out the HBT guard ring
+  ringgap  cut a 1 um gap through the guard ring (ring no longer closed)
   rfshort  short the RF feedback resistor with a Metal1 shape
   spacing  pull two HBTs together so their emitters violate spacing rules
 """
@@ -751,6 +752,18 @@ def generate(netlist, out, fault=""):
         raise RuntimeError("ports without a device pin: %s" % missing)
 
     # --- planted faults
+    if fault == "ringgap":
+        # cut a 1 um gap through the top side of the guard ring, between the first two HBTs
+        rw = [rw for rw in rows if rw.ring is not None][0]
+        a, b = rw.macros[0], rw.macros[min(1, len(rw.macros) - 1)]
+        xg = (a.ox + a.x1 + b.ox + b.x0) / 2.0 if b is not a else a.ox + a.x1 + 0.5
+        o = rw.ring.outer
+        cut = pya.Region(pya.Box(um(xg - 0.5), um(o[3] - GuardRing.AW - 0.5), um(xg + 0.5), um(o[3] + 0.5)))
+        for lay in ("Activ", "pSD", "Cont", "Metal1"):
+            sh = top.shapes(cv.li[lay])
+            reg = pya.Region(sh)
+            sh.clear()
+            sh.insert(reg - cut)
     if fault == "rfshort":
         rf = [m for m in macros["rppd"] if m.dev.base.upper() == "RF"]
         if not rf:
@@ -777,7 +790,7 @@ def _main():
         ROW_WIDTH = float(g.get("width"))
     if g.get("overlap"):
         FAULT_OVERLAP = float(g.get("overlap"))
-    if fault not in ("", "none", "noguard", "rfshort", "spacing"):
+    if fault not in ("", "none", "noguard", "ringgap", "rfshort", "spacing"):
         raise SystemExit("unknown fault %r" % fault)
     if fault == "none":
         fault = ""
