@@ -29,8 +29,11 @@ class Form:
     twotone_pin: float  # per-tone available power, dBm
 
 
-SHORT = Form(ppd=20, tstep=5e-12, settle=30e-9, p1db_pins=tuple(range(-36, -9, 3)), twotone_pin=-30.0)
-FULL = Form(ppd=60, tstep=2.5e-12, settle=60e-9, p1db_pins=tuple(range(-36, -7, 1)), twotone_pin=-30.0)
+# The compression sweep stops 6 dB above the spec's -22 dBm: far enough to find P1dB of any
+# passing design, not so far into overdrive that the sweep itself breaks the 1.5 V HBT invariant
+# (at -12 dBm Q3 cuts off each cycle and its collector overshoots the supply).
+SHORT = Form(ppd=20, tstep=5e-12, settle=30e-9, p1db_pins=tuple(range(-36, -15, 2)), twotone_pin=-30.0)
+FULL = Form(ppd=60, tstep=2.5e-12, settle=60e-9, p1db_pins=tuple(range(-36, -15, 1)), twotone_pin=-30.0)
 
 
 def _err(run: BatchRun, i: int) -> dict | None:

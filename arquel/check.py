@@ -51,12 +51,9 @@ def layout_area_mm2(root: Path = ROOT) -> float | None:
     p = root / "build" / "layout" / "area.txt"
     if not p.exists():
         return None
-    for tok in p.read_text().replace("=", " ").split():
-        try:
-            return float(tok)
-        except ValueError:
-            continue
-    return None
+    import re
+    m = re.search(r"=\s*([\d.]+)\s*mm2", p.read_text())
+    return float(m.group(1)) if m else None
 
 
 def figures(ss: M.SmallSignal, spec) -> dict[str, float]:
@@ -173,6 +170,22 @@ def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--source", choices=("schematic", "pex"), default="schematic")
     p.add_argument("--json", type=Path, default=None, help="also write the table and figures as JSON")
     p.add_argument("--build", type=Path, default=ROOT / "build" / "check")
+    p.add_argument("--netlist", type=Path, default=None,
+                   help="check this concrete lna_nc netlist instead of the sized template")
+    p.add_argument("--small-only", action="store_true",
+                   help="small-signal benches only (no transients): S, NF, supply transfer, DC")
+
+
+def write_touchstone(ss: M.SmallSignal, path: Path, title: str, z0: float = 50.0) -> Path:
+    """Write the S-parameters as Touchstone v1 (.s2p, Hz, real/imaginary, 50 ohm)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w") as fh:
+        fh.write(f"! {title}\n! written by arquel check\n# HZ S RI R {z0:g}\n")
+        for f, s in zip(ss.freq, ss.s):
+            # Touchstone 2-port order: S11 S21 S12 S22
+            vals = (s[0, 0], s[1, 0], s[0, 1], s[1, 1])
+            fh.write(f"{f:.6e} " + " ".join(f"{v.real:.8e} {v.imag:.8e}" for v in vals) + "\n")
+    return path
 
 
 def pex_netlist(root: Path = ROOT) -> str:
@@ -192,13 +205,18 @@ def run(args: argparse.Namespace) -> int:
         form = B.SHORT if args.short else B.FULL
         codes = trim_codes(design)
         netlist = pex_netlist() if args.source == "pex" else None
+        if args.netlist is not None:
+            netlist = args.netlist.read_text()
         results = []
         t0 = time.time()
         for k, c in enumerate(corners):
             code = args.code if args.code is not None else codes.get((c.name, float(c.temp_c)), NOMINAL_CODE)
             code_bits(code)
-            results.append(evaluate(design, c, code, form, args.build / args.source / c.name,
-                                    netlist_text=netlist))
+            res = evaluate(design, c, code, form, args.build / args.source / c.name,
+                           netlist_text=netlist, large_signal=not args.small_only)
+            write_touchstone(res["ss"], args.build / args.source / c.name / f"{design.name}.s2p",
+                             f"{design.name} {args.source} corner {c.name} code {code}")
+            results.append(res)
             el = time.time() - t0
             eta = el / (k + 1) * (len(corners) - k - 1)
             print(f"[check] corner {c.name:6s} code {code} done  ({el:5.1f} s, ETA {eta:5.1f} s)",

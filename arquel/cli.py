@@ -32,8 +32,18 @@ def _handcalc_run(args: argparse.Namespace) -> int:
     return 0
 
 
+def _lazy(module: str, attr: str):
+    """Import a subcommand's module only when it runs (keeps `arquel handcalc` light)."""
+    def call(x):
+        import importlib
+        return getattr(importlib.import_module(f"arquel.{module}"), attr)(x)
+    return call
+
+
 COMMANDS: dict[str, tuple[str, AddArgs, Run]] = {
     "handcalc": ("print the first-order hand sizing of a design", _handcalc_args, _handcalc_run),
+    "check": ("run the benches at corners and hold every row against the frozen spec",
+              _lazy("check", "add_args"), _lazy("check", "run")),
 }
 
 

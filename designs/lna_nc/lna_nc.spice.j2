@@ -25,6 +25,8 @@ XCF m vss cap_cmim w=40u l=40u
 XRH m b3 vss rppd w=1u l=20u b=0 m=1
 * collector resistor keeps Q3's collector-substrate voltage below 1.5 V with ripple on vdd
 XRC3 vdd c3 vss rppd w=2u l={{ v('rc3_l') }} b=0 m=1
+* collector bypass: when a large signal cuts Q3 off, c3 cannot overshoot the supply through Cbc
+XCC3 c3 vss cap_cmim w=30u l=30u
 XQ3 c3 b3 e3 vss npn13G2 Nx={{ v('nx3') }}
 * emitter resistor: lets Q3 run at a higher current (output swing, P1dB) while 1/gm3 + RE stays
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node

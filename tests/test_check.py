@@ -1,0 +1,76 @@
+"""`arquel check`: the sized LNA meets every frozen row at typ and the extreme corners (short
+benches, CI form) plus a fixed-seed mismatch run; planted faults make it exit 2."""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "lna_nc"
+
+
+def arquel(*args: str, cwd: Path = ROOT) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "arquel.cli", *args], cwd=cwd,
+                          capture_output=True, text=True)
+
+
+def _fault(tmp_path: Path, name: str, edit) -> Path:
+    text = (DESIGN / "lna_nc.spice").read_text()
+    bad = edit(text)
+    assert bad != text, f"fault {name} did not change the netlist"
+    p = tmp_path / f"{name}.spice"
+    p.write_text(bad)
+    return p
+
+
+def test_check_ci_corners_and_mc(tmp_path):
+    """The CI gate: every row at typ, slow and fast plus 20 MC samples; exit 0."""
+    js = tmp_path / "check.json"
+    r = arquel("check", str(DESIGN), "--corners", "typ,slow,fast", "--short", "--mc", "20",
+               "--seed", "1", "--json", str(js), "--build", str(tmp_path / "b"))
+    print(r.stdout, r.stderr)
+    assert r.returncode == 0, r.stdout + r.stderr
+    data = json.loads(js.read_text())
+    rows = {(x["row"], x["corner"]) for x in data["rows"]}
+    for row in ("supply_current", "s21", "nf", "s11", "s22", "iip3", "p1db_in", "supply_rejection"):
+        for c in ("typ", "slow", "fast"):
+            assert (row, c) in rows
+    # every printed row shows the brief's figure beside the limit
+    assert ">= 15 dB over 0.2-4 GHz" in r.stdout and "<= 3.5 dB over 0.5-4 GHz" in r.stdout
+    assert data["mc"]["n"] == 20 and data["mc"]["yield"] == 1.0
+    assert not data["violations"]
+
+
+@pytest.mark.parametrize("name,edit,row", [
+    # halving RF (l 2.5u -> 1.25u): gain falls below 15 dB
+    ("rf_halved", lambda t: re.sub(r"(XRF x in vss rppd w=\S+ l=)(\d+(?:\.\d+)?)u",
+                                   lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u", t), "s21"),
+    # deleting the cancelling device Q2B: cancellation and gain break
+    ("q2b_deleted", lambda t: re.sub(r"^XQ2B .*\n", "", t, flags=re.M), None),
+    # Q2 multiplicity halved (planted fault 1 of the brief): NF crosses its limit
+    ("q2_halved", lambda t: re.sub(r"^(XQ2[AB] .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}",
+                                   t, flags=re.M), "nf"),
+])
+def test_planted_netlist_faults_exit_2(tmp_path, name, edit, row):
+    bad = _fault(tmp_path, name, edit)
+    r = arquel("check", str(DESIGN), "--corners", "typ", "--short", "--small-only",
+               "--netlist", str(bad), "--build", str(tmp_path / "b"))
+    assert r.returncode == 2, r.stdout + r.stderr
+    if row:
+        assert re.search(rf"^{row}\s.*FAIL$", r.stdout, re.M), r.stdout
+
+
+def test_unknown_corner_is_an_error_naming_the_file(tmp_path):
+    r = arquel("check", str(DESIGN), "--corners", "typ,nonesuch", "--short", "--build", str(tmp_path))
+    assert r.returncode == 1
+    assert "corners.yaml" in r.stderr and "nonesuch" in r.stderr
+
+
+def test_bad_trim_code_is_an_error(tmp_path):
+    r = arquel("check", str(DESIGN), "--corners", "typ", "--code", "9", "--build", str(tmp_path))
+    assert r.returncode == 1 and "0..7" in r.stderr
