@@ -361,7 +361,13 @@ class NpnMacro(Macro):
 
 
 class CapMacro(Macro):
-    """cap_cmim: PCell; p -> TopMetal1 plate, m -> Metal5 plate; both via stacks to M2 at the bottom."""
+    """cap_cmim PCell; p -> TopMetal1 plate, m -> Metal5 plate; both reach Metal2 pins at the
+    bottom through via stacks: the Metal5 plate by a Metal5 tab (stack at Y_BOT), the TopMetal1
+    plate by a TopMetal1 tab, TopVia1 onto a Metal5 island further down (stack at Y_TOP)."""
+
+    Y_BOT = -2.2
+    Y_TOP = -4.7
+    TAB = 1.7           # TopMetal1 tab width (TM1.a >= 1.64)
 
     def __init__(self, layout, dev, unit):
         Macro.__init__(self)
@@ -374,16 +380,20 @@ class CapMacro(Macro):
         self.cell = pcell(layout, "cmim", self.params)
         tm = dbox(cell_shapes(layout, self.cell, "TopMetal1")[0])
         self.tm = tm
-        self.x0, self.x1 = -0.6 - 1.0, self.cw + 0.6 + 1.0
-        self.y_stack = -4.2
-        self.y0 = self.y_stack - 1.3
-        self.y1 = self.cl + 0.6 + 1.0
-        # top-plate tab on the left quarter, bottom-plate tab on the right quarter
-        self.x_top = snap(max(tm[0] + 1.0, self.cw * 0.25))
-        self.x_bot = snap(min(self.cw + 0.6 - 0.6, self.cw * 0.75))
-        if self.x_bot - self.x_top < 3.5:
-            self.x_top = snap(tm[0] + 1.0)
-            self.x_bot = snap(self.x_top + 3.5)
+        t = self.TAB
+        small = (tm[2] - tm[0]) < t + 0.5 or (tm[3] - tm[1]) < t + 0.5
+        if small:
+            # the tab swallows the whole (small) top plate
+            self.x_top = snap(tm[0] + t / 2.0)
+            self.tab = (tm[0], self.Y_TOP - t / 2.0, max(tm[2], tm[0] + t), max(tm[3], tm[1] + t))
+        else:
+            self.x_top = snap(max(tm[0] + t / 2.0, self.cw * 0.25))
+            self.tab = (self.x_top - t / 2.0, self.Y_TOP - t / 2.0, self.x_top + t / 2.0, tm[1] + 1.0)
+        self.x_bot = snap(max(self.x_top + 3.0, self.cw * 0.75))
+        self.x0 = -0.6 - 1.0
+        self.x1 = max(self.cw + 0.6, self.x_bot + 0.5, self.tab[2]) + 1.0
+        self.y0 = self.Y_TOP - 1.3
+        self.y1 = max(self.cl + 0.6, self.tab[3]) + 1.0
         self.pins.append(Pin(dev.net("p"), self.x_top, "bot"))
         self.pins.append(Pin(dev.net("m"), self.x_bot, "bot"))
 
@@ -398,19 +408,19 @@ class CapMacro(Macro):
 
     def draw(self, cv, ox, oy):
         place_inst(cv, self.cell, ox, oy, self.name)
-        ys = self.y_stack
-        # bottom plate: Metal5 tab down from the plate to the stack
-        xb = self.x_bot
-        cv.box("Metal5", ox + xb - 0.5, oy + ys - 0.5, ox + xb + 0.5, oy - 0.3)
-        self._stack(cv, ox + xb, oy + ys)
-        cv.box("Metal2", ox + xb - SW / 2, oy + self.y0, ox + xb + SW / 2, oy + ys)
-        # top plate: TopMetal1 tab down out of the cap, TopVia1 to a Metal5 island
-        xt = self.x_top
-        cv.box("TopMetal1", ox + xt - 1.0, oy + ys - 1.0, ox + xt + 1.0, oy + self.tm[1] + 1.0)
-        cv.cbox("TopVia1", ox + xt, oy + ys, 0.42)
-        cv.cbox("Metal5", ox + xt, oy + ys, 1.0)
-        self._stack(cv, ox + xt, oy + ys)
-        cv.box("Metal2", ox + xt - SW / 2, oy + self.y0, ox + xt + SW / 2, oy + ys)
+        # bottom plate: Metal5 tab from the plate's lower edge down to its stack
+        xb, yb = self.x_bot, self.Y_BOT
+        cv.box("Metal5", ox + min(xb - 0.5, self.cw + 0.1), oy + yb - 0.5, ox + xb + 0.5, oy - 0.3)
+        self._stack(cv, ox + xb, oy + yb)
+        cv.box("Metal2", ox + xb - SW / 2, oy + self.y0, ox + xb + SW / 2, oy + yb)
+        # top plate: TopMetal1 tab down past the bottom-plate tab, TopVia1 to a Metal5 island
+        xt, yt = self.x_top, self.Y_TOP
+        t = self.tab
+        cv.box("TopMetal1", ox + t[0], oy + t[1], ox + t[2], oy + t[3])
+        cv.cbox("TopVia1", ox + xt, oy + yt, 0.42)
+        cv.cbox("Metal5", ox + xt, oy + yt, 1.0)
+        self._stack(cv, ox + xt, oy + yt)
+        cv.box("Metal2", ox + xt - SW / 2, oy + self.y0, ox + xt + SW / 2, oy + yt)
 
 
 class GuardRing(object):
@@ -541,7 +551,31 @@ def row_width(rw):
 
 
 def generate(netlist, out, fault=""):
+    """Build the layout for a few row widths, keep the one with the smallest bbox, write it."""
     sc = spice_parse.parse(netlist)
+    if ROW_WIDTH:
+        cands = [ROW_WIDTH]
+    else:
+        cands = [None, 1.25, 1.5, 1.75, 2.0]
+    best = None
+    for c in [(f, fill) for f in cands for fill in (False, True)]:
+        layout, top, bb = build_layout(sc, fault, c[0], c[1])
+        a = bb.width() * bb.height()
+        if os.environ.get("GEN_LNA_DEBUG"):
+            print("  width factor %s: %.1f x %.1f um" % (c, bb.width(), bb.height()))
+        if best is None or a < best[0] - 1e-6:
+            best = (a, layout, top, bb, c)
+    a, layout, top, bb, c = best
+    d = os.path.dirname(out)
+    if d and not os.path.isdir(d):
+        os.makedirs(d)
+    layout.write(out)
+    return bb
+
+
+def build_layout(sc, fault="", width_factor=None, fill=True):
+    """Place and route sc into a new Layout. width_factor scales the row width relative
+    to the HBT row (None = HBT row width, or ROW_WIDTH if set)."""
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(sc.name)
@@ -565,17 +599,43 @@ def generate(netlist, out, fault=""):
     if npns:
         rows.append(r)
     # row width target: the HBT row, or the widest macro, or ROW_WIDTH if given
-    width = ROW_WIDTH or max([x + ring_gap + GuardRing.AW] +
-                             [m.x1 - m.x0 for k in macros for m in macros[k]] + [60.0])
+    width = ROW_WIDTH or ((x + ring_gap + GuardRing.AW) * (width_factor or 1.0))
+    width = max([width] + [m.x1 - m.x0 for k in macros for m in macros[k]] + [40.0])
     nm = macros["nmos"]
     hmax = max([m.wf for m in nm] + [1.0])
-    rows += pack_rows("nmos", nm, width, tap_factory=lambda: TapMacro("ptap", "vss", hmax))
-    rows += pack_rows("rppd", macros["rppd"], width)
+    nrows = pack_rows("nmos", nm, width, tap_factory=lambda: TapMacro("ptap", "vss", hmax))
+    res = list(macros["rppd"])
+    if nrows and fill:
+        # fill the last NMOS row with resistors, 2 um clear of its ThickGateOx
+        last = nrows[-1]
+        x = max(m.ox + m.x1 for m in last.macros) + 2.0
+        while res and x + (res[0].x1 - res[0].x0) <= width:
+            m = res.pop(0)
+            m.ox = x - m.x0
+            last.macros.append(m)
+            x = m.ox + m.x1 + MACRO_GAP
+    rows += nrows
+    rows += pack_rows("rppd", res, width)
     pm = macros["pmos"]
     hmax = max([m.wf for m in pm] + [1.0])
     rows += pack_rows("pmos", pm, width, tap_factory=lambda: TapMacro("ntap", "vdd", hmax))
-    rows += pack_rows("cmim", macros["cmim"], width, gap=3.0)
+    # caps: widest first, each into the first row with room (first-fit decreasing)
+    caps = sorted(macros["cmim"], key=lambda m: -(m.x1 - m.x0))
+    bins = []
+    for m in caps:
+        wm = m.x1 - m.x0 + 3.0
+        for bn in bins:
+            if bn[0] + wm <= width + 3.0:
+                bn[1].append(m)
+                bn[0] += wm
+                break
+        else:
+            bins.append([wm, [m]])
+    for bn in bins:
+        rows += pack_rows("cmim", bn[1], 1e9, gap=3.0)
     rows = [rw for rw in rows if rw.macros]
+    if os.environ.get("GEN_LNA_DEBUG"):
+        print("   width %.1f rows %s" % (width, [(rw.kind, len(rw.macros), round(row_width(rw), 1)) for rw in rows]))
 
     # --- vertical placement: each row gets a bottom and a top channel
     pins_by_ch = {}
@@ -772,12 +832,7 @@ def generate(netlist, out, fault=""):
         pa, pb = m.pad_a, m.pad_b
         cv.box("Metal1", m.ox + min(pa[0], pb[0]), m.oy + pa[1], m.ox + max(pa[2], pb[2]), m.oy + pa[3])
     layout.cleanup()
-    d = os.path.dirname(out)
-    if d and not os.path.isdir(d):
-        os.makedirs(d)
-    layout.write(out)
-    bb = top.dbbox()
-    return bb
+    return layout, top, top.dbbox()
 
 
 def _main():

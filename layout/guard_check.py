@@ -136,7 +136,8 @@ def check(gds, topcell=None, net="vss", require=("Q1", "Q2*", "QT*")):
         if l2n is None:
             l2n, L = netlist_probe(ly, top)
         # probe the Metal1 over a contact of the ring
-        c0 = (cont & ring).bbox().center() if not (cont & ring).is_empty() else found.bbox().p1
+        rc = cont & ring
+        c0 = next(rc.each()).bbox().center() if not rc.is_empty() else found.bbox().p1
         n = l2n.probe_net(L["Metal1"], pya.Point(c0.x, c0.y))
         nname = n.expanded_name() if n is not None else None
         if nname != net:
