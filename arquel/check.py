@@ -23,7 +23,7 @@ from .runner import SimError, hbt_probes
 from .spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-NOMINAL_CODE = 4  #: trim code of the typical design (mid-range, so trim can move both ways)
+NOMINAL_CODE = 3  #: trim code of the typical design (room both ways: slow needs up, fast down)
 
 
 class CheckError(RuntimeError):

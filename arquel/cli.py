@@ -44,6 +44,8 @@ COMMANDS: dict[str, tuple[str, AddArgs, Run]] = {
     "handcalc": ("print the first-order hand sizing of a design", _handcalc_args, _handcalc_run),
     "check": ("run the benches at corners and hold every row against the frozen spec",
               _lazy("check", "add_args"), _lazy("check", "run")),
+    "trim": ("calibrate the 3-bit bias trim per corner and temperature",
+             _lazy("trim", "add_args"), _lazy("trim", "run")),
 }
 
 

@@ -12,7 +12,7 @@ XRG pg pgm vss rppd w=1u l=40u b=0 m=1
 XCG pgm vdd cap_cmim w=30u l=30u
 * stage 1: shunt-feedback common emitter, PMOS current-source load
 XQ1 x in vss vss npn13G2 Nx=3
-XP1 x pgm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=3
+XP1 x pgm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=2
 XRF x in vss rppd w=1u l=2.5u b=0 m=1
 * high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd
 XCHP x b3 cap_cmim w=30u l=30u
@@ -27,28 +27,30 @@ XQ3 c3 b3 e3 vss npn13G2 Nx=3
 * emitter resistor: lets Q3 run at a higher current (output swing, P1dB) while 1/gm3 + RE stays
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
 XRE e3 out vss rppd w=5u l=0.5u b=0 m=1
-* cancelling common-emitter stage (fixed part, two devices since Nx <= 10) and its PMOS source
-XQ2A out in vss vss npn13G2 Nx=7
-XQ2B out in vss vss npn13G2 Nx=7
+* cancelling common-emitter stage (two devices since Nx <= 10) and its PMOS source
+XQ2A out in vss vss npn13G2 Nx=9
+XQ2B out in vss vss npn13G2 Nx=9
 XP2 out pgm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=7
-* 3-bit binary-weighted trim on Q2 and P2: bit k adds an HBT leg of Nx=2^k (emitter switch)
-* and a PMOS leg of 2^k units (series switch), so each leg pair adds to Q2 and P2 together.
-XQT0 out in e0 vss npn13G2 Nx=1
-XNT0 e0 trim0 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-XPT0 d0 pgm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1
-XST0 out tb0 d0 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=1
+* 3-bit binary-weighted bias trim. Bit k adds 2^k PMOS legs of width wt to P1 (so Q1's current,
+* hence gm1*RF and S21, rises; Q2 follows Q1 through their shared base-emitter voltage) and
+* 4 x 2^k legs to P2 (so P2 keeps pace with Q2 and Q3's current stays put). Each leg pair has a
+* series PMOS switch driven by the bit's complement.
+XPT0 d0 pgm vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 m=1
+XST0 x tb0 d0 vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XPU0 u0 pgm vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 m=4
+XSU0 out tb0 u0 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=1
 XIN0 tb0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP0 tb0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XQT1 out in e1 vss npn13G2 Nx=2
-XNT1 e1 trim1 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2
-XPT1 d1 pgm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=2
-XST1 out tb1 d1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
+XPT1 d1 pgm vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 m=2
+XST1 x tb1 d1 vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=2
+XPU1 u1 pgm vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 m=8
+XSU1 out tb1 u1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
 XIN1 tb1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP1 tb1 trim1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XQT2 out in e2 vss npn13G2 Nx=4
-XNT2 e2 trim2 vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4
-XPT2 d2 pgm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=4
-XST2 out tb2 d2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
+XPT2 d2 pgm vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 m=4
+XST2 x tb2 d2 vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=4
+XPU2 u2 pgm vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 m=16
+XSU2 out tb2 u2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
 XIN2 tb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP2 tb2 trim2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 * supply decoupling

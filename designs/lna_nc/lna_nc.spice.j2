@@ -31,17 +31,19 @@ XQ3 c3 b3 e3 vss npn13G2 Nx={{ v('nx3') }}
 * emitter resistor: lets Q3 run at a higher current (output swing, P1dB) while 1/gm3 + RE stays
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
 XRE e3 out vss rppd w={{ v('re_w') }} l=0.5u b=0 m=1
-* cancelling common-emitter stage (fixed part, two devices since Nx <= 10) and its PMOS source
+* cancelling common-emitter stage (two devices since Nx <= 10) and its PMOS source
 XQ2A out in vss vss npn13G2 Nx={{ v('nx2a') }}
 XQ2B out in vss vss npn13G2 Nx={{ v('nx2b') }}
 XP2 out pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp2') }}
-* 3-bit binary-weighted trim on Q2 and P2: bit k adds an HBT leg of Nx=2^k (emitter switch)
-* and a PMOS leg of 2^k units (series switch), so each leg pair adds to Q2 and P2 together.
+* 3-bit binary-weighted bias trim. Bit k adds 2^k PMOS legs of width wt to P1 (so Q1's current,
+* hence gm1*RF and S21, rises; Q2 follows Q1 through their shared base-emitter voltage) and
+* 4 x 2^k legs to P2 (so P2 keeps pace with Q2 and Q3's current stays put). Each leg pair has a
+* series PMOS switch driven by the bit's complement.
 {%- for k in range(3) %}
-XQT{{k}} out in e{{k}} vss npn13G2 Nx={{ 2**k }}
-XNT{{k}} e{{k}} trim{{k}} vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m={{ 2**k }}
-XPT{{k}} d{{k}} pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ 2**k }}
-XST{{k}} out tb{{k}} d{{k}} vdd sg13_hv_pmos w=10u l=0.45u ng=1 m={{ 2**k }}
+XPT{{k}} d{{k}} pgm vdd vdd sg13_hv_pmos w={{ v('wt') }} l={{ v('lp') }} ng=1 m={{ 2**k }}
+XST{{k}} x tb{{k}} d{{k}} vdd sg13_hv_pmos w=4u l=0.45u ng=1 m={{ 2**k }}
+XPU{{k}} u{{k}} pgm vdd vdd sg13_hv_pmos w={{ v('wt') }} l={{ v('lp') }} ng=1 m={{ 4 * 2**k }}
+XSU{{k}} out tb{{k}} u{{k}} vdd sg13_hv_pmos w=10u l=0.45u ng=1 m={{ 2**k }}
 XIN{{k}} tb{{k}} trim{{k}} vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP{{k}} tb{{k}} trim{{k}} vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 {%- endfor %}
