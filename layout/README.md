@@ -1,0 +1,39 @@
+# lna_nc layout flow
+
+`make layout drc lvs guardcheck area` (fragment `mk/layout.mk`; `make signoff` runs all).
+
+| file | what |
+| --- | --- |
+| `spice_parse.py` | plain-Python parser of the sized `.subckt` (X instances, `+` lines, SPICE suffixes) |
+| `gen_lna.py` | KLayout script: netlist -> GDS from SG13_dev PCells, placed in rows and routed |
+| `write_cdl.py` | CDL for the kit LVS (Q/R/M/C prefixes) |
+| `guard_check.py` | our guard-ring check (LVS cannot see a guard ring) |
+| `area.py`, `lyrdb_count.py`, `render_png.py` | area report/check, DRC marker count, PNG |
+
+## Generator
+- PCells: `npn13G2` (Nx), `rppd` (w, l, b; one PCell per m unit, turned 90 deg), `cmim` (w, l;
+  one per m), `pmosHV`/`nmosHV` (m units drawn as one PCell with ng*m fingers, split into blocks
+  of at most 16 fingers; LVS combines parallel fingers to W = w*m).
+- Rows: HBTs in one row inside a contacted p+ guard ring (Activ+pSD+Cont+Metal1, on vss);
+  NMOS with hand-drawn p-taps (then rppd); PMOS with hand-drawn n-taps in one NWell (tap every
+  <= 28 um, LU.a); MIM caps. Rows wrap at a width chosen among a few candidates for the
+  smallest bounding box.
+- Routing: each terminal leaves its device on a Metal2 strap to a Metal3 track (one per net) in
+  the channel above or below its row; nets in more than one channel get a Metal4 trunk in the
+  column on the right. Cap plates reach Metal2 through via stacks (TopMetal1 -> TopVia1 ->
+  Metal5 island -> Via4..Via2).
+- Pins: Metal2 text 10/25 on a strap of each port net.
+- Faults (tests only): `-rd fault=noguard|ringgap|rfshort|spacing`.
+
+## Facts found on this kit (KLayout 0.30.8)
+- LVS extracts npn13G2 as `Q c b e sub npn13G2 we=70n le=900n Nx=.. m=..`; CDL
+  `Nx=.. le=0.9u we=0.07u m=..` compares equal. Parallel HBTs with the same Nx and nets combine
+  into m (Q2A+Q2B -> m=2) on both sides. MOS fingers combine into W; a CDL `M=` multiplies W.
+- cap_cmim terminals are not swappable: the first CDL node is the TopMetal1 plate.
+- rppd with b>0 extracts a longer `l` (b=1, l=8u -> l=9u, ps=0.18u): write_cdl assumes b=0.
+- The cap via stacks need Metal3/Metal4 pads >= 0.144 um2 (M3.d, M4.d): 0.5 x 0.5 um.
+- NW.e1: NWell must enclose a hand-drawn n-tap by 0.62 um (inside ThickGateOx).
+- There is no rule on the spacing between two separate npn13G2 devices as such: pushing two
+  HBT PCells together is caught first by Act.b (their substrate-tie Activ rings, 1.5 um bbox
+  overlap), then pSD.b / pSD.e / pSD.g / LU.d1, and at full overlap CntB.g2. The `spacing`
+  fault uses 1.5 um (Act.b). npnG2.d.* ("unrelated" N+Activ to TRANS) does not fire.
