@@ -99,7 +99,7 @@ def render_bench(bench: str, design_dir: Path, corner: CornerLike, candidates: l
     if netlist_text is None:
         netlist_text = render_netlist(design_dir, load_sizing(Path(design_dir) / "sizing.yaml"), True)
     ctx = dict(bench=bench, block=Path(design_dir).name, corner=corner, candidates=candidates,
-               dut_file=dut_file, hbts=hbt_probes(netlist_text), vdd=corner.vdd)
+               dut_file=dut_file, hbts=hbt_probes(netlist_text), vdd=corner.vdd, offset=0)
     ctx.update(args)
     return env.get_template(f"{bench}.cir.j2").render(**ctx)
 
@@ -131,31 +131,45 @@ def run_batch(bench: str, design_dir: Path, corner: CornerLike, candidates: list
         netlist_text = render_netlist(design_dir, load_sizing(Path(design_dir) / "sizing.yaml"), True)
     (workdir / "dut.spice").write_text(netlist_text)
     shutil.copy(init, workdir / ".spiceinit")
-    deck = render_bench(bench, design_dir, corner, candidates, netlist_text=netlist_text, **args)
-    (workdir / f"{bench}.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(init.parents[3]))
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH")
-    PROCESS_COUNT += 1
-    try:
-        proc = subprocess.run(["ngspice", "-b", f"{bench}.cir"], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=timeout_s)
-        out, rc = proc.stdout + proc.stderr, proc.returncode
-    except subprocess.TimeoutExpired as exc:
-        out, rc = (exc.stdout or b"").decode(errors="replace") if isinstance(exc.stdout, bytes) else (exc.stdout or ""), -9
+    log_parts: list[str] = []
+    errors: dict[int, str] = {}
+    start, rc = 0, 0
+    # ngspice in batch mode stops at the first candidate it cannot set up; the candidates after
+    # it are then run again in a fresh process (files keep their indices), so no result is lost
+    while start < len(candidates):
+        deck = render_bench(bench, design_dir, corner, candidates[start:], netlist_text=netlist_text,
+                            offset=start, **args)
+        name = f"{bench}.cir" if start == 0 else f"{bench}_from{start}.cir"
+        (workdir / name).write_text(deck)
+        PROCESS_COUNT += 1
+        try:
+            proc = subprocess.run(["ngspice", "-b", name], cwd=workdir, env=env,
+                                  capture_output=True, text=True, timeout=timeout_s)
+            out, rc = proc.stdout + proc.stderr, proc.returncode
+        except subprocess.TimeoutExpired as exc:
+            raw = exc.stdout or ""
+            out, rc = (raw.decode(errors="replace") if isinstance(raw, bytes) else raw), -9
+        log_parts.append(out)
+        done = [i for i in range(start, len(candidates)) if (workdir / f"{i}_op.txt").exists()]
+        missing = [i for i in range(start, len(candidates)) if i not in done]
+        if not missing or "@@done" in out:
+            break
+        first = missing[0]
+        errors[first] = "ngspice could not set up or solve this candidate (process stopped)"
+        start = first + 1
+    out = "\n".join(log_parts)
     (workdir / f"{bench}.log").write_text(out)
     run = BatchRun(bench, corner.name, workdir, len(candidates), out, rc)
-    # a candidate whose section shows a convergence failure or left no op file is an error
     for i in range(len(candidates)):
         sec = run.section(f"cand {i}")
-        msg = None
-        if not run.file(i, "op").exists():
+        msg = errors.get(i)
+        if msg is None and not run.file(i, "op").exists():
             msg = "no operating point (did not converge or deck error)"
-        elif re.search(r"(timestep too small|singular matrix|no convergence|simulation\(s\) aborted)", sec, re.I):
+        elif msg is None and re.search(r"(timestep too small|singular matrix|no convergence|simulation\(s\) aborted)", sec, re.I):
             msg = "ngspice: " + re.search(r"[^\n]*(timestep too small|singular matrix|no convergence|aborted)[^\n]*", sec, re.I).group(0).strip()
         if msg:
             run.errors[i] = f"{bench} candidate {i} at corner '{corner.name}': {msg} (log {workdir / (bench + '.log')})"
-    if "@@done" not in out and not run.errors:
-        run.errors[len(candidates) - 1] = (f"{bench} at corner '{corner.name}': ngspice stopped early (rc={rc}); "
-                                           f"see {workdir / (bench + '.log')}")
     return run

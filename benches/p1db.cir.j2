@@ -11,7 +11,7 @@ CB2 p2 out {{ cblock }}
 set fourgridsize=20000
 set nfreqs={{ nharm }}
 {%- for cand in candidates %}
-{%- set i = loop.index0 %}
+{%- set i = loop.index0 + offset %}
 {% include "_cand.j2" %}
 {%- for a in amps %}
 alterparam amp={{ a }}

@@ -12,7 +12,7 @@ set wr_vecnames
 setseed {{ seed }}
 {%- endif %}
 {%- for cand in candidates %}
-{%- set i = loop.index0 %}
+{%- set i = loop.index0 + offset %}
 {% include "_cand.j2" %}
 sp dec {{ ppd }} {{ fstart }} {{ fstop }} 1
 let s11 = s_1_1

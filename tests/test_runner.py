@@ -1,6 +1,7 @@
 """The runner: one ngspice process per corner for a whole batch; errors name candidate and corner."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +39,7 @@ def test_models_load_once_per_corner(tmp_path, corners):
         # the deck switches candidates in its control loop, it does not re-source the models
         deck = (tmp_path / c / "smallsig" / "smallsig.cir").read_text()
         assert deck.count(".lib cornerHBT.lib") == 1
-        assert deck.count("reset") == n
+        assert len(re.findall(r"^reset$", deck, re.M)) == n
         s21[c] = [float(M.db20(s.s[:, 1, 0]).mean()) for s in ss]
     assert runner.PROCESS_COUNT - before == len(names)
     for c in names:  # larger RF -> more gain: candidates really differ, in order
