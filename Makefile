@@ -19,8 +19,19 @@ $(VENV_STAMP): requirements.txt pyproject.toml
 
 $(VENV): $(VENV_STAMP)
 
+# The main job: hand sizing, trim calibration (all corner sets at 0/27/85 C), the full benches at
+# every corner set plus a 200-sample mismatch run, layout sign-off, post-layout re-run where
+# available, and the datasheet. Outputs: designs/lna_nc/{trim_table.csv,.png,datasheet.md,
+# datasheet/*.png,layout.png}, build/check/*.json and *.s2p.
+LNA := designs/lna_nc
 lna: $(VENV_STAMP)
-	$(VENV)/bin/arquel handcalc designs/lna_nc
+	$(VENV)/bin/arquel handcalc $(LNA)
+	$(VENV)/bin/arquel trim $(LNA)
+	$(MAKE) --no-print-directory layout drc lvs guardcheck area
+	$(VENV)/bin/arquel check $(LNA) --corners typ,slow,fast,sf,fs --mc 200 --seed 1 \
+	    --json build/check/schematic.json
+	-$(MAKE) --no-print-directory postlayout
+	$(VENV)/bin/arquel datasheet $(LNA)
 
 test: $(VENV_STAMP)
 	$(VENV)/bin/pytest -q tests
@@ -29,3 +40,8 @@ clean-venv:
 	rm -rf $(VENV)
 
 -include mk/*.mk
+
+# Planted faults (BRIEF): each must be caught by the check meant for it (table printed).
+.PHONY: faults
+faults: $(VENV_STAMP)
+	$(VENV)/bin/python faults/run_faults.py

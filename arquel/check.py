@@ -148,6 +148,24 @@ def table(spec, results: list[dict], area: float | None) -> tuple[list[dict], bo
     return rows, ok
 
 
+def curves(res: dict, spec) -> dict:
+    """Plain-JSON curves and large-signal sweeps of one corner, for the datasheet."""
+    ss = res["ss"]
+    out = {"corner": res["corner"], "temp_c": res["temp_c"], "code": res["code"],
+           "fig": res["fig"], "freq": ss.freq.tolist(),
+           "s11_db": M.db20(ss.s[:, 0, 0]).tolist(), "s21_db": M.db20(ss.s[:, 1, 0]).tolist(),
+           "s12_db": M.db20(ss.s[:, 0, 1]).tolist(), "s22_db": M.db20(ss.s[:, 1, 1]).tolist(),
+           "nf_db": ss.nf_db.tolist(), "tvdd_db": M.db20(ss.tvdd).tolist(),
+           "nf_supply_db": M.supply_aware_nf(ss, spec.design.rs_ohm, 0.05, 1e6).tolist(),
+           "idd_ma": ss.idd_ma}
+    for k in ("twotone", "p1db", "supply"):
+        if k in res:
+            out[k] = {a: (float(b) if isinstance(b, (float, np.floating)) else
+                          [float(x) for x in b] if isinstance(b, list) and b and not isinstance(b[0], str) else b)
+                      for a, b in res[k].items()}
+    return out
+
+
 def print_table(rows: list[dict], out=sys.stdout) -> None:
     hdr = f"{'row':17s} {'brief':27s} {'limit':>9s} {'corner':8s} {'measured':>10s} {'margin':>8s}  pass"
     print(hdr, file=out)
@@ -241,9 +259,9 @@ def run(args: argparse.Namespace) -> int:
             ok &= mc["yield"] == 1.0 and not mc["errors"]
         if args.json:
             args.json.parent.mkdir(parents=True, exist_ok=True)
-            args.json.write_text(json.dumps({"rows": rows, "violations": viol, "mc": mc and
-                                             {k: v for k, v in mc.items() if k != "samples"},
-                                             "source": args.source}, indent=1))
+            args.json.write_text(json.dumps({"rows": rows, "violations": viol, "mc": mc,
+                                             "source": args.source,
+                                             "corners": [curves(r, spec) for r in results]}))
         return 0 if ok and not viol else 2
     except (SpecError, CornerError, NetlistError, SimError, CheckError, ValueError, OSError) as exc:
         print(f"arquel check: error: {exc}", file=sys.stderr)

@@ -46,6 +46,10 @@ COMMANDS: dict[str, tuple[str, AddArgs, Run]] = {
               _lazy("check", "add_args"), _lazy("check", "run")),
     "trim": ("calibrate the 3-bit bias trim per corner and temperature",
              _lazy("trim", "add_args"), _lazy("trim", "run")),
+    "datasheet": ("write the datasheet (markdown + PNG plots) from the run results",
+                  _lazy("datasheet", "add_args"), _lazy("datasheet", "run")),
+    "optimize": ("size the design by simulation: fixed relations or NSGA-II/Optuna, Pareto CSV, report",
+                 _lazy("optimize", "add_args"), _lazy("optimize", "run")),
 }
 
 

@@ -12,6 +12,9 @@ EDA_PYTHON    ?= /opt/eda/bin/python
 KIT_KLAYOUT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KL            := KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz
 LNA_NETLIST   ?= designs/lna_nc/lna_nc.spice
+# schematic the CDL (LVS reference) is written from, and a planted layout fault (make faults)
+LNA_SCH_NETLIST ?= $(LNA_NETLIST)
+LNA_FAULT     ?=
 LAYOUT_BUILD  ?= build/layout
 LNA_GDS       := $(LAYOUT_BUILD)/lna_nc.gds
 LNA_CDL       := $(LAYOUT_BUILD)/lna_nc.cdl
@@ -26,11 +29,11 @@ LAYOUT_SRC    := layout/gen_lna.py layout/spice_parse.py
 
 $(LNA_GDS): $(LNA_NETLIST) $(LAYOUT_SRC)
 	@mkdir -p $(LAYOUT_BUILD)
-	$(KL) -r layout/gen_lna.py -rd netlist=$(LNA_NETLIST) -rd out=$@
+	$(KL) -r layout/gen_lna.py -rd netlist=$(LNA_NETLIST) -rd out=$@ $(if $(LNA_FAULT),-rd fault=$(LNA_FAULT))
 
-$(LNA_CDL): $(LNA_NETLIST) layout/write_cdl.py layout/spice_parse.py
+$(LNA_CDL): $(LNA_SCH_NETLIST) layout/write_cdl.py layout/spice_parse.py
 	@mkdir -p $(LAYOUT_BUILD)
-	python3 layout/write_cdl.py $(LNA_NETLIST) $@
+	python3 layout/write_cdl.py $(LNA_SCH_NETLIST) $@
 
 $(LNA_PNG): $(LNA_GDS) layout/render_png.py
 	$(KL) -r layout/render_png.py -rd gds=$(LNA_GDS) -rd png=$@

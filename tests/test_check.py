@@ -58,7 +58,8 @@ def test_check_ci_corners_and_mc(tmp_path):
 ])
 def test_planted_netlist_faults_exit_2(tmp_path, name, edit, row):
     bad = _fault(tmp_path, name, edit)
-    r = arquel("check", str(DESIGN), "--corners", "typ", "--short", "--small-only",
+    # held at the CI corners, each at its calibrated trim code
+    r = arquel("check", str(DESIGN), "--corners", "typ,slow,fast", "--short", "--small-only",
                "--netlist", str(bad), "--build", str(tmp_path / "b"))
     assert r.returncode == 2, r.stdout + r.stderr
     if row:

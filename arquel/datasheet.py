@@ -1,0 +1,206 @@
+"""``arquel datasheet``: write designs/<block>/datasheet.md and its PNG plots from run results.
+
+Inputs (all produced by ``make lna``): build/check/schematic.json and build/check/pex.json
+(``arquel check --json``), trim_table.csv, pareto.csv, layout.png and build/layout/area.txt.
+Whatever is missing is named in the datasheet, never filled in.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .check import ORDER, layout_area_mm2  # noqa: E402
+from .spec import SpecError, load_spec  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+REFS = ROOT.parent / "shared" / "references"
+REF_LNA = "000_af4d91aca5a60608.txt"
+
+
+def _load(p: Path) -> dict | None:
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def _worst(spec, rows: list[dict], name: str) -> dict | None:
+    rs = [r for r in rows if r["row"] == name and r["measured"] is not None]
+    if not rs:
+        return None
+    return min(rs, key=lambda r: r["margin"])
+
+
+def _fmt(v, nd=2) -> str:
+    return "n/a" if v is None else f"{v:.{nd}f}"
+
+
+def spec_table(spec, sch: dict | None, pex: dict | None) -> list[str]:
+    out = ["| row | brief | limit | schematic typ | schematic worst (corner) | post-layout typ "
+           "| post-layout worst (corner) | MC mean / sigma |",
+           "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    mc = (sch or {}).get("mc") or {}
+    for name in ORDER:
+        r = spec.rows[name]
+        cells = []
+        for d in (sch, pex):
+            if d is None:
+                cells += ["not run", "not run"]
+                continue
+            typ = [x for x in d["rows"] if x["row"] == name and x["corner"] in ("typ", "layout")]
+            w = _worst(spec, d["rows"], name)
+            cells.append(_fmt(typ[0]["measured"], 3 if name == "area" else 2) if typ and typ[0]["measured"] is not None else "n/a")
+            cells.append(f"{_fmt(w['measured'], 3 if name == 'area' else 2)} ({w['corner']}, {'pass' if w['ok'] else 'FAIL'})" if w else "n/a")
+        m = mc.get(name)
+        cells.append(f"{m['mean']:.2f} / {m['sigma']:.2f}" if m else "")
+        out.append(f"| {name} | {r.brief} | {r.limit:g} {r.unit} | " + " | ".join(cells) + " |")
+    return out
+
+
+def plot_sparams(sch: dict, pex: dict | None, path: Path) -> None:
+    fig, ax = plt.subplots(1, 2, figsize=(11, 4.2))
+    for c in sch["corners"]:
+        f = [x / 1e9 for x in c["freq"]]
+        ls = "-" if c["corner"] == "typ" else ":"
+        ax[0].semilogx(f, c["s21_db"], ls, label=f"S21 {c['corner']}")
+        ax[1].semilogx(f, c["s11_db"], ls, label=f"S11 {c['corner']}")
+        ax[1].semilogx(f, c["s22_db"], ls, label=f"S22 {c['corner']}")
+    if pex:
+        for c in pex["corners"]:
+            if c["corner"] != "typ":
+                continue
+            f = [x / 1e9 for x in c["freq"]]
+            ax[0].semilogx(f, c["s21_db"], "k--", label="S21 typ post-layout")
+            ax[1].semilogx(f, c["s11_db"], "k--", label="S11 typ post-layout")
+            ax[1].semilogx(f, c["s22_db"], "k-.", label="S22 typ post-layout")
+    ax[0].axhline(15, color="r", lw=0.8)
+    ax[1].axhline(-10, color="r", lw=0.8)
+    for a, t in zip(ax, ("S21 (dB)", "S11, S22 (dB)")):
+        a.axvspan(0.2, 4, color="g", alpha=0.05)
+        a.set(xlabel="frequency (GHz)", ylabel=t)
+        a.grid(alpha=0.3, which="both")
+        a.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def plot_nf(sch: dict, pex: dict | None, path: Path) -> None:
+    fig, ax = plt.subplots(1, 2, figsize=(11, 4.2))
+    for c in sch["corners"]:
+        f = [x / 1e9 for x in c["freq"]]
+        ax[0].semilogx(f, c["nf_db"], "-" if c["corner"] == "typ" else ":", label=f"NF {c['corner']}")
+        if c["corner"] == "typ":
+            ax[1].semilogx(f, c["nf_db"], label="NF (.noise, T0 = 290 K)")
+            ax[1].semilogx(f, c["nf_supply_db"], label="supply-aware NF: 50 mV tone at f, RBW 1 MHz")
+            ax[1].semilogx(f, [-x for x in c["tvdd_db"]], label="supply-to-output rejection (dB)")
+    if pex:
+        for c in pex["corners"]:
+            if c["corner"] == "typ":
+                ax[0].semilogx([x / 1e9 for x in c["freq"]], c["nf_db"], "k--", label="NF typ post-layout")
+    ax[0].axhline(3.5, color="r", lw=0.8)
+    ax[0].set(xlabel="frequency (GHz)", ylabel="NF (dB)", ylim=(0, 6))
+    ax[1].set(xlabel="frequency (GHz)", ylabel="dB", title="reference 001, eq. 7, on this LNA")
+    for a in ax:
+        a.grid(alpha=0.3, which="both")
+        a.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def plot_large(sch: dict, path: Path) -> None:
+    fig, ax = plt.subplots(figsize=(6, 4.2))
+    for c in sch["corners"]:
+        p = c.get("p1db")
+        if p and "pins" in p:
+            ax.plot(p["pins"], p["pouts"], marker="o", ms=3,
+                    label=f"{c['corner']}: P1dB {p['p1db_dbm']:.1f} dBm, IIP3 {c['twotone']['iip3_dbm']:.1f} dBm")
+    ax.set(xlabel="input power (dBm, available)", ylabel="output power at 2 GHz (dBm)",
+           title="compression at 2 GHz; IIP3 from two tones 2.00/2.01 GHz")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def reference_table() -> list[str]:
+    """The reference's Table 2 lines, read from the copied reference (not retyped here)."""
+    p = REFS / REF_LNA
+    if not p.exists():
+        return [f"(reference {REF_LNA} not found beside the project)"]
+    text = p.read_text(errors="replace")
+    m = re.search(r"Table 2\..*?(S21 \[dB\].*?FOM[^\n]*)", text, re.S)
+    if not m:
+        return ["(Table 2 not found in the reference text)"]
+    lines = [ln.strip() for ln in m.group(1).splitlines() if ln.strip()]
+    return ["Quoted from `references/" + REF_LNA + "`, Table 2 (post-layout simulation, "
+            "**0.35 um SiGe, another process: not comparable with our figures**; columns: 2nd gen, 1st gen):",
+            "", "```"] + lines + ["```"]
+
+
+def write(design: Path) -> Path:
+    spec = load_spec(design / "spec.yaml")
+    sch = _load(ROOT / "build" / "check" / "schematic.json")
+    pex = _load(ROOT / "build" / "check" / "pex.json")
+    figdir = design / "datasheet"
+    figdir.mkdir(exist_ok=True)
+    md = [f"# {design.name}: inductorless noise-cancelling wideband LNA, IHP SG13G2", "",
+          "Generated by `arquel datasheet` (`make lna`). Bench parts (ideal, never in the block): "
+          "1.5 V supply source, 50 ohm ports, 100 pF DC blocks on input and output, trim-bit drivers.", ""]
+    md += ["## Specification", ""] + spec_table(spec, sch, pex) + [""]
+    if sch:
+        md += [f"Schematic corners: {', '.join(c['corner'] + ' (' + str(c['temp_c']) + ' C, code ' + str(c['code']) + ')' for c in sch['corners'])}."]
+        if sch.get("mc"):
+            mc = sch["mc"]
+            md += [f"Monte Carlo: {mc['n']} local-mismatch samples, seed {mc['seed']}, yield {mc['yield']*100:.0f} %."]
+        md += [f"HBT 1.5 V invariant: {'pass' if not sch['violations'] else 'FAIL: ' + '; '.join(sch['violations'])}.", ""]
+        plot_sparams(sch, pex, figdir / "sparams.png")
+        plot_nf(sch, pex, figdir / "nf.png")
+        plot_large(sch, figdir / "large_signal.png")
+        md += ["## S-parameters", "", "![S-parameters](datasheet/sparams.png)", "",
+               "## Noise figure and supply-aware NF", "", "![NF](datasheet/nf.png)", "",
+               "## Linearity", "", "![compression](datasheet/large_signal.png)", ""]
+    else:
+        md += ["Schematic results missing: run `make lna` (build/check/schematic.json).", ""]
+    if pex is None:
+        md += ["Post-layout results missing (build/check/pex.json): `make pex postlayout` has not run.", ""]
+    tt = design / "trim_table.csv"
+    if tt.exists():
+        rows = list(csv.DictReader(tt.open()))
+        md += ["## Trim per corner", "", "| " + " | ".join(rows[0]) + " |", "|" + " --- |" * len(rows[0])]
+        md += ["| " + " | ".join(r.values()) + " |" for r in rows]
+        md += ["", "![trim](trim_table.png)", ""]
+    if (design / "pareto.csv").exists():
+        md += ["## Optimiser", "", "Pareto front: `pareto.csv`; report: `optimiser-report.md`.", ""]
+        for png in sorted(design.glob("optimiser*.png")):
+            md += [f"![{png.stem}]({png.name})", ""]
+    area = layout_area_mm2()
+    md += ["## Layout", "", f"Bounding box area without pads: {_fmt(area, 4)} mm2 (limit "
+           f"{spec.rows['area'].limit:g} mm2).", ""]
+    if (design / "layout.png").exists():
+        md += ["![layout](layout.png)", ""]
+    md += ["## Reference figures (another process)", ""] + reference_table() + [""]
+    out = design / "datasheet.md"
+    out.write_text("\n".join(md) + "\n")
+    return out
+
+
+def add_args(p: argparse.ArgumentParser) -> None:
+    p.add_argument("design", type=Path)
+
+
+def run(args: argparse.Namespace) -> int:
+    try:
+        print(f"wrote {write(args.design)}")
+        return 0
+    except (SpecError, OSError, KeyError, ValueError) as exc:
+        print(f"arquel datasheet: error: {exc}", file=sys.stderr)
+        return 1

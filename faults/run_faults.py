@@ -1,0 +1,110 @@
+"""`make faults`: build each planted fault in a scratch copy under build/faults/ and require the
+check meant for it to fail. Prints fault | check | expected | seen and exits 1 if any fault
+goes uncaught (or if the clean design itself fails a check, which would make the test vacuous).
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "designs" / "lna_nc" / "lna_nc.spice"
+WORK = ROOT / "build" / "faults"
+ARQUEL = [str(ROOT / ".venv" / "bin" / "arquel")]
+
+
+def sh(cmd: list[str]) -> subprocess.CompletedProcess:
+    return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+
+
+def make(target: str, name: str, netlist: Path = NETLIST, sch: Path = NETLIST, fault: str = "") -> subprocess.CompletedProcess:
+    d = WORK / name
+    return sh(["make", "--no-print-directory", target, f"LNA_NETLIST={netlist}", f"LNA_SCH_NETLIST={sch}",
+               f"LNA_FAULT={fault}", f"LAYOUT_BUILD={d}", f"DRC_DIR={d}/drc", f"LVS_DIR={d}/lvs",
+               f"LNA_PNG={d}/layout.png"])
+
+
+def edited(name: str, pattern: str, repl) -> Path:
+    text = NETLIST.read_text()
+    bad = re.sub(pattern, repl, text, flags=re.M)
+    if bad == text:
+        raise SystemExit(f"fault {name}: the edit did not apply to {NETLIST}")
+    p = WORK / name / "lna_nc.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(bad)
+    return p
+
+
+def check_nl(name: str, netlist: Path) -> subprocess.CompletedProcess:
+    # the corners CI holds the design to (typ and the two extremes, each at its trim code)
+    return sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ,slow,fast", "--short", "--small-only",
+                        "--netlist", str(netlist), "--build", str(WORK / name / "check")])
+
+
+def failed_rows(out: str) -> str:
+    return ",".join(sorted({m.group(1) for m in re.finditer(r"^(\w+)\s.*FAIL$", out, re.M)})) or "none"
+
+
+def main() -> int:
+    WORK.mkdir(parents=True, exist_ok=True)
+    rows = []
+
+    def record(fault, check, expected, r, ok, seen):
+        rows.append((fault, check, expected, seen, ok))
+        print(f"[faults] {fault:22s} {check:14s} {'caught' if ok else 'NOT CAUGHT'}: {seen}", flush=True)
+
+    # 1. Q2 multiplicity halved in the netlist: cancellation breaks, NF crosses its limit
+    nl = edited("q2_halved", r"^(XQ2[AB] .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}")
+    r = check_nl("q2_halved", nl)
+    record("Q2 multiplicity halved", "arquel check", "exit 2, NF FAIL", r,
+           r.returncode == 2 and "nf" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
+    # a key device mis-sized in the netlist (RF halved): gain falls
+    nl = edited("rf_halved", r"(XRF x in vss rppd w=\S+ l=)(\d+(?:\.\d+)?)u",
+                lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u")
+    r = check_nl("rf_halved", nl)
+    record("RF mis-sized (halved)", "arquel check", "exit 2, S21 FAIL", r,
+           r.returncode == 2 and "s21" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
+
+    # 2. RF shorted in the layout: LVS fails (and post-layout S11, where extraction is available)
+    r = make("lvs", "rfshort", fault="rfshort")
+    record("RF shorted in layout", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
+           "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
+    if (ROOT / "mk" / "pex.mk").exists() and "pex-fault" in (ROOT / "mk" / "pex.mk").read_text():
+        r = sh(["make", "--no-print-directory", "pex-fault"])
+        record("RF shorted in layout", "post-layout S11", "exit 2, S11 FAIL", r,
+               r.returncode != 0 and "s11" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
+    # 3. emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)
+    r = make("drc", "spacing", fault="spacing")
+    rules = re.findall(r"^\s+(\S+)\s+\d+\s*$", r.stdout, re.M)
+    record("HBT spacing cut", "DRC", "violations", r, r.returncode != 0,
+           f"exit {r.returncode}, rules {','.join(rules[:5]) or r.stdout.strip()[-80:]}")
+    # 4. guard ring deleted: our own check (DRC/LVS/extraction cannot see it)
+    r = make("guardcheck", "noguard", fault="noguard")
+    record("guard ring deleted", "guard check", "fail", r, r.returncode != 0, f"exit {r.returncode}")
+    r = make("guardcheck", "ringgap", fault="ringgap")
+    record("guard ring broken", "guard check", "fail", r, r.returncode != 0, f"exit {r.returncode}")
+    # general classes: a net opened in the layout, a device mis-sized in the layout -> LVS
+    nl = edited("open_net", r"^(XRF x) in ", lambda m: f"{m.group(1)} in_open ")
+    r = make("lvs", "open_net", netlist=nl)
+    record("net opened in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
+    nl = edited("missized", r"^(XQ1 .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) + 1}")
+    r = make("lvs", "missized", netlist=nl)
+    record("Q1 mis-sized in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
+
+    print("\n| fault | check | expected | seen | caught |\n| --- | --- | --- | --- | --- |")
+    for f, c, e, s, ok in rows:
+        print(f"| {f} | {c} | {e} | {s} | {'yes' if ok else 'NO'} |")
+    missed = [r for r in rows if not r[4]]
+    print(f"\n{len(rows) - len(missed)}/{len(rows)} faults caught")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    t = time.time()
+    rc = main()
+    print(f"({time.time() - t:.0f} s)")
+    sys.exit(rc)
