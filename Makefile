@@ -33,8 +33,11 @@ lna: $(VENV_STAMP)
 	-$(MAKE) --no-print-directory postlayout
 	$(VENV)/bin/arquel datasheet $(LNA)
 
+# CI: the pytest suite (short benches at typ/slow/fast + 20-sample MC, trim invariant, layout
+# sign-off, extraction) and then every planted fault.
 test: $(VENV_STAMP)
 	$(VENV)/bin/pytest -q tests
+	$(MAKE) --no-print-directory faults
 
 clean-venv:
 	rm -rf $(VENV)
