@@ -58,6 +58,24 @@ def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_tex
     return out, run
 
 
+def _per_candidate(run: BatchRun, bench: str, corner, n: int, netlist_text, workdir, measure) -> list:
+    """Apply *measure(i)* to every candidate that ran; add the transient HBT maxima; keep errors."""
+    hb = hbt_probes(netlist_text or (Path(workdir) / bench / "dut.spice").read_text())
+    out = []
+    for i in range(n):
+        e = _err(run, i)
+        if e:
+            out.append(e)
+            continue
+        try:
+            r = measure(i)
+            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
+            out.append(r)
+        except (ValueError, KeyError) as exc:
+            out.append({"error": f"{bench} candidate {i} at corner '{corner.name}': {exc}"})
+    return out
+
+
 def twotone(design_dir, corner, cands, workdir, form: Form = SHORT, f1=2.00e9, f2=2.01e9,
             netlist_text=None):
     """Two-tone transient near 2 GHz; IIP3 from coherent ``fourier`` bins on a 10 MHz grid."""
@@ -68,20 +86,9 @@ def twotone(design_dir, corner, cands, workdir, form: Form = SHORT, f1=2.00e9, f
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, pin_dbm=pin,
                     amp=M.amp_for_dbm(pin, RS), f1=f1, f2=f2, fgrid=fgrid,
                     nharm=int(round((2 * f2 - f1) / fgrid)) + 2, tstep=form.tstep, tstop=tstop)
-    hb = hbt_probes(netlist_text or (Path(workdir) / "twotone" / "dut.spice").read_text())
-    out = []
-    for i in range(len(cands)):
-        e = _err(run, i)
-        if e:
-            out.append(e)
-            continue
-        try:
-            r = M.iip3(M.fourier_bins(run.section(f"fourier {i}")), fgrid, f1, f2, pin, RL)
-            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
-            out.append(r)
-        except (ValueError, KeyError) as exc:
-            out.append({"error": f"twotone candidate {i} at corner '{corner.name}': {exc}"})
-    return out, run
+    def measure(i):
+        return M.iip3(M.fourier_bins(run.section(f"fourier {i}")), fgrid, f1, f2, pin, RL)
+    return _per_candidate(run, "twotone", corner, len(cands), netlist_text, workdir, measure), run
 
 
 def compression(design_dir, corner, cands, workdir, form: Form = SHORT, f0=2.0e9, netlist_text=None):
@@ -92,23 +99,11 @@ def compression(design_dir, corner, cands, workdir, form: Form = SHORT, f0=2.0e9
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, f0=f0, fgrid=fgrid,
                     amps=[M.amp_for_dbm(p, RS) for p in pins], nharm=12, tstep=form.tstep,
                     tstop=form.settle + 1 / fgrid)
-    hb = hbt_probes(netlist_text or (Path(workdir) / "p1db" / "dut.spice").read_text())
-    out = []
-    for i in range(len(cands)):
-        e = _err(run, i)
-        if e:
-            out.append(e)
-            continue
-        try:
-            pouts = [M.dbm(M.fourier_bins(run.section(f"fourier {i} {k}"))[10][1], RL)
-                     for k in range(len(pins))]
-            r = M.p1db(pins, pouts)
-            r["pins"], r["pouts"] = pins, pouts
-            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
-            out.append(r)
-        except (ValueError, KeyError) as exc:
-            out.append({"error": f"p1db candidate {i} at corner '{corner.name}': {exc}"})
-    return out, run
+    def measure(i):
+        pouts = [M.dbm(M.fourier_bins(run.section(f"fourier {i} {k}"))[10][1], RL)
+                 for k in range(len(pins))]
+        return M.p1db(pins, pouts) | {"pins": pins, "pouts": pouts}
+    return _per_candidate(run, "p1db", corner, len(cands), netlist_text, workdir, measure), run
 
 
 def supply_tone(design_dir, corner, cands, workdir, form: Form = SHORT, fsup=0.9e9, fsig=1.0e9,
@@ -123,20 +118,8 @@ def supply_tone(design_dir, corner, cands, workdir, form: Form = SHORT, fsup=0.9
                     fsig=fsig, pin_dbm=pin_dbm, amp=M.amp_for_dbm(pin_dbm, RS), fgrid=fgrid,
                     nharm=12, tstep=form.tstep, tstop=form.settle + 1 / fgrid,
                     vdd_extra=f"sin({corner.vdd} {vtone} {fsup})")
-    hb = hbt_probes(netlist_text or (Path(workdir) / "supply" / "dut.spice").read_text())
-    out = []
-    for i in range(len(cands)):
-        e = _err(run, i)
-        if e:
-            out.append(e)
-            continue
-        try:
-            b = M.fourier_bins(run.section(f"fourier {i}"))
-            spur = b[int(round(fsup / fgrid))][1]
-            sig = b[int(round(fsig / fgrid))][1]
-            r = {"spur_v": spur, "tvdd_tran": spur / vtone, "sig_v": sig, "fsup": fsup}
-            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
-            out.append(r)
-        except (ValueError, KeyError) as exc:
-            out.append({"error": f"supply candidate {i} at corner '{corner.name}': {exc}"})
-    return out, run
+    def measure(i):
+        b = M.fourier_bins(run.section(f"fourier {i}"))
+        spur, sig = b[int(round(fsup / fgrid))][1], b[int(round(fsig / fgrid))][1]
+        return {"spur_v": spur, "tvdd_tran": spur / vtone, "sig_v": sig, "fsup": fsup}
+    return _per_candidate(run, "supply", corner, len(cands), netlist_text, workdir, measure), run
