@@ -1,0 +1,445 @@
+"""Turn kpex's RC netlist of lna_nc into the extracted view the arquel benches simulate.
+
+    python pex/kpex2spice.py KPEX.spice SCHEMATIC.spice OUT.spice [--report R.json]
+
+kpex (2.5D engine, --mode RC, --blackbox true) writes every MOS *finger* as its own device named
+``$N``, with each terminal on its own node of the resistor network (``out.P2.pSD``), the
+cap_cmim/rppd/npn13G2 devices kept as kit devices, plus plain R (wire, via, contact) and C
+(ground = vss, coupling) elements. This script
+
+1. matches the layout devices and nets to the schematic ones (our own net-graph matching with the
+   seven pins as anchors; kpex's LVS does not combine fingers, so its cross-reference is not used);
+2. checks the device parameters against the schematic (MOS: same L, summed W = w*ng*m; HBT: Nx;
+   rppd: w, l per unit; cap_cmim: w, l per unit) and fails on any difference;
+3. writes one X line per schematic instance, with the schematic's name, model and parameters
+   verbatim, in the schematic's syntax. The per-finger nodes of one device terminal are merged
+   into one node (this drops only the metal between the fingers of one device, well under 1 ohm
+   here; every other R and C is kept);
+4. renames the nodes to SPICE-safe names: a node that is a whole net takes the schematic net name
+   (so ``v(x1.x)`` still works), the others ``<net>__<kpex suffix>``;
+5. merges parallel capacitors between the same two nodes (exact), drops R between merged nodes.
+
+Exit 0 on success, 1 with a message naming the device or net on any mismatch.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from collections import Counter, defaultdict
+from pathlib import Path
+
+TERMINALS = {
+    "npn13G2": ("c", "b", "e", "sub"),
+    "rppd": ("a", "b", "sub"),
+    "cap_cmim": ("p", "m"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+}
+MOS = ("sg13_hv_pmos", "sg13_hv_nmos")
+#: terminals that may be exchanged (LVS treats them as swappable)
+SWAP = {"sg13_hv_pmos": ("d", "s"), "sg13_hv_nmos": ("d", "s"), "rppd": ("a", "b")}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "a": 1e-18}
+
+
+class PexError(RuntimeError):
+    pass
+
+
+def num(s: str) -> float:
+    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkga])?.*", s.strip().lower())
+    if not m:
+        raise PexError(f"not a number: {s!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def parse(text: str, name: str):
+    """-> (pins, devices[{name, model, nodes{term: node}, params}], elements[(kind, a, b, value)])."""
+    pins, devs, els, inside = None, [], [], False
+    for ln in logical_lines(text):
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            toks = ln.split()
+            if toks[1] != name:
+                continue
+            pins, inside = toks[2:], True
+            continue
+        if not inside:
+            continue
+        if low.startswith(".ends"):
+            break
+        toks = ln.split()
+        c = toks[0][0].upper()
+        if c == "X":
+            pos = [t for t in toks[1:] if "=" not in t]
+            model = pos[-1]
+            if model not in TERMINALS:
+                raise PexError(f"{toks[0]}: unknown model {model}")
+            terms = TERMINALS[model]
+            if len(pos) - 1 != len(terms):
+                raise PexError(f"{toks[0]}: expected {len(terms)} nodes, got {pos[:-1]}")
+            params = dict(t.split("=", 1) for t in toks if "=" in t)
+            devs.append({"name": toks[0], "model": model, "nodes": dict(zip(terms, pos[:-1])),
+                         "params": params, "line": ln})
+        elif c in "RC":
+            els.append((c, toks[1], toks[2], toks[3]))
+        else:
+            raise PexError(f"unexpected line: {ln}")
+    if pins is None:
+        raise PexError(f"no .subckt {name}")
+    return pins, devs, els
+
+
+def base_net(node: str) -> str:
+    """kpex node -> its layout net: ``\\$23.P1.pSD`` -> ``$23``, ``vss.$418.Metal5`` -> ``vss``."""
+    return node.replace("\\$", "$").split(".", 1)[0]
+
+
+# ----------------------------------------------------------------------------------------------
+# devices at net level
+
+def dev_key(model: str, p: dict) -> tuple:
+    """Parameters that must agree between a schematic and a layout device (per unit)."""
+    g = lambda k, d="0": round(num(p.get(k, p.get(k.upper(), d))) * 1e9)  # nm / plain
+    if model in MOS:
+        return (model, g("l"))
+    if model == "npn13G2":
+        return (model, int(round(num(p.get("Nx", "1")))))
+    if model == "rppd":
+        return (model, g("w"), g("l"))
+    if model == "cap_cmim":
+        return (model, g("w"), g("l"))
+    raise PexError(model)
+
+
+def units(model: str, p: dict) -> int:
+    m = int(round(num(p.get("m", p.get("M", "1")))))
+    if model in MOS:
+        return m * int(round(num(p.get("ng", "1"))))
+    return m
+
+
+def canon_nets(model: str, nets: dict) -> tuple:
+    """Terminal nets in a canonical order (swappable terminals sorted)."""
+    t = list(TERMINALS[model])
+    vals = [nets[k] for k in t]
+    if model in SWAP:
+        i, j = (t.index(k) for k in SWAP[model])
+        if str(vals[i]) > str(vals[j]):
+            vals[i], vals[j] = vals[j], vals[i]
+    return tuple(vals)
+
+
+def layout_groups(devs):
+    """Layout devices grouped into schematic-level devices.
+
+    MOS fingers on the same nets (d/s either way) and L form one device with summed W (like LVS
+    combining). Other devices stay single (one layout PCell per schematic unit)."""
+    groups = defaultdict(list)
+    singles = []
+    for d in devs:
+        nets = {k: base_net(v) for k, v in d["nodes"].items()}
+        d["nets"] = nets
+        if d["model"] in MOS:
+            groups[(dev_key(d["model"], d["params"]), canon_nets(d["model"], nets))].append(d)
+        else:
+            singles.append([d])
+    out = []
+    for (key, _), ds in sorted(groups.items(), key=lambda kv: str(kv[0])):
+        w = sum(num(x["params"]["w"]) * units(x["model"], x["params"]) for x in ds)
+        out.append({"model": ds[0]["model"], "key": key, "nets": ds[0]["nets"], "w": w, "members": ds})
+    for ds in singles:
+        d = ds[0]
+        out.append({"model": d["model"], "key": dev_key(d["model"], d["params"]), "nets": d["nets"],
+                    "w": None, "members": ds})
+    return out
+
+
+def schematic_groups(devs):
+    """Schematic devices, MOS on the same nets and L summed (as LVS combines them)."""
+    groups = defaultdict(list)
+    out = []
+    for d in devs:
+        d["nets"] = dict(d["nodes"])
+        if d["model"] in MOS:
+            groups[(dev_key(d["model"], d["params"]), canon_nets(d["model"], d["nets"]))].append(d)
+        else:
+            out.append({"model": d["model"], "key": dev_key(d["model"], d["params"]), "nets": d["nets"],
+                        "w": None, "members": [d]})
+    for (key, _), ds in sorted(groups.items(), key=lambda kv: str(kv[0])):
+        w = sum(num(x["params"]["w"]) * units(x["model"], x["params"]) for x in ds)
+        out.insert(0, {"model": ds[0]["model"], "key": key, "nets": ds[0]["nets"], "w": w, "members": ds})
+    return out
+
+
+def refine(groups, pins, fixed: dict) -> dict:
+    """Colour refinement (Weisfeiler-Lehman) of the net graph: net -> colour string."""
+    nets = {n for g in groups for n in g["nets"].values()}
+    col = {n: (f"pin:{n}" if n in pins else fixed.get(n, "?")) for n in nets}
+    for _ in range(12):
+        sig = defaultdict(list)
+        for g in groups:
+            t = TERMINALS[g["model"]]
+            sw = SWAP.get(g["model"], ())
+            wkey = None if g["w"] is None else round(g["w"] * 1e9)
+            for k in t:
+                role = "ds" if k in sw else k
+                others = tuple(sorted(("ds" if o in sw else o, col[g["nets"][o]]) for o in t if o != k))
+                sig[g["nets"][k]].append((g["key"], wkey, role, others))
+        new = {n: col[n] if col[n].startswith("pin:") else
+               str(hash((col[n], tuple(sorted(map(str, sig[n])))))) for n in nets}
+        if len(set(new.values())) == len(set(col.values())):
+            col = new
+            break
+        col = new
+    return col
+
+
+def match_nets(lay, sch, pins):
+    """Layout net -> schematic net. Refines both graphs together so colours are comparable."""
+    fixed_l, fixed_s = {}, {}
+    mapping = {p: p for p in pins}
+    for _ in range(10):
+        cl = refine(lay, pins, fixed_l)
+        cs = refine(sch, pins, fixed_s)
+        by_l, by_s = defaultdict(list), defaultdict(list)
+        for n, c in cl.items():
+            by_l[c].append(n)
+        for n, c in cs.items():
+            by_s[c].append(n)
+        progress = False
+        for c, ln in by_l.items():
+            sn = by_s.get(c, [])
+            if len(ln) == 1 and len(sn) == 1 and ln[0] not in mapping:
+                mapping[ln[0]] = sn[0]
+                fixed_l[ln[0]] = fixed_s[sn[0]] = f"fix:{sn[0]}"
+                progress = True
+        if not progress:
+            break
+    lay_nets = {n for g in lay for n in g["nets"].values()}
+    sch_nets = {n for g in sch for n in g["nets"].values()}
+    miss = sorted(lay_nets - set(mapping))
+    if miss or len(set(mapping.values()) & sch_nets) != len(sch_nets):
+        raise PexError(f"net matching incomplete: layout nets unmatched {miss}; "
+                       f"schematic nets unmatched {sorted(sch_nets - set(mapping.values()))}")
+    return mapping
+
+
+# ----------------------------------------------------------------------------------------------
+
+class UF:
+    def __init__(self):
+        self.p = {}
+
+    def find(self, a):
+        self.p.setdefault(a, a)
+        while self.p[a] != a:
+            self.p[a] = self.p[self.p[a]]
+            a = self.p[a]
+        return a
+
+    def union(self, a, b):
+        ra, rb = self.find(a), self.find(b)
+        if ra != rb:
+            self.p[max(ra, rb)] = min(ra, rb)
+
+
+def convert(kpex_text: str, sch_text: str, cell: str = "lna_nc") -> tuple[str, dict]:
+    kpins, kdevs, els = parse(kpex_text, cell)
+    spins, sdevs, _ = parse(sch_text, cell)
+    if sorted(kpins) != sorted(spins):
+        raise PexError(f"pins differ: layout {kpins} schematic {spins}")
+    lay = layout_groups(kdevs)
+    sch = schematic_groups(sdevs)
+    netmap = match_nets(lay, sch, set(spins))
+
+    # schematic device -> layout devices (fingers)
+    pool = defaultdict(list)
+    for g in lay:
+        nets = {k: netmap[v] for k, v in g["nets"].items()}
+        pool[(g["key"], canon_nets(g["model"], nets))].append(g)
+    assign = {}  # schematic instance name -> list of layout devices
+    problems = []
+    for g in sch:
+        k = (g["key"], canon_nets(g["model"], g["nets"]))
+        cands = pool.get(k, [])
+        if not cands:
+            problems.append(f"{[m['name'] for m in g['members']]}: no layout device with "
+                            f"{g['key']} on {g['nets']}")
+            continue
+        if g["model"] in MOS:
+            lg = cands.pop(0)
+            if abs(lg["w"] - g["w"]) > 1e-9 * 1e-3:
+                problems.append(f"{[m['name'] for m in g['members']]}: W {g['w']:.3g} vs layout {lg['w']:.3g}")
+            fingers = lg["members"]
+            if len(g["members"]) == 1:
+                assign[g["members"][0]["name"]] = fingers
+            else:
+                # several schematic MOS on the same nets and L: share the fingers out by W
+                fingers = sorted(fingers, key=lambda d: int(re.sub(r"\D", "", d["name"]) or 0))
+                for m in g["members"]:
+                    want = num(m["params"]["w"]) * units(m["model"], m["params"])
+                    got, take = 0.0, []
+                    while fingers and got < want - 1e-12:
+                        f = fingers.pop(0)
+                        take.append(f)
+                        got += num(f["params"]["w"]) * units(f["model"], f["params"])
+                    if abs(got - want) > 1e-12:
+                        problems.append(f"{m['name']}: fingers do not add up to W={want:.3g}")
+                    assign[m["name"]] = take
+        else:
+            # non-MOS: one layout PCell per unit (m); identical ones (Q2A/Q2B) in kpex order
+            need = units(g["model"], g["members"][0]["params"])
+            cands.sort(key=lambda x: int(re.sub(r"\D", "", x["members"][0]["name"]) or 0))
+            if len(cands) < need:
+                problems.append(f"{g['members'][0]['name']}: {need} units, layout has {len(cands)}")
+                continue
+            assign[g["members"][0]["name"]] = [c["members"][0] for c in cands[:need]]
+            del cands[:need]
+    left = [m["name"] for v in pool.values() for g in v for m in g["members"]]
+    if left:
+        problems.append(f"layout devices not in the schematic: {left}")
+    if problems:
+        raise PexError("device matching failed:\n  " + "\n  ".join(problems))
+
+    # merge the per-finger nodes of each device terminal
+    uf = UF()
+    for p in spins:
+        uf.find(p)
+    for name, fs in assign.items():
+        for t in TERMINALS[fs[0]["model"]]:
+            nodes = [f["nodes"][t] for f in fs]
+            if fs[0]["model"] in SWAP and t in SWAP[fs[0]["model"]]:
+                continue  # d/s handled below (fingers alternate)
+            for n in nodes[1:]:
+                uf.union(nodes[0], n)
+    # d/s of MOS (and a/b of rppd units): by net, as fingers alternate drain and source
+    sch_by_name = {d["name"]: d for d in sdevs}
+    for name, fs in assign.items():
+        model = fs[0]["model"]
+        if model not in SWAP:
+            continue
+        s = sch_by_name[name]
+        for t in SWAP[model]:
+            net = s["nets"][t]
+            nodes = [f["nodes"][k] for f in fs for k in SWAP[model] if netmap[base_net(f["nodes"][k])] == net]
+            for n in nodes[1:]:
+                uf.union(nodes[0], n)
+    for kind, a, b, v in els:
+        if kind == "R" and num(v) == 0.0:
+            uf.union(a, b)
+
+    # names
+    classes = defaultdict(list)
+    all_nodes = {n for d in kdevs for n in d["nodes"].values()} | {x for e in els for x in e[1:3]} | set(spins)
+    for n in all_nodes:
+        classes[uf.find(n)].append(n)
+    name_of = {}
+    used = set()
+    for root, members in classes.items():
+        nets = {netmap[base_net(m)] for m in members}
+        if len(nets) != 1:
+            raise PexError(f"merged node joins nets {nets}: {members}")
+        net = nets.pop()
+        whole = [m for m in members if "." not in m]
+        if whole:
+            nm = net
+        else:
+            m0 = sorted(members)[0]
+            suffix = m0.replace("\\$", "$").split(".", 1)[1]
+            nm = net + "__" + re.sub(r"[^A-Za-z0-9]", "_", suffix.replace("$", "n"))
+        if nm.lower() in used:
+            raise PexError(f"node name clash {nm}")
+        used.add(nm.lower())
+        for m in members:
+            name_of[m] = nm
+
+    # write
+    out = []
+    out.append(f"* {cell}: extracted view (klayout-pex 2.5D --mode RC, EmWind override), written by "
+               f"pex/kpex2spice.py")
+    out.append("* kit devices keep the schematic names and parameters; R/C are the extracted parasitics")
+    out.append(f".subckt {cell} {' '.join(spins)}")
+    for d in sdevs:
+        fs = assign[d["name"]]
+        nodes = []
+        for t in TERMINALS[d["model"]]:
+            if d["model"] in SWAP and t in SWAP[d["model"]]:
+                net = d["nets"][t]
+                n = next(f["nodes"][k] for f in fs for k in SWAP[d["model"]]
+                         if netmap[base_net(f["nodes"][k])] == net)
+            else:
+                n = fs[0]["nodes"][t]
+            nodes.append(name_of[n])
+        params = " ".join(t for t in d["line"].split()[1:] if "=" in t)
+        out.append(f"{d['name']} {' '.join(nodes)} {d['model']} {params}")
+    rsum, csum = Counter(), defaultdict(float)
+    rs = []
+    for kind, a, b, v in els:
+        na, nb = name_of[a], name_of[b]
+        if na == nb:
+            continue
+        if kind == "R":
+            rs.append((na, nb, num(v)))
+        else:
+            csum[tuple(sorted((na, nb)))] += num(v)
+    for k, (a, b, r) in enumerate(rs, 1):
+        out.append(f"R{k} {a} {b} {r:.6g}")
+    for k, ((a, b), c) in enumerate(sorted(csum.items()), 1):
+        out.append(f"C{k} {a} {b} {c:.6g}")
+    out.append(f".ends {cell}")
+    ctot = sum(csum.values())
+    cgnd = sum(c for (a, b), c in csum.items() if "vss" in (a, b))
+    report = {
+        "devices": {d["name"]: [f["name"] for f in assign[d["name"]]] for d in sdevs},
+        "nets": {k.replace("$", "$"): v for k, v in sorted(netmap.items())},
+        "n_r": len(rs), "n_c": len(csum), "c_total_f": ctot, "c_to_vss_f": cgnd,
+        "r_total_ohm": sum(r for _, _, r in rs),
+        "c_by_net_f": {},
+    }
+    per_net = defaultdict(float)
+    for (a, b), c in csum.items():
+        for x in (a, b):
+            per_net[x.split("__")[0]] += c
+    report["c_by_net_f"] = {k: v for k, v in sorted(per_net.items())}
+    return "\n".join(out) + "\n", report
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("kpex")
+    ap.add_argument("schematic")
+    ap.add_argument("out")
+    ap.add_argument("--cell", default="lna_nc")
+    ap.add_argument("--report", default=None)
+    a = ap.parse_args(argv)
+    try:
+        text, rep = convert(Path(a.kpex).read_text(), Path(a.schematic).read_text(), a.cell)
+    except (PexError, KeyError, ValueError) as exc:
+        print(f"kpex2spice: error: {exc}", file=sys.stderr)
+        return 1
+    Path(a.out).write_text(text)
+    if a.report:
+        Path(a.report).write_text(json.dumps(rep, indent=1))
+    print(f"kpex2spice: {len(rep['devices'])} devices, {rep['n_r']} R, {rep['n_c']} C, "
+          f"C total {rep['c_total_f'] * 1e15:.1f} fF (to vss {rep['c_to_vss_f'] * 1e15:.1f} fF) -> {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
