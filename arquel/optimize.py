@@ -631,6 +631,10 @@ def bench(design: Path, n: int, workdir: Path, out=sys.stdout) -> dict:
     x = _initial_population(FREE_VARS, bounds, n, 1, encode_free(base))
     cands = [dict(decode(v, FREE_VARS, "free", bounds, ctx.spec.design.rs_ohm), **code_bits(NOMINAL_CODE))
              for v in x]
+    # screen out candidates whose operating point stalls (the timed runs below have no watchdog)
+    _, bad = run_paths(ctx, cands, Path(workdir) / "screen")
+    cands = [c for i, c in enumerate(cands) if i not in bad]
+    n = len(cands)
     t = time.time()
     B.smallsig(ctx.design, ctx.corner, cands, Path(workdir) / "batched", B.SHORT, ctx.netlist)
     tb = time.time() - t
@@ -991,6 +995,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--select", action="store_true",
                    help="qualify the best candidates (arquel trim + check) and adopt one that beats the baseline")
     p.add_argument("--top", type=int, default=6, help="candidates tried by --select")
+    p.add_argument("--report-only", action="store_true",
+                   help="run nothing: rebuild pareto.csv and the report from the stored runs of --seed")
     p.add_argument("--bench", type=int, default=0, metavar="N",
                    help="only measure candidates/s batched vs one process per candidate, N candidates")
 
@@ -1011,7 +1017,7 @@ def run(args: argparse.Namespace) -> int:
         git_head = _git_last(design / "sizing.yaml")
         out_dir = args.out or design
         tag = f"s{args.seed}"
-        for m in modes:
+        for m in (() if args.report_only else modes):
             for src in (("fixed",) if m == "fixed" else ("nsga2", "optuna")):
                 ctx = make_context(design, args.build / tag / src)
                 t = time.time()
