@@ -679,21 +679,63 @@ def _cli(*args, log: Path) -> int:
     return r.returncode
 
 
+def _trim(d: Path, build: Path) -> int:
+    """``arquel trim`` on design copy *d* (same calibration, own build folder so that a parallel
+    ``arquel trim`` of the real design is not disturbed): 0 all rows pass, 2 a row fails, 1 error."""
+    from . import trim as T
+    try:
+        chosen, every = T.calibrate(d, build=build)
+    except (SpecError, CornerError, NetlistError, SimError, ValueError, OSError) as exc:
+        (build.parent / "trim.log").write_text(f"error: {exc}\n")
+        return 1
+    T.write_table(chosen, d / "trim_table.csv")
+    return 2 if any(not r["pass"] for r in chosen) else 0
+
+
+def layout_area(netlist: Path, build: Path) -> tuple[float | None, bool | None]:
+    """Area of the candidate's generated layout (the layout helper's `make area` into *build*);
+    (None, None) when the layout flow is not available here."""
+    if shutil.which("make") is None or not (ROOT / "mk" / "layout.mk").exists():
+        return None, None
+    r = subprocess.run(["make", "-s", "area", f"LNA_NETLIST={netlist}", f"LAYOUT_BUILD={build}",
+                        f"LNA_PNG={build / 'layout.png'}"], cwd=ROOT, capture_output=True, text=True)
+    m = re.search(r"=\s*([\d.]+)\s*mm2", (build / "area.txt").read_text()) if (build / "area.txt").exists() else None
+    if m is None:
+        return None, None
+    return float(m.group(1)), r.returncode == 0
+
+
 def qualify(design: Path, sizing: dict, work: Path, mc: int = 20, out=sys.stderr) -> dict:
     """The issue's acceptance on a copy of the design: ``arquel trim`` (all rows pass) then
     ``arquel check --corners typ,slow,fast --short --mc 20`` (exit 0)."""
     d = _copy_design(design, work, sizing, "candidate under qualification")
     t = time.time()
-    rc_trim = _cli("trim", str(d), log=work / "trim.log")
-    res = {"trim_rc": rc_trim, "check_rc": None, "dir": str(d)}
+    res = {"trim_rc": None, "check_rc": None, "dir": str(d)}
+    res["area_mm2"], res["area_ok"] = layout_area(d / f"{design.name}.spice", work / "layout")
+    rc_trim = _trim(d, work / "trim") if res["area_ok"] is not False else None
+    res["trim_rc"] = rc_trim
     if rc_trim == 0:
         res["check_rc"] = _cli("check", str(d), "--corners", "typ,slow,fast", "--short", "--mc", str(mc),
                                "--json", str(work / "check.json"), "--build", str(work / "check"),
                                log=work / "check.log")
     res["ok"] = rc_trim == 0 and res["check_rc"] == 0
-    print(f"[optimize select] {work.name}: trim rc {rc_trim}, check rc {res['check_rc']} "
+    print(f"[optimize select] {work.name}: area {res['area_mm2']} mm2, trim rc {rc_trim}, check rc {res['check_rc']} "
           f"-> {'PASS' if res['ok'] else 'fail'} ({time.time() - t:.0f} s)", file=out, flush=True)
     return res
+
+
+#: typical-corner margins (spec units) a candidate needs before it is tried for adoption: the
+#: slow/fast corners, 0-85 C, trim steps and mismatch eat into them (the baseline has S21 +2.3 dB,
+#: S22 +1.3 dB, NF +1.7 dB and 2.9 mA of current margin at typ)
+SELECT_MARGIN = {"s21_db": 1.0, "nf_db": 0.5, "s11_db": 1.0, "s22_db": 1.0, "current_ma": 1.5,
+                 "supply_rejection_db": 2.0}
+
+
+def has_margin(r: dict) -> bool:
+    return (r["s21_db"] >= 15.0 + SELECT_MARGIN["s21_db"] and r["nf_db"] <= 3.5 - SELECT_MARGIN["nf_db"]
+            and r["s11_db"] <= -10.0 - SELECT_MARGIN["s11_db"] and r["s22_db"] <= -10.0 - SELECT_MARGIN["s22_db"]
+            and r["current_ma"] <= 8.0 - SELECT_MARGIN["current_ma"]
+            and r["supply_rejection_db"] >= 15.0 + SELECT_MARGIN["supply_rejection_db"])
 
 
 def select(design: Path, records: list[dict], work: Path, top: int = 6, out=sys.stderr) -> dict:
@@ -704,10 +746,11 @@ def select(design: Path, records: list[dict], work: Path, top: int = 6, out=sys.
     seen, cands = set(), []
     for r in sorted((r for r in records if r.get("feasible") and r["source"] != "baseline"),
                     key=lambda r: -r["fom"]):
-        k = key(r["sizing"])
-        if k in seen or r["fom"] <= base_fom:
+        s = r["sizing"]
+        sig = (s["nx1"], s["nx3"], s["nx2a"] + s["nx2b"], s["mp1"])  # one try per device family
+        if sig in seen or r["fom"] <= base_fom or not has_margin(r):
             continue
-        seen.add(k)
+        seen.add(sig)
         cands.append(r)
     tries = []
     for i, r in enumerate(cands[:top]):
@@ -1048,8 +1091,13 @@ def run(args: argparse.Namespace) -> int:
         if args.select:
             sel = select(design, records, args.build / tag / "select", top=args.top)
             _save(chosen_path, {k: v for k, v in sel.items()})
-            if sel["chosen"] is not None and out_dir == design:
+            same_base = any(r["source"] == "baseline" and r["sizing"] == load_sizing(design / "sizing.yaml")
+                            for r in records)
+            if sel["chosen"] is not None and out_dir == design and same_base:
                 sel["adopted"] = adopt(design, sel["chosen"], git_head)
+            elif sel["chosen"] is not None:
+                print("[optimize] the runs' baseline is not the current sizing.yaml (or --out is not the "
+                      "design): chosen candidate not adopted", file=sys.stderr)
                 _save(chosen_path, sel)
         if chosen_path.exists():
             meta["chosen"] = _chosen_text(json.loads(chosen_path.read_text()), records)
@@ -1067,9 +1115,15 @@ def run(args: argparse.Namespace) -> int:
 
 
 def _chosen_text(sel: dict, records: list[dict]) -> list[str]:
-    L = []
+    m = ", ".join(f"{k} {v:g}" for k, v in SELECT_MARGIN.items())
+    L = ["Candidates tried for adoption: feasible, FOM above the baseline's, typical-corner margins "
+         f"at least ({m}; spec units), best FOM first, one per device family (Nx of Q1/Q3/Q2 and P1 "
+         "units). Each is qualified on a copy of the design: layout area (`make area`), `arquel trim` "
+         "(every corner set and temperature must pass) and `arquel check --corners typ,slow,fast "
+         "--short --mc 20` (exit 0).", ""]
     for t in sel.get("tries", []):
-        L.append(f"- tried {t['id']} (FOM {t['fom']:.3f}): `arquel trim` exit {t['trim_rc']}, "
+        L.append(f"- tried {t['id']} (FOM {t['fom']:.3f}): layout area {t.get('area_mm2')} mm2, "
+                 f"`arquel trim` exit {t['trim_rc']}, "
                  f"`arquel check --corners typ,slow,fast --short --mc 20` exit {t['check_rc']} -> "
                  f"{'PASS' if t['ok'] else 'fail'}")
     c = sel.get("chosen")
