@@ -11,7 +11,7 @@ PEX_DIR       ?= build/pex
 PEX_NETLIST   := $(PEX_DIR)/lna_nc_pex.spice
 PEX_NPROC     ?= $(shell nproc 2>/dev/null || echo 1)
 PEX_CORNERS   ?= typ,slow,fast
-PEX_SRC       := pex/kpex_rc.py pex/kpex2spice.py
+PEX_SRC       := pex/kpex_rc.py pex/kpex2spice.py pex/extract.sh
 LNA_SCHEMATIC ?= designs/lna_nc/lna_nc.spice
 # the layout fragment's names, in case it is absent
 LNA_GDS       ?= build/layout/lna_nc.gds
@@ -26,20 +26,11 @@ $(KPEX_STAMP): pex/requirements-kpex.txt
 
 kpex-venv: $(KPEX_STAMP)
 
-# kpex: its own LVS (fingers kept apart), 2.5D R and C with the EmWind tech-info override
-# (pex/kpex_rc.py), MIM caps black-boxed (kept as cap_cmim). Then pex/kpex2spice.py maps devices
-# and nets back to the schematic and writes the extracted view.
+# pex/extract.sh: kpex (own LVS, 2.5D R+C with the EmWind tech-info override, MIM caps kept as
+# cap_cmim, TICER reduction), then pex/kpex2spice.py maps devices and nets back to the schematic.
 $(PEX_NETLIST): $(LNA_GDS) $(LNA_CDL) $(LNA_SCHEMATIC) $(PEX_SRC) $(KPEX_STAMP)
-	@mkdir -p $(PEX_DIR)
-	@rm -rf $(PEX_DIR)/kpex
-	cd $(PEX_DIR) && $(abspath $(KPEX_VENV))/bin/python $(abspath pex/kpex_rc.py) \
-	  --tech-out $(abspath $(PEX_DIR))/ihp-sg13g2_tech_arquel.pb.json -- \
-	  extract --pdk ihp_sg13g2 --gds $(abspath $(LNA_GDS)) --schematic $(abspath $(LNA_CDL)) \
-	  --cell lna_nc --2.5D --mode RC --blackbox true --threads $(PEX_NPROC) --out-dir kpex \
-	  > kpex.log 2>&1 || { tail -30 kpex.log; echo "pex: kpex failed (log $(PEX_DIR)/kpex.log)"; exit 1; }
-	python3 pex/kpex2spice.py $(PEX_DIR)/kpex/lna_nc__lna_nc/lna_nc_k25d_pex_netlist.spice \
-	  $(LNA_SCHEMATIC) $@.tmp --report $(PEX_DIR)/pex_report.json
-	mv $@.tmp $@
+	KPEX_VENV=$(abspath $(KPEX_VENV)) PEX_NPROC=$(PEX_NPROC) \
+	  pex/extract.sh $(LNA_GDS) $(LNA_CDL) $(LNA_SCHEMATIC) $(PEX_DIR)
 
 pex: $(PEX_NETLIST) $(VENV_STAMP)
 	@$(VENV)/bin/python pex/rnet_report.py $(PEX_NETLIST) --top 400 > $(PEX_DIR)/rnet.txt

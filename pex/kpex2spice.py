@@ -24,6 +24,7 @@ Exit 0 on success, 1 with a message naming the device or net on any mismatch.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import re
 import sys
@@ -187,11 +188,12 @@ def schematic_groups(devs):
     return out
 
 
-def refine(groups, pins, fixed: dict) -> dict:
+def refine(groups, pins, fixed: dict, rounds: int = 8) -> dict:
     """Colour refinement (Weisfeiler-Lehman) of the net graph: net -> colour string."""
     nets = {n for g in groups for n in g["nets"].values()}
     col = {n: (f"pin:{n}" if n in pins else fixed.get(n, "?")) for n in nets}
-    for _ in range(12):
+    # a fixed number of rounds on both graphs, so the colours of the two are comparable
+    for _ in range(rounds):
         sig = defaultdict(list)
         for g in groups:
             t = TERMINALS[g["model"]]
@@ -201,12 +203,9 @@ def refine(groups, pins, fixed: dict) -> dict:
                 role = "ds" if k in sw else k
                 others = tuple(sorted(("ds" if o in sw else o, col[g["nets"][o]]) for o in t if o != k))
                 sig[g["nets"][k]].append((g["key"], wkey, role, others))
-        new = {n: col[n] if col[n].startswith("pin:") else
-               str(hash((col[n], tuple(sorted(map(str, sig[n])))))) for n in nets}
-        if len(set(new.values())) == len(set(col.values())):
-            col = new
-            break
-        col = new
+        col = {n: col[n] if col[n].startswith("pin:") else
+               hashlib.sha1(repr((col[n], sorted(map(str, sig[n])))).encode()).hexdigest()[:16]
+               for n in nets}
     return col
 
 
@@ -259,13 +258,18 @@ class UF:
             self.p[max(ra, rb)] = min(ra, rb)
 
 
-def convert(kpex_text: str, sch_text: str, cell: str = "lna_nc") -> tuple[str, dict]:
+def convert(kpex_text: str, sch_text: str, cell: str = "lna_nc", cc_min: float = 0.0) -> tuple[str, dict]:
     kpins, kdevs, els = parse(kpex_text, cell)
     spins, sdevs, _ = parse(sch_text, cell)
     if sorted(kpins) != sorted(spins):
         raise PexError(f"pins differ: layout {kpins} schematic {spins}")
     lay = layout_groups(kdevs)
     sch = schematic_groups(sdevs)
+    census = lambda gs: Counter((g["key"], None if g["w"] is None else round(g["w"] * 1e9)) for g in gs)
+    cl, cs = census(lay), census(sch)
+    if cl != cs:
+        raise PexError(f"the layout's devices differ from the schematic's (is the layout older than the "
+                       f"netlist, or faulty?): layout only {dict(cl - cs)}; schematic only {dict(cs - cl)}")
     netmap = match_nets(lay, sch, set(spins))
 
     # schematic device -> layout devices (fingers)
@@ -344,37 +348,11 @@ def convert(kpex_text: str, sch_text: str, cell: str = "lna_nc") -> tuple[str, d
         if kind == "R" and num(v) == 0.0:
             uf.union(a, b)
 
-    # names
-    classes = defaultdict(list)
-    all_nodes = {n for d in kdevs for n in d["nodes"].values()} | {x for e in els for x in e[1:3]} | set(spins)
-    for n in all_nodes:
-        classes[uf.find(n)].append(n)
-    name_of = {}
-    used = set()
-    for root, members in classes.items():
-        nets = {netmap[base_net(m)] for m in members}
-        if len(nets) != 1:
-            raise PexError(f"merged node joins nets {nets}: {members}")
-        net = nets.pop()
-        whole = [m for m in members if "." not in m]
-        if whole:
-            nm = net
-        else:
-            m0 = sorted(members)[0]
-            suffix = m0.replace("\\$", "$").split(".", 1)[1]
-            nm = net + "__" + re.sub(r"[^A-Za-z0-9]", "_", suffix.replace("$", "n"))
-        if nm.lower() in used:
-            raise PexError(f"node name clash {nm}")
-        used.add(nm.lower())
-        for m in members:
-            name_of[m] = nm
-
-    # write
-    out = []
-    out.append(f"* {cell}: extracted view (klayout-pex 2.5D --mode RC, EmWind override), written by "
-               f"pex/kpex2spice.py")
-    out.append("* kit devices keep the schematic names and parameters; R/C are the extracted parasitics")
-    out.append(f".subckt {cell} {' '.join(spins)}")
+    for kind, a, b, v in els:
+        if kind == "R" and num(v) == 0.0:
+            uf.union(a, b)
+    name_of = node_names(kdevs, els, spins, uf, lambda n: netmap[base_net(n)])
+    insts = []
     for d in sdevs:
         fs = assign[d["name"]]
         nodes = []
@@ -387,9 +365,48 @@ def convert(kpex_text: str, sch_text: str, cell: str = "lna_nc") -> tuple[str, d
                 n = fs[0]["nodes"][t]
             nodes.append(name_of[n])
         params = " ".join(t for t in d["line"].split()[1:] if "=" in t)
-        out.append(f"{d['name']} {' '.join(nodes)} {d['model']} {params}")
-    rsum, csum = Counter(), defaultdict(float)
-    rs = []
+        insts.append(f"{d['name']} {' '.join(nodes)} {d['model']} {params}")
+    text, report = emit(cell, spins, insts, els, name_of,
+                        "kit devices keep the schematic names and parameters", cc_min)
+    report["view"] = "schematic-names"
+    report["devices"] = {d["name"]: [f["name"] for f in assign[d["name"]]] for d in sdevs}
+    report["nets"] = dict(sorted(netmap.items()))
+    return text, report
+
+
+def node_names(kdevs, els, pins, uf: UF, net_name) -> dict:
+    """kpex node -> SPICE-safe node name: the net's name for a whole-net node, else
+    ``<net>__<kpex suffix>``. Merged nodes (one union-find class) share one name."""
+    classes = defaultdict(list)
+    all_nodes = {n for d in kdevs for n in d["nodes"].values()} | {x for e in els for x in e[1:3]} | set(pins)
+    for n in all_nodes:
+        classes[uf.find(n)].append(n)
+    name_of, used = {}, set()
+    for members in classes.values():
+        nets = {net_name(m) for m in members}
+        if len(nets) != 1:
+            raise PexError(f"merged node joins nets {nets}: {members}")
+        net = nets.pop()
+        if any("." not in m for m in members):
+            nm = net
+        else:
+            suffix = sorted(members)[0].replace("\\$", "$").split(".", 1)[1]
+            nm = net + "__" + re.sub(r"[^A-Za-z0-9]", "_", suffix.replace("$", "n"))
+        if nm.lower() in used:
+            raise PexError(f"node name clash {nm}")
+        used.add(nm.lower())
+        for m in members:
+            name_of[m] = nm
+    return name_of
+
+
+def emit(cell, pins, insts, els, name_of, note, cc_min: float = 0.0) -> tuple[str, dict]:
+    out = [f"* {cell}: extracted view (klayout-pex 2.5D --mode RC, EmWind override), "
+           f"written by pex/kpex2spice.py",
+           f"* {note}; R/C are the extracted parasitics (ground capacitance to vss)",
+           f".subckt {cell} {' '.join(pins)}"]
+    out += insts
+    rs, csum = [], defaultdict(float)
     for kind, a, b, v in els:
         na, nb = name_of[a], name_of[b]
         if na == nb:
@@ -398,26 +415,69 @@ def convert(kpex_text: str, sch_text: str, cell: str = "lna_nc") -> tuple[str, d
             rs.append((na, nb, num(v)))
         else:
             csum[tuple(sorted((na, nb)))] += num(v)
+    if cc_min > 0:
+        # small coupling capacitances -> to ground (vss) at both ends: keeps each node's total
+        # capacitance, drops only their (weak) coupling; keeps the MNA matrix sparse, which the
+        # transient benches need (thousands of fF-fraction couplings make it nearly dense)
+        gnd = "vss"
+        small = [(k, c) for k, c in csum.items() if c < cc_min and gnd not in k]
+        for (a, b), c in small:
+            del csum[(a, b)]
+            for x in (a, b):
+                if x.split("__")[0] != gnd:
+                    csum[tuple(sorted((x, gnd)))] += c
     for k, (a, b, r) in enumerate(rs, 1):
         out.append(f"R{k} {a} {b} {r:.6g}")
     for k, ((a, b), c) in enumerate(sorted(csum.items()), 1):
         out.append(f"C{k} {a} {b} {c:.6g}")
     out.append(f".ends {cell}")
-    ctot = sum(csum.values())
-    cgnd = sum(c for (a, b), c in csum.items() if "vss" in (a, b))
-    report = {
-        "devices": {d["name"]: [f["name"] for f in assign[d["name"]]] for d in sdevs},
-        "nets": {k.replace("$", "$"): v for k, v in sorted(netmap.items())},
-        "n_r": len(rs), "n_c": len(csum), "c_total_f": ctot, "c_to_vss_f": cgnd,
-        "r_total_ohm": sum(r for _, _, r in rs),
-        "c_by_net_f": {},
-    }
     per_net = defaultdict(float)
     for (a, b), c in csum.items():
         for x in (a, b):
             per_net[x.split("__")[0]] += c
-    report["c_by_net_f"] = {k: v for k, v in sorted(per_net.items())}
+    report = {"n_devices": len(insts), "n_r": len(rs), "n_c": len(csum),
+              "c_total_f": sum(csum.values()),
+              "c_to_vss_f": sum(c for (a, b), c in csum.items() if "vss" in (a, b)),
+              "r_total_ohm": sum(r for _, _, r in rs),
+              "c_by_net_f": dict(sorted(per_net.items()))}
     return "\n".join(out) + "\n", report
+
+
+LETTER = {"sg13_hv_pmos": "MP", "sg13_hv_nmos": "MN", "npn13G2": "Q", "rppd": "R", "cap_cmim": "C"}
+
+
+def layout_view(kpex_text: str, cell: str = "lna_nc", pin_order=None, cc_min: float = 0.0) -> tuple[str, dict]:
+    """Fallback for a layout that does not match its schematic (e.g. the planted RF short): every
+    layout device (MOS fingers apart) as ``X<kind>_<kpex id>`` with layout net names, parameters in
+    the schematic's syntax (MOS w l ng=1 m=1; npn13G2 Nx; rppd w l b=0 m=1; cap_cmim w l)."""
+    kpins, kdevs, els = parse(kpex_text, cell)
+    pins = list(pin_order) if pin_order else kpins
+    if sorted(pins) != sorted(kpins):
+        raise PexError(f"pins differ: layout {kpins} expected {pins}")
+    uf = UF()
+    for kind, a, b, v in els:
+        if kind == "R" and num(v) == 0.0:
+            uf.union(a, b)
+    safe = lambda n: base_net(n).replace("$", "n")
+    name_of = node_names(kdevs, els, pins, uf, safe)
+    insts = []
+    for d in kdevs:
+        p, model = d["params"], d["model"]
+        if model in MOS:
+            par = f"w={num(p['w']):.6g} l={num(p['l']):.6g} ng=1 m=1"
+        elif model == "npn13G2":
+            par = f"Nx={p['Nx']}"
+        elif model == "rppd":
+            par = f"w={num(p['w']):.6g} l={num(p['l']):.6g} b=0 m=1"
+        else:
+            par = f"w={num(p['w']):.6g} l={num(p['l']):.6g}"
+        nodes = " ".join(name_of[d["nodes"][t]] for t in TERMINALS[model])
+        insts.append(f"X{LETTER[model]}_{d['name'].lstrip('X').replace('$', '')} {nodes} {model} {par}")
+    text, report = emit(cell, pins, insts, els, name_of,
+                        "LAYOUT-NAMED VIEW (layout does not match the schematic): devices by kpex id",
+                        cc_min)
+    report["view"] = "layout-names"
+    return text, report
 
 
 def main(argv=None) -> int:
@@ -427,16 +487,30 @@ def main(argv=None) -> int:
     ap.add_argument("out")
     ap.add_argument("--cell", default="lna_nc")
     ap.add_argument("--report", default=None)
+    ap.add_argument("--cc-min", type=float, default=0.0,
+                    help="coupling capacitances below this (fF) go to vss at both ends (default 0: keep all)")
+    ap.add_argument("--layout-names-on-mismatch", action="store_true",
+                    help="if the layout does not match the schematic, write the layout-named view "
+                         "(every layout device by its kpex id) instead of failing")
     a = ap.parse_args(argv)
+    ktext, stext = Path(a.kpex).read_text(), Path(a.schematic).read_text()
     try:
-        text, rep = convert(Path(a.kpex).read_text(), Path(a.schematic).read_text(), a.cell)
+        text, rep = convert(ktext, stext, a.cell, a.cc_min * 1e-15)
     except (PexError, KeyError, ValueError) as exc:
-        print(f"kpex2spice: error: {exc}", file=sys.stderr)
-        return 1
+        if not a.layout_names_on_mismatch:
+            print(f"kpex2spice: error: {exc}", file=sys.stderr)
+            return 1
+        print(f"kpex2spice: WARNING: layout does not match the schematic ({exc}); "
+              f"writing the layout-named view", file=sys.stderr)
+        try:
+            text, rep = layout_view(ktext, a.cell, parse(stext, a.cell)[0], a.cc_min * 1e-15)
+        except (PexError, KeyError, ValueError) as exc2:
+            print(f"kpex2spice: error: {exc2}", file=sys.stderr)
+            return 1
     Path(a.out).write_text(text)
     if a.report:
         Path(a.report).write_text(json.dumps(rep, indent=1))
-    print(f"kpex2spice: {len(rep['devices'])} devices, {rep['n_r']} R, {rep['n_c']} C, "
+    print(f"kpex2spice: {rep['view']} view, {rep['n_devices']} devices, {rep['n_r']} R, {rep['n_c']} C, "
           f"C total {rep['c_total_f'] * 1e15:.1f} fF (to vss {rep['c_to_vss_f'] * 1e15:.1f} fF) -> {a.out}")
     return 0
 

@@ -1,0 +1,152 @@
+"""RC extraction (pex/): the extracted view keeps the schematic's devices, adds R and C parasitics,
+and the planted RF-short layout fault shows up in the post-layout small-signal check.
+
+Runs the whole chain on scratch copies under build/test_pex: layout/gen_lna.py (clean and
+fault=rfshort) -> pex/extract.sh (kpex 2.5D RC + pex/kpex2spice.py) -> arquel check --netlist.
+The two extractions run side by side. Needs KLayout, the kit and the kpex venv (`make kpex-venv`,
+which the fixture runs). About 1.5-3 min.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from arquel.netlist import parse_subckt
+
+ROOT = Path(__file__).resolve().parent.parent
+SCH = ROOT / "designs" / "lna_nc" / "lna_nc.spice"
+WORK = ROOT / "build" / "test_pex"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_KLAYOUT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "klayout"
+HBTS = ("XQ1", "XQ3", "XQ2A", "XQ2B")
+
+needs_tools = pytest.mark.skipif(shutil.which("klayout") is None or not KIT_KLAYOUT.is_dir(),
+                                 reason="KLayout or the IHP kit not installed")
+
+
+def _gen(out: Path, netlist: Path, fault: str = "") -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / "lna_nc.gds"
+    cmd = ["klayout", "-zz", "-r", str(ROOT / "layout" / "gen_lna.py"), "-rd", f"netlist={netlist}",
+           "-rd", f"out={gds}"] + (["-rd", f"fault={fault}"] if fault else [])
+    r = subprocess.run(cmd, env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)), cwd=ROOT,
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0 and gds.exists(), r.stdout + r.stderr
+    return gds
+
+
+def _extract_start(gds: Path, cdl: Path, netlist: Path, out: Path, *extra: str) -> subprocess.Popen:
+    nproc = max(1, (os.cpu_count() or 2) // 2)
+    return subprocess.Popen(["bash", str(ROOT / "pex" / "extract.sh"), str(gds), str(cdl), str(netlist),
+                             str(out), *extra],
+                            cwd=ROOT, env=dict(os.environ, PEX_NPROC=str(nproc)),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def _check(netlist: Path, build: Path) -> tuple[int, dict, str]:
+    js = build / "check.json"
+    r = subprocess.run([str(Path(sys.executable).parent / "arquel"), "check", str(ROOT / "designs" / "lna_nc"),
+                        "--netlist", str(netlist), "--corners", "typ", "--short", "--small-only",
+                        "--build", str(build), "--json", str(js)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=600)
+    rows = {}
+    if js.exists():
+        rows = {x["row"]: x for x in json.loads(js.read_text())["rows"] if x["corner"] == "typ"}
+    return r.returncode, rows, r.stdout + r.stderr
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """Both extractions (clean and rfshort) of the current sized netlist, in parallel."""
+    r = subprocess.run(["make", "--no-print-directory", "kpex-venv"], cwd=ROOT, capture_output=True,
+                       text=True, timeout=900)
+    assert r.returncode == 0, r.stdout + r.stderr
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    netlist = WORK / "lna_nc.spice"
+    shutil.copy(SCH, netlist)  # a snapshot: others may resize the design while this runs
+    cdl = WORK / "lna_nc.cdl"
+    r = subprocess.run([sys.executable, str(ROOT / "layout" / "write_cdl.py"), str(netlist), str(cdl)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    clean = _gen(WORK / "clean", netlist)
+    fault = _gen(WORK / "rfshort", netlist, "rfshort")
+    procs = {"clean": _extract_start(clean, cdl, netlist, WORK / "clean" / "pex"),
+             "rfshort": _extract_start(fault, cdl, netlist, WORK / "rfshort" / "pex",
+                                       "--layout-names-on-mismatch")}
+    logs = {k: p.communicate(timeout=900)[0] for k, p in procs.items()}
+    rcs = {k: p.returncode for k, p in procs.items()}
+    return {"netlist": netlist, "cdl": cdl, "logs": logs, "rcs": rcs,
+            "clean": WORK / "clean" / "pex", "rfshort": WORK / "rfshort" / "pex"}
+
+
+def _elements(text: str) -> tuple[list[float], list[float]]:
+    body = text.split(".subckt", 1)[1].split(".ends", 1)[0]
+    rs, cs = [], []
+    for ln in body.splitlines():
+        t = ln.split()
+        if t and t[0][0] in "Rr":
+            rs.append(float(t[3]))
+        elif t and t[0][0] in "Cc":
+            cs.append(float(t[3]))
+    return rs, cs
+
+
+@needs_tools
+def test_extraction_keeps_schematic_devices_and_adds_parasitics(runs):
+    assert runs["rcs"]["clean"] == 0, runs["logs"]["clean"]
+    text = (runs["clean"] / "lna_nc_pex.spice").read_text()
+    sch = parse_subckt(runs["netlist"].read_text(), "schematic")
+    pex = parse_subckt(text, "pex")
+    assert pex.name == "lna_nc" and pex.pins == sch.pins  # same pin order
+    # the same kit devices, by name, model and parameters (no parasitic element among them)
+    assert [(d.name, d.model, d.params) for d in pex.devices] == \
+           [(d.name, d.model, d.params) for d in sch.devices]
+    for h in HBTS:
+        assert any(d.name == h for d in pex.devices), h
+    # every device line in the schematic's syntax (one line, X prefix, kit model)
+    for ln in text.splitlines():
+        if ln[:1] in "Xx":
+            assert re.match(r"^X\S+ (\S+ ){2,4}(npn13G2|rppd|cap_cmim|sg13_hv_pmos|sg13_hv_nmos)( \S+=\S+)+$",
+                            ln), ln
+    # parasitics: plain R and C, some of each, sane totals
+    rs, cs = _elements(text)
+    assert len(rs) > 0 and len(cs) > 0
+    assert all(r > 0 for r in rs) and all(c > 0 for c in cs)
+    ctot = sum(cs)
+    assert 50e-15 < ctot < 20e-12, f"total parasitic C {ctot:.3g} F"
+    rep = json.loads((runs["clean"] / "pex_report.json").read_text())
+    assert rep["view"] == "schematic-names"
+    assert set(rep["nets"].values()) >= {"in", "out", "vdd", "vss", "x"}
+    # the signal nets carry capacitance (input and output wiring is not free)
+    assert rep["c_by_net_f"].get("in", 0) > 1e-15 and rep["c_by_net_f"].get("out", 0) > 1e-15
+
+
+@needs_tools
+def test_rf_short_fails_postlayout_s11(runs):
+    """RF shorted in the layout: the strict mapping refuses it, the layout-named extracted view
+    simulates, and the post-layout check fails S11 (exit 2), with S21 far below the clean one."""
+    assert runs["rcs"]["rfshort"] == 0, runs["logs"]["rfshort"]
+    assert "does not match the schematic" in runs["logs"]["rfshort"]
+    fault = runs["rfshort"] / "lna_nc_pex.spice"
+    assert "LAYOUT-NAMED VIEW" in fault.read_text()
+    # the strict conversion (what `make pex` does) fails on this layout
+    red = runs["rfshort"] / "kpex" / "lna_nc__lna_nc" / "lna_nc_k25d_pex_netlist_reduced.spice"
+    r = subprocess.run(["python3", str(ROOT / "pex" / "kpex2spice.py"), str(red), str(runs["netlist"]),
+                        str(WORK / "strict.spice")], capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+
+    rc, rows, out = _check(fault, WORK / "chk_rfshort")
+    assert rc == 2, out
+    assert rows["s11"]["ok"] is False, out
+    assert runs["rcs"]["clean"] == 0, runs["logs"]["clean"]
+    rc0, rows0, out0 = _check(runs["clean"] / "lna_nc_pex.spice", WORK / "chk_clean")
+    assert rc0 in (0, 2), out0
+    assert rows["s21"]["measured"] < rows0["s21"]["measured"] - 3.0, (out, out0)
