@@ -34,8 +34,8 @@ $(PEX_NETLIST): $(LNA_GDS) $(LNA_CDL) $(LNA_SCHEMATIC) $(PEX_SRC) $(KPEX_STAMP)
 
 pex: $(PEX_NETLIST) $(VENV_STAMP)
 	@$(VENV)/bin/python pex/rnet_report.py $(PEX_NETLIST) --top 400 > $(PEX_DIR)/rnet.txt
-	@echo "pex: $(PEX_NETLIST); worst terminal-to-net wire resistances ($(PEX_DIR)/rnet.txt):"
-	@head -8 $(PEX_DIR)/rnet.txt
+	@echo "pex: $(PEX_NETLIST); signal/ground nets, worst terminal-to-net wire resistances (all: $(PEX_DIR)/rnet.txt):"
+	@$(VENV)/bin/python pex/rnet_report.py $(PEX_NETLIST) --top 10 --nets in,out,x,b3,e3,c3,vss
 
 postlayout: pex $(VENV_STAMP)
 	@rc=0; \

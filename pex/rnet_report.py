@@ -63,8 +63,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist")
     ap.add_argument("--top", type=int, default=25)
+    ap.add_argument("--nets", default=None, help="comma-separated nets to list (default: all)")
     a = ap.parse_args(argv)
     rows = sorted(report(open(a.netlist).read()), reverse=True)
+    if a.nets:
+        keep = set(a.nets.split(","))
+        rows = [r for r in rows if r[1] in keep]
     print(f"{'R_eff/ohm':>10s}  {'net':8s} {'terminal':12s} reference")
     for r, net, term, ref in rows[:a.top]:
         print(f"{r:10.2f}  {net:8s} {term:12s} {ref}")
