@@ -1,0 +1,114 @@
+# RC extraction of lna_nc (`make pex`, `make postlayout`)
+
+`make pex` turns `build/layout/lna_nc.gds` (+ `lna_nc.cdl`, both from `make layout`) into
+`build/pex/lna_nc_pex.spice`. That file is the extracted view the arquel benches simulate
+(`arquel check --source pex`). `make postlayout` runs the short benches at typ, slow and fast,
+every row including IIP3, P1dB and the supply bench, writing `build/check/pex.json`. It then
+calibrates the trim on the extracted netlist (`build/pex/trim_pex.csv`). It exits 2 if any row,
+invariant or trim corner fails.
+
+| file | what it does |
+| --- | --- |
+| `requirements-kpex.txt` | pins `klayout-pex==0.6.12` (and its `klayout==0.30.12`). They go into `build/kpex-venv`, made with Python 3.12 by `mk/pex.mk`. |
+| `kpex_rc.py` | runs kpex with our tech-info override for the EmWind layer (see below), using the kpex venv's Python |
+| `extract.sh` | one extraction: kpex, then `kpex2spice.py`. `make pex` and `tests/test_pex.py` both use it. |
+| `kpex2spice.py` | maps kpex's netlist back to the schematic's devices and nets, and writes the extracted view |
+| `rnet_report.py` | diagnostic: the effective wire resistance from each device terminal to its net (`build/pex/rnet.txt`) |
+| `trim_pex.py` | `arquel.trim.calibrate(netlist_text=…)` on the extracted view |
+
+## The RC route, and why this one
+kpex's 2.5D engine in `--mode RC` stops on this layout with the error "the tech info can't model
+... emwind_drw (33/0)". This is how it arises:
+- kpex's IHP LVS deck joins the npn13G2 emitter terminal to Metal1 through the emitter window:
+  `connect(npn13G2_e_pin, emwind_drw)` and then `connect(emwind_drw, metal1_con)`.
+- kpex 0.6.12's tech info (`ihp-sg13g2_tech.pb.json`) has no layer for EmWind.
+- The resistance network would therefore leave the emitters off their nets, and kpex refuses to
+  build it.
+
+**Our route:** kpex RC itself, with a tech-info override (`kpex_rc.py`). The override is a copy
+of the packaged JSON with one more LVS computed layer, `emwind_drw`, drawn on Metal1's GDS pair
+8/0 (`process_layer_name` Metal1). kpex then puts the emitter-window shapes on their net's Metal1
+conductor, and the emitter terminal becomes a port on that Metal1.
+- Every EmWind shape lies under the emitter's Metal1: 24 shapes, 1.512 um2, 0 um2 outside
+  Metal1, checked on the GDS. So the merged Metal1 polygon is unchanged, for the capacitance and
+  for the sheet resistance.
+- The emitter's own contact resistance is part of the kit's HBT model. Nothing is counted twice.
+- kpex has no CLI option for a tech file, so the script patches `PDK.config` in its own process.
+  No file of the installed package is changed.
+
+Why not the alternatives:
+- **KLayout's own wire-R extraction merged with kpex C:** this would mean writing our own R
+  extractor plus the merge of two node sets. kpex already runs KLayout's `RNetExtractor` on the
+  same LVS database as its C engine. Once the tech info knows EmWind, R and C come out on one
+  consistent node set.
+- **Magic:** per KIT-NOTES it loses the HBT emitter net and swaps le/we.
+- **CC mode only:** it has no wire resistance. On this layout the resistance is the dominant
+  parasitic (see Findings).
+
+kpex settings:
+- `--2.5D --mode RC`.
+- `--blackbox true`: the cap_cmim stay kit devices. Their Metal5/TopMetal1 plates are still
+  conductors, so the plate-to-substrate and plate-to-wire capacitance is extracted. Without it,
+  kpex "white-boxes" the MIM caps into its own plate capacitances.
+- `--reduce ticer --reduce-tau 0.1p`: eliminates nodes with a time constant of 0.1 ps or less,
+  which cut R from 5492 to 372 elements. Checked against the unreduced network: S21, NF, S11, S22
+  and supply rejection agree within 0.01 dB at typ.
+
+## What `kpex2spice.py` writes
+kpex writes every MOS finger as its own device `$N`, with one node per finger terminal, and its
+pin order is `in trim0 trim1 trim2 vdd out vss`.
+
+The converter matches layout nets to schematic nets. The seven pins are the anchors; colour
+refinement of the device–net graph does the rest. MOS fingers on the same nets and L are combined
+by summed W, as LVS does. kpex's own LVS does not combine fingers, so its cross-reference is not
+used. The converter then:
+- Checks every device against the schematic: MOS L and total W, HBT Nx, rppd w/l, cap_cmim w/l.
+  It stops with a message on any difference, including "layout older than the netlist".
+- Writes the schematic's pin order: `.subckt lna_nc in out vdd vss trim0 trim1 trim2`.
+- Writes one X line per schematic instance, with the schematic's name, model and parameter text
+  verbatim, e.g. `XQ1 x__P0_Metal1 in__P2_Metal1 vss__P4_Metal1 vss__P4_Metal2 npn13G2 Nx=3`. All
+  names are kept, including XQ1, XQ3, XQ2A and XQ2B, so `@q.x1.xq1.qnpn13g2[ic]` works.
+- Merges the per-finger nodes of one device terminal into one node. This drops only the metal
+  between the fingers of one device, well under 1 ohm here.
+- Keeps the parasitics as plain elements: `R1 …` (wires, vias, contacts) and `C1 …` (to vss,
+  which is the substrate net, and coupling caps between nets).
+- Names the nodes: a node that is a whole net takes the schematic net name, so `v(x1.x)` works;
+  any other node is `<net>__<kpex node>`.
+- Sums parallel capacitors, which is exact.
+- Moves coupling capacitors below `PEX_CC_MIN` (0.1 fF) to vss at both ends. This cuts them from
+  3428 to 794, so each node keeps its total capacitance. Without it, thousands of sub-fF couplings
+  make ngspice's matrix nearly dense: the transient benches took 404 s per corner, and now take
+  115 s. Error against keeping every coupling is 0.02 dB on this layout. In a capacitance-only
+  test (R zeroed) it is 0.13 dB on S11 and 0.4 dB on supply rejection.
+- Q2A and Q2B are identical devices on the same nets. They take kpex's two Nx=9 devices in kpex
+  order; which physical one is "A" has no electrical meaning.
+
+If the layout does not match the schematic, for example the planted RF short, the strict
+conversion (what `make pex` runs) fails. `--layout-names-on-mismatch` writes a layout-named view
+instead: every layout device appears as `X<kind>_<kpex id>` with layout net names, in the same
+syntax. The test uses it to simulate the faulty layout.
+
+Not modelled, as kpex reports:
+- 48 Cont shapes inside the HBTs (collector/base contacts): those terminals sit on the Metal1
+  above.
+- NWell sheet resistance: PMOS bulks are ideal on vdd.
+- The substrate: npn/rppd substrate terminals are ideal on vss.
+- Inductance.
+
+## Findings on the present layout (`build/pex/rnet.txt`)
+Every terminal leaves its device through single 0.19 um vias (9 ohm each, the kit's own figure)
+and minimum-width Metal3/Metal4 tracks. This puts about 90–150 ohm between the devices and their
+nets:
+- Q1 base about 110 ohm from the `in` pin.
+- The Q1/Q2 emitters 90–95 ohm from the `vss` pin.
+- The `out` devices about 90–110 ohm from `out`.
+
+Q2 is biased from Q1's Vbe, so its emitter resistance lowers its current exponentially.
+Post-layout supply current is 1.9 mA against 5.1 mA before layout, S21 is −5.6 dB, and Q2 leaves
+its model box (Vce 0.27 V).
+
+Even with all wire R zeroed, the extracted capacitance alone takes S11 from −13.4 to −5.8 dB at
+typ. Most of that comes from the ~72 fF on `x`, including CHP's bottom plate, and the ~54 fF on
+`b3`. So the layout needs via arrays and wide straps and trunks on the RF and ground nets, with
+Q1/Q2 emitters on a low-resistance common ground. The design needs S11 margin for the
+capacitance on `x` and `b3`.
