@@ -242,6 +242,10 @@ def run(args: argparse.Namespace) -> int:
         rows, ok = table(spec, results, layout_area_mm2())
         print_table(rows)
         viol = [f"{r['corner']}: {v}" for r in results for v in r["violations"]]
+        for r in results:
+            if "p1db" in r and not r["p1db"]["reached"]:
+                print(f"note: {r['corner']}: no 1 dB compression up to {r['p1db']['p1db_dbm']:g} dBm; "
+                      f"p1db_in is a lower bound")
         print(f"\nnpn13G2 invariant (every terminal pair <= 1.5 V, model box at DC): "
               f"{'PASS' if not viol else 'FAIL'}")
         for v in viol:

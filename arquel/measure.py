@@ -148,7 +148,9 @@ def p1db(pins: list[float], pouts: list[float]) -> dict:
     drop = g0 - g
     k = np.nonzero(drop >= 1.0)[0]
     if len(k) == 0:
-        return {"p1db_dbm": float("inf"), "gain0_db": float(g0), "reached": False}
+        # no 1 dB drop inside the sweep: P1dB lies above the last input power; report that lower
+        # bound (a min-type limit is met only if the bound itself meets it)
+        return {"p1db_dbm": float(pins_a[-1]), "gain0_db": float(g0), "reached": False}
     k = k[0]
     x = np.interp(1.0, [drop[k - 1], drop[k]], [pins_a[k - 1], pins_a[k]]) if k > 0 else pins_a[0]
     return {"p1db_dbm": float(x), "gain0_db": float(g0), "reached": True}
