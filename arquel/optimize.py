@@ -726,8 +726,10 @@ def qualify(design: Path, sizing: dict, work: Path, mc: int = 20, out=sys.stderr
 
 #: typical-corner margins (spec units) a candidate needs before it is tried for adoption: the
 #: slow/fast corners, 0-85 C, trim steps and mismatch eat into them (the baseline has S21 +2.3 dB,
-#: S22 +1.3 dB, NF +1.7 dB and 2.9 mA of current margin at typ)
-SELECT_MARGIN = {"s21_db": 1.0, "nf_db": 0.5, "s11_db": 1.0, "s22_db": 1.0, "current_ma": 1.5,
+#: S22 +1.3 dB, NF +1.7 dB and 2.9 mA of current margin at typ). S21 needs 1.5 dB: a first
+#: selection at 1.0 dB adopted a candidate (optuna-1319, seed 1) that passed trim and check but sat
+#: 0.43 dB above the limit at the slow corner with a 0.31 dB mismatch sigma (MC min 15.33 dB).
+SELECT_MARGIN = {"s21_db": 1.5, "nf_db": 0.5, "s11_db": 1.0, "s22_db": 1.0, "current_ma": 1.5,
                  "supply_rejection_db": 2.0}
 
 
@@ -1098,7 +1100,7 @@ def run(args: argparse.Namespace) -> int:
             elif sel["chosen"] is not None:
                 print("[optimize] the runs' baseline is not the current sizing.yaml (or --out is not the "
                       "design): chosen candidate not adopted", file=sys.stderr)
-                _save(chosen_path, sel)
+            _save(chosen_path, sel)
         if chosen_path.exists():
             meta["chosen"] = _chosen_text(json.loads(chosen_path.read_text()), records)
         rep = write_report(design, out_dir, records, front, meta)
@@ -1120,7 +1122,9 @@ def _chosen_text(sel: dict, records: list[dict]) -> list[str]:
          f"at least ({m}; spec units), best FOM first, one per device family (Nx of Q1/Q3/Q2 and P1 "
          "units). Each is qualified on a copy of the design: layout area (`make area`), `arquel trim` "
          "(every corner set and temperature must pass) and `arquel check --corners typ,slow,fast "
-         "--short --mc 20` (exit 0).", ""]
+         "--short --mc 20` (exit 0). The S21 margin is 1.5 dB because a first selection at 1.0 dB "
+         "adopted optuna-1319 (FOM 7.07), which passed but sat only 0.43 dB above the limit at the slow "
+         "corner with a 0.31 dB mismatch sigma (20-sample MC minimum 15.33 dB): too thin to keep.", ""]
     for t in sel.get("tries", []):
         L.append(f"- tried {t['id']} (FOM {t['fom']:.3f}): layout area {t.get('area_mm2')} mm2, "
                  f"`arquel trim` exit {t['trim_rc']}, "
@@ -1131,6 +1135,14 @@ def _chosen_text(sel: dict, records: list[dict]) -> list[str]:
         L += ["", f"**Chosen: {c['id']}** (FOM {c['fom']:.3f} against the baseline's "
               f"{sel['baseline_fom']:.3f}); written to `sizing.yaml`, `lna_nc.spice` and `trim_table.csv`.",
               "", HDR, _row(c)]
+        base = next((r for r in records if r["source"] == "baseline" and "error" not in r), None)
+        if base:
+            L += ["", f"Against the baseline at typ: S21 {c['s21_db'] - base['s21_db']:+.2f} dB, max NF "
+                  f"{c['nf_db'] - base['nf_db']:+.2f} dB, P {c['power_mw'] - base['power_mw']:+.2f} mW, BW "
+                  f"{c['bw_ghz'] - base['bw_ghz']:+.2f} GHz, S22 {c['s22_db'] - base['s22_db']:+.2f} dB, "
+                  f"mismatch {c['mismatch'] - base['mismatch']:+.3f}. It wins on FOM through bandwidth and "
+                  "power, not on gain or NF. The layout (`make layout`, layout.png) must be regenerated "
+                  "from the new lna_nc.spice."]
     elif c:
         L += ["", f"Candidate {c['id']} passed but was not adopted (sizing.yaml changed in git during the "
               "run, or the trim on the design failed): **the baseline stays the chosen design**."]
