@@ -73,10 +73,28 @@ def main() -> int:
     r = make("lvs", "rfshort", fault="rfshort")
     record("RF shorted in layout", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
            "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
-    if (ROOT / "mk" / "pex.mk").exists() and "pex-fault" in (ROOT / "mk" / "pex.mk").read_text():
-        r = sh(["make", "--no-print-directory", "pex-fault"])
-        record("RF shorted in layout", "post-layout S11", "exit 2, S11 FAIL", r,
-               r.returncode != 0 and "s11" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
+    # ... and post-layout S11: extract the faulty layout and hold it against the clean extraction
+    # (the fault counts as caught only if the clean layout passes S11 and the faulty one fails it)
+    if (ROOT / "pex" / "extract.sh").exists():
+        seen = {}
+        for name, fault in (("pex_clean", ""), ("rfshort", "rfshort")):
+            d = WORK / name
+            mk = make("layout", name, fault=fault)
+            cdl = make(str(d / "lna_nc.cdl"), name)
+            sh(["make", "--no-print-directory", "kpex-venv"])
+            x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
+                    str(d / "pex"), "--layout-names-on-mismatch"])
+            pexnl = d / "pex" / "lna_nc_pex.spice"
+            if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
+                seen[name] = (None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}")
+                continue
+            r = sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
+                             "--netlist", str(pexnl), "--build", str(d / "check")])
+            seen[name] = (r, failed_rows(r.stdout))
+        rc, rf = seen["pex_clean"], seen["rfshort"]
+        ok = bool(rc[0] is not None and rf[0] is not None and "s11" not in rc[1] and "s11" in rf[1])
+        record("RF shorted in layout", "post-layout S11", "S11 FAIL (clean passes)", rf[0], ok,
+               f"faulty FAIL rows {rf[1]}; clean FAIL rows {rc[1]}")
     # 3. emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)
     r = make("drc", "spacing", fault="spacing")
     rules = re.findall(r"^\s+(\S+)\s+\d+\s*$", r.stdout, re.M)
