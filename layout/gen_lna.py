@@ -60,6 +60,14 @@ CH_MARGIN = 0.80    # macro edge to first track edge
 ROW_GAP = 1.20      # between a channel and the next one
 MACRO_GAP = 1.00    # between macros in a row
 POWER = ("vdd", "vss")
+# low-R routing: RF / bias-critical nets get wide tracks, trunks and straps with via arrays
+CRIT = ("in", "out", "x", "b3", "e3", "c3")
+CRIT_TRK_W = 2.0    # Metal3 track width of a CRIT net
+PWR_TRK_W = 3.0     # Metal3 track width of vdd / vss
+CRIT_TRUNK_W = 2.0
+PWR_TRUNK_W2 = 3.0
+VP = 0.48           # via array pitch (0.29 space: V*.b1 holds for any array)
+VM = 0.10           # metal enclosure margin around a via array
 ROW_WIDTH = 0.0     # um; 0 = automatic (width of the HBT row)
 MAX_FINGERS = 16    # fingers per MOS PCell (keeps every P+ point near an n-tap, LU.a)
 FAULT_OVERLAP = 1.5  # um of PCell bbox overlap between two HBTs for fault=spacing (Act.b)
@@ -97,6 +105,21 @@ class Canvas(object):
     def text(self, layer, s, x, y):
         self.cell.shapes(self.li[layer]).insert(pya.Text(s, pya.Trans(pya.Point(um(x), um(y)))))
 
+    def varray(self, layer, x1, y1, x2, y2, size=VIA, pitch=VP):
+        """As many cuts as fit in the box (x1,y1,x2,y2) (metal enclosure not included), at
+        least one, centred."""
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        xs = (x1 + x2) / 2.0 - (nx - 1) * pitch / 2.0
+        ys = (y1 + y2) / 2.0 - (ny - 1) * pitch / 2.0
+        for i in range(nx):
+            for j in range(ny):
+                self.cbox(layer, snap(xs + i * pitch), snap(ys + j * pitch), size)
+
     def via1(self, x, y, m1=True):
         self.cbox("Via1", x, y, VIA)
         if m1:
@@ -106,8 +129,9 @@ class Canvas(object):
 
 # ---------------------------------------------------------------- macros
 class Pin(object):
-    def __init__(self, net, x, side):
+    def __init__(self, net, x, side, w=None):
         self.net = net      # net name
+        self.w = SW if w is None else w   # strap width
         self.x = x          # local x of the strap centre
         self.side = side    # 'top' or 'bot': strap leaves through that macro edge
         self.abs_x = None
@@ -303,22 +327,33 @@ class RppdMacro(Macro):
         self.xa = snap((self.pad_a[0] + self.pad_a[2]) / 2.0)
         self.xb = snap((self.pad_b[0] + self.pad_b[2]) / 2.0)
         self.yc = snap((self.pad_a[1] + self.pad_a[3]) / 2.0)
-        self.pins.append(Pin(dev.net("a"), self.xa, "bot"))
-        self.pins.append(Pin(dev.net("b"), self.xb, "top"))
+        # Metal2 strap 1.0 wide, widened away from the resistor body (a: right, b: left)
+        self.sw = 1.0
+        self.sxa = (snap(self.pad_a[0]), snap(self.pad_a[0] + self.sw))
+        self.sxb = (snap(self.pad_b[2] - self.sw), snap(self.pad_b[2]))
+        self.pins.append(Pin(dev.net("a"), snap(sum(self.sxa) / 2.0), "bot", self.sw))
+        self.pins.append(Pin(dev.net("b"), snap(sum(self.sxb) / 2.0), "top", self.sw))
 
     def draw(self, cv, ox, oy):
         inst = cv.cell.insert(pya.CellInstArray(self.cell.cell_index(),
                                                 pya.Trans(pya.Trans.R90, um(ox), um(oy))))
         inst.set_property(1, self.name)
-        y = self.yc
-        cv.via1(ox + self.xa, oy + y, m1=False)
-        cv.via1(ox + self.xb, oy + y, m1=False)
-        cv.box("Metal2", ox + self.xa - SW / 2, oy + self.y0, ox + self.xa + SW / 2, oy + y)
-        cv.box("Metal2", ox + self.xb - SW / 2, oy + y, ox + self.xb + SW / 2, oy + self.y1)
+        for pad, sx, yl, yh in ((self.pad_a, self.sxa, self.y0, self.pad_a[3]),
+                                (self.pad_b, self.sxb, self.pad_b[1], self.y1)):
+            # one Via1 column along the pad (0.3 wide: 0.055 enclosure across)
+            cv.varray("Via1", ox + pad[0] + 0.055, oy + pad[1] + 0.06,
+                      ox + pad[2] - 0.055, oy + pad[3] - 0.06)
+            cv.box("Metal2", ox + sx[0], oy + pad[1], ox + sx[1], oy + pad[3])
+            cv.box("Metal2", ox + sx[0], oy + yl, ox + sx[1], oy + yh)
 
 
 class NpnMacro(Macro):
-    """npn13G2 PCell; C (top Metal1) -> top pin, B (bottom Metal1) and E (Metal2) -> bottom."""
+    """npn13G2 PCell with full-width low-R straps:
+    C: top Metal1 bar widened upward, Via1 array, full-width Metal2 strap -> top pin.
+    B: bottom Metal1 bar widened downward, Via1 array at its left end, Metal2 strap -> bottom.
+    E: the emitter Metal2 plate continues down at (nearly) full width -> bottom pin."""
+
+    BW = 1.0    # base Metal2 strap width
 
     def __init__(self, layout, dev, unit):
         Macro.__init__(self)
@@ -335,29 +370,35 @@ class NpnMacro(Macro):
         self.bb = bb
         self.x0, self.x1 = bb[0] - 0.3, bb[2] + 0.3
         self.y0, self.y1 = bb[1] - 0.3, bb[3] + 0.3
-        self.xc_c = snap((self.cbar[0] + self.cbar[2]) / 2.0)
-        self.x_b = snap(self.bbar[0] + PAD / 2.0)
-        self.x_e = snap(self.eplate[2] - 0.45)
+        c = self.cbar
+        self.xc_c = snap((c[0] + c[2]) / 2.0)
+        self.cw = snap(c[2] - c[0])
+        b = self.bbar
+        self.bx = (snap(b[0] + 0.05), snap(b[0] + 0.05 + self.BW))
+        self.x_b = snap((self.bx[0] + self.bx[1]) / 2.0)
+        e = self.eplate
+        self.ex = (snap(self.bx[1] + 0.4), snap(e[2]))
+        self.x_e = snap((self.ex[0] + self.ex[1]) / 2.0)
         self.y_cpad = 2.2
         self.y_bpad = -2.2
-        self.pins.append(Pin(dev.net("c"), self.xc_c, "top"))
-        self.pins.append(Pin(dev.net("b"), self.x_b, "bot"))
-        self.pins.append(Pin(dev.net("e"), self.x_e, "bot"))
+        self.pins.append(Pin(dev.net("c"), self.xc_c, "top", self.cw))
+        self.pins.append(Pin(dev.net("b"), self.x_b, "bot", self.BW))
+        self.pins.append(Pin(dev.net("e"), self.x_e, "bot", self.ex[1] - self.ex[0]))
 
     def draw(self, cv, ox, oy):
         place_inst(cv, self.cell, ox, oy, self.name)
         c = self.cbar
-        x = self.xc_c
-        cv.box("Metal1", ox + x - PAD / 2, oy + c[1], ox + x + PAD / 2, oy + self.y_cpad)
-        cv.via1(ox + x, oy + self.y_cpad)
-        cv.box("Metal2", ox + x - SW / 2, oy + self.y_cpad, ox + x + SW / 2, oy + self.y1)
+        # collector: Metal1 c[1]..2.65, Via1 array 1.6..2.55, Metal2 1.5..top
+        cv.box("Metal1", ox + c[0], oy + c[1], ox + c[2], oy + 2.65)
+        cv.varray("Via1", ox + c[0] + VM, oy + 1.6, ox + c[2] - VM, oy + 2.55)
+        cv.box("Metal2", ox + c[0], oy + 1.5, ox + c[2], oy + self.y1)
         b = self.bbar
-        x = self.x_b
-        cv.box("Metal1", ox + x - PAD / 2, oy + self.y_bpad, ox + x + PAD / 2, oy + b[3])
-        cv.via1(ox + x, oy + self.y_bpad)
-        cv.box("Metal2", ox + x - SW / 2, oy + self.y0, ox + x + SW / 2, oy + self.y_bpad)
-        x = self.x_e
-        cv.box("Metal2", ox + x - SW / 2, oy + self.y0, ox + x + SW / 2, oy + self.eplate[1] + 0.01)
+        # base: Metal1 bar widened down to -2.65 (full width), Via1 array under the left end
+        cv.box("Metal1", ox + b[0], oy - 2.65, ox + b[2], oy + b[3])
+        cv.varray("Via1", ox + self.bx[0] + VM, oy - 2.55, ox + self.bx[1] - VM, oy - 1.6)
+        cv.box("Metal2", ox + self.bx[0], oy + self.y0, ox + self.bx[1], oy - 1.5)
+        # emitter: plate continues down at full width (minus the base strap)
+        cv.box("Metal2", ox + self.ex[0], oy + self.y0, ox + self.ex[1], oy + self.eplate[1] + 0.01)
 
 
 class CapMacro(Macro):
@@ -367,7 +408,10 @@ class CapMacro(Macro):
 
     Y_BOT = -2.2
     Y_TOP = -4.7
-    TAB = 1.7           # TopMetal1 tab width (TM1.a >= 1.64)
+    TAB = 3.0           # TopMetal1 tab width (TM1.a >= 1.64); room for a 2x2 TopVia1 array
+    SB = 2.0            # bottom-plate via stack (Metal5..Metal2) square
+    IH = 2.6            # Metal5 island / top stack height (width = TAB)
+    PW = 2.0            # Metal2 pin strap width
 
     def __init__(self, layout, dev, unit):
         Macro.__init__(self)
@@ -385,42 +429,42 @@ class CapMacro(Macro):
         if small:
             # the tab swallows the whole (small) top plate
             self.x_top = snap(tm[0] + t / 2.0)
-            self.tab = (tm[0], self.Y_TOP - t / 2.0, max(tm[2], tm[0] + t), max(tm[3], tm[1] + t))
+            self.tab = (tm[0], self.Y_TOP - self.IH / 2.0, max(tm[2], tm[0] + t), max(tm[3], tm[1] + t))
         else:
             self.x_top = snap(max(tm[0] + t / 2.0, self.cw * 0.25))
-            self.tab = (self.x_top - t / 2.0, self.Y_TOP - t / 2.0, self.x_top + t / 2.0, tm[1] + 1.0)
-        self.x_bot = snap(max(self.x_top + 3.0, self.cw * 0.75))
+            self.tab = (self.x_top - t / 2.0, self.Y_TOP - self.IH / 2.0, self.x_top + t / 2.0, tm[1] + 1.0)
+        self.x_bot = snap(max(self.x_top + 4.5, self.cw * 0.75))
         self.x0 = -0.6 - 1.0
-        self.x1 = max(self.cw + 0.6, self.x_bot + 0.5, self.tab[2]) + 1.0
-        self.y0 = self.Y_TOP - 1.3
+        self.x1 = max(self.cw + 0.6, self.x_bot + self.SB / 2.0, self.tab[2]) + 1.0
+        self.y0 = self.Y_TOP - self.IH / 2.0 - 0.5
         self.y1 = max(self.cl + 0.6, self.tab[3]) + 1.0
-        self.pins.append(Pin(dev.net("p"), self.x_top, "bot"))
-        self.pins.append(Pin(dev.net("m"), self.x_bot, "bot"))
+        self.pins.append(Pin(dev.net("p"), self.x_top, "bot", self.PW))
+        self.pins.append(Pin(dev.net("m"), self.x_bot, "bot", self.PW))
 
-    def _stack(self, cv, x, y):
-        """Metal5 -> Via4 -> M4 -> Via3 -> M3 -> Via2 -> M2 at (x, y)."""
-        cv.cbox("Via4", x, y, VIA)
-        cv.cbox("Metal4", x, y, 0.5)     # M4.d / M3.d: area >= 0.144 um2
-        cv.cbox("Via3", x, y, VIA)
-        cv.cbox("Metal3", x, y, 0.5)
-        cv.cbox("Via2", x, y, VIA)
-        cv.cbox("Metal2", x, y, PAD)
+    def _stack(self, cv, x, y, w, h):
+        """Metal5 -> Via4 -> M4 -> Via3 -> M3 -> Via2 -> M2 at (x, y): w x h pads, via arrays."""
+        for v, m in (("Via4", "Metal4"), ("Via3", "Metal3"), ("Via2", "Metal2")):
+            cv.cbox(m, x, y, w, h)
+            cv.varray(v, x - w / 2.0 + VM, y - h / 2.0 + VM, x + w / 2.0 - VM, y + h / 2.0 - VM)
 
     def draw(self, cv, ox, oy):
         place_inst(cv, self.cell, ox, oy, self.name)
         # bottom plate: Metal5 tab from the plate's lower edge down to its stack
         xb, yb = self.x_bot, self.Y_BOT
-        cv.box("Metal5", ox + min(xb - 0.5, self.cw + 0.1), oy + yb - 0.5, ox + xb + 0.5, oy - 0.3)
-        self._stack(cv, ox + xb, oy + yb)
-        cv.box("Metal2", ox + xb - SW / 2, oy + self.y0, ox + xb + SW / 2, oy + yb)
+        sb = self.SB
+        cv.box("Metal5", ox + min(xb - sb / 2.0, self.cw + 0.1), oy + yb - sb / 2.0, ox + xb + sb / 2.0, oy - 0.3)
+        self._stack(cv, ox + xb, oy + yb, sb, sb)
+        cv.box("Metal2", ox + xb - self.PW / 2, oy + self.y0, ox + xb + self.PW / 2, oy + yb)
         # top plate: TopMetal1 tab down past the bottom-plate tab, TopVia1 to a Metal5 island
         xt, yt = self.x_top, self.Y_TOP
         t = self.tab
         cv.box("TopMetal1", ox + t[0], oy + t[1], ox + t[2], oy + t[3])
-        cv.cbox("TopVia1", ox + xt, oy + yt, 0.42)
-        cv.cbox("Metal5", ox + xt, oy + yt, 1.0)
-        self._stack(cv, ox + xt, oy + yt)
-        cv.box("Metal2", ox + xt - SW / 2, oy + self.y0, ox + xt + SW / 2, oy + yt)
+        iw, ih = self.TAB, self.IH
+        cv.cbox("Metal5", ox + xt, oy + yt, iw, ih)
+        cv.varray("TopVia1", ox + xt - iw / 2.0 + 0.42, oy + yt - ih / 2.0 + 0.42,
+                  ox + xt + iw / 2.0 - 0.42, oy + yt + ih / 2.0 - 0.42, size=0.42, pitch=0.84)
+        self._stack(cv, ox + xt, oy + yt, iw, ih)
+        cv.box("Metal2", ox + xt - self.PW / 2, oy + self.y0, ox + xt + self.PW / 2, oy + yt)
 
 
 class GuardRing(object):
@@ -652,7 +696,14 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         return nets
 
     def track_w(net):
-        return PWR_W if net in POWER else TRK_W
+        if net in POWER:
+            return PWR_TRK_W
+        return CRIT_TRK_W if net in CRIT else TRK_W
+
+    def trunk_w(net):
+        if net in POWER:
+            return PWR_TRUNK_W2
+        return CRIT_TRUNK_W if net in CRIT else TRUNK_W
 
     # guard ring around the HBT row (row 0) becomes part of the row geometry
     for ri, rw in enumerate(rows):
@@ -735,10 +786,19 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             ring = GuardRing(x0, y0 + rw.y_base, x1, y1 + rw.y_base)
             ring.draw(cv)
             rw.ring = ring
+            o = ring.outer
             for (net, ax, sd) in rw.extra_pins:
-                yv = ring.outer[1] + GuardRing.AW / 2.0
-                cv.via1(ax, yv, m1=False)
-                cv.box("Metal2", ax - SW / 2, rw.y_lo, ax + SW / 2, yv)
+                yv = o[1] + GuardRing.AW / 2.0
+                xa, xb = max(ax - 0.5, o[0]), min(ax + 0.5, o[2])
+                cv.varray("Via1", xa + 0.06, o[1] + 0.06, xb - 0.06, o[1] + GuardRing.AW - 0.06)
+                cv.box("Metal2", xa, rw.y_lo, xb, yv + 0.2)
+            # emitter straps on vss cross the ring's bottom side: tie them to it with Via1 arrays
+            for m in rw.macros:
+                for p in m.pins:
+                    if p.net == "vss" and p.side == "bot":
+                        x = m.ox + p.x
+                        cv.varray("Via1", x - p.w / 2.0 + VM, o[1] + 0.06, x + p.w / 2.0 - VM,
+                                  o[1] + GuardRing.AW - 0.06)
 
     # --- routing
     # collect strap endpoints per (channel, net)
@@ -750,49 +810,55 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         pins = []
         for m in rw.macros:
             for p in m.pins:
-                pins.append((p.net, m.ox + p.x, p.side, m.edge_y(p.side)))
+                pins.append((p.net, m.ox + p.x, p.side, m.edge_y(p.side), p.w))
         for (net, ax, sd) in rw.extra_pins:
-            pins.append((net, ax, sd, rw.y_lo if sd == "bot" else rw.y_hi))
-        for (net, ax, side, ey) in pins:
+            pins.append((net, ax, sd, rw.y_lo if sd == "bot" else rw.y_hi, SW))
+        for (net, ax, side, ey, pw) in pins:
             ci = ch_index[(ri, side)]
             ty = channels[ci]["y"][net]
-            hw = max(track_w(net) / 2.0, PAD / 2.0)
+            tw = track_w(net)
+            hw = max(tw / 2.0, PAD / 2.0)
             if side == "bot":
-                cv.box("Metal2", ax - SW / 2, ty - hw, ax + SW / 2, ey)
+                cv.box("Metal2", ax - pw / 2, ty - hw, ax + pw / 2, ey)
             else:
-                cv.box("Metal2", ax - SW / 2, ey, ax + SW / 2, ty + hw)
-            cv.cbox("Via2", ax, ty, VIA)
-            net_pts.setdefault(net, []).append((ci, ax))
+                cv.box("Metal2", ax - pw / 2, ey, ax + pw / 2, ty + hw)
+            if pw > SW + 1e-6 or tw > PAD + 1e-6:
+                cv.varray("Via2", ax - pw / 2 + VM, ty - tw / 2 + VM, ax + pw / 2 - VM, ty + tw / 2 - VM)
+            else:
+                cv.cbox("Via2", ax, ty, VIA)
+            net_pts.setdefault(net, []).append((ci, ax, pw))
 
     # trunks for nets spanning several channels
-    multi = [n for n in net_pts if len(set(ci for ci, _ in net_pts[n])) > 1]
+    multi = [n for n in net_pts if len(set(t[0] for t in net_pts[n])) > 1]
     multi.sort(key=lambda n: (n not in POWER, n))
     trunk_x = {}
     xt = x_right + 2.0
     for n in multi:
-        w = PWR_TRUNK_W if n in POWER else TRUNK_W
+        w = trunk_w(n)
         trunk_x[n] = xt + w / 2.0
         xt += w + TRUNK_SP
     for n, pts in net_pts.items():
         by_ch = {}
-        for ci, x in pts:
-            by_ch.setdefault(ci, []).append(x)
+        for ci, x, pw in pts:
+            by_ch.setdefault(ci, []).append((x, pw))
         ys = []
         for ci, xs in by_ch.items():
             ty = channels[ci]["y"][n]
             tw = track_w(n)
-            xa = min(xs) - PAD / 2.0 - 0.05
-            xb = max(xs) + PAD / 2.0 + 0.05
+            xa = min(x - max(pw, PAD) / 2.0 for x, pw in xs) - 0.05
+            xb = max(x + max(pw, PAD) / 2.0 for x, pw in xs) + 0.05
             if n in trunk_x:
-                tw_ = PWR_TRUNK_W if n in POWER else TRUNK_W
+                tw_ = trunk_w(n)
                 xb = trunk_x[n] + tw_ / 2.0
-                cv.cbox("Via3", trunk_x[n], ty, VIA)
-                if n in POWER:
+                if tw_ > TRUNK_W + 1e-6 or tw > PAD + 1e-6:
+                    cv.varray("Via3", trunk_x[n] - tw_ / 2.0 + VM, ty - tw / 2.0 + VM,
+                              trunk_x[n] + tw_ / 2.0 - VM, ty + tw / 2.0 - VM)
+                else:
                     cv.cbox("Via3", trunk_x[n], ty, VIA)
             cv.box("Metal3", xa, ty - tw / 2.0, xb, ty + tw / 2.0)
             ys.append(ty)
         if n in trunk_x:
-            tw_ = PWR_TRUNK_W if n in POWER else TRUNK_W
+            tw_ = trunk_w(n)
             hw = max(track_w(n), tw_) / 2.0
             cv.box("Metal4", trunk_x[n] - tw_ / 2.0, min(ys) - hw, trunk_x[n] + tw_ / 2.0, max(ys) + hw)
 
