@@ -384,6 +384,8 @@ class NpnMacro(Macro):
         self.pins.append(Pin(dev.net("c"), self.xc_c, "top", self.cw))
         self.pins.append(Pin(dev.net("b"), self.x_b, "bot", self.BW))
         self.pins.append(Pin(dev.net("e"), self.x_e, "bot", self.ex[1] - self.ex[0]))
+        for p, t in zip(self.pins, ("c", "b", "e")):
+            p.term = t
 
     def draw(self, cv, ox, oy):
         place_inst(cv, self.cell, ox, oy, self.name)
@@ -832,8 +834,31 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     multi = [n for n in net_pts if len(set(t[0] for t in net_pts[n])) > 1]
     multi.sort(key=lambda n: (n not in POWER, n))
     trunk_x = {}
+    # CRIT nets: a local trunk over the rows, at the free x nearest to the mean of the net's
+    # pins (short Metal3 runs, low R and C); Metal4 elsewhere is only the cap via stacks and
+    # the other trunks, kept TRUNK_SP away. Fallback and all other nets: the right column.
+    m4 = pya.Region(top.begin_shapes_rec(cv.li["Metal4"]))
+    for n in [n for n in multi if n in CRIT]:
+        w = trunk_w(n)
+        cys = [channels[ci]["y"][n] for ci in set(t[0] for t in net_pts[n])]
+        hw = max(track_w(n), w) / 2.0
+        y0, y1 = min(cys) - hw, max(cys) + hw
+        xm = sum(t[1] for t in net_pts[n]) / float(len(net_pts[n]))
+        for k in range(0, 200):
+            xc = snap(xm + (k + 1) // 2 * (1 if k % 2 else -1) * 0.5)
+            if xc - w / 2.0 < 1.0 or xc + w / 2.0 > x_right:
+                continue
+            cand = pya.Box(um(xc - w / 2.0 - TRUNK_SP), um(y0 - TRUNK_SP),
+                           um(xc + w / 2.0 + TRUNK_SP), um(y1 + TRUNK_SP))
+            if not (m4 & pya.Region(cand)).is_empty():
+                continue
+            trunk_x[n] = xc
+            m4.insert(pya.Box(um(xc - w / 2.0), um(y0), um(xc + w / 2.0), um(y1)))
+            break
     xt = x_right + 2.0
     for n in multi:
+        if n in trunk_x:
+            continue
         w = trunk_w(n)
         trunk_x[n] = xt + w / 2.0
         xt += w + TRUNK_SP
@@ -849,7 +874,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             xb = max(x + max(pw, PAD) / 2.0 for x, pw in xs) + 0.05
             if n in trunk_x:
                 tw_ = trunk_w(n)
-                xb = trunk_x[n] + tw_ / 2.0
+                xa = min(xa, trunk_x[n] - tw_ / 2.0)
+                xb = max(xb, trunk_x[n] + tw_ / 2.0)
                 if tw_ > TRUNK_W + 1e-6 or tw > PAD + 1e-6:
                     cv.varray("Via3", trunk_x[n] - tw_ / 2.0 + VM, ty - tw / 2.0 + VM,
                               trunk_x[n] + tw_ / 2.0 - VM, ty + tw / 2.0 - VM)
@@ -863,16 +889,24 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             cv.box("Metal4", trunk_x[n] - tw_ / 2.0, min(ys) - hw, trunk_x[n] + tw_ / 2.0, max(ys) + hw)
 
     # --- pins: Metal2 label on the first strap of each port net, inside the metal
+    # The label is where the extracted view's port (the external connection) sits: put it
+    # on the strap of the HBT terminal it matters most for (vss at Q1's emitter, in at Q1's
+    # base, out at a Q2 collector), 0.3 um outside the macro edge, clear of every track.
     labelled = set()
+    pref = {"vss": "e", "in": "b", "out": "c"}
+    order = []
     for ri, rw in enumerate(rows):
         for m in rw.macros:
             for p in m.pins:
-                if p.net in sc.pins and p.net not in labelled:
-                    ey = m.edge_y(p.side)
-                    ci = ch_index[(ri, p.side)]
-                    ty = channels[ci]["y"][p.net]
-                    cv.text("Metal2.text", p.net, m.ox + p.x, (ey + ty) / 2.0)
-                    labelled.add(p.net)
+                best = m.kind == "npn" and getattr(p, "term", None) == pref.get(p.net)
+                order.append((0 if best else 1, ri, m, p))
+    order.sort(key=lambda t: t[0])
+    for _, ri, m, p in order:
+        if p.net in sc.pins and p.net not in labelled:
+            ey = m.edge_y(p.side)
+            yl = ey - 0.3 if p.side == "bot" else ey + 0.3
+            cv.text("Metal2.text", p.net, m.ox + p.x, yl)
+            labelled.add(p.net)
     missing = [p for p in sc.pins if p not in labelled]
     if missing:
         raise RuntimeError("ports without a device pin: %s" % missing)
