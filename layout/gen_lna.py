@@ -906,6 +906,9 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             ey = m.edge_y(p.side)
             yl = ey - 0.3 if p.side == "bot" else ey + 0.3
             cv.text("Metal2.text", p.net, m.ox + p.x, yl)
+            # pin shape under the label: kpex takes a port only where a label lies in a pin
+            # shape (Metal2.pin 10/2); without one it puts the net's node on an arbitrary terminal
+            cv.cbox("Metal2.pin", m.ox + p.x, yl, 0.2)
             labelled.add(p.net)
     missing = [p for p in sc.pins if p not in labelled]
     if missing:
