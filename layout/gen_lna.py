@@ -64,6 +64,7 @@ POWER = ("vdd", "vss")
 CRIT = ("in", "out", "x", "b3", "e3", "c3")
 CRIT_TRK_W = 2.0    # Metal3 track width of a CRIT net
 PWR_TRK_W = 3.0     # Metal3 track width of vdd / vss
+HBT_VSS_W = 8.0     # Metal3 vss track (emitter bus) under the HBT row
 CRIT_TRUNK_W = 2.0
 PWR_TRUNK_W2 = 3.0
 VP = 0.48           # via array pitch (0.29 space: V*.b1 holds for any array)
@@ -697,7 +698,11 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
                 nets.append(net)
         return nets
 
-    def track_w(net):
+    def track_w(net, key=None):
+        # the HBT emitter bus: the vss track under the HBT row carries all of Q1/Q2's emitter
+        # current; a wide track keeps their emitters within a fraction of an ohm of each other
+        if key is not None and net == "vss" and key[1] == "bot" and rows[key[0]].kind == "npn":
+            return HBT_VSS_W
         if net in POWER:
             return PWR_TRK_W
         return CRIT_TRK_W if net in CRIT else TRK_W
@@ -731,7 +736,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             if side == "bot":
                 yy = y
                 for net in reversed(nets):
-                    w = track_w(net)
+                    w = track_w(net, (ri, side))
                     ch["y"][net] = yy + w / 2.0
                     yy += w + TRK_SP
                 if nets:
@@ -749,7 +754,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             else:
                 yy = y + (CH_MARGIN if nets else 0.0)
                 for net in nets:
-                    w = track_w(net)
+                    w = track_w(net, (ri, side))
                     ch["y"][net] = yy + w / 2.0
                     yy += w + TRK_SP
                 y = yy - (TRK_SP if nets else 0.0) + ROW_GAP
@@ -818,7 +823,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         for (net, ax, side, ey, pw) in pins:
             ci = ch_index[(ri, side)]
             ty = channels[ci]["y"][net]
-            tw = track_w(net)
+            tw = track_w(net, (channels[ci]["row"], channels[ci]["side"]))
             hw = max(tw / 2.0, PAD / 2.0)
             if side == "bot":
                 cv.box("Metal2", ax - pw / 2, ty - hw, ax + pw / 2, ey)
@@ -869,7 +874,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         ys = []
         for ci, xs in by_ch.items():
             ty = channels[ci]["y"][n]
-            tw = track_w(n)
+            tw = track_w(n, (channels[ci]["row"], channels[ci]["side"]))
             xa = min(x - max(pw, PAD) / 2.0 for x, pw in xs) - 0.05
             xb = max(x + max(pw, PAD) / 2.0 for x, pw in xs) + 0.05
             if n in trunk_x:
@@ -882,11 +887,11 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
                 else:
                     cv.cbox("Via3", trunk_x[n], ty, VIA)
             cv.box("Metal3", xa, ty - tw / 2.0, xb, ty + tw / 2.0)
-            ys.append(ty)
+            hw = max(tw, trunk_w(n)) / 2.0
+            ys += [ty - hw, ty + hw]
         if n in trunk_x:
             tw_ = trunk_w(n)
-            hw = max(track_w(n), tw_) / 2.0
-            cv.box("Metal4", trunk_x[n] - tw_ / 2.0, min(ys) - hw, trunk_x[n] + tw_ / 2.0, max(ys) + hw)
+            cv.box("Metal4", trunk_x[n] - tw_ / 2.0, min(ys), trunk_x[n] + tw_ / 2.0, max(ys))
 
     # --- pins: Metal2 label on the first strap of each port net, inside the metal
     # The label is where the extracted view's port (the external connection) sits: put it
@@ -900,6 +905,15 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             for p in m.pins:
                 best = m.kind == "npn" and getattr(p, "term", None) == pref.get(p.net)
                 order.append((0 if best else 1, ri, m, p))
+    # vss: the HBT emitter strap nearest the Nx-weighted centre of the emitters on vss (where
+    # the emitter current is), rather than the first one
+    ev = [(m.ox + p.x, m.nx, p) for rw in rows for m in rw.macros if m.kind == "npn"
+          for p in m.pins if p.net == "vss" and getattr(p, "term", None) == "e"]
+    if ev:
+        xc = sum(x * n for x, n, _ in ev) / float(sum(n for _, n, _ in ev))
+        pbest = min(ev, key=lambda t: abs(t[0] - xc))[2]
+        order = [((0 if p is pbest else 1) if p.net == "vss" else k, ri, m, p)
+                 for (k, ri, m, p) in order]
     order.sort(key=lambda t: t[0])
     for _, ri, m, p in order:
         if p.net in sc.pins and p.net not in labelled:
