@@ -66,6 +66,10 @@ CRIT_TRK_W = 2.0    # Metal3 track width of a CRIT net
 PWR_TRK_W = 3.0     # Metal3 track width of vdd / vss
 HBT_VSS_W = 8.0     # Metal3 vss track (emitter bus) under the HBT row
 CRIT_TRUNK_W = 2.0
+# high-impedance RF nodes: capacitance matters, resistance hardly (x: Q1's collector, fed by
+# current sources; b3: Q3's base behind CHP and RH). Narrow tracks and trunks, local trunk kept.
+LOWC = ("x", "b3")
+LOWC_W = 0.6
 PWR_TRUNK_W2 = 3.0
 VP = 0.48           # via array pitch (0.29 space: V*.b1 holds for any array)
 VM = 0.10           # metal enclosure margin around a via array
@@ -239,7 +243,10 @@ class MosMacro(Macro):
         for st in s:
             xc = (st[0] + st[2]) / 2.0
             cv.box("Metal1", ox + st[0], oy + ys, ox + st[2], oy + 0.0)
+            # two Via1 per source stripe (9 ohm each in the extraction)
             cv.via1(ox + xc, oy + ys)
+            cv.via1(ox + xc, oy + ys - VP)
+            cv.box("Metal1", ox + xc - PAD / 2, oy + ys - VP - PAD / 2, ox + xc + PAD / 2, oy + ys + PAD / 2)
             cv.box("Metal2", ox + xc - SW / 2, oy + self.y0, ox + xc + SW / 2, oy + ys)
         if len(s) > 1:
             xa = (s[0][0] + s[0][2]) / 2.0
@@ -250,6 +257,8 @@ class MosMacro(Macro):
             xc = (st[0] + st[2]) / 2.0
             cv.box("Metal1", ox + st[0], oy + self.wf, ox + st[2], oy + yd)
             cv.via1(ox + xc, oy + yd)
+            cv.via1(ox + xc, oy + yd + VP)
+            cv.box("Metal1", ox + xc - PAD / 2, oy + yd - PAD / 2, ox + xc + PAD / 2, oy + yd + VP + PAD / 2)
             cv.box("Metal2", ox + xc - SW / 2, oy + yd, ox + xc + SW / 2, oy + self.y1)
         if len(d) > 1:
             xa = (d[0][0] + d[0][2]) / 2.0
@@ -705,11 +714,15 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             return HBT_VSS_W
         if net in POWER:
             return PWR_TRK_W
+        if net in LOWC:
+            return LOWC_W
         return CRIT_TRK_W if net in CRIT else TRK_W
 
     def trunk_w(net):
         if net in POWER:
             return PWR_TRUNK_W2
+        if net in LOWC:
+            return LOWC_W
         return CRIT_TRUNK_W if net in CRIT else TRUNK_W
 
     # guard ring around the HBT row (row 0) becomes part of the row geometry
