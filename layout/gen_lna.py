@@ -70,6 +70,7 @@ CRIT_TRUNK_W = 2.0
 # current sources; b3: Q3's base behind CHP and RH). Narrow tracks and trunks, local trunk kept.
 LOWC = ("x", "b3")
 LOWC_W = 0.6
+CAP_BELOW = True    # the cap row with CHP below the HBT row
 PWR_TRUNK_W2 = 3.0
 VP = 0.48           # via array pitch (0.29 space: V*.b1 holds for any array)
 VM = 0.10           # metal enclosure margin around a via array
@@ -690,6 +691,12 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     for bn in bins:
         rows += pack_rows("cmim", bn[1], 1e9, gap=3.0)
     rows = [rw for rw in rows if rw.macros]
+    # the cap row holding a cap on x (CHP: x -> b3) goes below the HBT row, so that x and b3
+    # reach Q1/Q3 over a few um instead of across every row (capacitance on x and b3)
+    chp = [rw for rw in rows if rw.kind == "cmim"
+           and any("x" in (m.dev.net("p"), m.dev.net("m")) for m in rw.macros)]
+    if chp and CAP_BELOW:
+        rows = [chp[0]] + [rw for rw in rows if rw is not chp[0]]
     if os.environ.get("GEN_LNA_DEBUG"):
         print("   width %.1f rows %s" % (width, [(rw.kind, len(rw.macros), round(row_width(rw), 1)) for rw in rows]))
 
@@ -917,6 +924,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         for m in rw.macros:
             for p in m.pins:
                 best = m.kind == "npn" and getattr(p, "term", None) == pref.get(p.net)
+                # vdd: on the PMOS row (the current sources' sources), not on a cap
+                best = best or (p.net == "vdd" and m.kind == "pmos")
                 order.append((0 if best else 1, ri, m, p))
     # vss: the HBT emitter strap nearest the Nx-weighted centre of the emitters on vss (where
     # the emitter current is), rather than the first one
