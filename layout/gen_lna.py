@@ -219,6 +219,7 @@ class MosMacro(Macro):
         self.polys = [dbox(b) for b in cell_shapes(layout, self.cell, "GatPoly")]
         wf = act[3]
         self.wf = wf
+        self.act_y = (0.0, wf)                # Activ span (local y): wells and ThickGateOx
         self.y_spad = -0.60                   # source pad centre
         self.y_gbar = (wf + 0.30, wf + 0.66)  # gate poly bar
         self.y_dpad = wf + 1.25               # drain / gate via pads
@@ -290,6 +291,7 @@ class TapMacro(Macro):
         self.kind = kind
         self.net = net
         self.hgt = max(1.0, height)
+        self.act_y = (0.0, self.hgt)
         self.aw = 0.36
         self.x0, self.x1 = -0.9, self.aw + 0.9
         self.y_pad = self.hgt + 1.25
@@ -480,6 +482,34 @@ class CapMacro(Macro):
         cv.box("Metal2", ox + xt - self.PW / 2, oy + self.y0, ox + xt + self.PW / 2, oy + yt)
 
 
+class Flip(Macro):
+    """A macro mirrored about its local x axis (y -> -y): its pins leave through the other
+    edge. Lets a row face the neighbour its RF nets go to (short x / b3 / out runs). Drawn in
+    a child cell placed with a mirror (M0), so the PCells inside are untouched."""
+
+    def __init__(self, inner):
+        Macro.__init__(self)
+        self.inner = inner
+        self.kind = inner.kind
+        self.name = inner.name
+        self.dev = getattr(inner, "dev", None)
+        self.x0, self.x1 = inner.x0, inner.x1
+        self.y0, self.y1 = -inner.y1, -inner.y0
+        for p in inner.pins:
+            q = Pin(p.net, p.x, "bot" if p.side == "top" else "top", p.w)
+            if hasattr(p, "term"):
+                q.term = p.term
+            self.pins.append(q)
+        if hasattr(inner, "act_y"):
+            self.act_y = (-inner.act_y[1], -inner.act_y[0])
+        self.ox = inner.ox
+
+    def draw(self, cv, ox, oy):
+        child = cv.ly.create_cell("flip_" + self.name.replace(".", "_"))
+        self.inner.draw(Canvas(cv.ly, child), 0.0, 0.0)
+        cv.cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Trans.M0, um(ox), um(oy))))
+
+
 class GuardRing(object):
     """Contacted p+ substrate ring (Activ + pSD + Cont + Metal1) around a row of HBTs."""
 
@@ -640,14 +670,37 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     macros = build_macros(layout, sc)
 
     rows = []
-    # --- HBTs in one row inside the guard ring
+    npns = macros["npn"]
+    top_nets = set(p.net for m in npns for p in m.pins if p.side == "top")
+    bot_nets = set(p.net for m in npns for p in m.pins if p.side == "bot")
+
+    def face(m, up_nets):
+        """Flip a two-pin macro if its bottom pin is on one of up_nets (so that net faces up)."""
+        if any(p.side == "bot" and p.net in up_nets for p in m.pins) and \
+                not any(p.side == "top" and p.net in up_nets for p in m.pins):
+            return Flip(m)
+        return m
+
+    # resistors between a collector net and a base/emitter net (RF: x-in, RE: e3-out) sit in
+    # the HBT row beside their HBT, turned so each end meets its own channel: no crossing
+    inrow = [m for m in macros["rppd"] if set(p.net for p in m.pins) & top_nets
+             and set(p.net for p in m.pins) & bot_nets and len(set(p.net for p in m.pins)) == 2]
+    # --- HBTs in one row inside the guard ring (a resistor goes before the first HBT it
+    # shares a net with if that is the first HBT, else after it: Q1 and the next HBT stay
+    # neighbours, which the spacing fault needs)
+    items, placed = [], set()
+    for i, m in enumerate(npns):
+        nets = set(p.net for p in m.pins)
+        mine = [r for r in inrow if id(r) not in placed and nets & set(p.net for p in r.pins)]
+        placed.update(id(r) for r in mine)
+        mine = [face(r, top_nets) for r in mine]
+        items += (mine + [m]) if i == 0 else ([m] + mine)
     r = Row("npn")
     ring_gap = GuardRing.GAP
     x = GuardRing.AW + ring_gap + 0.3
-    npns = macros["npn"]
-    for i, m in enumerate(npns):
+    for m in items:
         m.ox = x - m.x0
-        if fault == "spacing" and i == 1:
+        if fault == "spacing" and len(npns) > 1 and m is npns[1]:
             # push the second HBT into the first one's keep-out (emitter spacing cut)
             prev = npns[0]
             m.ox = prev.ox + prev.bb[2] - m.bb[0] - FAULT_OVERLAP
@@ -658,10 +711,36 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     # row width target: the HBT row, or the widest macro, or ROW_WIDTH if given
     width = ROW_WIDTH or ((x + ring_gap + GuardRing.AW) * (width_factor or 1.0))
     width = max([width] + [m.x1 - m.x0 for k in macros for m in macros[k]] + [40.0])
+    # core row under the HBT row: the caps and resistors on the high-impedance RF nodes
+    # (CHP: x -> b3, RH: bias -> b3), pins facing up into the channel under the HBTs
+    core_c = [m for m in macros["cmim"] if set(p.net for p in m.pins) & set(LOWC)]
+    core_r = [m for m in macros["rppd"] if id(m) not in placed
+              and set(p.net for p in m.pins) & set(LOWC)]
+    core = Row("core")
+    x = 0.0
+    for m in [Flip(c) for c in core_c] + [face(rr, LOWC) for rr in core_r]:
+        m.ox = x - m.x0
+        core.macros.append(m)
+        x = m.ox + m.x1 + 3.0
+    if core.macros and CAP_BELOW:
+        rows.insert(0, core)
+    else:
+        core_c, core_r = [], []
+    taken = set(id(m) for m in core_c + core_r) | placed
+    # PMOS: the devices on x first (P1, trim switches: above Q1), then those on out; the first
+    # row is turned so its drains face the HBT row below
+    pm = [m for m in macros["pmos"]]
+    pm.sort(key=lambda m: (0 if any(p.net in LOWC for p in m.pins) else
+                           1 if any(p.net in top_nets for p in m.pins) else 2))
+    hmax = max([m.wf for m in pm] + [1.0])
+    prow = pack_rows("pmos", pm, width, tap_factory=lambda: TapMacro("ntap", "vdd", hmax))
+    if prow:
+        prow[0].macros = [Flip(m) for m in prow[0].macros]
+    rows += prow
     nm = macros["nmos"]
     hmax = max([m.wf for m in nm] + [1.0])
     nrows = pack_rows("nmos", nm, width, tap_factory=lambda: TapMacro("ptap", "vss", hmax))
-    res = list(macros["rppd"])
+    res = [m for m in macros["rppd"] if id(m) not in taken]
     if nrows and fill:
         # fill the last NMOS row with resistors, 2 um clear of its ThickGateOx
         last = nrows[-1]
@@ -673,11 +752,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             x = m.ox + m.x1 + MACRO_GAP
     rows += nrows
     rows += pack_rows("rppd", res, width)
-    pm = macros["pmos"]
-    hmax = max([m.wf for m in pm] + [1.0])
-    rows += pack_rows("pmos", pm, width, tap_factory=lambda: TapMacro("ntap", "vdd", hmax))
     # caps: widest first, each into the first row with room (first-fit decreasing)
-    caps = sorted(macros["cmim"], key=lambda m: -(m.x1 - m.x0))
+    caps = sorted([m for m in macros["cmim"] if id(m) not in taken], key=lambda m: -(m.x1 - m.x0))
     bins = []
     for m in caps:
         wm = m.x1 - m.x0 + 3.0
@@ -691,12 +767,6 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     for bn in bins:
         rows += pack_rows("cmim", bn[1], 1e9, gap=3.0)
     rows = [rw for rw in rows if rw.macros]
-    # the cap row holding a cap on x (CHP: x -> b3) goes below the HBT row, so that x and b3
-    # reach Q1/Q3 over a few um instead of across every row (capacitance on x and b3)
-    chp = [rw for rw in rows if rw.kind == "cmim"
-           and any("x" in (m.dev.net("p"), m.dev.net("m")) for m in rw.macros)]
-    if chp and CAP_BELOW:
-        rows = [chp[0]] + [rw for rw in rows if rw is not chp[0]]
     if os.environ.get("GEN_LNA_DEBUG"):
         print("   width %.1f rows %s" % (width, [(rw.kind, len(rw.macros), round(row_width(rw), 1)) for rw in rows]))
 
@@ -797,16 +867,16 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             m.draw(cv, m.ox, m.oy)
         if rw.kind == "pmos":
             xs = [m.ox + m.x0 for m in rw.macros] + [m.ox + m.x1 for m in rw.macros]
-            ys = [m.oy - 0.62 for m in rw.macros]
-            ye = [m.oy + (m.wf if hasattr(m, "wf") else m.hgt) + 0.62 for m in rw.macros]
+            ys = [m.oy + m.act_y[0] - 0.62 for m in rw.macros]
+            ye = [m.oy + m.act_y[1] + 0.62 for m in rw.macros]
             # NW.e1: >= 0.62 NWell enclosure of the end n-taps (tap Activ is 0.9 inside)
             cv.box("NWell", min(xs) + 0.2, min(ys), max(xs) - 0.2, max(ye))
             cv.box("ThickGateOx", min(xs) + 0.2, min(ys), max(xs) - 0.2, max(ye))
         if rw.kind == "nmos":
             nm = [m for m in rw.macros if m.kind in ("nmos", "ptap")]
             xs = [m.ox + m.x0 for m in nm] + [m.ox + m.x1 for m in nm]
-            ys = [m.oy - 0.62 for m in nm]
-            ye = [m.oy + (m.wf if hasattr(m, "wf") else m.hgt) + 0.62 for m in nm]
+            ys = [m.oy + m.act_y[0] - 0.62 for m in nm]
+            ye = [m.oy + m.act_y[1] + 0.62 for m in nm]
             cv.box("ThickGateOx", min(xs) + 0.3, min(ys), max(xs) - 0.3, max(ye))
         if rw.ring_rel is not None:
             x0, y0, x1, y1 = rw.ring_rel
@@ -964,12 +1034,15 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             sh.clear()
             sh.insert(reg - cut)
     if fault == "rfshort":
-        rf = [m for m in macros["rppd"] if m.dev.base.upper() == "RF"]
+        rf = [m for rw in rows for m in rw.macros
+              if m.kind == "rppd" and m.dev.base.upper() == "RF"]
         if not rf:
             raise RuntimeError("no RF resistor to short")
         m = rf[0]
-        pa, pb = m.pad_a, m.pad_b
-        cv.box("Metal1", m.ox + min(pa[0], pb[0]), m.oy + pa[1], m.ox + max(pa[2], pb[2]), m.oy + pa[3])
+        r_ = m.inner if isinstance(m, Flip) else m
+        pa, pb = r_.pad_a, r_.pad_b
+        ya, yb = (-pa[3], -pa[1]) if isinstance(m, Flip) else (pa[1], pa[3])
+        cv.box("Metal1", m.ox + min(pa[0], pb[0]), m.oy + ya, m.ox + max(pa[2], pb[2]), m.oy + yb)
     layout.cleanup()
     return layout, top, top.dbbox()
 
