@@ -52,7 +52,6 @@ def failed_rows(out: str) -> str:
 def main() -> int:
     WORK.mkdir(parents=True, exist_ok=True)
     rows = []
-    undecided: list[tuple[str, str, str]] = []
 
     def record(fault, check, expected, r, ok, seen):
         rows.append((fault, check, expected, seen, ok))
@@ -74,8 +73,7 @@ def main() -> int:
     r = make("lvs", "rfshort", fault="rfshort")
     record("RF shorted in layout", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
            "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
-    # ... and post-layout S11: extract the faulty layout and hold it against the clean extraction
-    # (the fault counts as caught only if the clean layout passes S11 and the faulty one fails it)
+    # ... and post-layout: extract the faulty layout and hold it against the clean extraction
     if (ROOT / "pex" / "extract.sh").exists():
         seen = {}
         for name, fault in (("pex_clean", ""), ("rfshort", "rfshort")):
@@ -94,15 +92,17 @@ def main() -> int:
             seen[name] = (r, failed_rows(r.stdout))
         rc, rf = seen["pex_clean"], seen["rfshort"]
         seen_txt = f"faulty FAIL rows {rf[1]}; clean FAIL rows {rc[1]}"
-        if rc[0] is not None and "s11" in rc[1]:
-            # the clean extracted layout already fails S11 (post-layout gap, issue 7): this row
-            # cannot tell the fault apart, so it is reported as undecided, not as caught; the RF
-            # short is still caught by LVS above
-            undecided.append(("RF shorted in layout", "post-layout S11", seen_txt))
-            print(f"[faults] RF shorted in layout   post-layout S11 UNDECIDED: clean layout fails S11 too ({seen_txt})")
+        # caught when the faulty extraction fails a row that the clean extraction passes.
+        # S11 itself is not the row: a collector-base short turns Q1 into a diode (1/gm1 to
+        # ground), which matches the input on its own (S11 -14.6 dB at typ); gain and NF are
+        # what collapse (S21 7.5 dB, NF 7.6 dB). See README, engineering notes.
+        clean_rows = set(rc[1].split(",")) if rc[0] is not None else set()
+        new_rows = [x for x in (rf[1].split(",") if rf[0] is not None else []) if x and x != "none" and x not in clean_rows]
+        if rc[0] is None or rf[0] is None:
+            record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0], False, seen_txt)
         else:
-            ok = bool(rc[0] is not None and rf[0] is not None and "s11" in rf[1])
-            record("RF shorted in layout", "post-layout S11", "S11 FAIL (clean passes)", rf[0], ok, seen_txt)
+            record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0],
+                   bool(new_rows), seen_txt)
     # 3. emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)
     r = make("drc", "spacing", fault="spacing")
     rules = re.findall(r"^\s+(\S+)\s+\d+\s*$", r.stdout, re.M)
@@ -124,8 +124,6 @@ def main() -> int:
     print("\n| fault | check | expected | seen | caught |\n| --- | --- | --- | --- | --- |")
     for f, c, e, s, ok in rows:
         print(f"| {f} | {c} | {e} | {s} | {'yes' if ok else 'NO'} |")
-    for f, c, seen in undecided:
-        print(f"| {f} | {c} | S11 FAIL (clean passes) | undecided: {seen} | n/a |")
     missed = [r for r in rows if not r[4]]
     print(f"\n{len(rows) - len(missed)}/{len(rows)} faults caught")
     return 1 if missed else 0

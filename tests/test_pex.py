@@ -130,7 +130,7 @@ def test_extraction_keeps_schematic_devices_and_adds_parasitics(runs):
 
 
 @needs_tools
-def test_rf_short_fails_postlayout_s11(runs):
+def test_rf_short_fails_postlayout(runs):
     """RF shorted in the layout: the strict mapping refuses it, the layout-named extracted view
     simulates, and the post-layout check fails (exit 2) with S21 far below the clean one.
 
