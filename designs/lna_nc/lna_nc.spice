@@ -4,18 +4,20 @@
 * Kit devices only (npn13G2, rppd, cap_cmim, sg13_hv_pmos, sg13_hv_nmos): no ideal element.
 .subckt lna_nc in out vdd vss trim0 trim1 trim2
 * bias reference: diode-connected PMOS unit + rppd to vss; gate held to vdd at RF by a MIM cap
-XPB pg pg vdd vdd sg13_hv_pmos w=7.3u l=0.45u ng=1 m=1
-XRB pg vss vss rppd w=1u l=1.3u b=0 m=1
+XPB pg pg vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=1
+XRB pg vss vss rppd w=1u l=1.0u b=0 m=1
 * RC filter to the mirror gates: keeps their Vsg steady when vdd moves (supply rejection) and
 * filters the reference's noise out of P1/P2
 XRG pg pgm vss rppd w=1u l=40u b=0 m=1
 XCG pgm vdd cap_cmim w=30u l=30u
 * stage 1: shunt-feedback common emitter, PMOS current-source load
-XQ1 x in vss vss npn13G2 Nx=3
-XP1 x pgm vdd vdd sg13_hv_pmos w=7.3u l=0.45u ng=1 m=4
-XRF x in vss rppd w=2u l=4.15u b=0 m=1
-* high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd
-XCHP x b3 cap_cmim w=30u l=30u
+XQ1 x in vss vss npn13G2 Nx=4
+XP1 x pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=4
+XRF x in vss rppd w=1.5u l=3.0u b=0 m=1
+* high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd.
+* CHP 20x20 um (0.6 pF; with RH the corner sits near 45 MHz): a 30 um plate put 13 fF of
+* bottom-plate capacitance on b3, which loads x through CHP
+XCHP x b3 cap_cmim w=20u l=20u
 XRT vdd m vss rppd w=1u l=16u b=0 m=1
 XCF m vss cap_cmim w=40u l=40u
 XRH m b3 vss rppd w=1u l=20u b=0 m=1
@@ -23,33 +25,33 @@ XRH m b3 vss rppd w=1u l=20u b=0 m=1
 XRC3 vdd c3 vss rppd w=2u l=0.7u b=0 m=1
 * collector bypass: when a large signal cuts Q3 off, c3 cannot overshoot the supply through Cbc
 XCC3 c3 vss cap_cmim w=30u l=30u
-XQ3 c3 b3 e3 vss npn13G2 Nx=6
+XQ3 c3 b3 e3 vss npn13G2 Nx=4
 * emitter resistor: lets Q3 run at a higher current (output swing, P1dB) while 1/gm3 + RE stays
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
-XRE e3 out vss rppd w=4u l=0.5u b=0 m=1
+XRE e3 out vss rppd w=6u l=0.5u b=0 m=1
 * cancelling common-emitter stage (two devices since Nx <= 10) and its PMOS source
-XQ2A out in vss vss npn13G2 Nx=7
-XQ2B out in vss vss npn13G2 Nx=7
-XP2 out pgm vdd vdd sg13_hv_pmos w=7.3u l=0.45u ng=1 m=7
+XQ2A out in vss vss npn13G2 Nx=8
+XQ2B out in vss vss npn13G2 Nx=8
+XP2 out pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=8
 * 3-bit binary-weighted bias trim. Bit k adds 2^k PMOS legs of width wt to P1 (so Q1's current,
 * hence gm1*RF and S21, rises; Q2 follows Q1 through their shared base-emitter voltage) and
 * 4 x 2^k legs to P2 (so P2 keeps pace with Q2 and Q3's current stays put). Each leg pair has a
 * series PMOS switch driven by the bit's complement.
-XPT0 d0 pgm vdd vdd sg13_hv_pmos w=8.45u l=0.45u ng=1 m=1
+XPT0 d0 pgm vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=1
 XST0 x tb0 d0 vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-XPU0 u0 pgm vdd vdd sg13_hv_pmos w=8.45u l=0.45u ng=1 m=4
+XPU0 u0 pgm vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
 XSU0 out tb0 u0 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=1
 XIN0 tb0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP0 tb0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XPT1 d1 pgm vdd vdd sg13_hv_pmos w=8.45u l=0.45u ng=1 m=2
+XPT1 d1 pgm vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
 XST1 x tb1 d1 vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=2
-XPU1 u1 pgm vdd vdd sg13_hv_pmos w=8.45u l=0.45u ng=1 m=8
+XPU1 u1 pgm vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=8
 XSU1 out tb1 u1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
 XIN1 tb1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP1 tb1 trim1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XPT2 d2 pgm vdd vdd sg13_hv_pmos w=8.45u l=0.45u ng=1 m=4
+XPT2 d2 pgm vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
 XST2 x tb2 d2 vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=4
-XPU2 u2 pgm vdd vdd sg13_hv_pmos w=8.45u l=0.45u ng=1 m=16
+XPU2 u2 pgm vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=16
 XSU2 out tb2 u2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
 XIN2 tb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP2 tb2 trim2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1

@@ -18,8 +18,10 @@ XCG pgm vdd cap_cmim w=30u l=30u
 XQ1 x in vss vss npn13G2 Nx={{ v('nx1') }}
 XP1 x pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp1') }}
 XRF x in vss rppd w={{ v('rf_w') }} l={{ v('rf_l') }} b=0 m=1
-* high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd
-XCHP x b3 cap_cmim w=30u l=30u
+* high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd.
+* CHP 20x20 um (0.6 pF; with RH the corner sits near 45 MHz): a 30 um plate put 13 fF of
+* bottom-plate capacitance on b3, which loads x through CHP
+XCHP x b3 cap_cmim w=20u l=20u
 XRT vdd m vss rppd w=1u l=16u b=0 m=1
 XCF m vss cap_cmim w=40u l=40u
 XRH m b3 vss rppd w=1u l=20u b=0 m=1

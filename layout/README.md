@@ -14,15 +14,25 @@
 - PCells: `npn13G2` (Nx), `rppd` (w, l, b; one PCell per m unit, turned 90 deg), `cmim` (w, l;
   one per m), `pmosHV`/`nmosHV` (m units drawn as one PCell with ng*m fingers, split into blocks
   of at most 16 fingers; LVS combines parallel fingers to W = w*m).
-- Rows: HBTs in one row inside a contacted p+ guard ring (Activ+pSD+Cont+Metal1, on vss);
-  NMOS with hand-drawn p-taps (then rppd); PMOS with hand-drawn n-taps in one NWell (tap every
-  <= 28 um, LU.a); MIM caps. Rows wrap at a width chosen among a few candidates for the
-  smallest bounding box.
+- Rows, bottom to top: a core row under the HBTs (the caps and resistors on the high-impedance
+  nodes x and b3: CHP, RH, mirrored so their pins face the HBT row); the HBT row inside a
+  contacted p+ guard ring (Activ+pSD+Cont+Metal1, on vss), holding also each resistor that joins
+  a collector net to a base/emitter net (RF beside Q1, RE beside Q3), turned so each end meets
+  its own channel; the PMOS rows (the devices on x first, then those on out; the first row
+  mirrored so drains face the HBTs), with hand-drawn n-taps in one NWell (tap every <= 28 um,
+  LU.a); NMOS with hand-drawn p-taps (then rppd); the other MIM caps. Rows wrap at a width chosen
+  among a few candidates for the smallest bounding box. Mirroring (`Flip`) draws the macro in a
+  child cell placed with M0, so the PCells are untouched.
+- Why: S11 is set by the capacitance on x (Q1's collector) and b3 (behind CHP). With the first
+  placement (PMOS rows far above, RF in a resistor row, CHP pins facing away) x carried 63 fF
+  and b3 41 fF of wiring, post-layout S11 -7.4 dB at typ; this placement gives 29 and 25 fF.
 - Routing: each terminal leaves its device on a Metal2 strap to a Metal3 track (one per net) in
   the channel above or below its row; nets in more than one channel get a Metal4 trunk in the
   column on the right. Cap plates reach Metal2 through via stacks (TopMetal1 -> TopVia1 ->
   Metal5 island -> Via4..Via2).
-- Pins: Metal2 text 10/25 on a strap of each port net.
+- Pins: Metal2 text 10/25 on a strap of each port net, over a small Metal2.pin (10/2) shape:
+  kpex takes a port only where a label lies in a pin shape (without it, the net's node sits on
+  an arbitrary device terminal).
 - Faults (tests only): `-rd fault=noguard|ringgap|rfshort|spacing`.
 
 ## Facts found on this kit (KLayout 0.30.8)
