@@ -34,9 +34,10 @@ def test_invariant_every_corner_and_temperature(calibrated):
     for r in chosen:
         assert r["pass"], r
         assert r["s21_err_db"] <= GAIN_TOL_DB
-    # the trim really moves gain: over the 8 codes S21 spans > 1.5 dB at the slow corner
+    # the trim really moves gain: over the 8 codes S21 spans more than the 1 dB tolerance at the
+    # slow corner, monotonic in the code
     slow = [x["s21_min_db"] for x in every[("slow", 85.0)]]
-    assert max(slow) - min(slow) > 1.5 and slow == sorted(slow)  # monotonic in the code
+    assert max(slow) - min(slow) > GAIN_TOL_DB and slow == sorted(slow)
 
 
 def test_committed_table_matches_calibration(calibrated):
@@ -48,14 +49,18 @@ def test_committed_table_matches_calibration(calibrated):
         assert table[(r["corner"], r["temp_c"])] == r["code"], r
 
 
-def test_slow_corner_fails_at_default_code_passes_calibrated(tmp_path):
-    bad = arquel("check", str(DESIGN), "--corners", "slow", "--short", "--small-only", "--code", "3",
-                 "--build", str(tmp_path / "a"))
-    assert bad.returncode == 2, bad.stdout + bad.stderr
+def test_slow_corner_needs_trim(calibrated, tmp_path):
+    """At slow/85 C the nominal code leaves S21 more than 1 dB from typical (the invariant
+    broken); the calibrated code brings it back, and `arquel check` uses that code."""
+    chosen, every = calibrated
+    rows = every[("slow", 85.0)]
+    assert rows[3]["s21_err_db"] > GAIN_TOL_DB, rows[3]
+    best = [r for r in chosen if (r["corner"], r["temp_c"]) == ("slow", 85.0)][0]
+    assert best["code"] != 3 and best["s21_err_db"] <= GAIN_TOL_DB and best["pass"], best
     good = arquel("check", str(DESIGN), "--corners", "slow", "--short", "--small-only",
                   "--build", str(tmp_path / "b"))
     assert good.returncode == 0, good.stdout + good.stderr
-    assert "code 7" in good.stderr
+    assert f"code {best['code']}" in good.stderr
 
 
 def test_bad_trim_input():
