@@ -59,6 +59,19 @@ per-candidate ngspice throughput).
 - **Compression sweep** stops at -16 dBm (6 dB above the -22 dBm limit): further overdrive cuts Q3
   off and its collector overshoots the supply, which would break the 1.5 V invariant in the bench
   rather than in use.
+- **Post-layout retune (issue 7).** The extracted wiring on x (Q1's collector) and b3 (behind
+  CHP) collapses the input loop gain gm1*Zx near 4 GHz and lifts Rin toward 120 ohm (S11 -7.4 dB
+  with the first layout). Two fixes, each measured on the extraction: a placement that keeps x
+  and b3 short (RF and RE inside the HBT row, CHP/RH in a row under it, the first PMOS row
+  mirrored: x 63 -> 29 fF, b3 41 -> 25 fF), and a sizing with Q1 at 1.37 mA (was 0.86) and
+  CHP 20 um (its 30 um bottom plate put 13 fF on b3). The sizing was searched with bench-only
+  allowance capacitors on x/b3/in/out/e3, then held by `arquel trim` and by `arquel check` on
+  the extracted netlist. Supply current rises from 5.0 to 7.0 mA at typ; at 85 C the trim
+  keeps it under 8 mA (7.9 mA at fast and sf), a thin margin.
+- **RF short in the layout is caught by LVS and by the post-layout gain and NF, not by S11.**
+  A collector-base short makes Q1 a diode (1/gm1 to ground), which matches the input by itself:
+  post-layout S11 -14.6 dB, S21 7.5 dB, NF 7.6 dB at typ. `make faults` counts the fault caught
+  post-layout when the faulty extraction fails a row the clean one passes.
 - **Supply-aware NF** (reference 001, eq. 7) is plotted with the 50 mV tone placed at each frequency
   and a 1 MHz resolution bandwidth; the spec row is the VDD-to-output rejection from `.ac`, checked
   against the transient spur's DFT in `tests/test_benches.py`.

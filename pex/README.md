@@ -95,20 +95,12 @@ Not modelled, as kpex reports:
 - The substrate: npn/rppd substrate terminals are ideal on vss.
 - Inductance.
 
-## Findings on the present layout (`build/pex/rnet.txt`)
-Every terminal leaves its device through single 0.19 um vias (9 ohm each, the kit's own figure)
-and minimum-width Metal3/Metal4 tracks. This puts about 90–150 ohm between the devices and their
-nets:
-- Q1 base about 110 ohm from the `in` pin.
-- The Q1/Q2 emitters 90–95 ohm from the `vss` pin.
-- The `out` devices about 90–110 ohm from `out`.
-
-Q2 is biased from Q1's Vbe, so its emitter resistance lowers its current exponentially.
-Post-layout supply current is 1.9 mA against 5.1 mA before layout, S21 is −5.6 dB, and Q2 leaves
-its model box (Vce 0.27 V).
-
-Even with all wire R zeroed, the extracted capacitance alone takes S11 from −13.4 to −5.8 dB at
-typ. Most of that comes from the ~72 fF on `x`, including CHP's bottom plate, and the ~54 fF on
-`b3`. So the layout needs via arrays and wide straps and trunks on the RF and ground nets, with
-Q1/Q2 emitters on a low-resistance common ground. The design needs S11 margin for the
-capacitance on `x` and `b3`.
+## Findings
+The first layout left every terminal on single 0.19 um vias and minimum-width tracks (90-150 ohm
+from devices to their nets; post-layout current 1.9 mA against 5.1 mA). Via arrays, wide
+straps and trunks, and port pin shapes fixed the resistance. What remained was capacitance on
+the high-impedance nodes, x (Q1's collector) and b3 (Q3's base behind CHP): 63 and 41 fF with
+the row placement of that time, post-layout S11 -7.4 dB at typ. The placement now keeps them
+local (layout/README.md) and the sizing was retuned for the rest (README, engineering notes).
+`make pex` prints the worst terminal-to-net resistances; for the capacitance per net, read
+`pex_report.json` (`c_by_net_f`).
