@@ -5,7 +5,7 @@
 .subckt lna_nc in out vdd vss trim0 trim1 trim2
 * bias reference: diode-connected PMOS unit + rppd to vss; gate held to vdd at RF by a MIM cap
 XPB pg pg vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=1
-XRB pg vss vss rppd w=1u l=1.0u b=0 m=1
+XRB pg vss vss rppd w=1u l=1u b=0 m=1
 * RC filter to the mirror gates: keeps their Vsg steady when vdd moves (supply rejection) and
 * filters the reference's noise out of P1/P2
 XRG pg pgm vss rppd w=1u l=40u b=0 m=1
@@ -13,7 +13,7 @@ XCG pgm vdd cap_cmim w=30u l=30u
 * stage 1: shunt-feedback common emitter, PMOS current-source load
 XQ1 x in vss vss npn13G2 Nx=4
 XP1 x pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=4
-XRF x in vss rppd w=1.5u l=3.0u b=0 m=1
+XRF x in vss rppd w=1.5u l=3u b=0 m=1
 * high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd.
 * CHP 20x20 um (0.6 pF; with RH the corner sits near 45 MHz): a 30 um plate put 13 fF of
 * bottom-plate capacitance on b3, which loads x through CHP
