@@ -18,7 +18,7 @@ import numpy as np
 from . import benches as B
 from . import measure as M
 from .corners import CornerError, load_corners
-from .netlist import NetlistError, load_sizing, render_netlist
+from .netlist import NetlistError, load_sizing, render_netlist, resolve_param
 from .runner import SimError, hbt_probes
 from .spec import SpecError, load_spec
 
@@ -78,7 +78,8 @@ def evaluate(design_dir: Path, corner, code: int, form: B.Form, workdir: Path,
         netlist_text = render_netlist(design_dir, sizing, symbolic=True)
     cand = [dict(sizing, **code_bits(code))]
     spec = load_spec(Path(design_dir) / "spec.yaml")
-    hb = hbt_probes(netlist_text)
+    # Nx as numbers (symbolic netlists write {nx1/4}): the 3 mA x Nx model-box check needs them
+    hb = [dict(q, nx=resolve_param(q["nx"], cand[0])) for q in hbt_probes(netlist_text)]
     ss, _ = B.smallsig(design_dir, corner, cand, workdir, form, netlist_text)
     if isinstance(ss[0], dict):
         raise CheckError(ss[0]["error"])
@@ -255,7 +256,7 @@ def run(args: argparse.Namespace) -> int:
             mc = monte_carlo(design, cs.corner("mc"), args.mc, args.seed, NOMINAL_CODE, form,
                              args.build / args.source / "mc", netlist)
             print(f"\nMonte Carlo (local mismatch, {args.mc} samples, seed {args.seed}): "
-                  f"yield {mc['yield']*100:.0f} %")
+                  f"yield {mc['yield']*100:.1f} %")
             for k in ("s21", "nf", "s11", "s22", "supply_current"):
                 d = mc[k]
                 print(f"  {k:15s} mean {d['mean']:8.3f}  sigma {d['sigma']:6.3f}  "

@@ -175,7 +175,7 @@ def op_violations(op: dict[str, float], hbts: list[dict]) -> list[str]:
                 bad.append(f"{q['name']}: |{pair}| = {abs(op[f'{pair}_{t}']):.3f} V > {V_PAIR_MAX} V")
         if ic < IC_OFF:
             continue
-        nx = float(q["nx"]) if not str(q["nx"]).startswith("{") else float(op.get(f"nx_{t}", 1))
+        nx = float(q["nx"])  # callers resolve {nx1/4} (netlist.resolve_param): no silent Nx = 1
         if not VBE_BOX[0] <= op[f"vbe_{t}"] <= VBE_BOX[1]:
             bad.append(f"{q['name']}: Vbe = {op[f'vbe_{t}']:.3f} V outside model box {VBE_BOX}")
         if not VCE_BOX[0] <= op[f"vce_{t}"] <= VCE_BOX[1]:

@@ -78,12 +78,44 @@ def render_netlist(design_dir: Path, sizing: dict, symbolic: bool = False) -> st
     name = design_dir.name
     tmpl = _env(design_dir).get_template(f"{name}.spice.j2")
 
-    def v(key: str) -> str:
+    def v(key: str, per: int = 1) -> str:
+        """The value of *key* (divided among *per* unit devices), or its brace expression."""
         if key not in sizing:
             raise NetlistError(f"{design_dir / 'sizing.yaml'}: missing sizing variable '{key}'")
-        return "{" + key + "}" if symbolic else str(sizing[key])
+        if per == 1:
+            return "{" + key + "}" if symbolic else str(sizing[key])
+        if symbolic:
+            return "{" + f"{key}/{per}" + "}"
+        val = float(sizing[key]) / per
+        if val != int(val) or val < 1:
+            raise NetlistError(f"{design_dir / 'sizing.yaml'}: '{key}' = {sizing[key]} does not split "
+                               f"into {per} unit devices")
+        return str(int(val))
 
-    return tmpl.render(v=v)
+    def n(key: str) -> int:
+        """A structural count (unit devices in parallel): always a number, 1 if not given, so
+        candidates that predate the key render as before."""
+        val = sizing.get(key, 1)
+        if not isinstance(val, int) or val < 1:
+            raise NetlistError(f"{design_dir / 'sizing.yaml'}: '{key}' must be a whole count >= 1, got {val!r}")
+        return val
+
+    return tmpl.render(v=v, n=n)
+
+
+_BRACE = re.compile(r"^\{(\w+)(?:/(\d+))?\}$")
+
+
+def resolve_param(value: str, sizing: dict) -> float:
+    """A device parameter of a rendered netlist as a number: ``4``, ``{nx1}`` or ``{nx1/4}``
+    (the forms the template writes) looked up in *sizing*."""
+    s = str(value)
+    m = _BRACE.match(s)
+    if not m:
+        return float(s)
+    if m.group(1) not in sizing:
+        raise NetlistError(f"parameter {s}: '{m.group(1)}' not in the sizing")
+    return float(sizing[m.group(1)]) / int(m.group(2) or 1)
 
 
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)

@@ -48,7 +48,7 @@ from . import measure as M
 from .check import NOMINAL_CODE, code_bits, figures
 from .corners import CornerError, load_corners
 from .handcalc import rf_cancel
-from .netlist import NetlistError, load_sizing, render_netlist
+from .netlist import NetlistError, load_sizing, render_netlist, resolve_param
 from .runner import SimError, hbt_probes
 from .spec import SpecError, load_spec
 
@@ -262,17 +262,14 @@ def make_context(design: Path, workdir: Path, corner: str = "typ") -> Context:
     spec = load_spec(design / "spec.yaml")
     cs = load_corners(design / "corners.yaml")
     base = load_sizing(design / "sizing.yaml")
-    nl = render_netlist(design, base, symbolic=True)
+    # the search moves nx1/nx2a/nx2b freely, so it renders each HBT as one device (unit splits
+    # are a mismatch/layout choice made after it: q1_units, q2_units in sizing.yaml)
+    nl = render_netlist(design, dict(base, q1_units=1, q2_units=1), symbolic=True)
     return Context(design, spec, cs.corner(corner), nl, hbt_probes(nl), Path(workdir))
 
 
 def _violations(op: dict, hbts: list, cand: dict) -> list[str]:
-    hb = []
-    for q in hbts:
-        nx = str(q["nx"])
-        if nx.startswith("{"):
-            nx = str(cand[nx.strip("{}")])
-        hb.append(dict(q, nx=nx))
+    hb = [dict(q, nx=resolve_param(q["nx"], cand)) for q in hbts]
     return M.op_violations(op, hb)
 
 

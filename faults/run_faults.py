@@ -58,7 +58,7 @@ def main() -> int:
         print(f"[faults] {fault:22s} {check:14s} {'caught' if ok else 'NOT CAUGHT'}: {seen}", flush=True)
 
     # 1. Q2 multiplicity halved in the netlist: cancellation breaks, NF crosses its limit
-    nl = edited("q2_halved", r"^(XQ2[AB] .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}")
+    nl = edited("q2_halved", r"^(XQ2[AB]\S* .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}")
     r = check_nl("q2_halved", nl)
     record("Q2 multiplicity halved", "arquel check", "exit 2, NF FAIL", r,
            r.returncode == 2 and "nf" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
@@ -117,7 +117,7 @@ def main() -> int:
     nl = edited("open_net", r"^(XRF x) in ", lambda m: f"{m.group(1)} in_open ")
     r = make("lvs", "open_net", netlist=nl)
     record("net opened in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
-    nl = edited("missized", r"^(XQ1 .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) + 1}")
+    nl = edited("missized", r"^(XQ1(?:_0)? .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) + 1}")
     r = make("lvs", "missized", netlist=nl)
     record("Q1 mis-sized in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
 

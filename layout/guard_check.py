@@ -1,7 +1,7 @@
 """Guard-ring check for lna_nc (extraction cannot see a guard ring, so we check it here).
 
     klayout -zz -r layout/guard_check.py -rd gds=build/layout/lna_nc.gds \
-            [-rd topcell=lna_nc] [-rd net=vss] [-rd require=Q1,Q2*,QT*] [-rd report=file]
+            [-rd topcell=lna_nc] [-rd net=vss] [-rd require=Q1*,Q2*,QT*] [-rd report=file]
 
 For every required HBT (npn13G2 PCell instance whose instance property "name" matches
 one of the `require` patterns; all npn13G2 instances if none carry names) it demands a
@@ -82,7 +82,7 @@ def netlist_probe(ly, top):
     return l2n, L
 
 
-def check(gds, topcell=None, net="vss", require=("Q1", "Q2*", "QT*")):
+def check(gds, topcell=None, net="vss", require=("Q1*", "Q2*", "QT*")):
     ly = pya.Layout()
     ly.read(gds)
     top = ly.cell(topcell) if topcell else ly.top_cell()
@@ -156,7 +156,7 @@ def _main():
     gds = g.get("gds") or "build/layout/lna_nc.gds"
     topcell = g.get("topcell") or None
     net = g.get("net") or "vss"
-    require = (g.get("require") or "Q1,Q2*,QT*").split(",")
+    require = (g.get("require") or "Q1*,Q2*,QT*").split(",")
     errors, info = check(gds, topcell, net, require)
     lines = ["guard_check %s" % gds] + ["  " + s for s in info]
     if errors:

@@ -51,9 +51,9 @@ def test_check_ci_corners_and_mc(tmp_path):
     ("rf_halved", lambda t: re.sub(r"(XRF x in vss rppd w=\S+ l=)(\d+(?:\.\d+)?)u",
                                    lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u", t), "s21"),
     # deleting the cancelling device Q2B: cancellation and gain break
-    ("q2b_deleted", lambda t: re.sub(r"^XQ2B .*\n", "", t, flags=re.M), None),
+    ("q2b_deleted", lambda t: re.sub(r"^XQ2B\S* .*\n", "", t, flags=re.M), None),
     # Q2 multiplicity halved (planted fault 1 of the brief): NF crosses its limit
-    ("q2_halved", lambda t: re.sub(r"^(XQ2[AB] .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}",
+    ("q2_halved", lambda t: re.sub(r"^(XQ2[AB]\S* .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}",
                                    t, flags=re.M), "nf"),
 ])
 def test_planted_netlist_faults_exit_2(tmp_path, name, edit, row):

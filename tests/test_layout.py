@@ -95,7 +95,7 @@ def test_parser_reads_every_device():
     kinds = {d.kind for d in sc.devices}
     assert kinds <= {"npn", "rppd", "cmim", "pmos", "nmos"}
     assert any(d.base.upper() == "RF" for d in sc.devices)
-    assert any(d.base.upper() == "Q1" for d in sc.devices)
+    assert any(d.base.upper().startswith("Q1") for d in sc.devices)
 
 
 def test_cdl_prefixes_and_sizes():

@@ -25,7 +25,7 @@ SCH = ROOT / "designs" / "lna_nc" / "lna_nc.spice"
 WORK = ROOT / "build" / "test_pex"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_KLAYOUT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "klayout"
-HBTS = ("XQ1", "XQ3", "XQ2A", "XQ2B")
+HBTS = ("XQ1", "XQ3", "XQ2A", "XQ2B")  # name prefixes: Q1/Q2 are split into unit devices (XQ1_0 ...)
 
 needs_tools = pytest.mark.skipif(shutil.which("klayout") is None or not KIT_KLAYOUT.is_dir(),
                                  reason="KLayout or the IHP kit not installed")
@@ -110,7 +110,7 @@ def test_extraction_keeps_schematic_devices_and_adds_parasitics(runs):
     assert [(d.name, d.model, d.params) for d in pex.devices] == \
            [(d.name, d.model, d.params) for d in sch.devices]
     for h in HBTS:
-        assert any(d.name == h for d in pex.devices), h
+        assert any(d.name == h or d.name.startswith(h + "_") for d in pex.devices), h
     # every device line in the schematic's syntax (one line, X prefix, kit model)
     for ln in text.splitlines():
         if ln[:1] in "Xx":

@@ -15,7 +15,12 @@ XRB pg vss vss rppd w=1u l={{ v('rb_l') }} b=0 m=1
 XRG pg pgm vss rppd w=1u l=40u b=0 m=1
 XCG pgm vdd cap_cmim w=30u l=30u
 * stage 1: shunt-feedback common emitter, PMOS current-source load
-XQ1 x in vss vss npn13G2 Nx={{ v('nx1') }}
+* Q1 as q1_units unit devices: the kit's mismatch model draws one 10 % area error per instance
+* whatever its Nx, and Q2's current copies Q1's through their shared Vbe, so each side is split
+* into units (the supply current's sigma halves; common-centroid practice)
+{%- for i in range(n('q1_units')) %}
+XQ1{{ '_%d' % i if n('q1_units') > 1 else '' }} x in vss vss npn13G2 Nx={{ v('nx1', n('q1_units')) }}
+{%- endfor %}
 XP1 x pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp1') }}
 XRF x in vss rppd w={{ v('rf_w') }} l={{ v('rf_l') }} b=0 m=1
 * high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd.
@@ -33,17 +38,22 @@ XQ3 c3 b3 e3 vss npn13G2 Nx={{ v('nx3') }}
 * emitter resistor: lets Q3 run at a higher current (output swing, P1dB) while 1/gm3 + RE stays
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
 XRE e3 out vss rppd w={{ v('re_w') }} l=0.5u b=0 m=1
-* cancelling common-emitter stage (two devices since Nx <= 10) and its PMOS source
-XQ2A out in vss vss npn13G2 Nx={{ v('nx2a') }}
-XQ2B out in vss vss npn13G2 Nx={{ v('nx2b') }}
+* cancelling common-emitter stage (two groups since Nx <= 10, each of q2_units units) and its PMOS source
+{%- for g in ('a', 'b') %}
+{%- for i in range(n('q2_units')) %}
+XQ2{{ g.upper() }}{{ '_%d' % i if n('q2_units') > 1 else '' }} out in vss vss npn13G2 Nx={{ v('nx2' ~ g, n('q2_units')) }}
+{%- endfor %}
+{%- endfor %}
 XP2 out pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp2') }}
 * 3-bit binary-weighted bias trim. Bit k adds 2^k PMOS legs of width wt to P1 (so Q1's current,
 * hence gm1*RF and S21, rises; Q2 follows Q1 through their shared base-emitter voltage) and
 * 4 x 2^k legs to P2 (so P2 keeps pace with Q2 and Q3's current stays put). Each leg pair has a
-* series PMOS switch driven by the bit's complement.
+* series PMOS switch driven by the bit's complement. The P1 legs run in triode off a gate near
+* 0.1 V, so a narrow switch starves them: the 8 um switches (and P1 = 3 fixed units) let code 7
+* lift Q1 enough to restore S21 at slow/85 C, where hbt_wcs at 85 C loses 1.1 dB at 4 GHz.
 {%- for k in range(3) %}
 XPT{{k}} d{{k}} pgm vdd vdd sg13_hv_pmos w={{ v('wt') }} l={{ v('lp') }} ng=1 m={{ 2**k }}
-XST{{k}} x tb{{k}} d{{k}} vdd sg13_hv_pmos w=4u l=0.45u ng=1 m={{ 2**k }}
+XST{{k}} x tb{{k}} d{{k}} vdd sg13_hv_pmos w=8u l=0.45u ng=1 m={{ 2**k }}
 XPU{{k}} u{{k}} pgm vdd vdd sg13_hv_pmos w={{ v('wt') }} l={{ v('lp') }} ng=1 m={{ 4 * 2**k }}
 XSU{{k}} out tb{{k}} u{{k}} vdd sg13_hv_pmos w=10u l=0.45u ng=1 m={{ 2**k }}
 XIN{{k}} tb{{k}} trim{{k}} vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
