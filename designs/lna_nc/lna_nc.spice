@@ -36,36 +36,32 @@ XQ3 c3 b3 e3 vss npn13G2 Nx=4
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
 XRE e3 out vss rppd w=6u l=0.5u b=0 m=1
 * cancelling common-emitter stage (two groups since Nx <= 10, each of q2_units units) and its PMOS source
-XQ2A_0 out in vss vss npn13G2 Nx=2
-XQ2A_1 out in vss vss npn13G2 Nx=2
-XQ2A_2 out in vss vss npn13G2 Nx=2
-XQ2A_3 out in vss vss npn13G2 Nx=2
-XQ2B_0 out in vss vss npn13G2 Nx=2
-XQ2B_1 out in vss vss npn13G2 Nx=2
-XQ2B_2 out in vss vss npn13G2 Nx=2
-XQ2B_3 out in vss vss npn13G2 Nx=2
-XP2 out pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=8
+XQ2A_0 out in vss vss npn13G2 Nx=4
+XQ2A_1 out in vss vss npn13G2 Nx=4
+XQ2B_0 out in vss vss npn13G2 Nx=4
+XQ2B_1 out in vss vss npn13G2 Nx=4
+XP2 out pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=7
 * 3-bit binary-weighted bias trim. Bit k adds 2^k PMOS legs of width wt to P1 (so Q1's current,
 * hence gm1*RF and S21, rises; Q2 follows Q1 through their shared base-emitter voltage) and
 * 4 x 2^k legs to P2 (so P2 keeps pace with Q2 and Q3's current stays put). Each leg pair has a
 * series PMOS switch driven by the bit's complement. The P1 legs run in triode off a gate near
 * 0.1 V, so a narrow switch starves them: the 8 um switches (and P1 = 3 fixed units) let code 7
 * lift Q1 enough to restore S21 at slow/85 C, where hbt_wcs at 85 C loses 1.1 dB at 4 GHz.
-XPT0 d0 pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=1
+XPT0 d0 pgm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=1 m=1
 XST0 x tb0 d0 vdd sg13_hv_pmos w=8u l=0.45u ng=1 m=1
-XPU0 u0 pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=4
+XPU0 u0 pgm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=1 m=4
 XSU0 out tb0 u0 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=1
 XIN0 tb0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP0 tb0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XPT1 d1 pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=2
+XPT1 d1 pgm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=1 m=2
 XST1 x tb1 d1 vdd sg13_hv_pmos w=8u l=0.45u ng=1 m=2
-XPU1 u1 pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=8
+XPU1 u1 pgm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=1 m=8
 XSU1 out tb1 u1 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=2
 XIN1 tb1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP1 tb1 trim1 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-XPT2 d2 pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=4
+XPT2 d2 pgm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=1 m=4
 XST2 x tb2 d2 vdd sg13_hv_pmos w=8u l=0.45u ng=1 m=4
-XPU2 u2 pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=16
+XPU2 u2 pgm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=1 m=16
 XSU2 out tb2 u2 vdd sg13_hv_pmos w=10u l=0.45u ng=1 m=4
 XIN2 tb2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XIP2 tb2 trim2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
