@@ -31,9 +31,10 @@ lna: $(VENV_STAMP)
 	# a spec failure (exit 2) still writes the datasheet, which shows it; the job then fails
 	$(VENV)/bin/arquel check $(LNA) --corners typ,slow,fast,sf,fs --mc 200 --seed 1 \
 	    --json build/check/schematic.json; echo $$? > build/check/schematic.rc
-	-$(MAKE) --no-print-directory postlayout
+	$(MAKE) --no-print-directory postlayout; echo $$? > build/check/postlayout.rc
 	$(VENV)/bin/arquel datasheet $(LNA)
 	@rc=$$(cat build/check/schematic.rc); test "$$rc" = 0 || { echo "arquel check: exit $$rc (see the table above and $(LNA)/datasheet.md)"; exit $$rc; }
+	@rc=$$(cat build/check/postlayout.rc); test "$$rc" = 0 || { echo "make postlayout: exit $$rc (post-layout figures in $(LNA)/datasheet.md)"; exit 2; }
 
 # CI: the pytest suite (short benches at typ/slow/fast + 20-sample MC, trim invariant, layout
 # sign-off, extraction) and then every planted fault.

@@ -66,8 +66,18 @@ per-candidate ngspice throughput).
   mirrored: x 63 -> 29 fF, b3 41 -> 25 fF), and a sizing with Q1 at 1.37 mA (was 0.86) and
   CHP 20 um (its 30 um bottom plate put 13 fF on b3). The sizing was searched with bench-only
   allowance capacitors on x/b3/in/out/e3, then held by `arquel trim` and by `arquel check` on
-  the extracted netlist. Supply current rises from 5.0 to 7.0 mA at typ; at 85 C the trim
-  keeps it under 8 mA (7.9 mA at fast and sf), a thin margin.
+  the extracted netlist. Supply current rose from 5.0 to 7.0 mA at typ (6.5 mA after the trim
+  revision below, with at most 7.7 mA at 85 C).
+- **Unit HBTs for matching, and a trim that reaches slow/85 C.** The kit's mismatch model draws one
+  10 % emitter-area error per npn13G2 instance whatever its Nx (`qarea = agauss(1, 0.1, 1)` in
+  `sg13g2_hbt_mod_mismatch.lib`), and Q2's ~5 mA copies Q1's current through their shared Vbe: with
+  one Q1 and two Q2 devices the 200-sample MC gave supply current sigma 0.60 mA, max 8.7 mA (92 %
+  yield). Q1 is now 4 units of Nx 1 and Q2 4 units of Nx 4 (`q1_units`, `q2_units` in sizing.yaml;
+  sigma 0.34 mA, max 7.4 mA, 100 %). With the HBT share settled, the slow/85 C trim miss was
+  bandwidth, not current: S21 there is 0.5 dB low at 0.2 GHz but 1.1 dB low at 4 GHz, and the P1
+  legs (triode, gate near 0.1 V) were starved by 4 um switches, so code 7 added almost nothing.
+  P1 is now 3 fixed units with 16 um legs behind 8 um switches: typical current 7.0 -> 6.5 mA,
+  and code 7 restores S21 to 0.52 dB (schematic) / 0.7 dB (extracted) at slow/85 C.
 - **RF short in the layout is caught by LVS and by the post-layout gain and NF, not by S11.**
   A collector-base short makes Q1 a diode (1/gm1 to ground), which matches the input by itself:
   post-layout S11 -14.6 dB, S21 7.5 dB, NF 7.6 dB at typ. `make faults` counts the fault caught

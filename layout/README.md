@@ -38,7 +38,8 @@
 ## Facts found on this kit (KLayout 0.30.8)
 - LVS extracts npn13G2 as `Q c b e sub npn13G2 we=70n le=900n Nx=.. m=..`; CDL
   `Nx=.. le=0.9u we=0.07u m=..` compares equal. Parallel HBTs with the same Nx and nets combine
-  into m (Q2A+Q2B -> m=2) on both sides. MOS fingers combine into W; a CDL `M=` multiplies W.
+  into m (the four Q1 units -> m=4, the four Q2 units -> m=4) on both sides. MOS fingers combine
+  into W; a CDL `M=` multiplies W.
 - cap_cmim terminals are not swappable: the first CDL node is the TopMetal1 plate.
 - rppd with b>0 extracts a longer `l` (b=1, l=8u -> l=9u, ps=0.18u): write_cdl assumes b=0.
 - The cap via stacks need Metal3/Metal4 pads >= 0.144 um2 (M3.d, M4.d): 0.5 x 0.5 um.

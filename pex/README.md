@@ -67,7 +67,8 @@ used. The converter then:
 - Writes the schematic's pin order: `.subckt lna_nc in out vdd vss trim0 trim1 trim2`.
 - Writes one X line per schematic instance, with the schematic's name, model and parameter text
   verbatim, e.g. `XQ1 x__P0_Metal1 in__P2_Metal1 vss__P4_Metal1 vss__P4_Metal2 npn13G2 Nx=3`. All
-  names are kept, including XQ1, XQ3, XQ2A and XQ2B, so `@q.x1.xq1.qnpn13g2[ic]` works.
+  names are kept, including the unit devices XQ1_0..XQ1_3 and XQ2A_0.., so
+  `@q.x1.xq1_0.qnpn13g2[ic]` works.
 - Merges the per-finger nodes of one device terminal into one node. This drops only the metal
   between the fingers of one device, well under 1 ohm here.
 - Keeps the parasitics as plain elements: `R1 …` (wires, vias, contacts) and `C1 …` (to vss,
@@ -80,8 +81,8 @@ used. The converter then:
   make ngspice's matrix nearly dense: the transient benches took 404 s per corner, and now take
   115 s. Error against keeping every coupling is 0.02 dB on this layout. In a capacitance-only
   test (R zeroed) it is 0.13 dB on S11 and 0.4 dB on supply rejection.
-- Q2A and Q2B are identical devices on the same nets. They take kpex's two Nx=9 devices in kpex
-  order; which physical one is "A" has no electrical meaning.
+- Identical devices on the same nets (the Q1 units, the Q2A/Q2B units) take kpex's devices in
+  kpex order; which physical one is "Q2A_0" has no electrical meaning.
 
 If the layout does not match the schematic, for example the planted RF short, the strict
 conversion (what `make pex` runs) fails. `--layout-names-on-mismatch` writes a layout-named view
@@ -104,3 +105,10 @@ the row placement of that time, post-layout S11 -7.4 dB at typ. The placement no
 local (layout/README.md) and the sizing was retuned for the rest (README, engineering notes).
 `make pex` prints the worst terminal-to-net resistances; for the capacitance per net, read
 `pex_report.json` (`c_by_net_f`).
+
+With Q1 and Q2 split into unit devices (issue 7 follow-up, README engineering notes) the HBT row
+is longer: x 36 fF, in 36 fF, out 59 fF (Q2 in eight units gave in 43 fF, out 65 fF, which is why
+it is four). What the extraction still costs is about 1.5 dB of S21 at typ. Part of it is the
+emitter return: the Q2 emitters see 1.2-1.8 ohm to the vss pin through the 8 um Metal3 bus under
+the HBT row (`rnet.txt`), which takes about 7 % of gm2. A 12 um bus fits the area limit, but the
+first try left 2 DRC markers and was put back; it is the next lever for post-layout gain.
