@@ -109,6 +109,7 @@ local (layout/README.md) and the sizing was retuned for the rest (README, engine
 With Q1 and Q2 split into unit devices (issue 7 follow-up, README engineering notes) the HBT row
 is longer: x 36 fF, in 36 fF, out 59 fF (Q2 in eight units gave in 43 fF, out 65 fF, which is why
 it is four). What the extraction still costs is about 1.5 dB of S21 at typ. Part of it is the
-emitter return: the Q2 emitters see 1.2-1.8 ohm to the vss pin through the 8 um Metal3 bus under
-the HBT row (`rnet.txt`), which takes about 7 % of gm2. A 12 um bus fits the area limit, but the
-first try left 2 DRC markers and was put back; it is the next lever for post-layout gain.
+emitter return: the Q2 emitters see 1.2-1.8 ohm to the vss pin (`rnet.txt`), about 7 % of gm2.
+It is not the width of the Metal3 bus under the HBT row: a 12 um bus (DRC clean with the 0.6 um
+M3.f space) left these figures and S21 unchanged within 0.02 dB, so it was not kept. The
+resistance sits in the emitter straps and vias and in the path to the pin.
