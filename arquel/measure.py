@@ -318,12 +318,20 @@ def rating_violations(pairs: list[dict], volts: dict[tuple[str, str], float], wh
         KeyError naming the device and nets when a pair has no voltage (a probe left out is an
         error, never a pass).
     """
-    bad = []
+    # an extracted view writes each MOS finger as its own instance (``XS1__f3``, pex/kpex2spice.py):
+    # a pair beyond its rating counts once per schematic device, at its worst finger
+    worst: dict[tuple[str, str], tuple[float, dict, int]] = {}
     for p in pairs:
         key = (p["a"], p["b"])
         if key not in volts:
             raise KeyError(f"{p['device']} ({p['model']}) {p['pair']}: no voltage for nets {key[0]}-{key[1]}")
         v = abs(volts[key])
         if v > p["limit"]:
-            bad.append(f"{p['device']} ({p['model']}): |V{p['pair']}| = {v:.3f} V > {p['limit']:g} V ({where})")
+            g = (p["device"].split("__f")[0], p["pair"])
+            n = worst[g][2] + 1 if g in worst else 1
+            worst[g] = (v, p, n) if g not in worst or v > worst[g][0] else (worst[g][0], worst[g][1], n)
+    bad = []
+    for (dev, pair), (v, p, n) in worst.items():
+        fingers = f"; worst of {n} fingers: {p['device']}" if p["device"] != dev else ""
+        bad.append(f"{dev} ({p['model']}): |V{pair}| = {v:.3f} V > {p['limit']:g} V ({where}{fingers})")
     return bad

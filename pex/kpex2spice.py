@@ -13,17 +13,22 @@ cap_cmim/rppd/npn13G2 devices kept as kit devices, plus plain R (wire, via, cont
 
 1. matches the layout devices and nets to the schematic ones (our own net-graph matching with the
    pins as anchors; kpex's LVS does not combine fingers, so its cross-reference is not used);
-2. checks the device parameters against the schematic (MOS: same L, summed W = w*ng*m; HBT: Nx;
-   rppd: w, l per unit; cap_cmim: w, l per unit) and fails on any difference. A schematic MOS
-   ``w`` is the total width of its ``ng`` fingers (the kit's convention, and the CDL's W), so its
-   W is w*m; each kpex finger is its own device of the finger's width;
-3. writes one X line per schematic instance, with the schematic's name, model and parameters
-   verbatim, in the schematic's syntax. The per-finger nodes of one device terminal are merged
-   into one node (this drops only the metal between the fingers of one device, well under 1 ohm
-   here; every other R and C is kept);
+2. checks the device parameters against the schematic (MOS: same L, summed W = w*ng*m, and every
+   finger of width w/ng; HBT: Nx; rppd: w, l per unit; cap_cmim: w, l per unit) and fails on any
+   difference, naming the device. A schematic MOS ``w`` is the total width of its ``ng`` fingers
+   (the kit's convention, and the CDL's W), so its W is w*m; each kpex finger is its own device
+   of the finger's width;
+3. writes each MOS finger as its own instance ``<schematic name>__f<k>`` (k in kpex's device
+   order) on its own d/g/s/b nodes of kpex's network, with the schematic's model and parameters
+   except ``w=<finger width> ng=1 m=1``, plus kpex's own ``as ad ps pd`` (the layout's shared
+   diffusions; the kit models take explicit ones when as > 0). Fingers alternate drain and
+   source: each finger's d and s are set by net (and its as/ad, ps/pd swapped with them). The
+   other kit devices (npn13G2, rppd, cap_cmim: one layout unit each) keep the schematic's name,
+   model and parameters verbatim. No device terminal is merged: the metal between fingers stays;
 4. renames the nodes to SPICE-safe names: a node that is a whole net takes the schematic net name
-   (so ``v(x1.x)`` still works), the others ``<net>__<kpex suffix>``;
-5. merges parallel capacitors between the same two nodes (exact), drops R between merged nodes.
+   (so ``v(x1.x)`` still works), the others ``<net>__<kpex suffix>``; zero-ohm resistors join
+   their two nodes;
+5. merges parallel capacitors between the same two nodes (exact).
 
 Exit 0 on success, 1 with a message naming the device or net on any mismatch.
 """
@@ -284,6 +289,60 @@ def schematic_cell(sch_text: str) -> str:
     raise PexError("the schematic has no .subckt line")
 
 
+def _census_problem(lay, sch, cl, cs) -> str:
+    """The census difference named by device: which schematic instances and which layout
+    devices (kpex names) have no counterpart of the same kind, L and W."""
+    um = lambda w: "" if w is None else f" W={w / 1e3:g}u"  # noqa: E731  (w in nm)
+    miss_s, miss_l = cs - cl, cl - cs
+    out = []
+    for g in sch:
+        k = (g["key"], None if g["w"] is None else round(g["w"] * 1e9))
+        if k in miss_s:
+            out.append(f"schematic {'/'.join(m['name'] for m in g['members'])} ({g['model']}{um(k[1])} "
+                       f"on {g['nets']}): no layout device of that size")
+    for g in lay:
+        k = (g["key"], None if g["w"] is None else round(g["w"] * 1e9))
+        if k in miss_l:
+            ws = ", ".join(f"{m['name']} w={num(m['params']['w']) * 1e6:g}u" if g["model"] in MOS else m["name"]
+                           for m in sorted(g["members"], key=kpex_no))
+            out.append(f"layout {g['model']}{um(k[1])} ({ws})")
+    return "; ".join(out)
+
+
+def kpex_no(d: dict) -> int:
+    """kpex's device number (``X$17`` -> 17): the stable order of fingers and identical units."""
+    return int(re.sub(r"\D", "", d["name"]) or 0)
+
+
+def finger_params(sch_line: str, finger: dict, swapped: bool) -> str:
+    """Parameter text of one finger instance: the schematic's parameters with ``w`` the finger's
+    width and ``ng=1 m=1``, then kpex's own ``as ad ps pd`` (its shared diffusions), swapped with
+    d and s when the finger's kpex drain is the schematic's source net."""
+    kp = {k.lower(): v for k, v in finger["params"].items()}
+    out, seen = [], set()
+    for t in sch_line.split()[1:]:
+        if "=" not in t:
+            continue
+        k, v = t.split("=", 1)
+        kl = k.lower()
+        if kl in ("as", "ad", "ps", "pd"):
+            continue  # kpex's, below
+        if kl == "w":
+            v = f"{num(kp['w']):.6g}"
+        elif kl in ("ng", "m"):
+            v = "1"
+        seen.add(kl)
+        out.append(f"{k}={v}")
+    for kl in ("ng", "m"):
+        if kl not in seen:
+            out.append(f"{kl}=1")
+    geo = {k: kp[k] for k in ("as", "ad", "ps", "pd") if k in kp}
+    if swapped:
+        geo = {{"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[k]: v for k, v in geo.items()}
+    out += [f"{k}={num(geo[k]):.6g}" for k in ("as", "ad", "ps", "pd") if k in geo]
+    return " ".join(out)
+
+
 def convert(kpex_text: str, sch_text: str, cell: str | None = None, cc_min: float = 0.0) -> tuple[str, dict]:
     cell = cell or schematic_cell(sch_text)
     kpins, kdevs, els = parse(kpex_text, cell)
@@ -296,7 +355,7 @@ def convert(kpex_text: str, sch_text: str, cell: str | None = None, cc_min: floa
     cl, cs = census(lay), census(sch)
     if cl != cs:
         raise PexError(f"the layout's devices differ from the schematic's (is the layout older than the "
-                       f"netlist, or faulty?): layout only {dict(cl - cs)}; schematic only {dict(cs - cl)}")
+                       f"netlist, or faulty?): {_census_problem(lay, sch, cl, cs)}")
     netmap = match_nets(lay, sch, set(spins))
 
     # schematic device -> layout devices (fingers)
@@ -317,12 +376,11 @@ def convert(kpex_text: str, sch_text: str, cell: str | None = None, cc_min: floa
             lg = cands.pop(0)
             if abs(lg["w"] - g["w"]) > 1e-9 * 1e-3:
                 problems.append(f"{[m['name'] for m in g['members']]}: W {g['w']:.3g} vs layout {lg['w']:.3g}")
-            fingers = lg["members"]
+            fingers = sorted(lg["members"], key=kpex_no)
             if len(g["members"]) == 1:
                 assign[g["members"][0]["name"]] = fingers
             else:
                 # several schematic MOS on the same nets and L: share the fingers out by W
-                fingers = sorted(fingers, key=lambda d: int(re.sub(r"\D", "", d["name"]) or 0))
                 for m in g["members"]:
                     want = num(m["params"]["w"]) * units(m["model"], m["params"])
                     got, take = 0.0, []
@@ -336,7 +394,7 @@ def convert(kpex_text: str, sch_text: str, cell: str | None = None, cc_min: floa
         else:
             # non-MOS: one layout PCell per unit (m); identical ones (Q2A/Q2B) in kpex order
             need = units(g["model"], g["members"][0]["params"])
-            cands.sort(key=lambda x: int(re.sub(r"\D", "", x["members"][0]["name"]) or 0))
+            cands.sort(key=lambda x: kpex_no(x["members"][0]))
             if len(cands) < need:
                 problems.append(f"{g['members'][0]['name']}: {need} units, layout has {len(cands)}")
                 continue
@@ -345,43 +403,54 @@ def convert(kpex_text: str, sch_text: str, cell: str | None = None, cc_min: floa
     left = [m["name"] for v in pool.values() for g in v for m in g["members"]]
     if left:
         problems.append(f"layout devices not in the schematic: {left}")
+    # each finger is its own instance of the schematic's finger width (w/ng; ng*m of them): a
+    # layout with the right total W in other fingers would simulate other junctions and gates
+    for d in sdevs:
+        if d["model"] not in MOS or d["name"] not in assign:
+            continue
+        ng = int(round(num(d["params"].get("ng", "1"))))
+        want = num(d["params"]["w"]) / max(ng, 1)
+        bad = [f"{f['name']} w={num(f['params']['w']) * 1e6:g}u" for f in assign[d["name"]]
+               if abs(num(f["params"]["w"]) - want) > 1e-9 or units(f["model"], f["params"]) != 1]
+        if bad or len(assign[d["name"]]) != ng * units(d["model"], d["params"]):
+            problems.append(f"{d['name']}: fingers of w/ng = {want * 1e6:g}u expected "
+                            f"({ng * units(d['model'], d['params'])} of them); layout has "
+                            f"{len(assign[d['name']])} finger(s)" + (f", off width: {', '.join(bad)}" if bad else ""))
     if problems:
         raise PexError("device matching failed:\n  " + "\n  ".join(problems))
 
-    # merge the per-finger nodes of each device terminal
+    # no merging of device terminals: each MOS finger keeps its own d/g/s/b nodes of kpex's
+    # network; only zero-ohm resistors (kpex's shorts) join nodes
     uf = UF()
     for p in spins:
         uf.find(p)
-    for name, fs in assign.items():
-        for t in TERMINALS[fs[0]["model"]]:
-            nodes = [f["nodes"][t] for f in fs]
-            if fs[0]["model"] in SWAP and t in SWAP[fs[0]["model"]]:
-                continue  # d/s handled below (fingers alternate)
-            for n in nodes[1:]:
-                uf.union(nodes[0], n)
-    # d/s of MOS (and a/b of rppd units): by net, as fingers alternate drain and source
-    sch_by_name = {d["name"]: d for d in sdevs}
-    for name, fs in assign.items():
-        model = fs[0]["model"]
-        if model not in SWAP:
-            continue
-        s = sch_by_name[name]
-        for t in SWAP[model]:
-            net = s["nets"][t]
-            nodes = [f["nodes"][k] for f in fs for k in SWAP[model] if netmap[base_net(f["nodes"][k])] == net]
-            for n in nodes[1:]:
-                uf.union(nodes[0], n)
-    for kind, a, b, v in els:
-        if kind == "R" and num(v) == 0.0:
-            uf.union(a, b)
-
     for kind, a, b, v in els:
         if kind == "R" and num(v) == 0.0:
             uf.union(a, b)
     name_of = node_names(kdevs, els, spins, uf, lambda n: netmap[base_net(n)])
-    insts = []
+    islands = disconnected(kdevs, els, spins, uf, lambda n: netmap[base_net(n)])
+    if islands:
+        raise PexError("nets split into parts with no resistor between them (a per-finger view would "
+                       "leave fingers floating): " + "; ".join(f"{n}: {parts}" for n, parts in islands.items()))
+    insts, names = [], {}
     for d in sdevs:
         fs = assign[d["name"]]
+        if d["model"] in MOS:
+            names[d["name"]] = []
+            for k, f in enumerate(fs):
+                nodes = dict(f["nodes"])
+                swapped = False
+                if d["nets"]["d"] != d["nets"]["s"]:
+                    # fingers alternate drain and source: d/s by net
+                    if netmap[base_net(f["nodes"]["d"])] != d["nets"]["d"]:
+                        nodes["d"], nodes["s"], swapped = f["nodes"]["s"], f["nodes"]["d"], True
+                    if (netmap[base_net(nodes["d"])], netmap[base_net(nodes["s"])]) != (d["nets"]["d"], d["nets"]["s"]):
+                        raise PexError(f"{d['name']}: finger {f['name']} is not on the nets of d/s")
+                inst = f"{d['name']}__f{k}"
+                names[d["name"]].append(inst)
+                insts.append(f"{inst} {' '.join(name_of[nodes[t]] for t in TERMINALS[d['model']])} "
+                             f"{d['model']} {finger_params(d['line'], f, swapped)}")
+            continue
         nodes = []
         for t in TERMINALS[d["model"]]:
             if d["model"] in SWAP and t in SWAP[d["model"]]:
@@ -393,12 +462,37 @@ def convert(kpex_text: str, sch_text: str, cell: str | None = None, cc_min: floa
             nodes.append(name_of[n])
         params = " ".join(t for t in d["line"].split()[1:] if "=" in t)
         insts.append(f"{d['name']} {' '.join(nodes)} {d['model']} {params}")
+        names[d["name"]] = [d["name"]]
     text, report = emit(cell, spins, insts, els, name_of,
-                        "kit devices keep the schematic names and parameters", cc_min)
+                        "MOS fingers as <schematic name>__f<k> with kpex's nodes and as/ad/ps/pd; "
+                        "other kit devices keep the schematic names and parameters", cc_min)
     report["view"] = "schematic-names"
-    report["devices"] = {d["name"]: [f["name"] for f in assign[d["name"]]] for d in sdevs}
+    report["n_schematic_devices"] = len(sdevs)
+    # schematic instance -> its instances in the view (MOS: the fingers; others: itself)
+    report["devices"] = names
+    # instance in the view -> kpex's device(s) it stands for
+    report["kpex_devices"] = {**{i: [f["name"]] for d in sdevs if d["model"] in MOS
+                                 for i, f in zip(names[d["name"]], assign[d["name"]])},
+                              **{d["name"]: [f["name"] for f in assign[d["name"]]] for d in sdevs
+                                 if d["model"] not in MOS}}
     report["nets"] = dict(sorted(netmap.items()))
     return text, report
+
+
+def disconnected(kdevs, els, pins, uf: UF, net_name) -> dict:
+    """Nets whose nodes do not form one resistor-connected piece: net -> the pieces (sorted
+    node lists, at most 3 shown). Device terminals are not connections (no merge of fingers)."""
+    conn = UF()
+    nodes = {n for d in kdevs for n in d["nodes"].values()} | {x for e in els for x in e[1:3]} | set(pins)
+    for n in nodes:
+        conn.find(uf.find(n))
+    for kind, a, b, _ in els:
+        if kind == "R":
+            conn.union(uf.find(a), uf.find(b))
+    parts = defaultdict(lambda: defaultdict(list))
+    for n in nodes:
+        parts[net_name(n)][conn.find(uf.find(n))].append(n)
+    return {net: [sorted(p)[:3] for p in ps.values()] for net, ps in sorted(parts.items()) if len(ps) > 1}
 
 
 def node_names(kdevs, els, pins, uf: UF, net_name) -> dict:

@@ -40,3 +40,33 @@ def planted_schematic(sch: Path, tmp_path: Path, pattern: str, repl: str) -> Pat
     out.write_text(text)
     shutil.copy(sch.with_suffix(".sym"), tmp_path / sch.with_suffix(".sym").name)
     return out
+
+
+MOS_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def assert_view_keeps_devices(sch, view) -> dict:
+    """An extracted view (``arquel.netlist.Subckt``) holds the schematic's devices: each MOS as its
+    fingers ``<name>__f0..`` (schematic model and L, ``ng=1 m=1``, widths adding up to w*m, kpex's
+    as/ad/ps/pd), every other device by its own name with the schematic's model and parameters.
+    Returns schematic name -> its instances in the view."""
+    from arquel.netlist import spice_value
+    groups: dict[str, list] = {}
+    for d in view.devices:
+        groups.setdefault(d.name.split("__f")[0], []).append(d)
+    assert list(groups) == [d.name for d in sch.devices]  # the schematic's order
+    for s in sch.devices:
+        fs = groups[s.name]
+        if s.model not in MOS_MODELS:
+            assert [(f.name, f.model, f.params) for f in fs] == [(s.name, s.model, s.params)]
+            continue
+        assert [f.name for f in fs] == [f"{s.name}__f{k}" for k in range(len(fs))]
+        for f in fs:
+            assert f.model == s.model and f.params["l"] == s.params["l"], (s.name, f.name, f.params)
+            assert f.params["ng"] == f.params["m"] == "1", (f.name, f.params)
+            assert all(spice_value(f.params[k]) > 0 for k in ("as", "ad", "ps", "pd")), (f.name, f.params)
+        want = spice_value(s.params["w"]) * spice_value(s.params.get("m", "1"))
+        got = sum(spice_value(f.params["w"]) for f in fs)
+        assert abs(got - want) < 1e-12, (s.name, got, want)
+        assert len(fs) == round(spice_value(s.params.get("ng", "1")) * spice_value(s.params.get("m", "1")))
+    return groups

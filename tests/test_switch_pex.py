@@ -21,6 +21,7 @@ from arquel import switch as S
 from arquel.corners import load_corners
 from arquel.netlist import load_sizing, parse_subckt
 from arquel.spec import load_spec
+from spice_util import assert_view_keeps_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "bypass_sw"
@@ -56,24 +57,35 @@ def extracted() -> Path:
 def test_extracted_view_keeps_the_schematic_devices(extracted):
     sch, pex = parse_subckt(SCH.read_text()), parse_subckt(extracted.read_text())
     assert pex.name == "bypass_sw" and pex.pins == sch.pins == ["rfin", "rfout", "en", "vdd", "vss"]
-    assert [(d.name, d.model, d.params) for d in pex.devices] == [(d.name, d.model, d.params) for d in sch.devices]
-    # the 28 fingers of each series device are one device again, each terminal on its own net
+    # each series device as its 28 fingers (XS1__f0..), each on its own nodes of its terminal's net
+    fingers = assert_view_keeps_devices(sch, pex)
     by_name = {d.name: d for d in sch.devices}
     for d in pex.devices:
         for t, n in d.nodes.items():
-            assert n.split("__")[0] == by_name[d.name].nodes[t], (d.name, t, n)
+            assert n.split("__")[0] == by_name[d.name.split("__f")[0]].nodes[t], (d.name, t, n)
+    assert len({f.nodes["s"] for f in fingers["XS1"]}) > 1  # no merge of the fingers' sources
     rep = json.loads((extracted.parent / "pex_report.json").read_text())
-    assert rep["view"] == "schematic-names" and rep["n_devices"] == 9
+    assert rep["view"] == "schematic-names" and rep["n_schematic_devices"] == 9
+    assert rep["n_devices"] == len(pex.devices)
     assert rep["n_r"] > 100 and 50e-15 < rep["c_total_f"] < 400e-15
-    assert len(rep["devices"]["XS1"]) == 28 and len(rep["devices"]["XSH"]) == 1
+    assert len(rep["devices"]["XS1"]) == 28 and rep["devices"]["XSH"] == ["XSH__f0"]
+    assert rep["devices"]["XRG1"] == ["XRG1"]
 
 
 def test_mid_wiring_stays_short(extracted):
     """mid is every switch device's source, so it stays in one channel track: the wire from XS1
     to XS2 is a few ohm (with mid on XS2's drain it crossed the row through a trunk: 36 ohm)."""
-    r = _run([sys.executable, str(ROOT / "pex" / "rnet_report.py"), str(extracted), "--nets", "mid,rfin,rfout"])
+    r = _run([sys.executable, str(ROOT / "pex" / "rnet_report.py"), str(extracted), "--nets", "mid,rfin,rfout",
+              "--top", "1000"])
     rows = {m.group(2): float(m.group(1)) for m in re.finditer(r"^\s*([\d.]+)\s+\w+\s+(\S+)", r.stdout, re.M)}
+    # XS2.s: the device's terminal, its 28 fingers' nodes tied (what a merged view measured)
     assert rows["XS2.s"] < 6.0 and rows["XS1.d"] < 3.0 and rows["XS2.d"] < 3.0, rows
+    # each finger on its own: its stripe's vias and the track along the row add a few ohm
+    # (3.0-5.2 ohm to the rfin pin, 5.1-6.0 ohm from XS1 to XS2's fingers, 2026-12-16)
+    per_finger = {k: v for k, v in rows.items() if re.match(r"XS[12]__f\d+\.[ds]$", k)}
+    assert len(per_finger) == 4 * 28, sorted(per_finger)
+    assert all(v < 8.0 for v in per_finger.values()), per_finger
+    assert max(v for k, v in per_finger.items() if k.startswith("XS1") and k.endswith(".d")) > rows["XS1.d"]
 
 
 def test_postlayout_bypass_rows_at_typ(extracted):

@@ -13,7 +13,7 @@ invariant or trim corner fails.
 | `kpex_rc.py` | runs kpex with our tech-info override for the EmWind layer (see below), using the kpex venv's Python |
 | `extract.sh` | one extraction of any block: kpex, then `kpex2spice.py`. The cell is the schematic's first `.subckt`; the view is `OUTDIR/<cell>_pex.spice`. `make pex`, `make switch-pex`, `tests/test_pex.py` and `tests/test_switch_pex.py` use it. |
 | `kpex2spice.py` | maps kpex's netlist back to the schematic's devices and nets, and writes the extracted view |
-| `rnet_report.py` | diagnostic: the effective wire resistance from each device terminal to its net (`build/pex/rnet.txt`) |
+| `rnet_report.py` | diagnostic: the effective wire resistance from each device terminal to its net (`build/pex/rnet.txt`): each MOS finger's (`XS1__f3.d`) and each device's with its fingers tied (`XS1.d`) |
 | `trim_pex.py` | `arquel.trim.calibrate(netlist_text=…)` on the extracted view |
 
 ## The RC route, and why this one
@@ -66,15 +66,32 @@ The converter matches layout nets to schematic nets. The pins are the anchors; c
 refinement of the device–net graph does the rest. MOS fingers on the same nets and L are combined
 by summed W, as LVS does. kpex's own LVS does not combine fingers, so its cross-reference is not
 used. The converter then:
-- Checks every device against the schematic: MOS L and total W, HBT Nx, rppd w/l, cap_cmim w/l.
-  It stops with a message on any difference, including "layout older than the netlist".
+- Checks every device against the schematic: MOS L and total W, and every finger of width
+  `w/ng` (`ng*m` of them), HBT Nx, rppd w/l, cap_cmim w/l. It stops with a message naming the
+  schematic device and kpex's fingers on any difference, including "layout older than the
+  netlist".
 - Writes the schematic's pin order: `.subckt lna_nc in out vdd vss trim0 trim1 trim2 pd`.
-- Writes one X line per schematic instance, with the schematic's name, model and parameter text
-  verbatim, e.g. `XQ1 x__P0_Metal1 in__P2_Metal1 vss__P4_Metal1 vss__P4_Metal2 npn13G2 Nx=3`. All
-  names are kept, including the unit devices XQ1_0..XQ1_3 and XQ2A_0.., so
-  `@q.x1.xq1_0.qnpn13g2[ic]` works.
-- Merges the per-finger nodes of one device terminal into one node. This drops only the metal
-  between the fingers of one device, well under 1 ohm here.
+- Writes the npn13G2, rppd and cap_cmim (one layout unit each) as one X line per schematic
+  instance, with the schematic's name, model and parameter text verbatim, e.g.
+  `XQ1_0 x__P0_Metal1 in__P2_Metal1 vss__P4_Metal1 vss__P4_Metal2 npn13G2 Nx=1`. All names are
+  kept, including the unit devices XQ1_0..XQ1_3 and XQ2A_0.., so `@q.x1.xq1_0.qnpn13g2[ic]`
+  works.
+- Writes every MOS finger kpex reports as its own instance `<schematic name>__f<k>` (k = 0.. in
+  kpex's device order), on that finger's own d/g/s/b nodes of kpex's network: no node of one
+  finger is merged with another's, so the metal between the fingers stays in the view. Model and
+  parameters are the schematic's with `w=<finger width> ng=1 m=1`, plus kpex's own
+  `as ad ps pd` for that finger, e.g. `XSRB__f1 rbs__P0_nSD pdb__P1_GatPoly vss__P6_nSD vss
+  sg13_hv_nmos w=2e-06 l=0.45u ng=1 m=1 as=3.8e-13 ad=3.8e-13 ps=2.38e-06 pd=2.38e-06`. These
+  carry the layout's shared diffusions (a diffusion between two fingers is split between them);
+  the kit models take explicit areas when as > 0. Fingers alternate drain and source, so each
+  finger's d and s are set by net, and its as/ad, ps/pd swapped with them when kpex named them the
+  other way. `pex_report.json` maps each schematic instance to its instances in the view
+  (`devices`: `XS1 -> [XS1__f0 .. XS1__f27]`, `XQ1_0 -> [XQ1_0]`) and each of those to kpex's
+  device (`kpex_devices`). Consumers that need the schematic device take `name.split("__f")[0]`:
+  the rating check counts a device once over its fingers (worst finger named), `rnet_report.py`
+  lists each finger's terminal and the device's terminal with its fingers tied.
+- Stops if a net's nodes are not all joined by resistors: with no merge, a finger whose terminal
+  has no wire to the rest of its net would float (none does on lna_nc or bypass_sw).
 - Keeps the parasitics as plain elements: `R1 …` (wires, vias, contacts) and `C1 …` (to vss,
   which is the substrate net, and coupling caps between nets).
 - Names the nodes: a node that is a whole net takes the schematic net name, so `v(x1.x)` works;
@@ -87,6 +104,31 @@ used. The converter then:
   test (R zeroed) it is 0.13 dB on S11 and 0.4 dB on supply rejection.
 - Identical devices on the same nets (the Q1 units, the Q2A/Q2B units) take kpex's devices in
   kpex order; which physical one is "Q2A_0" has no electrical meaning.
+
+What keeping the fingers apart changes (2026-12-16: one kpex netlist of the lna_nc layout of
+that evening, through the merging converter of the previous commit and through this one,
+`build/finger_work/`; `arquel check --short --small-only`, trim codes from `trim_table.csv`):
+
+| lna_nc | S21 min | NF max | S11 max | supply current |
+| --- | --- | --- | --- | --- |
+| typ, merged | 15.784 dB | 1.957 dB | -11.77 dB | 5.899 mA |
+| typ, per finger | 15.833 dB | 1.958 dB | -12.31 dB | 5.889 mA |
+| slow 85 C, merged | 15.056 dB | 2.513 dB | -10.34 dB | 6.566 mA |
+| slow 85 C, per finger | 15.122 dB | 2.514 dB | -10.78 dB | 6.555 mA |
+
+Two effects, measured apart with a third view (per-finger nodes, as/ad/ps/pd left out so the kit
+computes them): the metal between the fingers alone costs 0.008 dB of S21 at typ (15.777 dB),
+moves S11 by 0.03 dB and the current by -0.010 mA. The larger part is the junction areas: the
+merged view wrote `w=14u ng=1 m=7`, and the kit then gives each of the m copies its own end
+diffusion on both sides (w * 0.34 um), while the layout shares a diffusion between neighbouring
+fingers (kpex: 0.19 um per side). The smaller drain capacitance on x and out gives +0.06 dB of
+S21 and 0.56 dB of S11. Two-tone and compression at typ (full short benches): IIP3 -8.685 ->
+-8.637 dBm, P1dB -18.581 -> -18.537 dBm. The view has 134 instances instead of 49 (113 PSP
+fingers instead of 28 MOS devices): the full short check at one corner took 128 s instead of 75 s
+on 3 jobs. In Monte Carlo each finger draws its own mismatch: the kit's Vth and mobility terms
+scale with 1/sqrt(m*w*l), so they are unchanged in distribution, but its w and l offsets are
+drawn per instance and were shared by the m copies of a merged device (a 10-sample run at typ
+on the per-finger view: yield 1.0).
 
 If the layout does not match the schematic, for example the planted RF short, the strict
 conversion (what `make pex` runs) fails. `--layout-names-on-mismatch` writes a layout-named view
@@ -120,8 +162,9 @@ resistance sits in the emitter straps and vias and in the path to the pin.
 
 ## bypass_sw (`make switch-pex`)
 `make switch-pex` regenerates the switch layout and runs the same `extract.sh` into
-`build/bypass_sw/pex/bypass_sw_pex.spice` (about 35 s on 2 threads; 28-finger series devices
-combined back into XS1/XS2, 9 devices, ~370 R and ~175 C after TICER). `make switch-postlayout`
+`build/bypass_sw/pex/bypass_sw_pex.spice` (about 40 s on 3 threads; the 28 fingers of each
+series device as XS1__f0..XS1__f27 and XS2__f0.., 63 instances for 9 schematic devices, ~440 R
+and ~400 C after TICER). `make switch-postlayout`
 runs `arquel switch check --source pex` on it at typ/slow/fast x 0/27/85 C. The LNA-mode rows put
 the switch's extracted view beside the LNA's schematic.
 
@@ -138,6 +181,24 @@ What the extraction found:
   stripe, 14 stripes in parallel). 3 um Metal3 tracks (1 um now) took it to 4.5 ohm but made the
   block 45 % larger (0.0077 mm2) and added 25 fF; not adopted. More Via1/Via2 per stripe would be
   the lever (MosMacro is shared with the LNA, whose extraction must not move).
-- Merging the 28 finger nodes of a terminal into one (above) treats the fingers as fed equally;
-  with ~80 ohm channel resistance per finger against < 1 ohm of metal between fingers, the error
-  is small against the 6 ohm above.
+- **The fingers are not fed equally.** The views before 2026-12-16 merged the 28 finger nodes of
+  each terminal into one. Each finger's own terminal is 3.0-5.2 ohm from the rfin pin and
+  5.1-6.0 ohm from XS1's fingers to XS2's (`rnet_report.py`, per finger), against 0.9 and 3.0 ohm
+  with the fingers tied. The geometry does not change (kpex's per-finger as/ad/ps/pd add up to
+  the kit's figures for ng=28). Same extraction (layout from layout/gen_switch.py of this
+  commit), merging and per-finger converter, `arquel switch check`:
+
+  | pair | IL merged | IL per finger | S11 bypass | isolation (LNA mode) | s21_delta |
+  | --- | --- | --- | --- | --- | --- |
+  | typ 27 C | 1.255 dB | 1.322 dB | -15.77 -> -15.18 dB | -38.8 -> -35.9 dB | 0.077 -> 0.102 dB |
+  | slow 85 C | 1.376 dB | 1.445 dB | -15.10 -> -14.57 dB | -38.6 -> -35.7 dB | 0.150 -> 0.195 dB |
+
+  At slow 85 C: nf_delta 0.085 -> 0.108 dB, IIP3 29.8 -> 29.3 dBm, P1dB and the ratings row
+  unchanged (>= +2 dBm, 0 violations); every row still passes (stability waits, UNMET.md). The
+  full check of one pair took 29 s instead of 6 s (59 PSP fingers instead of 5 MOS devices).
+  About 0.02 dB of the 0.068 dB IL step is `PEX_CC_MIN`, not the metal: the 0.1 fF rule is
+  applied per node pair, and the fingers' couplings, each below it, go to vss where the merged
+  nodes had summed them above it (gate-to-mid coupling 1.6 fF -> 0). With every coupling kept
+  (`--cc-min 0`) IL at slow 85 C is 1.367 merged and 1.416 dB per finger (+0.049 dB), isolation
+  -37.5 and -33.5 dB; on the LNA the rule moves the same figures the same way in both views
+  (S11 0.28 and 0.32 dB at typ).
