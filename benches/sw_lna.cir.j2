@@ -15,9 +15,11 @@ X2 in out vdd 0 t0 t1 t2 pd lna_nc
 {%- if attach %}
 X1 in out en vdd 0 {{ block }}
 {%- endif %}
-* a starting point for the operating point near the LNA's bias: from all-zero some candidates
-* (slow/85 C, fast/0 C) start on a singular matrix inside XRH and need gmin stepping
-.nodeset v(x2.m)={{ vdd - 0.01 }} v(x2.b3)={{ vdd - 0.01 }} v(in)=0.85 v(out)=0.7
+* no .nodeset: the one this bench had (m and b3 at vdd - 10 mV, in 0.85 V, out 0.7 V, for a
+* singular matrix inside XRH from all-zero) stopped the operating point at slow/0 C with the
+* power-down LNA ("timestep too small" in XQ1_0), whose XSM now holds m; without it the operating
+* point converges at all 5 corner sets x 0/27/85 C, alone and with the switch, to the same node
+* voltages (within 2 uV) wherever both converged
 * 50 ohm ports (noiseless: .noise gives the circuit's own noise) behind the board DC blocks
 V1 p1 0 dc 0 ac 0 portnum 1 z0 {{ rs }}
 V2 p2 0 dc 0 ac 0 portnum 2 z0 {{ rl }}

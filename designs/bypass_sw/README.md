@@ -92,40 +92,71 @@ it are in `datasheet.md`.
 
 ### Schematic against post-layout (issue 16 item 2)
 
-Extracted view: klayout-pex 2.5D RC (`make switch-pex`, pex/README.md "bypass_sw"), 9 devices,
-373 R, 175 C. Every row ran on it at typ/slow/fast x 0/27/85 C (`arquel switch check --source
-pex`: 45 bench jobs, 5 min 28 s on 2 jobs on the shared machine; the schematic run 1 min 23 s).
-In the LNA-mode rows the switch's extracted view is attached to the LNA's schematic.
+Extracted view: klayout-pex 2.5D RC (`make switch-pex`, pex/README.md "bypass_sw"), the
+per-finger view (pex/kpex2spice.py keeps every MOS finger as its own instance: XS1__f0..f27,
+XS2__f0..f27, 63 instances for the 9 schematic devices, each finger on its own nodes with kpex's
+as/ad/ps/pd), 444 R, 402 C (C total 165 fF), of the layout drawn with the Via1-column MOS macro
+(gen_lna's `stripe_vias`: a Via1 every 1.44 um along every source/drain stripe under a 0.21 um
+Metal2 strip; the stripes had two Via1 at their end before). Every row ran on it at
+typ/slow/fast x 0/27/85 C (`make switch-postlayout`: 45 bench jobs, 3 min 42 s on 3 jobs; the
+schematic run 30 s). In the LNA-mode rows the switch's extracted view is attached to the LNA's
+schematic. Measured 2026-12-16 (the figures before were the merged view of the old macro: IL
+1.378 dB typ, 1.498 dB slow@85C).
 
 | row | limit | schematic typ | schematic worst | post-layout typ | post-layout worst | post-layout margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| il | <= 1.5 dB | 0.841 | 0.963 (slow@85C) | 1.378 | **1.498 (slow@85C)** | **+0.002 dB** |
-| s11_bypass | <= -10 dB | -18.6 | -17.7 (slow@85C) | -15.4 | -14.8 (slow@85C) | +4.8 dB |
-| s22_bypass | <= -10 dB | -18.6 | -17.7 (slow@85C) | -15.4 | -14.8 (slow@85C) | +4.8 dB |
+| il | <= 1.5 dB | 0.841 | 0.963 (slow@85C) | 1.336 | **1.458 (slow@85C)** | **+0.042 dB** |
+| s11_bypass | <= -10 dB | -18.6 | -17.7 (slow@85C) | -15.2 | -14.5 (slow@85C) | +4.5 dB |
+| s22_bypass | <= -10 dB | -18.6 | -17.7 (slow@85C) | -15.1 | -14.5 (slow@85C) | +4.5 dB |
 | p1db_in | >= 0 dBm | >= +2 (not reached) | >= +2 | >= +2 (not reached) | >= +2 | >= +2 dB |
-| iip3 | >= +10 dBm | +31.7 | +29.8 (slow@85C) | +31.6 | +29.8 (slow@85C) | +19.8 dB |
+| iip3 | >= +10 dBm | +31.7 | +29.8 (slow@85C) | +31.4 | +29.3 (slow@85C) | +19.3 dB |
 | supply_current | <= 0.1 mA | 10 nA | 66 nA (fast@85C) | 10 nA | 66 nA (fast@85C) | +0.1 mA |
 | lna_rows | 0 failed | 0 | 0 | 0 | 0 | - |
-| nf_delta | <= 0.3 dB | 0.030 | 0.044 (slow@85C) | 0.044 | 0.063 (slow@85C) | +0.24 dB |
-| s21_delta | <= 0.3 dB | 0.052 | 0.084 (slow@85C) | 0.073 | 0.123 (slow@85C) | +0.18 dB |
-| stability | mu >= 1 | 0.900 | 0.890 (fast@0C) | 0.908 | 0.902 (fast@0C) | FAIL, waits (UNMET.md) |
-| mode_time | <= 1 us | 11 ns | 12 ns (slow@0C) | 10 ns | 11 ns (slow@27C) | +0.99 us |
+| nf_delta | <= 0.3 dB | 0.030 | 0.045 (slow@85C) | 0.079 | 0.109 (slow@85C) | +0.19 dB |
+| s21_delta | <= 0.3 dB | 0.052 | 0.087 (slow@85C) | 0.102 | 0.196 (slow@85C) | +0.10 dB |
+| stability | mu >= 1 | 0.900 | 0.890 (fast@0C) | 0.894 | 0.889 (typ@0C) | FAIL, waits (UNMET.md) |
+| mode_time | <= 1 us | 11 ns | 12 ns (slow@0C) | 12 ns | 12 ns | +0.99 us |
 | ratings | 0 | 0 | 0 | 0 | 0 | - |
 
-What the layout costs is series resistance: ~6.4 ohm of wiring (rfin pin to XS1 1.4, XS1 to
-XS2 3.6, XS2 to the rfout pin 1.4 ohm; mostly the per-stripe Via1/Via2), i.e. +0.54 dB IL at
-every pair, and
-capacitance (S11 -18.6 -> -15.4 dB at typ). IL passes at slow@85C by 0.002 dB only: below the
-0.2 dB the sizing search required of the schematic (`arquel switch size --margin 0.2`); UNMET.md
-holds that margin as a row. The first extraction found mid crossing the row through the Metal4
-trunk (36 ohm, IL 3.65 dB at typ); naming mid the source of all three lv devices fixed it
-(pex/README.md).
+IL post-layout at every pair (dB; margin to 1.5 dB):
+
+| | 0 C | 27 C | 85 C |
+| --- | --- | --- | --- |
+| typ | 1.303 (+0.197) | 1.336 (+0.164) | 1.424 (+0.076) |
+| slow | 1.330 (+0.170) | 1.365 (+0.135) | **1.458 (+0.042)** |
+| fast | 1.299 (+0.201) | 1.334 (+0.166) | 1.422 (+0.078) |
+
+What the layout costs is series resistance: ~5.0 ohm of wiring with each device's fingers tied
+(rfin pin to XS1 0.97, XS1 to XS2 3.06, XS2 to the rfout pin 0.99 ohm; `rnet_report.py`; each
+finger on its own 3.7-5.8 ohm from the rfin pin, 3.7-6.0 ohm from the rfout pin and 5.3-6.2
+ohm from XS1 to XS2's fingers), i.e. +0.50 dB IL at typ, and capacitance (S11 -18.6 -> -15.2 dB
+at typ). IL passes at slow@85C by 0.042 dB: below the 0.2 dB the sizing search required of the schematic (`arquel switch size
+--margin 0.2`); UNMET.md holds that margin as a row. The first extraction found mid crossing
+the row through the Metal4 trunk (36 ohm, IL 3.65 dB at typ); naming mid the source of all three
+lv devices fixed it (pex/README.md).
+
+What the Via1 column bought, same per-finger converter and gen_switch.py, gen_lna's
+`STRIPE_VIAS` off (the old macro) against on: the tied-finger resistances 1.40 / 3.59 / 1.42 ->
+0.97 / 3.06 / 0.99 ohm, IL -0.078 to -0.080 dB at every pair (slow@85C 1.536 -> 1.458 dB: the old
+macro fails 1.5 dB on the per-finger view). What it cost: each stripe's Metal2 strip runs beside
+its neighbours', so the off series devices' drain-source capacitance grows (extracted mid-rfin
+6.2 -> 16.9 fF, mid-rfout 6.2 -> 16.9 fF; C total 129 -> 165 fF). In LNA mode that is seen at
+every pair: isolation -38.8 -> -35.6 dB, nf_delta 0.087 -> 0.109 dB and s21_delta 0.162 -> 0.196
+dB (slow@85C), mu 0.01 lower (0.918 -> 0.908 at slow@85C, LNA alone 0.924), and the LNA's own S22
+with the switch attached -10.44 -> -10.05 dB at slow@0C (limit -10 dB; the LNA alone -12.41 dB):
+every LNA row still passes, S22 by 0.05 dB.
+
+The LNA-mode bench (`benches/sw_lna.cir.j2`) has no `.nodeset` any more: the one it had stopped
+the LNA's operating point at slow@0C ("timestep too small" in XQ1_0, with the LNA alone and with
+the switch) since the LNA gained its power-down devices; without it every corner set x 0/27/85 C
+converges to the same node voltages (within 2 uV) where both converged.
 
 Layout: `make switch-layout switch-drc switch-lvs` (193.7 x 25.8 um = 0.00499 mm2 since mid is
 every device's source). Kit full DRC with the extra rules and `--antenna`: **0 markers**. Kit
-LVS (deep): **"Congratulations! Netlists match."** `make switch-signoff` (layout, DRC, LVS,
-extraction, post-layout check): PASS, 8 min 14 s on the shared machine (the DRC alone took
-several minutes under the machine's load; ~20 s when it is idle).
+LVS (deep): **"Congratulations! Netlists match."** (52 s for the three targets on 2 DRC
+processes, Via1-column macro). `make switch-signoff` (layout, DRC, LVS, extraction, post-layout
+check) was last timed with the old macro: PASS, 8 min 14 s on the shared machine (the DRC alone
+took several minutes under the machine's load; ~20 s when it is idle).
 
 Planted faults, in `make faults` (faults/run_faults.py) and in `tests/test_switch.py`: the
 series devices at a quarter of their width fail IL (2.72 / 3.08 / 2.61 dB at typ / slow / fast;
@@ -138,8 +169,10 @@ fails LVS.
 
 - **stability (LNA mode)**: mu_min 0.89-0.92 with the switch attached. It fails the frozen
   limit because the LNA alone measures 0.895-0.93 (Q2's Cbc; UNMET.md). With the chosen 5 um
-  shunt (~130 ohm) the switch lowers mu by <= 0.005. A 20 um shunt raised it (0.914 against
-  0.905 at typ) at the cost of a longer row. The test allows the switch 0.01. When the LNA is
+  shunt (~130 ohm) the switch lowers mu by <= 0.005 on the schematic; its extracted view
+  (per-finger, Via1-column macro) by 0.006-0.016 (0.908 against 0.924 at slow@85C; 0.006 with
+  the old macro). A 20 um shunt raised it (0.914 against 0.905 at typ) at the cost of a longer
+  row. The test (schematic, typ) allows the switch 0.01. When the LNA is
   fixed, the search should weigh mu (a wider shunt).
 - **area_combined**: the LNA + switch are not laid out whole yet (front-end, issue 16 item 6).
   Estimate: 0.039 + 0.005 mm2 (this layout's bounding box) + wiring, ~0.046 mm2 against 0.05.
@@ -154,11 +187,14 @@ fails LVS.
   The bench still needed is `sw_lna` in transient: the LNA (its pd pin driven by en: both are
   high for bypass) and the switch together, en stepped, gain settling at the output. The LNA's large-signal rows with the
   switch attached (IIP3, P1dB) also need a combined two-tone/compression bench.
-- **Post-layout IL margin**: 0.002 dB at slow@85C (UNMET.md). Levers, none taken here: more
-  Via1/Via2 per source/drain stripe (gen_lna's MosMacro, shared with the LNA, whose extraction
-  must not move: the switch would need a macro of its own), wider RF tracks (3 um: 6.4 -> 4.5
-  ohm, but +45 % area and +25 fF), or a resize with the extraction in the loop (wider series
-  devices, against S11 and the LNA-mode rows), as the LNA's issue 14.
+- **Post-layout IL margin**: 0.042 dB at slow@85C (UNMET.md; per-finger view, Via1-column
+  macro). The Via1 column along every stripe (gen_lna's MosMacro, shared with the LNA) is now
+  taken: -0.08 dB at every pair, at the price of ~10.7 fF more drain-source capacitance per
+  series device (its Metal2 strips side by side; above). Levers left: more Via2 per stripe (two
+  per strap now, where it crosses its 1 um track), wider RF tracks (3 um took the old macro's 6.4 ohm to 4.5 ohm, but
+  +45 % area and +25 fF), or a resize with the extraction in the loop (wider series devices,
+  against S11 and the LNA-mode rows, where the LNA's S22 with the switch attached has 0.05 dB
+  left at slow@0C), as the LNA's issue 14.
 - **Mode change on the extracted view** runs (sw_mode: 10-11 ns), but it is the switch alone;
   the combined bench waits for the LNA's power-down pin (above).
 - **No Monte Carlo** (nothing in the switch is matched).
