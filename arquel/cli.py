@@ -90,6 +90,9 @@ COMMANDS: dict[str, tuple[str, AddArgs, Run]] = {
                  _lazy("mixernf", "add_args"), _lazy("mixernf", "run")),
     "switch": ("bypass switch (issue 16): 'check' every row at corners, 'size' by simulation",
                _lazy("switch", "add_args"), _lazy("switch", "run")),
+    "losses": ("post-layout loss report: what each net family's wiring costs, mirror/emitter IR drops, "
+               "branch currents; --check holds it against the layout targets",
+               _lazy("losses", "add_args"), _lazy("losses", "run")),
     "mixer": ("I/Q passive mixer and LNA -> mixer front-end (issue 17): 'check' every row, 'size' by simulation",
               _lazy("mixer", "add_args"), _lazy("mixer", "run")),
 }

@@ -278,6 +278,15 @@ def write(design: Path) -> Path:
                    f"netlist, seed {mc['seed']}, yield {mc['yield']*100:.1f} %.", ""]
     if pex is None:
         md += ["Post-layout results missing (build/<design>/check/pex.json): `make pex postlayout` has not run.", ""]
+    losses = build_dir(design) / "pex" / "losses.md"
+    if losses.exists():
+        # written by `arquel losses` (make pex); its target verdicts by `make postlayout`
+        md += ["## Post-layout losses (`arquel losses`, make pex)", "", losses.read_text().strip(), ""]
+        lj = _load(build_dir(design) / "pex" / "losses.json")
+        if lj and lj.get("targets"):
+            md += ["| layout target | limit | measured | verdict |", "| --- | --- | --- | --- |"]
+            md += [f"| {t['target']} | {t['limit']} | {t['measured']:+.3f} {t['unit']} | "
+                   f"{'pass' if t['ok'] else 'FAIL'} |" for t in lj["targets"]] + [""]
     tt = design / "trim_table.csv"
     if tt.exists():
         rows = list(csv.DictReader(tt.open()))

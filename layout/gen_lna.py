@@ -18,6 +18,7 @@ Faults (for the tests, never for sign-off):
   ringgap  cut a 1 um gap through the guard ring (ring no longer closed)
   rfshort  short the RF feedback resistor with a Metal1 shape
   spacing  pull two HBTs together so their emitters violate spacing rules
+  narrowe  every HBT emitter strap at minimum width (the post-layout loss report must catch it)
 """
 import os
 import sys
@@ -62,7 +63,7 @@ ROW_GAP = 1.20      # between a channel and the next one
 MACRO_GAP = 1.00    # between macros in a row
 POWER = ("vdd", "vss")
 # low-R routing: RF / bias-critical nets get wide tracks, trunks and straps with via arrays
-CRIT = ("in", "out", "x", "b3", "e3", "c3")
+CRIT = ("in", "out", "x", "b3", "e3", "c3", "pg", "rbs")
 CRIT_TRK_W = 2.0    # Metal3 track width of a CRIT net
 PWR_TRK_W = 3.0     # Metal3 track width of vdd / vss
 HBT_VSS_W = 8.0     # Metal3 vss track (emitter bus) under the HBT row
@@ -74,15 +75,41 @@ PD_NETS = ("pd", "pdb", "rtt")
 LOCAL_TRUNK = CRIT + PD_NETS
 # high-impedance RF nodes: capacitance matters, resistance hardly (x: Q1's collector, fed by
 # current sources; b3: Q3's base behind CHP and RH). Narrow tracks and trunks, local trunk kept.
+# the bias reference's DC path (PB drain -> RB -> power-down switch): the mirror's current is set by
+# RB's one square (~330 ohm in all), so every ohm of wiring here moves every branch current
+BIAS = ("pg", "rbs")
+BIAS_W = 3.0
 LOWC = ("x", "b3")
 LOWC_W = 0.6
+LOWC_SP = 1.5       # track space beside a LOWC net
 CAP_BELOW = True    # the cap row with CHP below the HBT row
 PWR_TRUNK_W2 = 3.0
 VP = 0.48           # via array pitch (0.29 space: V*.b1 holds for any array)
 VM = 0.10           # metal enclosure margin around a via array
+PWR_VP = 2.88       # Via3 pitch joining a supply track to its Metal4 double
+POWER_M4 = True     # supply tracks doubled on Metal4 (and Metal5 where free)
+STRAP_W = 2.0       # Metal4 supply strap across a row
+FOLLOWER_LEFT = True  # Q3 and RE at the HBT row's left end, over CHP/RH (b3 short)
+TM1_W = 1.64        # TopMetal1 minimum width (TM1.a)
+TM1_SP = 1.70       # TopMetal1 space kept to other TopMetal1 (TM1.b 1.64)
+STRAP_PITCH = 12.0  # um between two such straps
 ROW_WIDTH = 0.0     # um; 0 = automatic (width of the HBT row)
 MAX_FINGERS = 16    # fingers per MOS PCell (keeps every P+ point near an n-tap, LU.a)
 FAULT_OVERLAP = 1.5  # um of PCell bbox overlap between two HBTs for fault=spacing (Act.b)
+
+
+BIG_ARRAY = 160     # cuts in one strap-on-track via array before its pitch coarsens
+
+
+def big_pitch(w, h):
+    """Via pitch of a strap-on-track crossing w x h um: VP while the array stays under BIG_ARRAY
+    cuts, else coarser (0.96, 1.44): 160 cuts are 0.06 ohm at 9 ohm each (an Nx 4 emitter strap
+    on the emitter bus carries 1.2 mA; at 40 cuts its Via2 were 0.35 ohm), and every further cut is
+    a node that the extraction (kpex's resistance network) has to mesh and solve."""
+    for p in (VP, 2 * VP, 3 * VP):
+        if (int((w - 2 * VM - VIA) / p) + 1) * (int((h - 2 * VM - VIA) / p) + 1) <= BIG_ARRAY:
+            return p
+    return 3 * VP
 
 
 def um(v):
@@ -200,26 +227,85 @@ def place_inst(cv, cell, x, y, name):
     return inst
 
 
-def source_tap(cv, st, x, oy, ys, y0):
-    """A MOS source stripe st (local box, unit at x) down to a Metal1 pad at ys, two Via1 and a
-    Metal2 strap to the macro's bottom edge y0 (two Via1 per stripe: 9 ohm each extracted)."""
+STRIPE_W = 0.21     # Metal1 / Metal2 width over a contact stripe that carries a Via1 column
+WIDE_STRAP = 0.6    # Metal2 strap of a MOS stripe on a supply or bias net
+STRIPE_VIAS = True  # Via1 column along every S/D stripe
+# one Via1 per 1.44 um of stripe: each via is 9 ohm extracted, the 0.21 um Metal1/Metal2 between two
+# vias ~0.7 ohm, so a denser column buys little and every via is a node kpex must solve for
+STRIPE_VP = 1.44
+
+
+def stripe_vias(cv, st, x, oy):
+    """Metal1 widened to STRIPE_W along a MOS contact stripe st (local box, unit at x), a Via1
+    column along it at VP pitch and a Metal2 strip over it: the stripe reaches Metal2 through one
+    via per 0.48 um of finger (a 16 um finger: 33 vias) instead of the two at its end (each Via1
+    is 9 ohm extracted; the stripe's own Metal1 adds ~0.5 ohm/um)."""
+    if not STRIPE_VIAS:
+        return
     xc = x + (st[0] + st[2]) / 2.0
+    y0, y1 = oy + st[1], oy + st[3]
+    cv.box("Metal1", xc - STRIPE_W / 2, y0, xc + STRIPE_W / 2, y1)
+    cv.varray("Via1", xc - VIA / 2, y0 + 0.06, xc + VIA / 2, y1 - 0.06, pitch=STRIPE_VP)
+    cv.box("Metal2", xc - STRIPE_W / 2, y0, xc + STRIPE_W / 2, y1)
+
+
+def via_fill(cv, via, region, pitch=VP, enc=0.06, space=0.29, size=VIA):
+    """Via cuts (layer *via*, *size* square, *pitch* grid) over *region* (a pya.Region, um*1000:
+    the overlap of the two metals they join), each enclosed by *enc* on every side and at least
+    *space* from every cut already on that layer (child cells included): a via array where two wide
+    shapes overlap without doubling the router's own arrays. TopVia1: size 0.42, enc 0.42 (its
+    TopMetal1 enclosure), space 0.84."""
+    li = cv.li[via]
+    old = pya.Region(cv.cell.begin_shapes_rec(li)).sized(um(space))
+    inner = region.merged().sized(-um(enc))
+    for poly in inner.each():
+        b = poly.bbox()
+        x0, y0, x1, y1 = b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0
+        if x1 - x0 < size or y1 - y0 < size:
+            continue
+        nx = int((x1 - x0 - size) / pitch + 1e-6) + 1
+        ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
+        xs = (x0 + x1) / 2.0 - (nx - 1) * pitch / 2.0
+        ys = (y0 + y1) / 2.0 - (ny - 1) * pitch / 2.0
+        cuts = pya.Region()
+        for i in range(nx):
+            for j in range(ny):
+                xc, yc = snap(xs + i * pitch), snap(ys + j * pitch)
+                cuts.insert(pya.Box(um(xc - size / 2), um(yc - size / 2), um(xc + size / 2), um(yc + size / 2)))
+        cuts = cuts.inside(pya.Region(poly)).not_interacting(old)
+        cv.cell.shapes(li).insert(cuts)
+
+
+def source_tap(cv, st, x, oy, ys, y0, sw=SW):
+    """A MOS source stripe st (local box, unit at x) down to a Metal1 pad at ys, two Via1 and a
+    Metal2 strap to the macro's bottom edge y0, plus a Via1 column along the stripe (stripe_vias)
+    whose Metal2 strip joins the strap."""
+    xc = x + (st[0] + st[2]) / 2.0
+    stripe_vias(cv, st, x, oy)
+    if STRIPE_VIAS:
+        cv.box("Metal2", xc - STRIPE_W / 2, oy + ys, xc + STRIPE_W / 2, oy + st[1] + 0.1)
     cv.box("Metal1", x + st[0], oy + ys, x + st[2], oy + 0.0)
     cv.via1(xc, oy + ys)
     cv.via1(xc, oy + ys - VP)
     cv.box("Metal1", xc - PAD / 2, oy + ys - VP - PAD / 2, xc + PAD / 2, oy + ys + PAD / 2)
-    cv.box("Metal2", xc - SW / 2, oy + y0, xc + SW / 2, oy + ys)
+    cv.box("Metal2", xc - sw / 2, oy + y0, xc + sw / 2, oy + ys)
 
 
-def drain_tap(cv, st, x, oy, wf, yd, y1):
+def drain_tap(cv, st, x, oy, wf, yd, y1, strip=True, sw=SW):
     """A MOS drain stripe st (local box, unit at x) up past the gate bar to two Via1 at yd and a
-    Metal2 strap to the macro's top edge y1."""
+    Metal2 strap to the macro's top edge y1; with strip, a Via1 column along the stripe whose
+    Metal2 strip runs up over the gate bar into the strap (not where a Metal2 gate bus crosses
+    there: the mirror array, whose drains feed high-impedance nodes)."""
     xc = x + (st[0] + st[2]) / 2.0
+    if strip:
+        stripe_vias(cv, st, x, oy)
+    if strip and STRIPE_VIAS:
+        cv.box("Metal2", xc - STRIPE_W / 2, oy + st[3] - 0.1, xc + STRIPE_W / 2, oy + yd)
     cv.box("Metal1", x + st[0], oy + wf, x + st[2], oy + yd)
     cv.via1(xc, oy + yd)
     cv.via1(xc, oy + yd + VP)
     cv.box("Metal1", xc - PAD / 2, oy + yd - PAD / 2, xc + PAD / 2, oy + yd + VP + PAD / 2)
-    cv.box("Metal2", xc - SW / 2, oy + yd, xc + SW / 2, oy + y1)
+    cv.box("Metal2", xc - sw / 2, oy + yd, xc + sw / 2, oy + y1)
 
 
 class MosMacro(Macro):
@@ -230,7 +316,9 @@ class MosMacro(Macro):
     Gates                 -> GatPoly bar above the Activ, contact right of it -> pin at top.
     """
 
-    def __init__(self, layout, dev, pmos, m, unit=0, pcell_name=None):
+    def __init__(self, layout, dev, pmos, m, unit=0, pcell_name=None, swap_ds=False):
+        """swap_ds: the drain net on the even stripes (bottom pins), the source net on the odd ones
+        (a MOS's diffusions are interchangeable; LVS and the extraction map them by net)."""
         Macro.__init__(self)
         self.kind = "pmos" if pmos else "nmos"
         self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
@@ -257,12 +345,20 @@ class MosMacro(Macro):
         self.y0 = self.y_spad - 0.155 - 0.6
         self.y1 = self.y_dpad + 0.155 + 0.6
         s_net, d_net, g_net = dev.net("s"), dev.net("d"), dev.net("g")
+        if swap_ds:
+            s_net, d_net = d_net, s_net
+        # straps wider than SW on the supply and bias nets (DC current; same-side straps sit two
+        # stripe pitches apart, so WIDE_STRAP leaves >= 0.4 um of Metal2 space on every kit MOS)
+        pitch = (self.stripes[1][0] - self.stripes[0][0]) if len(self.stripes) > 1 else 1.0
+        self.strap_w = lambda n: WIDE_STRAP if (n in POWER + BIAS and 2 * pitch - WIDE_STRAP >= 0.4) else SW
+        self.stripe_w = dict((id(st), self.strap_w(s_net if i % 2 == 0 else d_net))
+                             for i, st in enumerate(self.stripes))
         for i, st in enumerate(self.stripes):
             xc = snap((st[0] + st[2]) / 2.0)
             if i % 2 == 0:
-                self.pins.append(Pin(s_net, xc, "bot"))
+                self.pins.append(Pin(s_net, xc, "bot", self.strap_w(s_net)))
             else:
-                self.pins.append(Pin(d_net, xc, "top"))
+                self.pins.append(Pin(d_net, xc, "top", self.strap_w(d_net)))
         self.pins.append(Pin(g_net, self.x_g, "top"))
 
     def draw(self, cv, ox, oy):
@@ -271,14 +367,14 @@ class MosMacro(Macro):
         d = [st for i, st in enumerate(self.stripes) if i % 2 == 1]
         ys = self.y_spad
         for st in s:
-            source_tap(cv, st, ox, oy, ys, self.y0)
+            source_tap(cv, st, ox, oy, ys, self.y0, self.stripe_w[id(st)])
         if len(s) > 1:
             xa = (s[0][0] + s[0][2]) / 2.0
             xb = (s[-1][0] + s[-1][2]) / 2.0
             cv.box("Metal1", ox + xa - PAD / 2, oy + ys - PAD / 2, ox + xb + PAD / 2, oy + ys + PAD / 2)
         yd = self.y_dpad
         for st in d:
-            drain_tap(cv, st, ox, oy, self.wf, yd, self.y1)
+            drain_tap(cv, st, ox, oy, self.wf, yd, self.y1, sw=self.stripe_w[id(st)])
         if len(d) > 1:
             xa = (d[0][0] + d[0][2]) / 2.0
             xb = (d[-1][0] + d[-1][2]) / 2.0
@@ -406,7 +502,8 @@ class MirrorArray(Macro):
                 cv.box("Metal1", x + d[0], oy + ys, x + d[2], oy + yc + PAD / 2)
                 continue
             source_tap(cv, s, x, oy, ys, self.y0)
-            drain_tap(cv, d, x, oy, wf, yd, self.y1)
+            # a diode unit's (PB's) gate bus is its own drain net: its drain strip may cross it
+            drain_tap(cv, d, x, oy, wf, yd, self.y1, strip=dev.net("d") == dev.net("g"))
             # gate Via1 on the contact
             cv.cbox("Via1", x + self.xs, oy + yc, VIA)
         # end n-taps (Activ without pSD, a contact column, Metal1) on the source bar, which runs
@@ -532,10 +629,18 @@ class RppdMacro(Macro):
 class NpnMacro(Macro):
     """npn13G2 PCell with full-width low-R straps:
     C: top Metal1 bar widened upward, Via1 array, full-width Metal2 strap -> top pin.
-    B: bottom Metal1 bar widened downward, Via1 array at its left end, Metal2 strap -> bottom.
-    E: the emitter Metal2 plate continues down at (nearly) full width -> bottom pin."""
+    B: bottom Metal1 bar widened downward and out to the macro's left edge, a Via1 array under its
+       left end (left of the emitter plate), Metal2 strap -> bottom pin.
+    E: the emitter Metal2 plate continues down at its full width and, below the plate, widens out
+       to the macro's right edge -> bottom pin. The emitter carries all of the device's current:
+       the strap is short and wide (Nx 1: 4.2 um, was 0.45 um; 1.6 -> 0.2 ohm extracted) and lands
+       on the emitter bus with a Via2 array across its width.
+    narrow_e (the planted `narrowe` fault): the emitter strap at minimum width SW, as a careless
+    router would leave it."""
 
-    BW = 1.0    # base Metal2 strap width
+    BW_OUT = 1.5  # base Metal2 strap width out of the macro (to the in track): the base's series
+    # resistance is input noise (0.6 um: +0.15 dB NF post-layout), its width in-to-vss capacitance
+    narrow_e = False
 
     def __init__(self, layout, dev, unit):
         Macro.__init__(self)
@@ -547,6 +652,9 @@ class NpnMacro(Macro):
         m1 = [dbox(b) for b in cell_shapes(layout, self.cell, "Metal1")]
         m1.sort(key=lambda b: b[1])
         self.bbar, self.cbar = m1[0], m1[-1]
+        self.islands = sorted(m1[1:-1])       # emitter Metal1 islands, one per emitter
+        self.via_rows = sorted(set(snap((b.bottom + b.top) / 2000.0)
+                                   for b in cell_shapes(layout, self.cell, "Via1")))
         self.eplate = dbox(cell_shapes(layout, self.cell, "Metal2")[0])
         bb = dbox(self.cell.bbox())
         self.bb = bb
@@ -555,16 +663,22 @@ class NpnMacro(Macro):
         c = self.cbar
         self.xc_c = snap((c[0] + c[2]) / 2.0)
         self.cw = snap(c[2] - c[0])
-        b = self.bbar
-        self.bx = (snap(b[0] + 0.05), snap(b[0] + 0.05 + self.BW))
-        self.x_b = snap((self.bx[0] + self.bx[1]) / 2.0)
         e = self.eplate
-        self.ex = (snap(self.bx[1] + 0.4), snap(e[2]))
+        # base via array under the base bar's left end, clear of the emitter plate; the strap out
+        # of the macro is BW_OUT wide at the left edge, 0.9 um or more from the emitter strap
+        # (their side-by-side run is in-to-vss capacitance)
+        self.bx = (snap(bb[0] + 0.05), snap(e[0] - 0.3))
+        self.bxo = (self.bx[0], snap(self.bx[0] + self.BW_OUT))
+        self.x_b = snap((self.bxo[0] + self.bxo[1]) / 2.0)
+        # emitter strap width a multiple of 10 nm (its half-width stays on the 5 nm grid)
+        self.ex = (snap(e[0]), snap(e[0] + int((bb[2] - 0.05 - e[0]) / 0.01) * 0.01))
+        if self.narrow_e:
+            self.ex = (snap(e[0]), snap(e[0] + SW))
         self.x_e = snap((self.ex[0] + self.ex[1]) / 2.0)
         self.y_cpad = 2.2
         self.y_bpad = -2.2
         self.pins.append(Pin(dev.net("c"), self.xc_c, "top", self.cw))
-        self.pins.append(Pin(dev.net("b"), self.x_b, "bot", self.BW))
+        self.pins.append(Pin(dev.net("b"), self.x_b, "bot", self.BW_OUT))
         self.pins.append(Pin(dev.net("e"), self.x_e, "bot", self.ex[1] - self.ex[0]))
         for p, t in zip(self.pins, ("c", "b", "e")):
             p.term = t
@@ -577,12 +691,35 @@ class NpnMacro(Macro):
         cv.varray("Via1", ox + c[0] + VM, oy + 1.6, ox + c[2] - VM, oy + 2.55)
         cv.box("Metal2", ox + c[0], oy + 1.5, ox + c[2], oy + self.y1)
         b = self.bbar
-        # base: Metal1 bar widened down to -2.65 (full width), Via1 array under the left end
-        cv.box("Metal1", ox + b[0], oy - 2.65, ox + b[2], oy + b[3])
-        cv.varray("Via1", ox + self.bx[0] + VM, oy - 2.55, ox + self.bx[1] - VM, oy - 1.6)
-        cv.box("Metal2", ox + self.bx[0], oy + self.y0, ox + self.bx[1], oy - 1.5)
-        # emitter: plate continues down at full width (minus the base strap)
-        cv.box("Metal2", ox + self.ex[0], oy + self.y0, ox + self.ex[1], oy + self.eplate[1] + 0.01)
+        # base: Metal1 bar out to the left and widened down to -2.65 there (not under the emitter
+        # strap: M1-M2 overlap is in-to-vss capacitance), Via1 array on it, Metal2 strap narrowing
+        # to BW_OUT below the array
+        cv.box("Metal1", ox + min(b[0], self.bx[0]), oy + b[1], ox + b[2], oy + b[3])
+        cv.box("Metal1", ox + self.bx[0], oy - 2.65, ox + self.bx[1], oy + b[3])
+        cv.varray("Via1", ox + self.bx[0] + VM, oy - 2.55, ox + self.bx[1] - VM, oy + b[3] - 0.12)
+        cv.box("Metal2", ox + self.bx[0], oy - 2.65, ox + self.bx[1], oy + b[3] - 0.02)
+        cv.box("Metal2", ox + self.bxo[0], oy + self.y0, ox + self.bxo[1], oy - 2.6)
+        # emitter fingers: one Metal1 plate over every emitter island (the PCell leaves one island
+        # per emitter, each with its own 2x4 Via1) with more Via1 columns beside and between the
+        # islands under the Metal2 plate: 8 -> 16 Via1 at Nx 1 (9 ohm each extracted). kpex puts the
+        # device's emitter terminal on ONE island; without the plate an Nx 4 device's whole current
+        # crossed that island's 8 vias (1.13 ohm extracted against 0.28 ohm in silicon, where every
+        # finger feeds its own vias): the plate lets the extracted network share it as silicon does.
+        e = self.eplate
+        if not self.narrow_e:
+            isl = self.islands
+            x0, x1 = isl[0][0] + 0.35 - 0.875, isl[-1][0] + 0.35 + 0.875
+            cv.box("Metal1", ox + x0, oy + isl[0][1], ox + x1, oy + isl[0][3])
+            cols = [isl[0][0] + 0.35 - 0.70, isl[-1][0] + 0.35 + 0.70]
+            cols += [(a[2] + b[0]) / 2.0 for a, b in zip(isl, isl[1:])]
+            for xc in cols:
+                for yc in self.via_rows:
+                    cv.cbox("Via1", ox + snap(xc), oy + yc, VIA)
+        if self.narrow_e:
+            cv.box("Metal2", ox + self.ex[0], oy + self.y0, ox + self.ex[1], oy + e[1] + 0.01)
+        else:
+            cv.box("Metal2", ox + e[0], oy + self.y0, ox + e[2], oy + e[1] + 0.01)
+            cv.box("Metal2", ox + e[0], oy + self.y0, ox + self.ex[1], oy + b[1] - 0.3)
 
 
 class CapMacro(Macro):
@@ -786,10 +923,21 @@ def build_macros(layout, sc, fault=""):
     if mir is not None:
         macros["pmos"].append(MirrorArray(layout, mir[0]))
         skip = set(id(d) for d in mir[1])
+    # a supply-fed MOS whose drain is another MOS's source (a trim leg PT/PU feeding its series
+    # switch ST/SU) is drawn with its diffusions swapped: the inner node then leaves both devices
+    # on the same side, one short track in one channel, instead of a track in each channel joined
+    # by a trunk in the right-hand column (the legs' inner nodes cost 0.09 mA of supply current
+    # post-layout; their current runs in series through that wiring)
+    mos_sources = {}
+    for d in sc.devices:
+        if d.kind in ("pmos", "nmos"):
+            mos_sources.setdefault(d.net("s"), []).append(d)
     for d in sc.devices:
         if id(d) in skip:
             continue
         m = int(round(d.num("m", 1)))
+        swap = d.kind in ("pmos", "nmos") and d.net("s") in POWER and \
+            any(o is not d for o in mos_sources.get(d.net("d"), []))
         if d.kind in ("pmos", "nmos"):
             # m units as one PCell with ng*m fingers, split so no block exceeds MAX_FINGERS
             ng = int(round(d.num("ng", 1)))
@@ -797,7 +945,7 @@ def build_macros(layout, sc, fault=""):
             left, u = m, 0
             while left > 0:
                 k = min(per, left)
-                macros[d.kind].append(MosMacro(layout, d, d.kind == "pmos", k, u))
+                macros[d.kind].append(MosMacro(layout, d, d.kind == "pmos", k, u, swap_ds=swap))
                 left -= k
                 u += 1
         elif d.kind == "rppd":
@@ -944,6 +1092,12 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         # the row ends need no dummies. RF goes left of the blocks, Q3 and RE right of them.
         rest = [m for m in npns if m not in q1 + q2]
         q1_nets = set(p.net for m in q1 for p in m.pins) - set(POWER) - {"in"}
+        # the follower (Q3 and its emitter resistor) at the row's left end, over the core row's
+        # CHP and RH: its base node b3 (behind CHP, high impedance) then runs a few um instead of
+        # the row's length (at the right end b3 carried 21 fF, 0.3 dB of S21 at 4 GHz)
+        if FOLLOWER_LEFT:
+            for m in rest:
+                items += own(m) + [m]
         for r in inrow:  # RF (x-in): left of the blocks, next to the Q1 collectors it feeds back
             if set(p.net for p in r.pins) & q1_nets:
                 placed.add(id(r))
@@ -951,8 +1105,9 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         for k in range(0, len(q1), 2):
             a, b = q2[k], q2[k + 1]
             items += own(a, True) + [a, q1[k], q1[k + 1], b] + own(b, True)
-        for m in rest:
-            items += [m] + own(m)
+        if not FOLLOWER_LEFT:
+            for m in rest:
+                items += [m] + own(m)
     else:
         # grouped (the planted `nocentroid` fault, or no matched pair): netlist order; a
         # resistor goes before the first HBT it shares a net with if that is the first HBT,
@@ -1049,7 +1204,17 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         for (net, ax, sd) in rows[ri].extra_pins:
             if sd == side and net not in nets:
                 nets.append(net)
+        if rows[ri].kind == "npn" and side == "bot" and "vss" in nets:
+            # the emitter bus nearest the HBTs: short, wide emitter straps (the base straps, which
+            # carry no DC to speak of, cross it at BW_OUT)
+            nets.remove("vss")
+            nets.insert(0, "vss")
         return nets
+
+    def track_sp(a, b):
+        """Space between two neighbouring tracks: wider beside a high-impedance RF node (x beside
+        out along the HBT and PMOS rows was 4 fF of x-to-out coupling)."""
+        return LOWC_SP if (a in LOWC or b in LOWC) else TRK_SP
 
     def track_w(net, key=None):
         # the HBT emitter bus: the vss track under the HBT row carries all of Q1/Q2's emitter
@@ -1060,6 +1225,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             return PWR_TRK_W
         if net in LOWC:
             return LOWC_W
+        if net in BIAS:
+            return BIAS_W
         return CRIT_TRK_W if net in CRIT else TRK_W
 
     def trunk_w(net):
@@ -1067,6 +1234,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             return PWR_TRUNK_W2
         if net in LOWC:
             return LOWC_W
+        if net in BIAS:
+            return BIAS_W
         return CRIT_TRUNK_W if net in CRIT else TRUNK_W
 
     # guard ring around the HBT row (row 0) becomes part of the row geometry
@@ -1092,10 +1261,11 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             ch = {"row": ri, "side": side, "nets": nets, "y": {}}
             if side == "bot":
                 yy = y
-                for net in reversed(nets):
+                rev = list(reversed(nets))
+                for k, net in enumerate(rev):
                     w = track_w(net, (ri, side))
                     ch["y"][net] = yy + w / 2.0
-                    yy += w + TRK_SP
+                    yy += w + (track_sp(net, rev[k + 1]) if k + 1 < len(rev) else TRK_SP)
                 if nets:
                     yy += CH_MARGIN - TRK_SP
                 # row sits above
@@ -1110,10 +1280,10 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
                 y = rw.y_hi
             else:
                 yy = y + (CH_MARGIN if nets else 0.0)
-                for net in nets:
+                for k, net in enumerate(nets):
                     w = track_w(net, (ri, side))
                     ch["y"][net] = yy + w / 2.0
-                    yy += w + TRK_SP
+                    yy += w + (track_sp(net, nets[k + 1]) if k + 1 < len(nets) else TRK_SP)
                 y = yy - (TRK_SP if nets else 0.0) + ROW_GAP
             channels.append(ch)
 
@@ -1191,7 +1361,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             else:
                 cv.box("Metal2", ax - pw / 2, ey, ax + pw / 2, ty + hw)
             if pw > SW + 1e-6 or tw > PAD + 1e-6:
-                cv.varray("Via2", ax - pw / 2 + VM, ty - tw / 2 + VM, ax + pw / 2 - VM, ty + tw / 2 - VM)
+                cv.varray("Via2", ax - pw / 2 + VM, ty - tw / 2 + VM, ax + pw / 2 - VM, ty + tw / 2 - VM,
+                          pitch=big_pitch(pw, tw))
             else:
                 cv.cbox("Via2", ax, ty, VIA)
             net_pts.setdefault(net, []).append((ci, ax, pw))
@@ -1228,6 +1399,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         w = trunk_w(n)
         trunk_x[n] = xt + w / 2.0
         xt += w + TRUNK_SP
+    power_tracks = []
+    m4_net = {}       # net -> its Metal4 (trunks, supply doubles, straps): same-net shapes may touch
     for n, pts in net_pts.items():
         by_ch = {}
         for ci, x, pw in pts:
@@ -1244,15 +1417,110 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
                 xb = max(xb, trunk_x[n] + tw_ / 2.0)
                 if tw_ > TRUNK_W + 1e-6 or tw > PAD + 1e-6:
                     cv.varray("Via3", trunk_x[n] - tw_ / 2.0 + VM, ty - tw / 2.0 + VM,
-                              trunk_x[n] + tw_ / 2.0 - VM, ty + tw / 2.0 - VM)
+                              trunk_x[n] + tw_ / 2.0 - VM, ty + tw / 2.0 - VM, pitch=big_pitch(tw_, tw))
                 else:
                     cv.cbox("Via3", trunk_x[n], ty, VIA)
             cv.box("Metal3", xa, ty - tw / 2.0, xb, ty + tw / 2.0)
+            if n in POWER:
+                power_tracks.append((n, xa, ty, xb, tw, ci))
             hw = max(tw, trunk_w(n)) / 2.0
             ys += [ty - hw, ty + hw]
         if n in trunk_x:
             tw_ = trunk_w(n)
             cv.box("Metal4", trunk_x[n] - tw_ / 2.0, min(ys), trunk_x[n] + tw_ / 2.0, max(ys))
+            m4_net.setdefault(n, pya.Region()).insert(
+                pya.Box(um(trunk_x[n] - tw_ / 2.0), um(min(ys)), um(trunk_x[n] + tw_ / 2.0), um(max(ys))))
+
+    # --- supply tracks doubled on Metal4 wherever no other Metal4 runs (the trunks keep TRUNK_SP):
+    # Via3 every PWR_VP um joins the two along their length, halving the tracks' sheet resistance
+    # (the trim legs' sources sat 5-9 mV below the mirror's at the far end of the PMOS row's vdd
+    # track); a denser via array only adds extraction nodes
+    m4 = pya.Region(top.begin_shapes_rec(cv.li["Metal4"]))
+    keep_out = m4.sized(um(TRUNK_SP))
+    m5 = pya.Region(top.begin_shapes_rec(cv.li["Metal5"]))
+    keep5 = m5.sized(um(TRUNK_SP))
+    keep_t1 = pya.Region(top.begin_shapes_rec(cv.li["TopMetal1"])).sized(um(TM1_SP))
+    for (n, xa, ty, xb, tw, ci) in (power_tracks if POWER_M4 else []):
+        piece = (pya.Region(pya.Box(um(xa), um(ty - tw / 2.0), um(xb), um(ty + tw / 2.0))) - keep_out)
+        piece = piece.sized(-um(0.3)).sized(um(0.3))   # no slivers (M4.a, M4.d)
+        if piece.is_empty():
+            continue
+        top.shapes(cv.li["Metal4"]).insert(piece)
+        m4_net.setdefault(n, pya.Region()).insert(piece)
+        via_fill(cv, "Via3", piece, pitch=PWR_VP)
+        # and on Metal5 where no cap plate or stack is (over the rows of active devices), and on
+        # TopMetal1 (2 um thick: a fifth of Metal3's sheet resistance) where it is wide enough
+        p5 = (piece - keep5).sized(-um(0.3)).sized(um(0.3))
+        if not p5.is_empty():
+            top.shapes(cv.li["Metal5"]).insert(p5)
+            via_fill(cv, "Via4", p5, pitch=PWR_VP)
+            t1 = (p5 - keep_t1).sized(-um(TM1_W / 2.0)).sized(um(TM1_W / 2.0))
+            if not t1.is_empty():
+                top.shapes(cv.li["TopMetal1"]).insert(t1)
+                keep_t1 += t1.sized(um(TM1_SP))   # TM1.b also between two supply tracks
+                # TopVia1 0.42 um, 0.42 space; Metal5 encloses it by 0.1, TopMetal1 by 0.42
+                via_fill(cv, "TopVia1", t1 & p5.sized(-um(0.1)), pitch=1.68, enc=0.42, space=0.84, size=0.42)
+
+    # --- supply straps across a row: where a supply net has a track in both channels of one row
+    # (vdd above and below the PMOS row: the mirror's sources on one side, the trim legs' on the
+    # other), Metal4 straps every STRAP_PITCH um join the two tracks over the row, clear of every
+    # other net's Metal4; without them the two tracks met only through the right-hand column
+    # (the trim legs' sources sat 15-17 mV below the mirror's)
+    m4 = pya.Region(top.begin_shapes_rec(cv.li["Metal4"]))
+    for n in POWER:
+        mine = m4_net.get(n, pya.Region())
+        other = (m4 - mine).sized(um(TRUNK_SP))
+        tr = {}
+        for (nn, xa, ty, xb, tw, ci) in power_tracks:
+            if nn == n:
+                tr.setdefault(channels[ci]["row"], {})[channels[ci]["side"]] = (xa, ty, xb, tw)
+        for ri, sides in tr.items():
+            if "bot" not in sides or "top" not in sides:
+                continue
+            (ba, by, bb_, bw), (ta, ty_, tb, tw) = sides["bot"], sides["top"]
+            x0, x1 = max(ba, ta) + STRAP_W / 2.0, min(bb_, tb) - STRAP_W / 2.0
+            y0, y1 = by - bw / 2.0, ty_ + tw / 2.0
+            x = x0
+            while x <= x1 + 1e-6:
+                box = pya.Box(um(x - STRAP_W / 2.0), um(y0), um(x + STRAP_W / 2.0), um(y1))
+                if (pya.Region(box) & other).is_empty():
+                    top.shapes(cv.li["Metal4"]).insert(box)
+                    mine.insert(box)
+                    for (ya, yb) in ((by - bw / 2.0, by + bw / 2.0), (ty_ - tw / 2.0, ty_ + tw / 2.0)):
+                        via_fill(cv, "Via3", pya.Region(pya.Box(um(x - STRAP_W / 2.0), um(ya),
+                                                                um(x + STRAP_W / 2.0), um(yb))), pitch=VP)
+                    x += STRAP_PITCH
+                else:
+                    x += 0.5
+
+    # --- the mirror's source tap: one Metal2 plate over every source strap of the P1/P2/PB array
+    # (all on the supply) from the array's edge across its supply track, with a Via2 array into the
+    # track, and the supply pin on it at the reference PB: the reference and its copies share one
+    # source node, and the whole supply current reaches the track through the plate's vias (the pin
+    # on one unit's strap put the block's current through that strap's one Via2 column: the mirror
+    # sources sat 8 mV below the pin)
+    vdd_pad = None
+    for ri, rw in enumerate(rows):
+        for m in rw.macros:
+            inner = getattr(m, "inner", m)
+            if not isinstance(inner, MirrorArray):
+                continue
+            vp = [p for p in m.pins if p.net == inner.vdd]
+            if not vp:
+                continue
+            side = vp[0].side
+            ch = channels[ch_index[(ri, side)]]
+            ty, tw = ch["y"][inner.vdd], track_w(inner.vdd, (ri, side))
+            xa = m.ox + min(p.x for p in vp) - 0.6
+            xb = m.ox + max(p.x for p in vp) + 0.6
+            ey = m.edge_y(side)
+            ya, yb = (ey, ty + tw / 2.0) if side == "top" else (ty - tw / 2.0, ey)
+            cv.box("Metal2", xa, ya, xb, yb)
+            m3 = pya.Region(top.begin_shapes_rec(cv.li["Metal3"]))
+            via_fill(cv, "Via2", m3 & pya.Region(pya.Box(um(xa), um(ya), um(xb), um(yb))))
+            ipb = [i for i, u in enumerate(inner.units) if u[0] == "R"]
+            xr = m.ox + (ipb[0] * inner.pitch + inner.xs if ipb else (min(p.x for p in vp) + max(p.x for p in vp)) / 2.0)
+            vdd_pad = (snap(xr), snap(ty))
 
     # --- pins: Metal2 label on the first strap of each port net, inside the metal
     # The label is where the extracted view's port (the external connection) sits: put it
@@ -1271,24 +1539,32 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
                 # paths sum, at RE's output end
                 second = p.net == "out" and m.kind == "rppd" and m.dev.base.upper() == "RE"
                 order.append((0 if best else 1 if second else 2, ri, m, p))
-    # vss: the HBT emitter strap nearest the Nx-weighted centre of the emitters on vss (where
-    # the emitter current is), rather than the first one
-    ev = [(m.ox + p.x, m.nx, p) for rw in rows for m in rw.macros if m.kind == "npn"
-          for p in m.pins if p.net == "vss" and getattr(p, "term", None) == "e"]
-    if ev:
-        xc = sum(x * n for x, n, _ in ev) / float(sum(n for _, n, _ in ev))
-        pbest = min(ev, key=lambda t: abs(t[0] - xc))[2]
-        order = [((0 if p is pbest else 1) if p.net == "vss" else k, ri, m, p)
-                 for (k, ri, m, p) in order]
+    # vss, in, out: the HBT strap nearest the Nx-weighted centre of that terminal's straps (where
+    # the current is, and the matched Q1/Q2 units sit symmetrically about it), rather than the first
+    chosen = set()
+    for net, term in pref.items():
+        ev = [(m.ox + p.x, m.nx, p) for rw in rows for m in rw.macros if m.kind == "npn"
+              for p in m.pins if p.net == net and getattr(p, "term", None) == term]
+        if ev:
+            xc = sum(x * n for x, n, _ in ev) / float(sum(n for _, n, _ in ev))
+            chosen.add(id(min(ev, key=lambda t: abs(t[0] - xc))[2]))
+    order = [((0 if id(p) in chosen else 1) if p.net in pref else k, ri, m, p) for (k, ri, m, p) in order]
     order.sort(key=lambda t: t[0])
     for _, ri, m, p in order:
         if p.net in sc.pins and p.net not in labelled:
-            ey = m.edge_y(p.side)
-            yl = ey - 0.3 if p.side == "bot" else ey + 0.3
-            cv.text("Metal2.text", p.net, m.ox + p.x, yl)
+            if p.net == "vdd" and vdd_pad is not None:
+                xl, yl = vdd_pad
+            elif id(p) in chosen:
+                # on the strap where it crosses its own track (the bus the units share): the port
+                # sits on the bus, not at the end of one unit's strap
+                xl, yl = m.ox + p.x, channels[ch_index[(ri, p.side)]]["y"][p.net]
+            else:
+                ey = m.edge_y(p.side)
+                xl, yl = m.ox + p.x, (ey - 0.3 if p.side == "bot" else ey + 0.3)
+            cv.text("Metal2.text", p.net, xl, yl)
             # pin shape under the label: kpex takes a port only where a label lies in a pin
             # shape (Metal2.pin 10/2); without one it puts the net's node on an arbitrary terminal
-            cv.cbox("Metal2.pin", m.ox + p.x, yl, 0.2)
+            cv.cbox("Metal2.pin", xl, yl, 0.2)
             labelled.add(p.net)
     missing = [p for p in sc.pins if p not in labelled]
     if missing:
@@ -1331,13 +1607,21 @@ def _main():
         ROW_WIDTH = float(g.get("width"))
     if g.get("overlap"):
         FAULT_OVERLAP = float(g.get("overlap"))
-    if fault not in ("", "none", "noguard", "ringgap", "rfshort", "spacing", "nocentroid", "nopcentroid"):
+    global POWER_M4, FOLLOWER_LEFT
+    if g.get("follower") is not None:
+        FOLLOWER_LEFT = g.get("follower") == "left"
+    if g.get("pwrm4") is not None:
+        POWER_M4 = g.get("pwrm4") not in ("0", "")
+    if fault not in ("", "none", "noguard", "ringgap", "rfshort", "spacing", "nocentroid", "nopcentroid",
+                     "narrowe"):
         # klayout -zz swallows a SystemExit message: print it and exit non-zero
         sys.stderr.write("gen_lna: unknown fault %r (noguard, ringgap, rfshort, spacing, nocentroid, "
-                         "nopcentroid)\n" % fault)
+                         "nopcentroid, narrowe)\n" % fault)
         sys.exit(2)
     if fault == "none":
         fault = ""
+    if fault == "narrowe":
+        NpnMacro.narrow_e = True
     bb = generate(netlist, out, fault)
     print("gen_lna: wrote %s  bbox %.2f x %.2f um = %.5f mm2%s" % (
         out, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6,

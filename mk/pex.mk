@@ -1,8 +1,10 @@
 # RC extraction of lna_nc and the post-layout re-run. Included by the top Makefile (-include mk/*.mk).
-#   make pex         klayout-pex 2.5D RC extraction -> build/lna_nc/pex/lna_nc_pex.spice (see pex/README.md)
+#   make pex         klayout-pex 2.5D RC extraction -> build/lna_nc/pex/lna_nc_pex.spice (see pex/README.md),
+#                    then the loss report (arquel losses: build/lna_nc/pex/losses.md)
 #   make postlayout  the trim calibration on the extracted netlist, then arquel check --source pex at
 #                    every corner set x 0/27/85 C with those codes (short benches, all rows);
-#                    non-zero exit if any row or pair fails
+#                    then the layout targets of designs/lna_nc/postlayout.yaml (arquel losses --check);
+#                    non-zero exit if any row, pair or target fails
 # Inputs: the layout's GDS and CDL ($(LNA_GDS), $(LNA_CDL) of mk/layout.mk).
 
 KPEX_PYTHON   ?= /root/.pyenv/versions/3.12.1/bin/python
@@ -39,6 +41,9 @@ pex: $(PEX_NETLIST) $(VENV_STAMP)
 	@$(VENV)/bin/python pex/rnet_report.py $(PEX_NETLIST) --top 400 > $(PEX_DIR)/rnet.txt
 	@echo "pex: $(PEX_NETLIST); signal/ground nets, worst terminal-to-net wire resistances (all: $(PEX_DIR)/rnet.txt):"
 	@$(VENV)/bin/python pex/rnet_report.py $(PEX_NETLIST) --top 10 --nets in,out,x,b3,e3,c3,vss
+	@# what each net family's wiring costs, the mirror/emitter IR drops, the branch currents
+	@# (build/lna_nc/pex/losses.{md,json}; designs/lna_nc/postlayout.yaml)
+	$(VENV)/bin/arquel losses designs/lna_nc --pex $(PEX_NETLIST) --jobs $(JOBS)
 
 # post-layout: the trim calibration on the extracted netlist at every corner set x temperature,
 # then every row at each pair with its calibrated code (short benches), all jobs in parallel
@@ -49,4 +54,5 @@ postlayout: pex $(VENV_STAMP)
 	$(VENV)/bin/arquel check designs/lna_nc --source pex --corners $(PEX_CORNERS) --temps $(PEX_TEMPS) \
 	  --codes $(PEX_DIR)/trim_pex.csv --short --mc $(PEX_MC) --seed 1 --jobs $(JOBS) \
 	  --json build/lna_nc/check/pex.json || rc=1; \
+	$(VENV)/bin/arquel losses designs/lna_nc --check --postlayout build/lna_nc/check/pex.json || rc=1; \
 	if [ $$rc -ne 0 ]; then echo "postlayout: FAIL"; exit 2; fi; echo "postlayout: PASS"

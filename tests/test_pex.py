@@ -19,6 +19,7 @@ from pathlib import Path
 import pytest
 
 from arquel.netlist import parse_subckt
+from spice_util import assert_view_keeps_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 SCH = ROOT / "designs" / "lna_nc" / "lna_nc.spice"
@@ -78,14 +79,17 @@ def runs():
     assert r.returncode == 0, r.stdout + r.stderr
     clean = _gen(WORK / "clean", netlist)
     fault = _gen(WORK / "rfshort", netlist, "rfshort")
+    narrow = _gen(WORK / "narrowe", netlist, "narrowe")
     procs = {"clean": _extract_start(clean, cdl, netlist, WORK / "clean" / "pex"),
              "rfshort": _extract_start(fault, cdl, netlist, WORK / "rfshort" / "pex",
-                                       "--layout-names-on-mismatch")}
-    # a hang guard, not a speed test: two extractions share the cores (~260 s each alone on 2)
-    logs = {k: p.communicate(timeout=2400)[0] for k, p in procs.items()}
+                                       "--layout-names-on-mismatch"),
+             "narrowe": _extract_start(narrow, cdl, netlist, WORK / "narrowe" / "pex")}
+    # a hang guard, not a speed test: three extractions share the cores (~260 s each alone on 2)
+    logs = {k: p.communicate(timeout=3600)[0] for k, p in procs.items()}
     rcs = {k: p.returncode for k, p in procs.items()}
     return {"netlist": netlist, "cdl": cdl, "logs": logs, "rcs": rcs,
-            "clean": WORK / "clean" / "pex", "rfshort": WORK / "rfshort" / "pex"}
+            "clean": WORK / "clean" / "pex", "rfshort": WORK / "rfshort" / "pex",
+            "narrowe": WORK / "narrowe" / "pex"}
 
 
 def _elements(text: str) -> tuple[list[float], list[float]]:
@@ -107,9 +111,10 @@ def test_extraction_keeps_schematic_devices_and_adds_parasitics(runs):
     sch = parse_subckt(runs["netlist"].read_text(), "schematic")
     pex = parse_subckt(text, "pex")
     assert pex.name == "lna_nc" and pex.pins == sch.pins  # same pin order
-    # the same kit devices, by name, model and parameters (no parasitic element among them)
-    assert [(d.name, d.model, d.params) for d in pex.devices] == \
-           [(d.name, d.model, d.params) for d in sch.devices]
+    # the same kit devices (no parasitic element among them): the HBTs, resistors and MIM caps
+    # by name, model and parameters; each MOS as its fingers XP1__f0.. (pex/kpex2spice.py)
+    fingers = assert_view_keeps_devices(sch, pex)
+    assert max(len(v) for v in fingers.values()) > 1  # the PMOS arrays: one instance per finger
     for h in HBTS:
         assert any(d.name == h or d.name.startswith(h + "_") for d in pex.devices), h
     # every device line in the schematic's syntax (one line, X prefix, kit model)
@@ -183,3 +188,48 @@ def test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch(runs):
     # a failing row must be one the list names (the stability rows wait there today)
     assert all(x["ok"] or x["waiting"] for x in data["rows"] if x["ok"] is not None)
     assert data["mc"]["n"] == 10 and data["mc"]["yield"] == 1.0
+
+
+def _losses(view: Path, tag: str) -> tuple[int, dict, str]:
+    """`arquel losses` on *view* (the committed sizing's schematic as the reference)."""
+    js, md = WORK / f"losses_{tag}.json", WORK / f"losses_{tag}.md"
+    r = subprocess.run([str(Path(sys.executable).parent / "arquel"), "losses", str(ROOT / "designs" / "lna_nc"),
+                        "--pex", str(view), "--json", str(js), "--md", str(md),
+                        "--build", str(WORK / f"losses_{tag}")],
+                       cwd=ROOT, capture_output=True, text=True, timeout=900)
+    return r.returncode, (json.loads(js.read_text()) if js.exists() else {}), r.stdout + r.stderr
+
+
+@needs_tools
+def test_loss_report_meets_layout_targets_and_catches_a_narrow_emitter_strap(runs):
+    """Issue 20: the post-layout loss report (arquel losses) holds the extracted view's supply
+    current and S21 gaps against designs/lna_nc/postlayout.yaml's targets at typ, code 3; the same
+    report on the planted `narrowe` layout (every HBT emitter strap at minimum width) misses them."""
+    from arquel.losses import gaps, load_plan, target_rows
+    plan = load_plan(ROOT / "designs" / "lna_nc")
+    t = plan["targets"]
+    assert runs["rcs"]["clean"] == 0, runs["logs"]["clean"]
+    assert runs["rcs"]["narrowe"] == 0, runs["logs"]["narrowe"]
+    rc, rep, out = _losses(runs["clean"] / "lna_nc_pex.spice", "clean")
+    assert rc == 0, out
+    g = gaps(rep)
+    # the report is real: the schematic row, the extracted row and one row per family plus 'all'
+    views = [r["view"] for r in rep["rows"]]
+    assert views[:2] == ["schematic", "extracted"] and "all wiring shorted" in views, views
+    assert views[-1] == "all wiring C removed" and "x wiring C removed" in views, views
+    assert {"vss wiring shorted", "vdd wiring shorted", "in wiring shorted"} <= set(views), views
+    # shorting every wiring resistor gives the schematic's current back (the gap is wiring)
+    allx = [r for r in rep["rows"] if r["view"] == "all wiring shorted"][0]
+    assert abs(allx["supply_current"] - rep["rows"][0]["supply_current"]) < 0.01 * rep["rows"][0]["supply_current"]
+    assert abs(g["supply_current_pct"]) <= t["supply_current_pct"], (g, out)
+    assert g["s21_db"] <= t["s21_db"], (g, out)
+    assert all(r["ok"] for r in target_rows(rep, plan, None)), out
+    # mirror and emitter tables are measured (the operating point of both views)
+    assert any(k.startswith("ve:XQ2") for k in rep["op"]["extracted"]), rep["op"]["extracted"].keys()
+    assert any(k.startswith("vs:XP1") for k in rep["op"]["extracted"])
+    # the planted narrow emitter straps: Q2's emitter resistance cuts its current and the gain
+    rcf, repf, outf = _losses(runs["narrowe"] / "lna_nc_pex.spice", "narrowe")
+    assert rcf == 0, outf
+    gf = gaps(repf)
+    assert abs(gf["supply_current_pct"]) > t["supply_current_pct"] or gf["s21_db"] > t["s21_db"], (gf, outf)
+    assert gf["s21_db"] > g["s21_db"] + 0.1, (gf, g)

@@ -25,7 +25,8 @@ set at 0/27/85 C -> `designs/lna_nc/trim_table.csv`, `.png`), `make layout drc l
 (GDS in `build/lna_nc/layout/`, `designs/lna_nc/layout.png`), `arquel check` at every corner set
 with the full benches and a 200-sample mismatch run (`build/lna_nc/check/schematic.json`,
 Touchstone `.s2p` per corner under `build/lna_nc/check/`), the post-layout re-run (`make pex
-postlayout`: trim and every row at 5 corner sets x 0/27/85 C on the extracted netlist), and
+postlayout`: the loss report, trim and every row at 5 corner sets x 0/27/85 C on the extracted
+netlist, then the layout targets of `designs/lna_nc/postlayout.yaml`), and
 `arquel datasheet` (`designs/lna_nc/datasheet.md` + `datasheet/*.png`). Every design's results
 live under `build/<design>/`; JSON results and tables are written whole (temporary file and
 rename), so a run killed half-way keeps the previous complete results and says which jobs did
@@ -85,6 +86,7 @@ LO phases, which LVS must catch).
 | `arquel/size.py` | `arquel size`: search (unit-aware variables, typ + binding corner/temperature pairs at their best trim code, the last extraction's per-net capacitances and residual gap in the bench), area screen, qualification through layout/DRC/LVS/extraction/post-layout, adoption with provenance (`size-report.md`); `arquel retarget` (`make retarget`, `retarget.md`) |
 | `arquel/optimize.py` | `arquel optimize --mode fixed|free` (NSGA-II, Optuna control), Pareto CSV; `--pairs slow@85,fast@0` judges each candidate also at those corner/temperature pairs, each at its best trim code (first step of issue 14) |
 | `arquel/datasheet.py` | `arquel datasheet` |
+| `arquel/losses.py` | `arquel losses` (`make pex`): the post-layout loss report: what each net family's wiring resistance and capacitance costs in current, S21, S11 and NF, mirror-source and emitter IR drops, branch currents against the schematic (`designs/<block>/postlayout.yaml`, `benches/oppoint.cir.j2`); `--check` holds the layout targets (`make postlayout`) |
 | `arquel/switch.py` | the bypass switch: benches -> rows, `arquel switch check` (`--source pex`, `--netlist`), `arquel switch size` |
 | `arquel/switch_datasheet.py` | `arquel switch datasheet`: the switch's datasheet, schematic beside post-layout |
 | `arquel/executor.py` | fan-out of ngspice jobs: local pool (`--jobs`) or Dask distributed (`--scheduler`) |

@@ -92,7 +92,78 @@
   (as the CRIT nets have): 186.8 x 210.9 um = 0.0394 mm2 (was 186.8 x 203.6 = 0.0380 without the
   pin; the extra height is the three tracks in the channels and the NMOS row's 2 um fingers).
   Kit DRC with antenna 0 markers, LVS match.
-- Faults (tests only): `-rd fault=noguard|ringgap|rfshort|spacing|nocentroid|nopcentroid`.
+- Faults (tests only): `-rd fault=noguard|ringgap|rfshort|spacing|nocentroid|nopcentroid|narrowe`
+  (`narrowe`: every HBT emitter strap at the minimum 0.31 um; the loss report must catch it,
+  tests/test_pex.py).
+
+## Post-layout losses (issue 20)
+`make pex` prints `arquel losses` (designs/lna_nc/postlayout.yaml, arquel/losses.py): at typ,
+code 3, what shorting each net family's extracted wiring resistors, or removing its extracted
+wiring capacitance, gives back in supply current, S21, S11 and NF; each mirror device's source
+against PB's and each HBT emitter against the vss pin (extracted operating point); each branch
+current against the schematic's. `make postlayout` then holds the layout targets
+(postlayout.yaml `targets`) with `arquel losses --check`. The report is how each change below was
+found and judged.
+
+What the wiring cost and what was changed (each a parametrised part of `gen_lna.py`):
+- **MOS stripes.** Each source/drain stripe reached Metal2 through two Via1 at its end (9 ohm
+  each extracted). `stripe_vias`: Metal1 widened to 0.21 um along the stripe, a Via1 every
+  1.44 um (`STRIPE_VP`) and a Metal2 strip over it joining the strap (the mirror array's drains,
+  whose Metal2 gate bus crosses above the Activ, keep their end vias, except the diode PB).
+  Shared with the switch and the mixer (IL -0.08 dB at every pair, designs/bypass_sw/README.md).
+  Supply and bias straps are `WIDE_STRAP` 0.6 um.
+- **HBT emitters.** Q1's emitter strap was 0.45 um wide beside a 1 um base strap (1.6 ohm of
+  Metal2, 3.8 ohm to the vss pin). `NpnMacro`: the emitter plate continues down at full width and
+  widens to the macro's right edge below it (Nx 1: 4.2 um); the base strap moved to the left edge
+  (1.5 um out of the macro, 0.9 um from the emitter strap; base Metal1 not under the emitter
+  strap). One Metal1 plate over all emitter islands with Via1 columns beside and between them
+  (16 Via1 at Nx 1, 52 at Nx 4): kpex puts an HBT's emitter terminal on one island, so an Nx 4
+  device's whole current crossed that island's 8 vias (1.13 ohm extracted, 0.28 in silicon); the
+  plate lets the extracted network share it as the silicon does. Q2's emitter resistance is what
+  costs gain: 1.2 ohm per unit is -0.24 dB of S21 and -0.26 mA (a schematic with added emitter
+  resistors); Q1's barely matters (its current is forced by P1), only the Q1-Q2 difference moves
+  Q2's copy of Q1's current.
+- **The emitter bus nearest the row** (vss first in the HBT row's lower channel, the base straps
+  cross it); every strap-on-track via array at 0.48 um pitch up to `BIG_ARRAY` cuts.
+- **Pins on their buses.** vss, in and out are labelled on the strap of the unit nearest the
+  Nx-weighted centre, at its own track (the port sits on the bus, not at the end of one strap).
+  vdd: one Metal2 plate over every source strap of the P1/P2/PB array down to its supply track,
+  with a Via2 array into it, and the pin at PB: the reference and its copies share one source
+  node (P1/P2 sources within 0.2 mV of PB's; the whole supply current had crossed one strap's
+  Via2 column to reach the pin, 8 mV).
+- **Supply tracks** doubled on Metal4, Metal5 and TopMetal1 wherever no other net's metal is near
+  (`POWER_M4`), and Metal4 straps every 12 um across a row where a supply has a track on both
+  sides (the trim legs' sources had sat 15-17 mV below PB's).
+- **Trim legs.** PT/PU are drawn with their diffusions swapped (`swap_ds`): their inner nodes
+  d0..u2 leave on the same side as the series switches' sources, one short track each, instead of
+  a track in each channel joined in the right-hand column.
+- **Bias path** pg and rbs (PB drain -> RB -> power-down switch): `BIAS` tracks 3 um with local
+  trunks (30 mV had dropped on pg alone: the reference current is set by RB's one square).
+- **Follower at the row's left end**, over CHP and RH: b3 runs a few um instead of the row.
+- **x and b3** keep 0.6 um tracks (their capacitance costs more than their resistance: removing
+  x's wiring C gives back 4 dB of S11) with 1.5 um space to their neighbours (`LOWC_SP`; x beside
+  out was 4 fF).
+
+Before/after, same sizing (the committed one), typ, code 3, 27 C, the extracted view with every
+MOS finger on its own nodes (pex/README.md), `arquel losses`; each row adds its change to the one
+above (schematic: 6.424 mA, S21 17.41 dB, S11 -17.31 dB, NF 1.710 dB):
+
+| step | change | current mA | S21 min dB | S11 max dB | NF max dB |
+| --- | --- | --- | --- | --- | --- |
+| 0 | layout as landed | 5.889 | 15.83 | -12.31 | 1.958 |
+| 1 | Via1 column along every MOS stripe; full-width HBT emitter straps | 5.873 | 15.86 | -12.32 | 1.887 |
+| 2 | emitter Metal1 plate and 16/52 Via1; mirror source plate with vdd at PB; vss/in/out pins on their buses; pg/rbs 2 um | 6.118 | 16.26 | -12.67 | 1.796 |
+| 3 | vss bus nearest the HBTs with 0.6 um base straps; Metal4 supply doubles; pg/rbs 1 um | 6.125 | 16.15 | -12.81 | 1.946 |
+| 4 | base straps 1.5 um, in nearest again; x/b3 tracks 1.0 um; coarser big via arrays | 6.148 | 16.24 | -12.14 | 1.815 |
+| 5 | trim legs' diffusions swapped; vss bus nearest again; x/b3 0.6 um; pg/rbs 2 um | 6.128 | 16.11 | -12.81 | 1.847 |
+| 6 | Metal4 supply straps across the PMOS row; Metal5 doubles | 6.197 | 16.15 | -12.90 | 1.841 |
+| 7 | 1.5 um space beside x/b3; TopMetal1 over supply tracks | 6.196 | 16.18 | -12.73 | 1.841 |
+| 8 | dense Via2 on the emitter straps (`BIG_ARRAY` 160); follower at the row's left end | 6.192 | 16.25 | -12.46 | 1.836 |
+| 9 | supply and bias straps 0.6 um (`WIDE_STRAP`); pg/rbs tracks 3 um | 6.195 | 16.26 | -12.45 | 1.836 |
+
+Step 3's narrow base straps cost 0.15 dB of NF (the base wiring's thermal noise is input noise);
+step 4's 1.0 um x/b3 tracks gave back x's resistance but cost S11 (x's capacitance), both undone.
+
 
 ## Facts found on this kit (KLayout 0.30.8)
 - LVS extracts npn13G2 as `Q c b e sub npn13G2 we=70n le=900n Nx=.. m=..`; CDL
