@@ -286,7 +286,8 @@ def write(design: Path) -> Path:
         if lj and lj.get("targets"):
             md += ["| layout target | limit | measured | verdict |", "| --- | --- | --- | --- |"]
             md += [f"| {t['target']} | {t['limit']} | {t['measured']:+.3f} {t['unit']} | "
-                   f"{'pass' if t['ok'] else 'FAIL'} |" for t in lj["targets"]] + [""]
+                   f"{'pass' if t['ok'] else 'FAIL, waiting (UNMET.md)' if t.get('waiting') else 'FAIL'} |"
+                   for t in lj["targets"]] + [""]
     tt = design / "trim_table.csv"
     if tt.exists():
         rows = list(csv.DictReader(tt.open()))

@@ -33,6 +33,7 @@ from .executor import Job, add_args as add_executor_args, make_executor, run_job
 from .netlist import NetlistError, load_sizing, parse_subckt, render_netlist
 from .runner import SimError, build_dir, run_batch, write_atomic
 from .spec import SpecError, load_spec
+from .unmet import is_waiting, waiting
 
 SHORT_OHM = 1e-3  #: a shorted wiring resistor (ngspice needs a non-zero value)
 SUPPLY_FAMS = ("vss", "vdd")  #: a capacitor to these belongs to the family of its other end
@@ -278,13 +279,13 @@ def target_rows(rep: dict, plan: dict, postlayout: dict | None) -> list[dict]:
     """Each target with its measured value and pass/fail (the pair's rows need *postlayout*)."""
     t, g = plan["targets"], gaps(rep)
     rows = [
-        {"target": "supply current gap", "limit": f"|gap| <= {t['supply_current_pct']:g} %",
+        {"key": "gap_current", "target": "supply current gap", "limit": f"|gap| <= {t['supply_current_pct']:g} %",
          "measured": g["supply_current_pct"], "unit": "%", "ok": abs(g["supply_current_pct"]) <= t["supply_current_pct"]},
-        {"target": "S21 gap (schematic - extracted)", "limit": f"<= {t['s21_db']:g} dB",
+        {"key": "gap_s21", "target": "S21 gap (schematic - extracted)", "limit": f"<= {t['s21_db']:g} dB",
          "measured": g["s21_db"], "unit": "dB", "ok": g["s21_db"] <= t["s21_db"]},
-        {"target": "NF gap (extracted - schematic)", "limit": f"<= {t['nf_db']:g} dB",
+        {"key": "gap_nf", "target": "NF gap (extracted - schematic)", "limit": f"<= {t['nf_db']:g} dB",
          "measured": g["nf_db"], "unit": "dB", "ok": g["nf_db"] <= t["nf_db"]},
-        {"target": "S11 extracted", "limit": f"<= {t['s11_max_db']:g} dB",
+        {"key": "gap_s11", "target": "S11 extracted", "limit": f"<= {t['s11_max_db']:g} dB",
          "measured": g["s11_db"], "unit": "dB", "ok": g["s11_db"] <= t["s11_max_db"]},
     ]
     if postlayout is not None:
@@ -294,17 +295,28 @@ def target_rows(rep: dict, plan: dict, postlayout: dict | None) -> list[dict]:
             if m is None:
                 raise LossError(f"post-layout results hold no {row} at {t['pair']} (targets.pair in {plan['path']})")
             ok = m >= t[key] if kind == "min" else m <= t[key]
-            rows.append({"target": f"{row.upper()} at {t['pair']}, calibrated code",
+            rows.append({"key": f"pair_{row}", "target": f"{row.upper()} at {t['pair']}, calibrated code",
                          "limit": f"{'>=' if kind == 'min' else '<='} {t[key]:g} dB", "measured": m,
                          "unit": "dB", "ok": ok})
+    return rows
+
+
+def mark_waiting(rows: list[dict], block: str) -> list[dict]:
+    """A failing target that UNMET.md lists (row cell ``<key> (pex)``, e.g. ``gap_s21 (pex)``)
+    waits there: it prints as FAIL and stays in the JSON but does not fail --check (BRIEF: the one
+    list of figures not yet met)."""
+    waits = waiting(block)
+    for r in rows:
+        r["waiting"] = (not r["ok"]) and is_waiting(waits, r["key"], "pex", "")
     return rows
 
 
 def print_targets(rows: list[dict], out=sys.stdout) -> None:
     print("\nLayout targets (postlayout.yaml):", file=out)
     for r in rows:
-        print(f"  {r['target']:42s} {r['limit']:>14s}  measured {r['measured']:+8.3f} {r['unit']:3s} "
-              f"{'PASS' if r['ok'] else 'FAIL'}", file=out)
+        print(f"  {r['key']:12s} {r['target']:42s} {r['limit']:>14s}  measured {r['measured']:+8.3f} "
+              f"{r['unit']:3s} {'PASS' if r['ok'] else 'FAIL'}{' (waiting: UNMET.md)' if r.get('waiting') else ''}",
+              file=out)
 
 
 def add_args(p: argparse.ArgumentParser) -> None:
@@ -345,12 +357,12 @@ def run(args: argparse.Namespace) -> int:
             write_atomic(md, markdown(rep, plan))
             print(markdown(rep, plan))
             post = None
-        rows = target_rows(rep, plan, post)
+        rows = mark_waiting(target_rows(rep, plan, post), name)
         print_targets(rows)
         if args.check:
             rep["targets"] = rows
             write_atomic(js, json.dumps(rep, indent=1))
-            return 0 if all(r["ok"] for r in rows) else 2
+            return 0 if all(r["ok"] or r["waiting"] for r in rows) else 2
         return 0
     except (LossError, SpecError, CornerError, NetlistError, SimError, ValueError, OSError) as exc:
         print(f"arquel losses: error: {exc}", file=sys.stderr)

@@ -90,6 +90,8 @@ PWR_VP = 2.88       # Via3 pitch joining a supply track to its Metal4 double
 POWER_M4 = True     # supply tracks doubled on Metal4 (and Metal5 where free)
 STRAP_W = 2.0       # Metal4 supply strap across a row
 FOLLOWER_LEFT = True  # Q3 and RE at the HBT row's left end, over CHP/RH (b3 short)
+CORE_ABOVE = True   # the core row (CHP, RH) above the HBT row, the follower turned over
+SWAP_LEGS = True    # trim legs drawn with their diffusions swapped (inner node beside the switch's)
 TM1_W = 1.64        # TopMetal1 minimum width (TM1.a)
 TM1_SP = 1.70       # TopMetal1 space kept to other TopMetal1 (TM1.b 1.64)
 STRAP_PITCH = 12.0  # um between two such straps
@@ -229,6 +231,7 @@ def place_inst(cv, cell, x, y, name):
 
 STRIPE_W = 0.21     # Metal1 / Metal2 width over a contact stripe that carries a Via1 column
 WIDE_STRAP = 0.6    # Metal2 strap of a MOS stripe on a supply or bias net
+PAD_EXT = 0.48      # rppd contact head's Metal1 widened outward by this, for a second Via1 row
 STRIPE_VIAS = True  # Via1 column along every S/D stripe
 # one Via1 per 1.44 um of stripe: each via is 9 ohm extracted, the 0.21 um Metal1/Metal2 between two
 # vias ~0.7 ohm, so a denser column buys little and every via is a node kpex must solve for
@@ -455,7 +458,9 @@ class MirrorArray(Macro):
             if dev is None:
                 continue
             self.pins.append(Pin(self.vdd, i * p + self.xs, "bot"))
-            drains.setdefault(lab, []).append(Pin(dev.net("d"), i * p + self.xd, "top"))
+            # the reference's drain carries the bias current to RB: a wide strap
+            drains.setdefault(lab, []).append(Pin(dev.net("d"), i * p + self.xd, "top",
+                                                  WIDE_STRAP if dev.net("d") in BIAS else SW))
         for lab in sorted(drains):
             self.pins += drains[lab]
         for seg in self.segments():
@@ -503,7 +508,8 @@ class MirrorArray(Macro):
                 continue
             source_tap(cv, s, x, oy, ys, self.y0)
             # a diode unit's (PB's) gate bus is its own drain net: its drain strip may cross it
-            drain_tap(cv, d, x, oy, wf, yd, self.y1, strip=dev.net("d") == dev.net("g"))
+            drain_tap(cv, d, x, oy, wf, yd, self.y1, strip=dev.net("d") == dev.net("g"),
+                      sw=WIDE_STRAP if dev.net("d") in BIAS else SW)
             # gate Via1 on the contact
             cv.cbox("Via1", x + self.xs, oy + yc, VIA)
         # end n-taps (Activ without pSD, a contact column, Metal1) on the source bar, which runs
@@ -617,12 +623,20 @@ class RppdMacro(Macro):
         inst = cv.cell.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(
             pya.Trans.R0 if self.upright else pya.Trans.R90, um(ox), um(oy))))
         inst.set_property(1, self.name)
-        for pad, sx, yl, yh in ((self.pad_a, self.sxa, self.y0, self.pad_a[3]),
-                                (self.pad_b, self.sxb, self.pad_b[1], self.y1)):
-            # one Via1 column along the pad (0.3 wide: 0.055 enclosure across)
-            cv.varray("Via1", ox + pad[0] + 0.055, oy + pad[1] + 0.06,
-                      ox + pad[2] - 0.055, oy + pad[3] - 0.06)
-            cv.box("Metal2", ox + sx[0], oy + pad[1], ox + sx[1], oy + pad[3])
+        e = PAD_EXT
+        for k, (pad, sx, yl, yh) in enumerate(((self.pad_a, self.sxa, self.y0, self.pad_a[3]),
+                                               (self.pad_b, self.sxb, self.pad_b[1], self.y1))):
+            # the contact head's Metal1 widened by PAD_EXT away from the body (a: down or right,
+            # b: up or left, under the strap) for a second row of Via1: a 1 um wide head had two
+            # Via1 (4.5 ohm a side, against RB's ~330 ohm in the bias reference)
+            if self.upright:
+                m1 = (pad[0], pad[1] - e, pad[2], pad[3]) if k == 0 else (pad[0], pad[1], pad[2], pad[3] + e)
+            else:
+                m1 = (pad[0], pad[1], pad[2] + e, pad[3]) if k == 0 else (pad[0] - e, pad[1], pad[2], pad[3])
+            cv.box("Metal1", ox + m1[0], oy + m1[1], ox + m1[2], oy + m1[3])
+            cv.varray("Via1", ox + m1[0] + 0.055, oy + m1[1] + 0.06, ox + m1[2] - 0.055, oy + m1[3] - 0.06)
+            cv.box("Metal2", ox + min(sx[0], m1[0]), oy + min(pad[1], m1[1]), ox + max(sx[1], m1[2]),
+                   oy + max(pad[3], m1[3]))
             cv.box("Metal2", ox + sx[0], oy + yl, ox + sx[1], oy + yh)
 
 
@@ -799,6 +813,7 @@ class Flip(Macro):
         self.kind = inner.kind
         self.name = inner.name
         self.dev = getattr(inner, "dev", None)
+        self.nx = getattr(inner, "nx", None)
         self.x0, self.x1 = inner.x0, inner.x1
         self.y0, self.y1 = -inner.y1, -inner.y0
         for p in inner.pins:
@@ -936,7 +951,7 @@ def build_macros(layout, sc, fault=""):
         if id(d) in skip:
             continue
         m = int(round(d.num("m", 1)))
-        swap = d.kind in ("pmos", "nmos") and d.net("s") in POWER and \
+        swap = SWAP_LEGS and d.kind in ("pmos", "nmos") and d.net("s") in POWER and \
             any(o is not d for o in mos_sources.get(d.net("d"), []))
         if d.kind in ("pmos", "nmos"):
             # m units as one PCell with ng*m fingers, split so no block exceeds MAX_FINGERS
@@ -1045,6 +1060,11 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
 
     rows = []
     npns = macros["npn"]
+    if CORE_ABOVE:
+        # the follower turned over (base and emitter up): its base b3 then meets CHP and RH in
+        # the core row above the HBT row, with x; its collector c3 goes down
+        npns = [Flip(m) if m.dev.net("b") in LOWC else m for m in npns]
+        macros["npn"] = npns
     top_nets = set(p.net for m in npns for p in m.pins if p.side == "top")
     bot_nets = set(p.net for m in npns for p in m.pins if p.side == "bot")
 
@@ -1140,11 +1160,22 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
               and set(p.net for p in m.pins) & set(LOWC)]
     core = Row("core")
     x = 0.0
-    for m in [Flip(c) for c in core_c] + [face(rr, LOWC) for rr in core_r]:
+    def face_down(m, nets):
+        """Flip a two-pin macro if its top pin is on one of nets (so that net faces down)."""
+        if any(p.side == "top" and p.net in nets for p in m.pins) and \
+                not any(p.side == "bot" and p.net in nets for p in m.pins):
+            return Flip(m)
+        return m
+
+    core_m = ([c for c in core_c] + [face_down(rr, LOWC) for rr in core_r]) if CORE_ABOVE else \
+        ([Flip(c) for c in core_c] + [face(rr, LOWC) for rr in core_r])
+    for m in core_m:
         m.ox = x - m.x0
         core.macros.append(m)
         x = m.ox + m.x1 + 3.0
-    if core.macros and CAP_BELOW:
+    if core.macros and CORE_ABOVE:
+        rows.append(core)
+    elif core.macros and CAP_BELOW:
         rows.insert(0, core)
     else:
         core_c, core_r = [], []
@@ -1209,6 +1240,12 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             # carry no DC to speak of, cross it at BW_OUT)
             nets.remove("vss")
             nets.insert(0, "vss")
+        # then the high-impedance nodes (shortest straps, least capacitance), the supplies (their
+        # straps carry DC: the trim legs' vdd crossed seven tracks of the PMOS row's lower
+        # channel), the RF ports, the rest; each group in order of appearance
+        rank = lambda n: 0 if n == "vss" and side == "bot" and rows[ri].kind == "npn" else \
+            1 if n in LOWC else 2 if n in POWER else 3 if n in ("in", "out") else 4
+        nets.sort(key=rank)
         return nets
 
     def track_sp(a, b):
@@ -1375,7 +1412,13 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     # the net's pins (short Metal3 runs, low R and C); Metal4 elsewhere is only the cap via stacks
     # and the other trunks, kept TRUNK_SP away. Fallback and all other nets: the right column.
     m4 = pya.Region(top.begin_shapes_rec(cv.li["Metal4"]))
-    for n in [n for n in multi if n in LOCAL_TRUNK]:
+    def one_row(n):
+        """A net on both sides of one row only (a trim leg's inner node between the leg and its
+        series switch): its trunk crosses that row where its pins are, not in the right column."""
+        chs = set(t[0] for t in net_pts[n])
+        return len(chs) == 2 and len(set(channels[c]["row"] for c in chs)) == 1
+
+    for n in [n for n in multi if n in LOCAL_TRUNK or (n not in POWER and one_row(n))]:
         w = trunk_w(n)
         cys = [channels[ci]["y"][n] for ci in set(t[0] for t in net_pts[n])]
         hw = max(track_w(n), w) / 2.0
@@ -1607,7 +1650,14 @@ def _main():
         ROW_WIDTH = float(g.get("width"))
     if g.get("overlap"):
         FAULT_OVERLAP = float(g.get("overlap"))
-    global POWER_M4, FOLLOWER_LEFT
+    global POWER_M4, FOLLOWER_LEFT, CORE_ABOVE, SWAP_LEGS
+    global BIAS_W
+    if g.get("biasw") is not None:
+        BIAS_W = float(g.get("biasw"))
+    if g.get("swaplegs") is not None:
+        SWAP_LEGS = g.get("swaplegs") != "0"
+    if g.get("core") is not None:
+        CORE_ABOVE = g.get("core") == "above"
     if g.get("follower") is not None:
         FOLLOWER_LEFT = g.get("follower") == "left"
     if g.get("pwrm4") is not None:

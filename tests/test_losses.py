@@ -137,3 +137,16 @@ def test_op_tables_reference_emitters_and_branches():
     assert by["XPB"][3] == pytest.approx(-10.0)
     assert by["XQ2"][1] == pytest.approx(2.0) and by["XQ2"][2] == pytest.approx(1.8)
     assert by["supply"][3] == pytest.approx(-5.0)
+
+
+def test_a_failing_target_waits_only_where_unmet_lists_it(tmp_path, monkeypatch):
+    import arquel.unmet as U
+    lst = tmp_path / "UNMET.md"
+    lst.write_text("| block | row | target | measured | why |\n| --- | --- | --- | --- | --- |\n"
+                   "| lna_nc | gap_s21 (pex) | S21 within 0.8 dB | 1.2 dB | wiring |\n")
+    monkeypatch.setattr(U, "UNMET", lst)
+    from arquel.losses import mark_waiting
+    rows = {r["key"]: r for r in mark_waiting(target_rows(_rep(dI_pct=-5.0, ds21=1.2), _plan(), None), "lna_nc")}
+    assert rows["gap_s21"]["ok"] is False and rows["gap_s21"]["waiting"] is True
+    assert rows["gap_current"]["ok"] is False and rows["gap_current"]["waiting"] is False
+    assert rows["gap_nf"]["ok"] is True and rows["gap_nf"]["waiting"] is False

@@ -139,7 +139,11 @@ What the wiring cost and what was changed (each a parametrised part of `gen_lna.
   a track in each channel joined in the right-hand column.
 - **Bias path** pg and rbs (PB drain -> RB -> power-down switch): `BIAS` tracks 3 um with local
   trunks (30 mV had dropped on pg alone: the reference current is set by RB's one square).
-- **Follower at the row's left end**, over CHP and RH: b3 runs a few um instead of the row.
+- **Core row above the HBT row** (`CORE_ABOVE`): CHP and RH between the HBT row and the PMOS
+  row, the follower Q3 turned over (its base and emitter face up, its collector down) at the row's
+  left end, over CHP and RH (`FOLLOWER_LEFT`): x no longer crosses the HBT row and its emitter bus
+  to reach CHP, and b3 runs a few um. Each row's channels take the high-impedance nets first, then
+  the supplies, then in/out.
 - **x and b3** keep 0.6 um tracks (their capacitance costs more than their resistance: removing
   x's wiring C gives back 4 dB of S11) with 1.5 um space to their neighbours (`LOWC_SP`; x beside
   out was 4 fF).
@@ -160,6 +164,20 @@ above (schematic: 6.424 mA, S21 17.41 dB, S11 -17.31 dB, NF 1.710 dB):
 | 7 | 1.5 um space beside x/b3; TopMetal1 over supply tracks | 6.196 | 16.18 | -12.73 | 1.841 |
 | 8 | dense Via2 on the emitter straps (`BIG_ARRAY` 160); follower at the row's left end | 6.192 | 16.25 | -12.46 | 1.836 |
 | 9 | supply and bias straps 0.6 um (`WIDE_STRAP`); pg/rbs tracks 3 um | 6.195 | 16.26 | -12.45 | 1.836 |
+| 9b | as 9 with the follower back at the right end (for S11) | 6.197 | 16.24 | -12.85 | 1.842 |
+| 10 | core row (CHP, RH) above the HBT row, the follower turned over (b3, e3 up; `CORE_ABOVE`), high-impedance nets nearest each row | 6.177 | 16.32 | -13.35 | 1.822 |
+| 10b | as 10, the follower at the right end | 6.179 | 16.30 | -13.13 | 1.829 |
+| 11 | as 10, supplies second in each channel | 6.179 | 16.31 | -13.32 | 1.823 |
+| 12 | as 11, PB's drain strap 0.6 um, rppd contact heads with a second Via1 row (`PAD_EXT`): **adopted** | 6.178 | 16.30 | -13.39 | 1.826 |
+| 12b | as 12, trim legs not swapped, their inner nodes on local trunks, bias tracks 2 um (area) | 6.146 | 16.28 | -13.33 | 1.828 |
+
+Adopted (step 12) against the issue's targets, typ code 3: supply current -3.82 % (target 3 %),
+S21 gap 1.11 dB (0.8), NF gap 0.117 dB (0.15, met), S11 -13.39 dB (-13, met); slow/85 C at code 7:
+S21 15.61 dB (>= 15.5, met), S11 -11.56 dB (<= -11, met). The landed layout: -8.2 %, 1.63 dB,
+0.25 dB, -11.77 dB; 15.05 and -10.3 dB. The two that wait are in UNMET.md with what is left.
+Area 179.1 x 220.2 um = 0.0394 mm2 (was 0.0394); kit DRC with antenna 0, LVS match, guard and
+centroid checks pass. Extraction time grew with the vias and doubles: 137 s -> about 6 min on 3
+threads (kpex's 2.5D engine runs on one core).
 
 Step 3's narrow base straps cost 0.15 dB of NF (the base wiring's thermal noise is input noise);
 step 4's 1.0 um x/b3 tracks gave back x's resistance but cost S11 (x's capacitance), both undone.
