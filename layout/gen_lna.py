@@ -1135,16 +1135,16 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         for i, m in enumerate(npns):
             mine = own(m)
             items += (mine + [m]) if i == 0 else ([m] + mine)
-    row_npns = [m for m in items if m.kind == "npn"]
     r = Row("npn")
     ring_gap = GuardRing.GAP
     x = GuardRing.AW + ring_gap + 0.3
+    # the spacing fault: the first two side-by-side HBTs (plain macros: a turned follower is not one)
+    pair = [(a, b) for a, b in zip(items, items[1:]) if isinstance(a, NpnMacro) and isinstance(b, NpnMacro)]
     for m in items:
         m.ox = x - m.x0
-        if fault == "spacing" and len(row_npns) > 1 and m is row_npns[1] and \
-                items.index(row_npns[1]) == items.index(row_npns[0]) + 1:
+        if fault == "spacing" and pair and m is pair[0][1]:
             # push the second HBT into the first one's keep-out (emitter spacing cut)
-            prev = row_npns[0]
+            prev = pair[0][0]
             m.ox = prev.ox + prev.bb[2] - m.bb[0] - FAULT_OVERLAP
         r.macros.append(m)
         x = m.ox + m.x1 + MACRO_GAP

@@ -160,6 +160,32 @@ It is not the width of the Metal3 bus under the HBT row: a 12 um bus (DRC clean 
 M3.f space) left these figures and S21 unchanged within 0.02 dB, so it was not kept. The
 resistance sits in the emitter straps and vias and in the path to the pin.
 
+Issue 20 took that apart with the loss report below and changed the layout (layout/README.md,
+"Post-layout losses": each change with its before/after figures). Two things about the
+extraction itself were learnt on the way:
+- kpex puts an npn13G2's emitter terminal on ONE emitter window's Metal1: an Nx 4 device's
+  whole current then crossed that window's 8 Via1 (1.13 ohm) where in silicon each window feeds
+  its own (0.28 ohm). The layout now joins the emitter islands with one Metal1 plate, so the
+  extracted network shares the current as the silicon does.
+- Every via is 9 ohm in kpex's network, and every cut is a node it meshes: the view's size and
+  kpex's run time follow the via count (137 s for the landed layout, about 6 min on 3 threads
+  for the adopted one, whose 2.5D engine runs on one core). Big strap-on-track arrays coarsen
+  past 160 cuts (`BIG_ARRAY`), supply doubles take a via every 2.88 um.
+
+## Loss report (`arquel losses`, run by `make pex`)
+`designs/<block>/postlayout.yaml` names the net families, the mirror, the emitter net, the
+branches and the layout targets. At its corner and code, one ngspice process runs the extracted
+view with every wiring resistor written as `{max(R*kr_<family>, 1m)}` and every wiring
+capacitor as `{C*kc_<family>}` (a capacitor belongs to the family of its end not on a supply),
+one candidate per family shorted or removed (the models load once); a second runs the schematic;
+two more the operating points of both (`benches/oppoint.cir.j2`: mirror sources, emitters,
+branch currents). Output: `build/<block>/pex/losses.md` (the tables, also in the datasheet) and
+`losses.json`. `make postlayout` then runs `arquel losses --check --postlayout
+build/lna_nc/check/pex.json`: the gaps at typ and the target pair's rows at its calibrated code;
+a failing target fails the run unless UNMET.md lists it (`gap_s21 (pex)`, `gap_current (pex)`).
+Shorting every wiring resistor gives the schematic's current back exactly (the current gap is all
+wiring resistance); the remaining S21 gap splits into resistance and capacitance.
+
 ## bypass_sw (`make switch-pex`)
 `make switch-pex` regenerates the switch layout and runs the same `extract.sh` into
 `build/bypass_sw/pex/bypass_sw_pex.spice` (about 40 s on 3 threads; the 28 fingers of each
