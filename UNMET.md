@@ -7,8 +7,8 @@ figure is measured and met by the command named in its issue.
 | block | row | target | measured | why |
 | --- | --- | --- | --- | --- |
 | lna_nc | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz, every corner set (row added beyond the brief) | mu_min 0.89-0.92 at 20-32 GHz (committed sizing, no stoppers) | Q2's collector-base capacitance (16 emitters, out -> in). Per-unit stoppers (template options rc2_w, rb2_w) give mu >= 1, but `arquel size` found no stoppered sizing predicted to pass every other row after extraction: S21 at slow/85 C at the 4 GHz band edge binds (closest 0.36-0.57 dB short; the two qualified measured 14.86 and 14.59 dB). Needs the wiring resistance and the band edge back (README, "Stability", "Closed-loop sizing") |
-| lna_nc | stability (pex) | mu >= 1 from 10 MHz to 50 GHz, extracted, every corner set x 0/27/85 C | mu_min 0.956-0.98 (extracted, all 15 pairs) | as above |
-| lna_nc | post-layout margins and MC yield (issue 15) | >= 0.5 dB S21/NF/S11/S22, >= 1 dB IIP3/P1dB, >= 0.5 mA current, over the 15 corner/temperature pairs; post-layout MC 200 yield 100 % | make lna (with the pd pin and the mirror array): S21 +0.06 dB (slow@85C), S11 +0.34 dB (slow@85C); current +0.61 mA, NF +0.99, S22 +0.82, IIP3 +2.49, P1dB +2.58 meet; post-layout MC 200 at typ: yield 99.5 % (one sample S21 14.88 dB; mean 15.79, sigma 0.23), so make lna exits 2 | the pd pin's XSRB (Ron in RB's foot, -1.7 % current) and the mirror array took the last 0.1 dB of S21; the size runs found no sizing with more (README, "Closed-loop sizing", "Stability") |
+| lna_nc | stability (pex) | mu >= 1 from 10 MHz to 50 GHz, extracted, every corner set x 0/27/85 C | mu_min 0.925-0.948 (extracted, all 15 pairs; 0.956-0.98 before the issue-20 layout: less wiring resistance damps the loop less) | as above |
+| lna_nc | post-layout margins and MC yield (issue 15) | >= 0.5 dB S21/NF/S11/S22, >= 1 dB IIP3/P1dB, >= 0.5 mA current, over the 15 corner/temperature pairs; post-layout MC 200 yield 100 % | make pex postlayout on the issue-20 layout (same sizing): supply current +0.13 mA (fast@85C, 7.87 mA at code 4) is below the 0.5 mA margin; S21 +0.61 (slow@85C), NF +1.15, S11 +1.56, S22 +0.56, IIP3 +2.52, P1dB +2.61 meet; post-layout MC 200 at typ: yield 100 % (S21 mean 16.30, sigma 0.25, min 15.65) | the layout now keeps more of the schematic's current, so at fast/85 C the trim's code 4 draws 7.87 mA against the 8 mA row; the trim picks the code for gain, not for current margin (issue 23) |
 | lna_nc | closed-loop sizing (issue 14) | sizing adopted by `arquel size` (corners, units, layout in the loop), make retarget passing its variants | `arquel size` runs end to end (search with layout allowances and per-pair residual, area screen, layout/DRC/LVS/extraction qualification, adoption with provenance, exit 2 with binding rows); no searched candidate has passed post-layout yet; make retarget not run in full | see the stability row: the searched space (stoppers in the unit rule) is infeasible at slow/85 C after extraction; README, "Closed-loop sizing" |
 | bypass_sw | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz with the switch attached (en low), every corner (issue 16) | mu_min 0.89-0.92 (schematic, 5 corners); the LNA alone 0.895-0.93 | the LNA's own stability row above; the 5 um shunt lowers mu by <= 0.005 (a 20 um shunt raised it). Waits for the LNA's fix |
 | bypass_sw | stability (pex) | as above, the switch's extracted view attached to the LNA's schematic, typ/slow/fast x 0/27/85 C | mu_min 0.902-0.926 (9 pairs; make switch-postlayout) | as above |
