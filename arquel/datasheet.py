@@ -285,7 +285,7 @@ def write(design: Path) -> Path:
         lj = _load(build_dir(design) / "pex" / "losses.json")
         if lj and lj.get("targets"):
             md += ["| layout target | limit | measured | verdict |", "| --- | --- | --- | --- |"]
-            md += [f"| {t['target']} | {t['limit']} | {t['measured']:+.3f} {t['unit']} | "
+            md += [f"| {t['target']} | {t['limit'].replace('|', chr(92) + '|')} | {t['measured']:+.3f} {t['unit']} | "
                    f"{'pass' if t['ok'] else 'FAIL, waiting (UNMET.md)' if t.get('waiting') else 'FAIL'} |"
                    for t in lj["targets"]] + [""]
     tt = design / "trim_table.csv"

@@ -161,7 +161,7 @@ Branch currents (sum of a device's units):
 
 | layout target | limit | measured | verdict |
 | --- | --- | --- | --- |
-| supply current gap | |gap| <= 3 % | -3.820 % | FAIL, waiting (UNMET.md) |
+| supply current gap | \|gap\| <= 3 % | -3.820 % | FAIL, waiting (UNMET.md) |
 | S21 gap (schematic - extracted) | <= 0.8 dB | +1.112 dB | FAIL, waiting (UNMET.md) |
 | NF gap (extracted - schematic) | <= 0.15 dB | +0.117 dB | pass |
 | S11 extracted | <= -13 dB | -13.394 dB | pass |
