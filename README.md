@@ -197,8 +197,8 @@ LO phases, which LVS must catch).
 
 - **Stability (new row beyond the brief), not yet met.** Edwards-Sinsky mu from a 10 MHz - 50 GHz
   `.sp` sweep in the small-signal bench (K and |Delta| beside it, `datasheet/stability.png`).
-  Measured: mu_min 0.89-0.92 at 20-32 GHz on the schematic at every corner, 0.956-0.98 after
-  extraction. The loop is Q2's collector-base capacitance (16 emitters between `out` and `in`):
+  Measured: mu_min 0.89-0.92 at 20-32 GHz on the schematic at every corner, 0.925-0.948 after
+  extraction (0.956-0.98 before the issue-20 layout: its wiring resistance damped the loop). The loop is Q2's collector-base capacitance (16 emitters between `out` and `in`):
   S12 reaches -20 dB while S21 is still 9 dB at 25 GHz. Per-unit stoppers fix it (template options:
   `rc2_w`, collector to out; `rb2_w`, base from in): with the allowances and the residual of an
   extraction, 8 um collector stoppers give mu 0.96-1.01 on the schematic and 1.14-1.15 predicted
@@ -208,9 +208,9 @@ LO phases, which LVS must catch).
   runs (designs/lna_nc/size-report.md and build/lna_nc/size/); none is predicted to pass every
   row after extraction, the closest short by 0.36-0.57 dB of S21 at slow/85 C, and the two that
   were qualified measured 14.86 and 14.59 dB there. The committed sizing (no stoppers) passes
-  every other row post-layout; the row waits in `UNMET.md`. What would buy it: the wiring
-  resistance (0.54 mA of current lost after extraction, see the closed-loop note) and the 4 GHz
-  band edge at slow/85 C (x, out and the trim switches' drain capacitance).
+  every other row post-layout; the row waits in `UNMET.md`. The issue-20 layout gave back most
+  of the wiring resistance (current gap -8.2 -> -3.8 %, slow/85 C S21 15.05 -> 15.61 dB after
+  extraction at code 7; layout/README.md, "Post-layout losses"): the margin the stoppers need.
 
 ## Parallel runs
 
