@@ -8,8 +8,8 @@ Margin: the worse of the two views' worst pairs, positive = inside the limit. Po
 
 | row | brief | limit | measured typ | worst (pair) | post-layout typ | post-layout worst (pair) | margin | verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| il | bypass: insertion loss <= 1.5 dB over 0.2-4 GHz, 50 ohm ports | 1.5 dB | 0.841 | 0.963 (slow@85C) | 1.336 | 1.458 (slow@85C) | +0.042 | pass |
-| s11_bypass | bypass: S11 <= -10 dB over 0.2-4 GHz | -10 dB | -18.64 | -17.66 (slow@85C) | -15.15 | -14.54 (slow@85C) | +4.54 | pass |
+| il | bypass: insertion loss <= 1.5 dB over 0.2-4 GHz, 50 ohm ports | 1.5 dB | 0.841 | 0.963 (slow@85C) | 1.336 | 1.459 (slow@85C) | +0.041 | pass |
+| s11_bypass | bypass: S11 <= -10 dB over 0.2-4 GHz | -10 dB | -18.64 | -17.66 (slow@85C) | -15.14 | -14.54 (slow@85C) | +4.54 | pass |
 | s22_bypass | bypass: S22 <= -10 dB over 0.2-4 GHz | -10 dB | -18.64 | -17.66 (slow@85C) | -15.11 | -14.51 (slow@85C) | +4.51 | pass |
 | p1db_in | bypass: input P1dB >= 0 dBm | 0 dBm | 2.00 | 2.00 (typ@0C) | 2.00 | 2.00 (typ@0C) | +2.00 | pass |
 | iip3 | bypass: IIP3 >= +10 dBm (two tones near 2 GHz) | 10 dBm | 31.66 | 29.77 (slow@85C) | 31.40 | 29.26 (slow@85C) | +19.26 | pass |
@@ -23,12 +23,12 @@ Margin: the worse of the two views' worst pairs, positive = inside the limit. Po
 | area | area: switch alone <= 0.01 mm2 | 0.01 mm2 | 0.0050 | 0.0050 (layout) | 0.0050 | 0.0050 (layout) | +0.0050 | pass |
 | area_combined | area: LNA + switch laid out whole <= 0.05 mm2 | 0.05 mm2 | not laid out whole | | | | | waits (UNMET.md) |
 
-Schematic: 9 corner/temperature pairs (typ@0C, typ@27C, typ@85C, slow@0C, slow@27C, slow@85C, fast@0C, fast@27C, fast@85C), 29 s; device ratings: no terminal pair beyond its rating.
-Post-layout: 9 corner/temperature pairs (typ@0C, typ@27C, typ@85C, slow@0C, slow@27C, slow@85C, fast@0C, fast@27C, fast@85C), 222 s; device ratings: no terminal pair beyond its rating.
+Schematic: 9 corner/temperature pairs (typ@0C, typ@27C, typ@85C, slow@0C, slow@27C, slow@85C, fast@0C, fast@27C, fast@85C), 18 s; device ratings: no terminal pair beyond its rating.
+Post-layout: 9 corner/temperature pairs (typ@0C, typ@27C, typ@85C, slow@0C, slow@27C, slow@85C, fast@0C, fast@27C, fast@85C), 143 s; device ratings: no terminal pair beyond its rating.
 
 Verdict: every row passes or waits in UNMET.md.
 
-Extraction: 444 R, 402 C after TICER reduction; capacitance on rfin 29.0 fF, rfout 31.3 fF, mid 67.3 fF. What costs IL after layout is the wiring resistance in series (pex/README.md, "bypass_sw").
+Extraction: 444 R, 405 C after TICER reduction; capacitance on rfin 29.0 fF, rfout 31.3 fF, mid 67.3 fF. What costs IL after layout is the wiring resistance in series (pex/README.md, "bypass_sw").
 
 ## S-parameters, bypass mode (schematic solid, post-layout dashed)
 
@@ -59,14 +59,14 @@ The sweep stops at +2 dBm: beyond it the swing on the series gates reaches the t
 | pair | il (dB) | s11_bypass (dB) | s22_bypass (dB) | iip3 (dBm) | p1db_in (dBm) | supply_current (mA) | nf_delta (dB) | s21_delta (dB) | stability (mu) | mode_time (us) | ratings (violations) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | typ@0C | 1.303 (+0.197) | -15.27 (+5.27) | -15.24 (+5.24) | 32.01 (+22.01) | 2.00 (+2.00) | 0.000008 (+0.099992) | 0.07 (+0.23) | 0.09 (+0.21) | 0.889 (-0.111) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
-| typ@27C | 1.336 (+0.164) | -15.15 (+5.15) | -15.11 (+5.11) | 31.40 (+21.40) | 2.00 (+2.00) | 0.000010 (+0.099990) | 0.08 (+0.22) | 0.10 (+0.20) | 0.894 (-0.106) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
-| typ@85C | 1.424 (+0.076) | -14.81 (+4.81) | -14.77 (+4.77) | 29.77 (+19.77) | 2.00 (+2.00) | 0.000016 (+0.099984) | 0.10 (+0.20) | 0.13 (+0.17) | 0.904 (-0.096) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
+| typ@27C | 1.336 (+0.164) | -15.14 (+5.14) | -15.11 (+5.11) | 31.40 (+21.40) | 2.00 (+2.00) | 0.000010 (+0.099990) | 0.08 (+0.22) | 0.10 (+0.20) | 0.894 (-0.106) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
+| typ@85C | 1.424 (+0.076) | -14.80 (+4.80) | -14.77 (+4.77) | 29.77 (+19.77) | 2.00 (+2.00) | 0.000016 (+0.099984) | 0.10 (+0.20) | 0.13 (+0.17) | 0.904 (-0.096) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
 | slow@0C | 1.330 (+0.170) | -15.02 (+5.02) | -14.99 (+4.99) | 31.36 (+21.36) | 2.00 (+2.00) | 0.000002 (+0.099998) | 0.08 (+0.22) | 0.15 (+0.15) | 0.892 (-0.108) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
 | slow@27C | 1.365 (+0.135) | -14.89 (+4.89) | -14.85 (+4.85) | 30.80 (+20.80) | 2.00 (+2.00) | 0.000002 (+0.099998) | 0.09 (+0.21) | 0.16 (+0.14) | 0.897 (-0.103) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
-| slow@85C | 1.458 (+0.042) | -14.54 (+4.54) | -14.51 (+4.51) | 29.26 (+19.26) | 2.00 (+2.00) | 0.000004 (+0.099996) | 0.11 (+0.19) | 0.20 (+0.10) | 0.908 (-0.092) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
+| slow@85C | 1.459 (+0.041) | -14.54 (+4.54) | -14.51 (+4.51) | 29.26 (+19.26) | 2.00 (+2.00) | 0.000004 (+0.099996) | 0.11 (+0.19) | 0.20 (+0.10) | 0.908 (-0.092) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
 | fast@0C | 1.299 (+0.201) | -15.48 (+5.48) | -15.45 (+5.45) | 32.48 (+22.48) | 2.00 (+2.00) | 0.000034 (+0.099966) | 0.06 (+0.24) | 0.03 (+0.27) | 0.889 (-0.111) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
 | fast@27C | 1.334 (+0.166) | -15.35 (+5.35) | -15.31 (+5.31) | 31.84 (+21.84) | 2.00 (+2.00) | 0.000041 (+0.099959) | 0.07 (+0.23) | 0.04 (+0.26) | 0.893 (-0.107) FAIL | 0.012 (+0.988) | 0.00 (+0.00) |
-| fast@85C | 1.422 (+0.078) | -15.00 (+5.00) | -14.96 (+4.96) | 30.15 (+20.15) | 2.00 (+2.00) | 0.000066 (+0.099934) | 0.09 (+0.21) | 0.08 (+0.22) | 0.902 (-0.098) FAIL | 0.011 (+0.989) | 0.00 (+0.00) |
+| fast@85C | 1.423 (+0.077) | -15.00 (+5.00) | -14.96 (+4.96) | 30.15 (+20.15) | 2.00 (+2.00) | 0.000066 (+0.099934) | 0.09 (+0.21) | 0.08 (+0.22) | 0.902 (-0.098) FAIL | 0.011 (+0.989) | 0.00 (+0.00) |
 
 ## Layout
 
