@@ -101,11 +101,13 @@ Metal2 strip; the stripes had two Via1 at their end before). Every row ran on it
 typ/slow/fast x 0/27/85 C (`make switch-postlayout`: 45 bench jobs, 3 min 42 s on 3 jobs; the
 schematic run 30 s). In the LNA-mode rows the switch's extracted view is attached to the LNA's
 schematic. Measured 2026-12-16 (the figures before were the merged view of the old macro: IL
-1.378 dB typ, 1.498 dB slow@85C).
+1.378 dB typ, 1.498 dB slow@85C). Re-run after the supply straps widened to 0.6 um (`WIDE_STRAP`,
+the shunt's vss source): IL 1.459 dB at slow@85C (`make switch-postlayout`, datasheet.md); the
+per-pair table below is the run before it, within 0.001 dB.
 
 | row | limit | schematic typ | schematic worst | post-layout typ | post-layout worst | post-layout margin |
 | --- | --- | --- | --- | --- | --- | --- |
-| il | <= 1.5 dB | 0.841 | 0.963 (slow@85C) | 1.336 | **1.458 (slow@85C)** | **+0.042 dB** |
+| il | <= 1.5 dB | 0.841 | 0.963 (slow@85C) | 1.336 | **1.459 (slow@85C)** | **+0.041 dB** |
 | s11_bypass | <= -10 dB | -18.6 | -17.7 (slow@85C) | -15.2 | -14.5 (slow@85C) | +4.5 dB |
 | s22_bypass | <= -10 dB | -18.6 | -17.7 (slow@85C) | -15.1 | -14.5 (slow@85C) | +4.5 dB |
 | p1db_in | >= 0 dBm | >= +2 (not reached) | >= +2 | >= +2 (not reached) | >= +2 | >= +2 dB |
@@ -130,7 +132,7 @@ What the layout costs is series resistance: ~5.0 ohm of wiring with each device'
 (rfin pin to XS1 0.97, XS1 to XS2 3.06, XS2 to the rfout pin 0.99 ohm; `rnet_report.py`; each
 finger on its own 3.7-5.8 ohm from the rfin pin, 3.7-6.0 ohm from the rfout pin and 5.3-6.2
 ohm from XS1 to XS2's fingers), i.e. +0.50 dB IL at typ, and capacitance (S11 -18.6 -> -15.2 dB
-at typ). IL passes at slow@85C by 0.042 dB: below the 0.2 dB the sizing search required of the schematic (`arquel switch size
+at typ). IL passes at slow@85C by 0.041 dB: below the 0.2 dB the sizing search required of the schematic (`arquel switch size
 --margin 0.2`); UNMET.md holds that margin as a row. The first extraction found mid crossing
 the row through the Metal4 trunk (36 ohm, IL 3.65 dB at typ); naming mid the source of all three
 lv devices fixed it (pex/README.md).
@@ -187,7 +189,7 @@ fails LVS.
   The bench still needed is `sw_lna` in transient: the LNA (its pd pin driven by en: both are
   high for bypass) and the switch together, en stepped, gain settling at the output. The LNA's large-signal rows with the
   switch attached (IIP3, P1dB) also need a combined two-tone/compression bench.
-- **Post-layout IL margin**: 0.042 dB at slow@85C (UNMET.md; per-finger view, Via1-column
+- **Post-layout IL margin**: 0.041 dB at slow@85C (UNMET.md; per-finger view, Via1-column
   macro). The Via1 column along every stripe (gen_lna's MosMacro, shared with the LNA) is now
   taken: -0.08 dB at every pair, at the price of ~10.7 fF more drain-source capacitance per
   series device (its Metal2 strips side by side; above). Levers left: more Via2 per stripe (two
