@@ -12,7 +12,7 @@ figure is measured and met by the command named in its issue.
 | lna_nc | closed-loop sizing (issue 14) | sizing adopted by `arquel size` (corners, units, layout in the loop), make retarget passing its variants | `arquel size` runs end to end (search with layout allowances and per-pair residual, area screen, layout/DRC/LVS/extraction qualification, adoption with provenance, exit 2 with binding rows); no searched candidate has passed post-layout yet; make retarget not run in full | see the stability row: the searched space (stoppers in the unit rule) is infeasible at slow/85 C after extraction; README, "Closed-loop sizing" |
 | bypass_sw | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz with the switch attached (en low), every corner (issue 16) | mu_min 0.89-0.92 (schematic, 5 corners); the LNA alone 0.895-0.93 | the LNA's own stability row above; the 5 um shunt lowers mu by <= 0.005 (a 20 um shunt raised it). Waits for the LNA's fix |
 | bypass_sw | stability (pex) | as above, the switch's extracted view attached to the LNA's schematic, typ/slow/fast x 0/27/85 C | mu_min 0.902-0.926 (9 pairs; make switch-postlayout) | as above |
-| bypass_sw | post-layout IL margin (issue 16) | >= 0.2 dB IL margin after extraction at every pair (the margin `arquel switch size --margin 0.2` asks of the schematic) | IL 1.459 dB at slow@85C against 1.5 (+0.042 dB); 1.299-1.458 over typ/slow/fast x 0/27/85 C (margin < 0.2 dB at 8 of 9 pairs; fast@0C +0.201), schematic 0.81-0.96 (make switch-postlayout on the per-finger extracted view of the Via1-column MOS macro, 2026-12-16) | ~6.4 ohm of series wiring (per-stripe Via1/Via2 of the 28-finger devices, tracks); needs a switch MOS macro with more vias (gen_lna's is shared with the LNA) or a resize with the extraction in the loop (designs/bypass_sw/README.md) |
+| bypass_sw | post-layout IL margin (issue 16) | >= 0.2 dB IL margin after extraction at every pair (the margin `arquel switch size --margin 0.2` asks of the schematic) | IL 1.459 dB at slow@85C against 1.5 (+0.041 dB); 1.299-1.459 over typ/slow/fast x 0/27/85 C (margin < 0.2 dB at 8 of 9 pairs; fast@0C +0.201), schematic 0.81-0.96 (make switch-postlayout on the per-finger extracted view of the Via1-column MOS macro, 2026-12-16) | ~6.4 ohm of series wiring (per-stripe Via1/Via2 of the 28-finger devices, tracks); needs a switch MOS macro with more vias (gen_lna's is shared with the LNA) or a resize with the extraction in the loop (designs/bypass_sw/README.md) |
 | bypass_sw | area_combined (issue 16) | LNA + switch laid out whole <= 0.05 mm2 | switch alone 0.00499 mm2 (bbox 193.7 x 25.8 um), LNA 0.039 mm2; not laid out whole | front-end layout (issue 16 item 6) |
 | bypass_sw | mode change with the LNA (issue 16) | gain within 0.5 dB of final <= 1 us after the en edge, LNA power-up included | switch alone: tens of ns (sw_mode bench) | the LNA's pd pin exists (nA powered down, ports 0 V when held by RM); the combined transient bench (LNA pd driven by en) named in designs/bypass_sw/README.md is not written |
 | lna_nc | xschem view in CI (issue 16) | xschem netlist equal to the tool's netlist with the committed sizing | equal with tests/cases/lna_nc_rc2_sizing.yaml (the view draws the Q2 stoppers the committed sizing does not carry) | bypass_sw's view is equal with its committed sizing (tests/test_xschem_switch.py); the LNA's waits for the sizing that adopts rc2_w (mk/xschem.mk) |
