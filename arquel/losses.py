@@ -31,7 +31,7 @@ from .check import code_bits, figures
 from .corners import CornerError, load_corners
 from .executor import Job, add_args as add_executor_args, make_executor, run_jobs
 from .netlist import NetlistError, load_sizing, parse_subckt, render_netlist
-from .runner import SimError, build_dir, run_batch, write_atomic
+from .runner import DUT_NETS, SimError, build_dir, run_batch, write_atomic
 from .spec import SpecError, load_spec
 from .unmet import is_waiting, waiting
 
@@ -124,7 +124,7 @@ def op_probes(netlist_text: str, plan: dict) -> list[tuple[str, str, str]]:
     """(vector, ngspice expression, what) for the operating-point bench: mirror sources, emitters
     on the emitter net, branch currents. Pins map to the deck's nets (``vdd``, ``0`` for vss)."""
     sub = parse_subckt(netlist_text)
-    top = dict(zip(sub.pins, ("in", "out", "vdd", "0", "t0", "t1", "t2", "pd")))
+    top = dict(zip(sub.pins, DUT_NETS))
 
     def v(node: str) -> str:
         if node in top:
