@@ -24,7 +24,8 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 t0=$(date +%s)
 tau=${PEX_TAU:-0.1p}
-# kpex: its own LVS (fingers kept apart), 2.5D R and C with the EmWind tech-info override,
+# kpex: its own LVS (fingers kept apart), 2.5D R and C with the EmWind tech-info override and the
+# same-result speed patches (pex/kpex_rc.py; log at info: the 60,000-line netlist echo costs a minute),
 # MIM caps black-boxed (kept as cap_cmim devices), TICER reduction of the fast nodes
 q() { printf '%q ' "$@"; }
 # (kpex clears its output folder: its log and the tech file go in after it ends)
@@ -33,7 +34,7 @@ q() { printf '%q ' "$@"; }
     --input "$gds" --input "$cdl" --input "$here/kpex_rc.py" --input "$here/requirements-kpex.txt" -- \
   "cd $(q "$out") && rm -rf kpex && { $(q "$venv/bin/python" "$here/kpex_rc.py" --tech-out kpex.tech.json -- \
     extract --pdk ihp_sg13g2 --gds "$gds" --schematic "$cdl" --cell "$cell" --2.5D --mode RC \
-    --blackbox true --reduce ticer --reduce-tau "$tau" --threads "$nproc" --out-dir kpex) > kpex.log 2>&1;" \
+    --blackbox true --reduce ticer --reduce-tau "$tau" --threads "$nproc" --log-level info --out-dir kpex) > kpex.log 2>&1;" \
   "rc=\$?; mkdir -p kpex && mv kpex.log kpex.tech.json kpex/ 2>/dev/null; exit \$rc; }" \
   || { tail -30 "$out/kpex/kpex.log"; echo "pex: kpex failed (log $out/kpex/kpex.log)" >&2; exit 1; }
 red="$out/kpex/${cell}__${cell}/${cell}_k25d_pex_netlist_reduced.spice"

@@ -1,6 +1,7 @@
 """Run kpex (klayout-pex) with our tech-info override for IHP SG13G2.
 
 Run with the kpex venv's Python:  python pex/kpex_rc.py --tech-out T.json -- <kpex args...>
+                                  python pex/kpex_rc.py --selfcheck N [--perturb]
 
 kpex 0.6.12's IHP tech info has no layer derived from EmWind (33/0), the npn13G2 emitter window.
 The kit's (and kpex's) LVS deck connects the emitter terminal to Metal1 *through* EmWind
@@ -14,6 +15,19 @@ contact resistance itself is inside the kit's HBT model (re), so nothing is lost
 
 kpex has no CLI option for a tech file; we patch PDKConfig for the run (no file of the installed
 package is modified).
+
+Two speed patches (``speed_patches``; ``KPEX_SPEED=off`` runs kpex alone), each giving the same
+bytes as kpex alone: the clean LNA layout's reduced netlist was the same file but for its date line
+with and without them (11 min -> 3 min on one core, with ``--log-level info``), and
+``--selfcheck N`` (tests/test_pex.py) compares the clipping with kpex's own on N random areas:
+- ``ExtractionResults.summarize`` is called three times on the same results (the CSV, the netlist
+  expander, the RC check); it is computed once and each caller gets its own deep copy.
+- ``Area.clipped_to_cell`` clips an area against the half-plane of every other candidate site in
+  pure Python (most of kpex's time on our layouts: each doubled via is a node site). A half-plane
+  that holds the current contours' bounding box whole leaves them unchanged, and one that holds
+  none of the box empties them; both are found from the box's corners (float rounding is
+  monotone, so a corner's value bounds every point's) and skipped. Only half-planes through the
+  box are clipped, in kpex's order.
 """
 from __future__ import annotations
 
@@ -45,7 +59,100 @@ def write_override(src: str, dst: str) -> None:
         json.dump(d, fh, indent=1)
 
 
+def speed_patches() -> None:
+    """Install the two same-result speed patches (module docstring) into the imported kpex."""
+    import copy
+    from klayout_pex.rcx25 import capacitance_distributor as cd
+    from klayout_pex.rcx25.extraction_results import ExtractionResults
+
+    summarize = ExtractionResults.summarize
+
+    def summarize_once(self):
+        if not hasattr(self, "_arquel_summary"):
+            self._arquel_summary = summarize(self)
+        return copy.deepcopy(self._arquel_summary)
+
+    ExtractionResults.summarize = summarize_once
+
+    def clipped_to_cell(self, sites, index, origin):
+        sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
+        contours = self.contours
+        box = None
+        for j, other in enumerate(sites):
+            if j == index:
+                continue
+            if not contours:
+                break  # kpex clips an empty list to an empty list
+            if box is None:
+                xs = [p[0] for cn, _ in contours for p in cn]
+                ys = [p[1] for cn, _ in contours for p in cn]
+                box = (min(xs), max(xs), min(ys), max(ys))
+            ox, oy = other.x - origin.x, other.y - origin.y
+            nx, ny, c = ox - sx, oy - sy, (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
+            # nx*x + ny*y - c at the box corner where it is largest, and where smallest
+            hi = nx * (box[1] if nx >= 0 else box[0]) + ny * (box[3] if ny >= 0 else box[2]) - c
+            if hi <= 0.0:
+                continue  # every point inside: clip() would return each contour unchanged
+            lo = nx * (box[0] if nx >= 0 else box[1]) + ny * (box[2] if ny >= 0 else box[3]) - c
+            if lo > 0.0:
+                contours = []  # every point outside: clip() would return nothing
+                break
+            contours = [(clipped, sign) for contour, sign in contours
+                        if len(clipped := cd.clip(contour, nx, ny, c)) >= 3]
+            box = None
+        return cd.Area(contours)
+
+    cd.Area.clipped_to_cell = clipped_to_cell
+
+
+def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
+    """Compare the patched ``Area.clipped_to_cell`` with kpex's own on *n* random areas (boxes
+    and polygons with holes, 1-40 sites in and around them, every site's cell): the contours must
+    be equal to the last bit. *perturb* checks the check: it reverses the site order (the same
+    cells in exact arithmetic, other roundings), which must be caught. Exit status 0 if equal."""
+    import random
+
+    import klayout.db as kdb
+    from klayout_pex.rcx25 import capacitance_distributor as cd
+    orig = cd.Area.clipped_to_cell
+    speed_patches()
+    fast = cd.Area.clipped_to_cell
+    rnd = random.Random(seed)
+    diff = cells = 0
+    for _ in range(n):
+        reg = kdb.Region()
+        for _ in range(rnd.randint(1, 4)):
+            x, y = rnd.randint(-5000, 5000), rnd.randint(-5000, 5000)
+            reg.insert(kdb.Box(x, y, x + rnd.randint(10, 8000), y + rnd.randint(10, 8000)))
+        if rnd.random() < 0.5:  # a hole, and an L-shaped notch: holes and concave hulls
+            b = reg.bbox()
+            reg -= kdb.Region(kdb.Box(b.center().x - b.width() // 6, b.center().y - b.height() // 6,
+                                      b.center().x + b.width() // 6, b.center().y + b.height() // 6))
+            reg -= kdb.Region(kdb.Box(b.left, b.top - b.height() // 4, b.left + b.width() // 3, b.top))
+        reg.merge()
+        if reg.is_empty():
+            continue
+        b = reg.bbox()
+        sites = [cd.NodeSite(rnd.uniform(b.left - 500, b.right + 500), rnd.uniform(b.bottom - 500, b.top + 500),
+                             f"n{k}") for k in range(rnd.randint(1, 40))]
+        if perturb:
+            sites_f = sites[::-1]
+        origin = b.center()
+        area = cd.Area.from_region(reg, origin)
+        for i in range(len(sites)):
+            a = orig(area, sites, i, origin).contours
+            f = fast(area, sites_f, len(sites) - 1 - i, origin).contours if perturb else \
+                fast(area, sites, i, origin).contours
+            cells += 1
+            diff += a != f
+    print(f"selfcheck: {n} random areas, {cells} cells: {diff} differ from kpex's clipping"
+          + (" (perturbed: reversed site order)" if perturb else ""))
+    return 0 if diff == 0 and cells > 0 else 1
+
+
 def main(argv: list[str]) -> int:
+    if argv[:1] == ["--selfcheck"] and len(argv) >= 2:
+        return selfcheck(int(argv[1]), perturb="--perturb" in argv)
     if len(argv) < 3 or argv[0] != "--tech-out" or "--" not in argv:
         print(__doc__, file=sys.stderr)
         return 1
@@ -63,6 +170,8 @@ def main(argv: list[str]) -> int:
         return pdk_config.PDK.__dict__["_orig_config"].__get__(self)
     PDK._orig_config = PDK.__dict__["config"]
     PDK.config = property(config)
+    if os.environ.get("KPEX_SPEED", "on") != "off":
+        speed_patches()
     from klayout_pex.__main__ import main as kpex_main
     sys.argv = ["kpex"] + kpex_args
     return kpex_main()
