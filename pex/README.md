@@ -10,7 +10,7 @@ invariant or trim corner fails.
 | file | what it does |
 | --- | --- |
 | `requirements-kpex.txt` | pins `klayout-pex==0.6.12` (and its `klayout==0.30.12`). They go into `build/kpex-venv`, made with Python 3.12 by `mk/pex.mk`. |
-| `kpex_rc.py` | runs kpex with our tech-info override for the EmWind layer (see below), using the kpex venv's Python |
+| `kpex_rc.py` | runs kpex with our tech-info override for the EmWind layer (see below), using the kpex venv's Python, and two speed patches that leave its output unchanged (below) |
 | `extract.sh` | one extraction of any block: kpex, then `kpex2spice.py`. The cell is the schematic's first `.subckt`; the view is `OUTDIR/<cell>_pex.spice`. `make pex`, `make switch-pex`, `tests/test_pex.py` and `tests/test_switch_pex.py` use it. |
 | `kpex2spice.py` | maps kpex's netlist back to the schematic's devices and nets, and writes the extracted view |
 | `rnet_report.py` | diagnostic: the effective wire resistance from each device terminal to its net (`build/pex/rnet.txt`): each MOS finger's (`XS1__f3.d`) and each device's with its fingers tied (`XS1.d`) |
@@ -168,9 +168,23 @@ extraction itself were learnt on the way:
   its own (0.28 ohm). The layout now joins the emitter islands with one Metal1 plate, so the
   extracted network shares the current as the silicon does.
 - Every via is 9 ohm in kpex's network, and every cut is a node it meshes: the view's size and
-  kpex's run time follow the via count (137 s for the landed layout, about 6 min on 3 threads
-  for the adopted one, whose 2.5D engine runs on one core). Big strap-on-track arrays coarsen
+  kpex's run time follow the via count (137 s for the landed layout, about 11 min on one core
+  for the adopted one, 3 min with the speed patches below). Big strap-on-track arrays coarsen
   past 160 cuts (`BIG_ARRAY`), supply doubles take a via every 2.88 um.
+
+## kpex's run time: two patches that change no byte of its output
+On the issue-20 layout kpex took 11 min on one core, and CI extracts four LNA layouts. Sampling
+its stack showed where: the capacitance distribution (each capacitance split over the Voronoi
+cells of the resistor network's nodes, in pure Python; every doubled via is a node) ran three
+times on the same results (the CSV, the netlist expander, the RC check), and echoing the
+60,000-line netlist to the log through `rich` cost a minute. `kpex_rc.py` computes the summary
+once (each caller gets a deep copy) and clips an area only by the half-planes that cross its
+bounding box, in kpex's order (a half-plane that holds the whole box leaves the contours as
+they are; one that holds none of it empties them); `extract.sh` logs at `info`. The reduced
+netlist of the clean LNA layout came out the same file but for its date line, in 3 min 8 s.
+`python pex/kpex_rc.py --selfcheck N` compares the clipping with kpex's own to the last bit on N
+random areas (tests/test_pex.py), and a reversed site order, which rounds otherwise, is caught.
+`KPEX_SPEED=off` runs kpex alone.
 
 ## Loss report (`arquel losses`, run by `make pex`)
 `designs/<block>/postlayout.yaml` names the net families, the mirror, the emitter net, the
