@@ -8,7 +8,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,87 +84,91 @@ def switch_faults(record) -> None:
            "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
 
 
-def main() -> int:
-    WORK.mkdir(parents=True, exist_ok=True)
-    rows = []
-    last = [time.time()]
-
-    def record(fault, check, expected, r, ok, seen):
-        # seconds since the previous fault's verdict: its share of the run (for the CI time table)
-        took, last[0] = time.time() - last[0], time.time()
-        rows.append((fault, check, expected, seen, ok, took))
-        print(f"[faults] {fault:22s} {check:14s} {'caught' if ok else 'NOT CAUGHT'}: {seen}  ({took:.0f} s)",
-              flush=True)
-
-    # 1. Q2 multiplicity halved in the netlist: cancellation breaks, NF crosses its limit
+def q2_halved(record) -> None:
+    """Q2 multiplicity halved in the netlist: cancellation breaks, NF crosses its limit."""
     nl = edited("q2_halved", r"^(XQ2[AB]\S* .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}")
     r = check_nl("q2_halved", nl)
     record("Q2 multiplicity halved", "arquel check", "exit 2, NF FAIL", r,
            r.returncode == 2 and "nf" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
-    # a key device mis-sized in the netlist (RF halved): gain falls
+
+
+def rf_halved(record) -> None:
+    """A key device mis-sized in the netlist (RF halved): gain falls."""
     nl = edited("rf_halved", r"(XRF x in vss rppd w=\S+ l=)(\d+(?:\.\d+)?)u",
                 lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u")
     r = check_nl("rf_halved", nl)
     record("RF mis-sized (halved)", "arquel check", "exit 2, S21 FAIL", r,
            r.returncode == 2 and "s21" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
 
-    # 2. RF shorted in the layout: LVS fails (and post-layout S11, where extraction is available)
+
+def rf_short(record) -> None:
+    """RF shorted in the layout: LVS fails, and post-layout a row fails that the clean passes."""
     r = make("lvs", "rfshort", fault="rfshort")
     record("RF shorted in layout", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
            "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
     # ... and post-layout: extract the faulty layout and hold it against the clean extraction
-    if (ROOT / "pex" / "extract.sh").exists():
-        seen = {}
-        for name, fault in (("pex_clean", ""), ("rfshort", "rfshort")):
-            d = WORK / name
-            mk = make("layout", name, fault=fault)
-            cdl = make(str(d / "lna_nc.cdl"), name)
-            sh(["make", "--no-print-directory", "kpex-venv"])
-            x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
-                    str(d / "pex"), "--layout-names-on-mismatch"])
-            pexnl = d / "pex" / "lna_nc_pex.spice"
-            if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
-                seen[name] = (None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}")
-                continue
-            r = sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
-                             "--netlist", str(pexnl), "--build", str(d / "check")])
-            seen[name] = (r, failed_rows(r.stdout))
-        rc, rf = seen["pex_clean"], seen["rfshort"]
-        seen_txt = f"faulty FAIL rows {rf[1]}; clean FAIL rows {rc[1]}"
-        # caught when the faulty extraction fails a row that the clean extraction passes.
-        # S11 itself is not the row: a collector-base short turns Q1 into a diode (1/gm1 to
-        # ground), which matches the input on its own (S11 -14.6 dB at typ); gain and NF are
-        # what collapse (S21 7.5 dB, NF 7.6 dB). See README, engineering notes.
-        clean_rows = set(rc[1].split(",")) if rc[0] is not None else set()
-        new_rows = [x for x in (rf[1].split(",") if rf[0] is not None else []) if x and x != "none" and x not in clean_rows]
-        if rc[0] is None or rf[0] is None:
-            record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0], False, seen_txt)
-        else:
-            record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0],
-                   bool(new_rows), seen_txt)
-    # 3. emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)
+    seen = {}
+    for name, fault in (("pex_clean", ""), ("rfshort", "rfshort")):
+        d = WORK / name
+        mk = make("layout", name, fault=fault)
+        cdl = make(str(d / "lna_nc.cdl"), name)
+        sh(["make", "--no-print-directory", "kpex-venv"])
+        x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
+                str(d / "pex"), "--layout-names-on-mismatch"])
+        pexnl = d / "pex" / "lna_nc_pex.spice"
+        if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
+            seen[name] = (None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}")
+            continue
+        r = sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
+                         "--netlist", str(pexnl), "--build", str(d / "check")])
+        seen[name] = (r, failed_rows(r.stdout))
+    rc, rf = seen["pex_clean"], seen["rfshort"]
+    seen_txt = f"faulty FAIL rows {rf[1]}; clean FAIL rows {rc[1]}"
+    # caught when the faulty extraction fails a row that the clean extraction passes.
+    # S11 itself is not the row: a collector-base short turns Q1 into a diode (1/gm1 to
+    # ground), which matches the input on its own (S11 -14.6 dB at typ); gain and NF are
+    # what collapse (S21 7.5 dB, NF 7.6 dB). See README, engineering notes.
+    clean_rows = set(rc[1].split(",")) if rc[0] is not None else set()
+    new_rows = [x for x in (rf[1].split(",") if rf[0] is not None else []) if x and x != "none" and x not in clean_rows]
+    if rc[0] is None or rf[0] is None:
+        record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0], False, seen_txt)
+    else:
+        record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0],
+               bool(new_rows), seen_txt)
+
+
+def spacing(record) -> None:
+    """Emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)."""
     r = make("drc", "spacing", fault="spacing")
     rules = re.findall(r"^\s+(\S+)\s+\d+\s*$", r.stdout, re.M)
     record("HBT spacing cut", "DRC", "violations", r, r.returncode != 0,
            f"exit {r.returncode}, rules {','.join(rules[:5]) or r.stdout.strip()[-80:]}")
-    # 4. guard ring deleted: our own check (DRC/LVS/extraction cannot see it)
+
+
+def guard_ring(record) -> None:
+    """Guard ring deleted, and broken: our own check (DRC/LVS/extraction cannot see it)."""
     r = make("guardcheck", "noguard", fault="noguard")
     record("guard ring deleted", "guard check", "fail", r, r.returncode != 0, f"exit {r.returncode}")
     r = make("guardcheck", "ringgap", fault="ringgap")
     record("guard ring broken", "guard check", "fail", r, r.returncode != 0, f"exit {r.returncode}")
-    # 5. matched HBT units placed in two groups instead of common centroid: our own check
+
+
+def centroid(record) -> None:
+    """Matched units in groups instead of common centroid (Q1/Q2, and the P1/P2 mirror)."""
     r = make("centroidcheck", "nocentroid", fault="nocentroid")
     m = re.search(r"^\s+Q1\* vs Q2\*: .*offset dx (\S+) .*: (ok|FAIL)$", r.stdout, re.M)
     record("Q1/Q2 not common-centroid", "centroid check", "fail", r,
            r.returncode != 0 and m is not None and m.group(2) == "FAIL",
            f"exit {r.returncode}, offset dx {m.group(1) if m else '?'} um")
-    # 6. P1/P2 mirror units grouped (P1, PB, P2 in runs) instead of common centroid: our own check
     r = make("centroidcheck", "nopcentroid", fault="nopcentroid")
     m = re.search(r"^\s+P1\* vs P2\*: .*offset dx (\S+) .*: (ok|FAIL)$", r.stdout, re.M)
     record("P1/P2 not common-centroid", "centroid check", "fail", r,
            r.returncode != 0 and m is not None and m.group(2) == "FAIL",
            f"exit {r.returncode}, P1/P2 offset dx {m.group(1) if m else '?'} um")
-    # general classes: a net opened in the layout, a device mis-sized in the layout -> LVS
+
+
+def layout_lvs(record) -> None:
+    """General classes: a net opened in the layout, a device mis-sized in the layout -> LVS."""
     nl = edited("open_net", r"^(XRF x) in ", lambda m: f"{m.group(1)} in_open ")
     r = make("lvs", "open_net", netlist=nl)
     record("net opened in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
@@ -170,8 +176,34 @@ def main() -> int:
     r = make("lvs", "missized", netlist=nl)
     record("Q1 mis-sized in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
 
-    switch_faults(record)
 
+#: the planted faults in the order of the table; each records one row per check it plants
+FAULTS = (q2_halved, rf_halved, rf_short, spacing, guard_ring, centroid, layout_lvs, switch_faults)
+
+
+def main() -> int:
+    """Run the fault groups side by side (one per core this run may use: each is a chain of
+    make/arquel steps in its own folder; a check of a layout another group also builds is
+    waited for in mk/cached.sh, never repeated) and print their rows in FAULTS' order."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    lock = threading.Lock()
+
+    def run(job):
+        rows, last = [], [time.time()]
+
+        def record(fault, check, expected, r, ok, seen):
+            # seconds since this group's previous verdict: this check's share (CI time table)
+            took, last[0] = time.time() - last[0], time.time()
+            rows.append((fault, check, expected, seen, ok, took))
+            with lock:
+                print(f"[faults] {fault:22s} {check:14s} {'caught' if ok else 'NOT CAUGHT'}: {seen}  ({took:.0f} s)",
+                      flush=True)
+        job(record)
+        return rows
+
+    workers = max(1, len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        rows = [row for group in ex.map(run, FAULTS) for row in group]
     print("\n| fault | check | expected | seen | caught | s |\n| --- | --- | --- | --- | --- | --- |")
     for f, c, e, s, ok, took in rows:
         print(f"| {f} | {c} | {e} | {s} | {'yes' if ok else 'NO'} | {took:.0f} |")
