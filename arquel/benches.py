@@ -35,7 +35,12 @@ class Form:
 # (at -12 dBm Q3 cuts off each cycle and its collector overshoots the supply).
 # 10 ps steps (50 per 2 GHz period): against 2.5 ps they moved IIP3, P1dB and the supply spur by
 # < 0.005 dB (schematic typ and extracted slow; README, "Where a corner's time went").
-SHORT = Form(ppd=20, tstep=10e-12, settle=30e-9, p1db_pins=tuple(range(-36, -15, 2)), twotone_pin=-30.0)
+# SHORT: 2 dB steps only from -24 dBm, where a passing design (P1dB >= -22) compresses: the
+# -36 dBm point sets the small-signal gain and P1dB is interpolated between the two points around
+# the 1 dB drop, so the 2 dB points below -24 (each a transient of its own) changed nothing
+# (tests/test_benches.py runs the former 11-point sweep and compares).
+SHORT = Form(ppd=20, tstep=10e-12, settle=30e-9, p1db_pins=(-36, -28) + tuple(range(-24, -15, 2)),
+             twotone_pin=-30.0)
 # FULL: 1 dB steps only where a passing design compresses (above -26 dBm): the -36 dBm point
 # sets the small-signal gain, and P1dB is interpolated between the two points around the 1 dB
 # drop, so below -26 dBm 4 dB steps lose nothing. The 60 ns settling stays: at 20 ns the

@@ -86,3 +86,32 @@ def test_iip3_from_two_tone(tmp_path, typ, cand):
     assert r[0]["pim3_dbm"] < r[0]["pout_dbm"] - 20
     assert -30 < r[0]["iip3_dbm"] < 10
     assert r[0]["vmax_tran"] < 1.5 and not r[0]["tran_violations"]
+
+
+def test_short_compression_sweep_gives_the_eleven_point_p1db(tmp_path):
+    """SHORT's 7-point compression sweep (-36, -28, then 2 dB steps from -24 dBm) gives the P1dB
+    of the former 11-point sweep (-36 to -16 dBm in 2 dB steps) at fast/27 C, the CI corner whose
+    P1dB is lowest (datasheet), at its calibrated code: each power is a transient of its own, so
+    the 11-point run holds the 7-point one's figures. A design compressing 2 dB below the limit
+    would be interpolated over -28..-24 dBm: still caught by the row."""
+    import dataclasses
+    from arquel.check import trim_codes
+    c = load_corners(DESIGN / "corners.yaml").corner("fast")
+    code = trim_codes(DESIGN)[(c.set_name, float(c.temp_c))]
+    old = dataclasses.replace(B.SHORT, p1db_pins=tuple(range(-36, -15, 2)))
+    r, run = B.compression(DESIGN, c, [dict(load_sizing(DESIGN / "sizing.yaml"), **code_bits(code))],
+                           tmp_path, old)
+    assert not run.errors, run.errors
+    pins, pouts = r[0]["pins"], r[0]["pouts"]
+    assert set(B.SHORT.p1db_pins) <= set(pins) and len(pins) == 11
+    full = M.p1db(pins, pouts)
+    keep = [i for i, p in enumerate(pins) if p in B.SHORT.p1db_pins]
+    short = M.p1db([pins[i] for i in keep], [pouts[i] for i in keep])
+    assert full["reached"] and short["reached"]
+    assert -22.0 < full["p1db_dbm"] < -10.0, full
+    assert short["p1db_dbm"] == pytest.approx(full["p1db_dbm"], abs=1e-9), (short, full)
+    # and a sweep that dropped a point next to the crossing would move it (the check can fail)
+    k = next(i for i, p in enumerate(pins) if 1.0 <= (pouts[0] - pins[0]) - (pouts[i] - p))
+    thin = [i for i in range(len(pins)) if i != k - 1]
+    moved = M.p1db([pins[i] for i in thin], [pouts[i] for i in thin])
+    assert abs(moved["p1db_dbm"] - full["p1db_dbm"]) > 0.01, (moved, full)
