@@ -16,18 +16,19 @@ contact resistance itself is inside the kit's HBT model (re), so nothing is lost
 kpex has no CLI option for a tech file; we patch PDKConfig for the run (no file of the installed
 package is modified).
 
-Two speed patches (``speed_patches``; ``KPEX_SPEED=off`` runs kpex alone), each giving the same
-bytes as kpex alone: the clean LNA layout's reduced netlist was the same file but for its date line
-with and without them (11 min -> 3 min on one core, with ``--log-level info``), and
-``--selfcheck N`` (tests/test_pex.py) compares the clipping with kpex's own on N random areas:
+Two speed patches (``speed_patches``; ``KPEX_SPEED=off`` runs kpex alone). On the clean LNA layout
+the reduced netlist was the same file as kpex's alone but for its date line (11 min -> 1 min 54 s
+on one core, with ``--log-level info``); ``--selfcheck N`` (tests/test_pex.py) compares the
+clipping with kpex's own on N random areas:
 - ``ExtractionResults.summarize`` is called three times on the same results (the CSV, the netlist
   expander, the RC check); it is computed once and each caller gets its own deep copy.
-- ``Area.clipped_to_cell`` clips an area against the half-plane of every other candidate site in
-  pure Python (most of kpex's time on our layouts: each doubled via is a node site). A half-plane
-  that holds the current contours' bounding box whole leaves them unchanged, and one that holds
-  none of the box empties them; both are found from the box's corners (float rounding is
-  monotone, so a corner's value bounds every point's) and skipped. Only half-planes through the
-  box are clipped, in kpex's order.
+- ``Area.clipped_to_cell`` cuts an area down to a node's Voronoi cell by the half-plane of every
+  other candidate site, in x order, in pure Python (most of kpex's time on our layouts: each
+  doubled via is a node). The patch takes the sites nearest first and skips a half-plane that
+  holds the contours' bounding box whole (the contours stay as they are) or stops at one that
+  holds none of it (nothing is left), both found from the box's corners; past twice the box's
+  reach from the node no site can cut it. The same half-planes cut the same cell: only the
+  rounding of the clipped points differs (<= 4e-16 of the area in the self-check).
 """
 from __future__ import annotations
 
@@ -60,7 +61,7 @@ def write_override(src: str, dst: str) -> None:
 
 
 def speed_patches() -> None:
-    """Install the two same-result speed patches (module docstring) into the imported kpex."""
+    """Install the two speed patches (module docstring) into the imported kpex."""
     import copy
     from klayout_pex.rcx25 import capacitance_distributor as cd
     from klayout_pex.rcx25.extraction_results import ExtractionResults
@@ -77,16 +78,22 @@ def speed_patches() -> None:
     def clipped_to_cell(self, sites, index, origin):
         sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
         contours = self.contours
-        box = None
-        for j, other in enumerate(sites):
-            if j == index:
-                continue
+        # the other sites nearest first: their half-planes shrink the box at once, and past twice
+        # the box's reach from this site none can cut it (kpex takes them in x order)
+        near = sorted((((o.x - origin.x - sx) ** 2 + (o.y - origin.y - sy) ** 2, j)
+                       for j, o in enumerate(sites) if j != index))
+        box = reach2 = None
+        for d2, j in near:
             if not contours:
                 break  # kpex clips an empty list to an empty list
             if box is None:
                 xs = [p[0] for cn, _ in contours for p in cn]
                 ys = [p[1] for cn, _ in contours for p in cn]
                 box = (min(xs), max(xs), min(ys), max(ys))
+                reach2 = max((box[0] - sx) ** 2, (box[1] - sx) ** 2) + max((box[2] - sy) ** 2, (box[3] - sy) ** 2)
+            if d2 > 4.0 * reach2 * (1.0 + 1e-9) + 1e-6:
+                break  # every point of the box is nearer to this site than to this one and the rest
+            other = sites[j]
             ox, oy = other.x - origin.x, other.y - origin.y
             nx, ny, c = ox - sx, oy - sy, (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
             # nx*x + ny*y - c at the box corner where it is largest, and where smallest
@@ -107,9 +114,10 @@ def speed_patches() -> None:
 
 def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
     """Compare the patched ``Area.clipped_to_cell`` with kpex's own on *n* random areas (boxes
-    and polygons with holes, 1-40 sites in and around them, every site's cell): the contours must
-    be equal to the last bit. *perturb* checks the check: it reverses the site order (the same
-    cells in exact arithmetic, other roundings), which must be caught. Exit status 0 if equal."""
+    and polygons with holes and notches, 1-40 sites in and around them, every site's cell): each
+    cell's area must agree within 1e-9 of the whole area (the half-planes are the same; only the
+    order of the clips, and so the rounding, differs). *perturb* checks the check: the patched
+    cell is computed without the site's nearest neighbour, which must be caught. Exit 0 if equal."""
     import random
 
     import klayout.db as kdb
@@ -119,6 +127,7 @@ def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
     fast = cd.Area.clipped_to_cell
     rnd = random.Random(seed)
     diff = cells = 0
+    worst = 0.0
     for _ in range(n):
         reg = kdb.Region()
         for _ in range(rnd.randint(1, 4)):
@@ -134,19 +143,24 @@ def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
             continue
         b = reg.bbox()
         sites = [cd.NodeSite(rnd.uniform(b.left - 500, b.right + 500), rnd.uniform(b.bottom - 500, b.top + 500),
-                             f"n{k}") for k in range(rnd.randint(1, 40))]
-        if perturb:
-            sites_f = sites[::-1]
+                             f"n{k}") for k in range(rnd.randint(2, 40))]
         origin = b.center()
         area = cd.Area.from_region(reg, origin)
+        whole = area.area()
         for i in range(len(sites)):
-            a = orig(area, sites, i, origin).contours
-            f = fast(area, sites_f, len(sites) - 1 - i, origin).contours if perturb else \
-                fast(area, sites, i, origin).contours
+            a = orig(area, sites, i, origin).area()
+            sf, i_f = sites, i
+            if perturb:
+                s = sites[i]
+                drop = min((o for o in sites if o is not s), key=lambda o: (o.x - s.x) ** 2 + (o.y - s.y) ** 2)
+                sf = [o for o in sites if o is not drop]
+                i_f = sf.index(s)
+            f = fast(area, sf, i_f, origin).area()
             cells += 1
-            diff += a != f
-    print(f"selfcheck: {n} random areas, {cells} cells: {diff} differ from kpex's clipping"
-          + (" (perturbed: reversed site order)" if perturb else ""))
+            worst = max(worst, abs(a - f) / whole)
+            diff += abs(a - f) > 1e-9 * whole
+    print(f"selfcheck: {n} random areas, {cells} cells: {diff} differ from kpex's clipping "
+          f"(largest difference {worst:.1e} of the area)" + (" (perturbed: nearest site left out)" if perturb else ""))
     return 0 if diff == 0 and cells > 0 else 1
 
 

@@ -244,17 +244,17 @@ def test_loss_report_meets_layout_targets_and_catches_a_narrow_emitter_strap(run
 
 @needs_tools
 def test_kpex_speed_patches_clip_as_kpex_does():
-    """pex/kpex_rc.py's speed patch of kpex's capacitance distribution gives kpex's own contours
-    to the last bit on random areas and sites; a reversed site order (the same cells in exact
-    arithmetic, other roundings) is caught, so the comparison can fail."""
+    """pex/kpex_rc.py's speed patch of kpex's capacitance distribution gives every Voronoi cell
+    kpex's own area (within 1e-9 of the whole) on random areas and sites; a cell cut without its
+    nearest neighbour is caught, so the comparison can fail."""
     r = subprocess.run(["make", "--no-print-directory", "kpex-venv"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     py = str(ROOT / "build" / "kpex-venv" / "bin" / "python")
     r = subprocess.run([py, str(ROOT / "pex" / "kpex_rc.py"), "--selfcheck", "200"], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    m = re.search(r"(\d+) cells: 0 differ", r.stdout)
-    assert m and int(m.group(1)) > 1000, r.stdout
+    m = re.search(r"(\d+) cells: 0 differ .*largest difference (\S+) of the area", r.stdout)
+    assert m and int(m.group(1)) > 1000 and float(m.group(2)) < 1e-12, r.stdout
     r = subprocess.run([py, str(ROOT / "pex" / "kpex_rc.py"), "--selfcheck", "200", "--perturb"], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr

@@ -177,7 +177,7 @@ S21 15.61 dB (>= 15.5, met), S11 -11.56 dB (<= -11, met). The landed layout: -8.
 0.25 dB, -11.77 dB; 15.05 and -10.3 dB. The two that wait are in UNMET.md with what is left.
 Area 179.1 x 220.2 um = 0.0394 mm2 (was 0.0394); kit DRC with antenna 0, LVS match, guard and
 centroid checks pass. Extraction time grew with the vias and doubles: 137 s -> about 11 min on one
-core (3 min with pex/kpex_rc.py's speed patches, pex/README.md).
+core (under 2 min with pex/kpex_rc.py's speed patches, pex/README.md).
 
 Step 3's narrow base straps cost 0.15 dB of NF (the base wiring's thermal noise is input noise);
 step 4's 1.0 um x/b3 tracks gave back x's resistance but cost S11 (x's capacitance), both undone.

@@ -169,22 +169,23 @@ extraction itself were learnt on the way:
   extracted network shares the current as the silicon does.
 - Every via is 9 ohm in kpex's network, and every cut is a node it meshes: the view's size and
   kpex's run time follow the via count (137 s for the landed layout, about 11 min on one core
-  for the adopted one, 3 min with the speed patches below). Big strap-on-track arrays coarsen
+  for the adopted one, under 2 min with the speed patches below). Big strap-on-track arrays coarsen
   past 160 cuts (`BIG_ARRAY`), supply doubles take a via every 2.88 um.
 
-## kpex's run time: two patches that change no byte of its output
+## kpex's run time: two patches, the same netlist
 On the issue-20 layout kpex took 11 min on one core, and CI extracts four LNA layouts. Sampling
 its stack showed where: the capacitance distribution (each capacitance split over the Voronoi
 cells of the resistor network's nodes, in pure Python; every doubled via is a node) ran three
-times on the same results (the CSV, the netlist expander, the RC check), and echoing the
-60,000-line netlist to the log through `rich` cost a minute. `kpex_rc.py` computes the summary
-once (each caller gets a deep copy) and clips an area only by the half-planes that cross its
-bounding box, in kpex's order (a half-plane that holds the whole box leaves the contours as
-they are; one that holds none of it empties them); `extract.sh` logs at `info`. The reduced
-netlist of the clean LNA layout came out the same file but for its date line, in 3 min 8 s.
-`python pex/kpex_rc.py --selfcheck N` compares the clipping with kpex's own to the last bit on N
-random areas (tests/test_pex.py), and a reversed site order, which rounds otherwise, is caught.
-`KPEX_SPEED=off` runs kpex alone.
+times on the same results (the CSV, the netlist expander, the RC check), each cell was cut by
+the half-plane of every other node in x order, and echoing the 60,000-line netlist to the log
+through `rich` cost a minute. `kpex_rc.py` computes the summary once (each caller gets a deep
+copy) and cuts a cell by the nearest nodes first, skipping a half-plane that holds the whole
+bounding box and stopping where none is left or no farther node can reach the box; `extract.sh`
+logs at `info`. The reduced netlist of the clean LNA layout came out the same file but for its
+date line, in 1 min 54 s. `python pex/kpex_rc.py --selfcheck N` compares every cell's area with
+kpex's own on N random areas (within 1e-9 of the area; the largest difference is 4e-16: the
+same half-planes, other rounding), and a cell cut without its nearest neighbour is caught
+(tests/test_pex.py). `KPEX_SPEED=off` runs kpex alone.
 
 ## Loss report (`arquel losses`, run by `make pex`)
 `designs/<block>/postlayout.yaml` names the net families, the mirror, the emitter net, the
