@@ -1,6 +1,6 @@
 """Write the README's run-time block from the logs of the runs that measured it.
 
-    python3 mk/ci_times.py --ci CI.log [--lna LNA.log] [--note TEXT] README.md
+    python3 mk/ci_times.py --ci CI.log [--lna LNA.log [--lna-where TEXT]] [--note TEXT] README.md
 
 CI.log is the output of ``HOME=$(mktemp -d) taskset -c 0,1 bash -c 'time bash .ci/run; echo "exit $?"'``
 on a clean clone (pytest prints ``--durations=25``; ``make faults`` prints each fault's seconds);
@@ -78,6 +78,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--ci", type=Path, required=True)
     ap.add_argument("--lna", type=Path)
     ap.add_argument("--note", default="", help="where and when (machine, cores, commit)")
+    ap.add_argument("--lna-where", default="on all cores",
+                    help="how make lna was run (cores, commit, what else ran), after '`make lna` '")
     a = ap.parse_args(argv)
     lines = [BEGIN, ""]
     if a.note:
@@ -85,7 +87,7 @@ def main(argv: list[str] | None = None) -> int:
     lines += ci_block(a.ci.read_text(errors="replace"), str(a.ci))
     if a.lna:
         lna = a.lna.read_text(errors="replace")
-        lines += ["", f"`make lna` on all cores: **{minutes(real_seconds(lna, str(a.lna)))}** "
+        lines += ["", f"`make lna` {a.lna_where}: **{minutes(real_seconds(lna, str(a.lna)))}** "
                       f"(exit {exit_status(lna, str(a.lna))})."]
     lines += ["", END]
     text = a.readme.read_text()

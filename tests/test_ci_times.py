@@ -51,6 +51,8 @@ def test_block_written_from_the_log(tmp_path):
         in text
     assert "| 12 | Q2 multiplicity halved | arquel check |" in text
     assert "`make lna` on all cores: **12 min 3 s** (exit 2)." in text
+    assert ci_times.main([str(readme), "--ci", str(log), "--lna", str(lna), "--lna-where", "on 6 cores"]) == 0
+    assert "`make lna` on 6 cores: **12 min 3 s** (exit 2)." in readme.read_text()
 
 
 @pytest.mark.parametrize("cut, figure", [("real\t41m30.500s\n", "real"), ("exit 0\n", "exit N"),
