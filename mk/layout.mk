@@ -25,7 +25,7 @@ LNA_AREA_MM2  ?= 0.04
 DRC_DIR       ?= build/lna_nc/drc
 LVS_DIR       ?= build/lna_nc/lvs
 LAYOUT_NPROC  ?= $(shell nproc 2>/dev/null || echo 1)
-LAYOUT_SRC    := layout/gen_lna.py layout/spice_parse.py
+LAYOUT_SRC    := layout/gen_lna.py layout/spice_parse.py layout/ccorder.py
 # matched groups for centroidcheck: A:B[:limit] (limit in um, or Np unit pitches; default 0.5 um)
 CENTROID_GROUPS ?= Q1*:Q2*,P1*:P2*,PB:P1*:1p
 
