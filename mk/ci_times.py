@@ -65,8 +65,8 @@ def ci_block(log: str, name: str) -> list[str]:
            "| s | phase | test |", "| --- | --- | --- |"]
     out += [f"| {float(s):.1f} | {ph} | `{t}` |" for s, ph, t in durs[:TOP]]
     if faults:
-        out += ["", "Each planted fault's share of `make faults` (a check already run on the same GDS "
-                "by pytest is read from `mk/cached.sh`'s store):", "",
+        out += ["", "Each planted fault's share of `make faults` (its groups run side by side, one per "
+                "core; a check already run on the same GDS by pytest is read from `mk/cached.sh`'s store):", "",
                 "| s | fault | check |", "| --- | --- | --- |"]
         out += [f"| {s} | {f.strip()} | {c.strip()} |" for f, c, _, s in faults]
     return out

@@ -269,68 +269,76 @@ layout is extracted once per CI run although `tests/test_pex.py`, the retarget q
 `tests/test_size.py` and `make faults` all read its extraction; `make faults`' DRC/LVS of a
 planted layout that pytest already checked (rfshort, spacing, the switch's floatgate) costs a
 copy. A crashed tool (no report written) is never stored. `ARQUEL_CACHE=off` runs everything.
+The rest of the time came from the tools themselves, each measured before it changed: kpex took
+11 min per LNA layout and now takes under 2 with the same netlist (pex/README.md, "kpex's run
+time"); the kit's DRC runs in its one-process mode (`--mp=1`, mk/kitcheck.mk: 61 s of CPU on the
+LNA against 3 min for one KLayout per rule table, the same 893 rules); SHORT's compression sweep
+has 7 points where a passing design compresses (arquel/benches.py; tests/test_benches.py shows
+the 11-point P1dB unchanged); `make faults` runs its fault groups side by side.
 `pytest --durations=25` and `make faults` print each part's time on every CI run; the block
 below is written by `python3 mk/ci_times.py README.md --ci LOG --lna LOG2` from the logs of the
 runs named in it (`mk/ci_times.py` says how to take them).
 
 <!-- ci-times:begin -->
 
-Clean clone of a82a8c0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run; echo "exit $?"'`, nothing else running on the 8-core host, 2026-12-17. Over the 45-minute target (UNMET.md). `make lna` was not re-timed on this code.
+Clean clone of e4e9452, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash -c 'time bash .ci/run; echo "exit $?"'` on the 8-core host, 2026-12-17, while `make lna` ran on cores 2-7 (sharing the host's memory and cache). Within the 45-minute target (earlier rehearsals of this issue: 57 min 37 s, 53 min 37 s, 52 min 30 s, 47 min 58 s).
 
 | step | wall time |
 | --- | --- |
-| `.ci/run` in all (green) | **52 min 30 s** |
-| pytest (260 passed) | 48 min 34 s |
-| `make faults` (13/13 caught) | 2 min 41 s |
+| `.ci/run` in all (green) | **30 min 39 s** |
+| pytest (262 passed) | 27 min 27 s |
+| `make faults` (13/13 caught) | 1 min 56 s |
 | the rest (apt-get, tools check, venvs, UNMET.md) | 1 min 15 s |
 
 The 25 slowest test phases (`pytest --durations=25`):
 
 | s | phase | test |
 | --- | --- | --- |
-| 1793.2 | call | `tests/test_size.py::test_retarget_variant_end_to_end` |
-| 1228.3 | setup | `tests/test_pex.py::test_extraction_keeps_schematic_devices_and_adds_parasitics` |
-| 340.1 | call | `tests/test_pex.py::test_loss_report_meets_layout_targets_and_catches_a_narrow_emitter_strap` |
-| 274.0 | call | `tests/test_layout.py::test_mirror_array_other_sizings_sign_off[mirror_max_rc2-over0]` |
-| 247.4 | call | `tests/test_layout.py::test_fault_spacing_caught_by_drc` |
-| 226.2 | setup | `tests/test_mixer.py::test_typ_figures_meet_frozen_limits` |
-| 224.8 | call | `tests/test_mixer.py::test_layout_drc_lvs_clean` |
-| 207.5 | call | `tests/test_switch.py::test_layout_drc_lvs_clean` |
-| 197.3 | call | `tests/test_layout.py::test_mirror_array_other_sizings_sign_off[mirror_one_odd-over1]` |
-| 153.4 | call | `tests/test_pex.py::test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch` |
-| 94.2 | call | `tests/test_check.py::test_check_ci_corners_and_mc` |
-| 79.4 | setup | `tests/test_trim.py::test_invariant_every_corner_and_temperature` |
-| 75.5 | call | `tests/test_executor.py::test_dask_localcluster_matches_local` |
-| 58.1 | call | `tests/test_layout.py::test_fault_rfshort_caught_by_lvs` |
-| 56.7 | call | `tests/test_pex.py::test_rf_short_fails_postlayout` |
-| 50.5 | setup | `tests/test_switch_pex.py::test_extracted_view_keeps_the_schematic_devices` |
-| 38.3 | setup | `tests/test_size.py::test_search_judges_pairs_at_their_best_code_and_repeats` |
-| 37.9 | call | `tests/test_layout.py::test_fault_noguard_caught_by_guard_check` |
-| 32.6 | setup | `tests/test_pnoise.py::test_db50_gain_is_two_over_pi` |
-| 29.8 | call | `tests/test_optimize.py::test_fixed_mode_tiny_run_holds_relations` |
-| 29.6 | setup | `tests/test_layout.py::test_clean_layout_drc_clean` |
-| 25.6 | call | `tests/test_optimize.py::test_binding_pairs_judged_at_their_best_trim_code` |
-| 23.3 | call | `tests/test_size.py::test_infeasible_spec_exits_2_naming_the_binding_rows` |
-| 21.0 | setup | `tests/test_switch.py::test_typ_figures_meet_frozen_limits` |
-| 19.9 | call | `tests/test_mixer.py::test_loswap_fault_fails_lvs` |
+| 940.9 | call | `tests/test_size.py::test_retarget_variant_end_to_end` |
+| 385.1 | setup | `tests/test_pex.py::test_extraction_keeps_schematic_devices_and_adds_parasitics` |
+| 237.1 | setup | `tests/test_mixer.py::test_typ_figures_meet_frozen_limits` |
+| 177.7 | call | `tests/test_pex.py::test_loss_report_meets_layout_targets_and_catches_a_narrow_emitter_strap` |
+| 142.3 | call | `tests/test_layout.py::test_fault_spacing_caught_by_drc` |
+| 135.9 | call | `tests/test_pex.py::test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch` |
+| 129.4 | call | `tests/test_layout.py::test_mirror_array_other_sizings_sign_off[mirror_max_rc2-over0]` |
+| 96.8 | setup | `tests/test_trim.py::test_invariant_every_corner_and_temperature` |
+| 91.2 | call | `tests/test_check.py::test_check_ci_corners_and_mc` |
+| 82.6 | call | `tests/test_layout.py::test_mirror_array_other_sizings_sign_off[mirror_one_odd-over1]` |
+| 76.7 | call | `tests/test_pex.py::test_rf_short_fails_postlayout` |
+| 71.8 | call | `tests/test_mixer.py::test_layout_drc_lvs_clean` |
+| 60.3 | call | `tests/test_executor.py::test_dask_localcluster_matches_local` |
+| 44.5 | setup | `tests/test_pnoise.py::test_db50_gain_is_two_over_pi` |
+| 40.5 | setup | `tests/test_size.py::test_search_judges_pairs_at_their_best_code_and_repeats` |
+| 39.1 | call | `tests/test_optimize.py::test_fixed_mode_tiny_run_holds_relations` |
+| 35.8 | call | `tests/test_benches.py::test_short_compression_sweep_gives_the_eleven_point_p1db` |
+| 34.5 | call | `tests/test_layout.py::test_fault_rfshort_caught_by_lvs` |
+| 31.7 | call | `tests/test_switch.py::test_layout_drc_lvs_clean` |
+| 28.4 | setup | `tests/test_optimize.py::test_free_mode_tiny_run` |
+| 28.3 | setup | `tests/test_switch_pex.py::test_extracted_view_keeps_the_schematic_devices` |
+| 26.6 | call | `tests/test_layout.py::test_fault_ringgap_caught_by_guard_check` |
+| 25.2 | call | `tests/test_mixer.py::test_loswap_fault_fails_lvs` |
+| 23.3 | call | `tests/test_optimize.py::test_binding_pairs_judged_at_their_best_trim_code` |
+| 18.6 | call | `tests/test_layout.py::test_fault_nopcentroid_caught_by_centroid_check` |
 
-Each planted fault's share of `make faults` (a check already run on the same GDS by pytest is read from `mk/cached.sh`'s store):
+Each planted fault's share of `make faults` (its groups run side by side, one per core; a check already run on the same GDS by pytest is read from `mk/cached.sh`'s store):
 
 | s | fault | check |
 | --- | --- | --- |
-| 4 | Q2 multiplicity halved | arquel check |
-| 4 | RF mis-sized (halved) | arquel check |
-| 8 | RF shorted in layout | LVS |
-| 50 | RF shorted in layout | post-layout |
-| 9 | HBT spacing cut | DRC |
-| 11 | guard ring deleted | guard check |
-| 11 | guard ring broken | guard check |
-| 11 | Q1/Q2 not common-centroid | centroid check |
-| 11 | P1/P2 not common-centroid | centroid check |
-| 16 | net opened in layout | LVS |
-| 15 | Q1 mis-sized in layout | LVS |
-| 6 | switch mis-sized (1/4 W) | switch check |
-| 5 | switch gate floating in layout | LVS |
+| 12 | Q2 multiplicity halved | arquel check |
+| 12 | RF mis-sized (halved) | arquel check |
+| 11 | RF shorted in layout | LVS |
+| 74 | RF shorted in layout | post-layout |
+| 10 | HBT spacing cut | DRC |
+| 13 | guard ring deleted | guard check |
+| 12 | guard ring broken | guard check |
+| 13 | Q1/Q2 not common-centroid | centroid check |
+| 14 | P1/P2 not common-centroid | centroid check |
+| 18 | net opened in layout | LVS |
+| 23 | Q1 mis-sized in layout | LVS |
+| 12 | switch mis-sized (1/4 W) | switch check |
+| 6 | switch gate floating in layout | LVS |
+
+`make lna` from a clean clone of b3560c3 (venv included) on the 8-core host, all 8 cores for its first 33 min and cores 2-7 after, while the CI rehearsal above ran on cores 0 and 1 (its `arquel size` adopted a searched candidate, r1-0, in that clone; not committed: issue 23): **61 min 2 s** (exit 0).
 
 <!-- ci-times:end -->
 
