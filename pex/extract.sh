@@ -25,7 +25,7 @@ out=$(cd "$out" && pwd)
 t0=$(date +%s)
 tau=${PEX_TAU:-0.1p}
 # kpex: its own LVS (fingers kept apart), 2.5D R and C with the EmWind tech-info override and the
-# same-result speed patches (pex/kpex_rc.py; log at info: the 60,000-line netlist echo costs a minute),
+# speed patches (pex/kpex_rc.py: the same netlist; log at info: the 60,000-line netlist echo costs a minute),
 # MIM caps black-boxed (kept as cap_cmim devices), TICER reduction of the fast nodes
 q() { printf '%q ' "$@"; }
 # (kpex clears its output folder: its log and the tech file go in after it ends)

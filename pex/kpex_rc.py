@@ -114,7 +114,7 @@ def speed_patches() -> None:
 
 def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
     """Compare the patched ``Area.clipped_to_cell`` with kpex's own on *n* random areas (boxes
-    and polygons with holes and notches, 1-40 sites in and around them, every site's cell): each
+    and polygons with holes and notches, 2-40 sites in and around them, every site's cell): each
     cell's area must agree within 1e-9 of the whole area (the half-planes are the same; only the
     order of the clips, and so the rounding, differs). *perturb* checks the check: the patched
     cell is computed without the site's nearest neighbour, which must be caught. Exit 0 if equal."""
