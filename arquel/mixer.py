@@ -677,8 +677,9 @@ def layout_area(design_dir: Path, cand: dict, workdir: Path) -> float:
     net = workdir / f"{tag}.spice"
     net.write_text(render_netlist(design_dir, cand, False))
     kl = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    proc = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "gen_mixer.py"), "-rd", f"netlist={net}",
-                           "-rd", f"out={workdir / (tag + '.gds')}"], capture_output=True, text=True,
+    # mk/klayout.sh: a private TMPDIR (the kit's PCell library races on /tmp between layouts)
+    proc = subprocess.run([str(ROOT / "mk" / "klayout.sh"), "-zz", "-r", str(ROOT / "layout" / "gen_mixer.py"),
+                           "-rd", f"netlist={net}", "-rd", f"out={workdir / (tag + '.gds')}"], capture_output=True, text=True,
                           env=dict(os.environ, KLAYOUT_PATH=str(kl)))
     m = re.search(r"=\s*([\d.]+)\s*mm2", proc.stdout)
     if proc.returncode or not m:

@@ -12,7 +12,7 @@
 
 KLAYOUT       ?= klayout
 KIT_KLAYOUT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KL            := KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz
+KL            := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT=$(KLAYOUT) mk/klayout.sh -zz
 LNA_NETLIST   ?= designs/lna_nc/lna_nc.spice
 # schematic the CDL (LVS reference) is written from, and a planted layout fault (make faults)
 LNA_SCH_NETLIST ?= $(LNA_NETLIST)

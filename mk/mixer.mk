@@ -37,7 +37,7 @@ MX_DRC_DIR    ?= $(MX_BUILD)/drc
 MX_LVS_DIR    ?= $(MX_BUILD)/lvs
 MX_NPROC      ?= 2
 MX_KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-MX_KL         := KLAYOUT_PATH=$(MX_KIT) $(or $(KLAYOUT),klayout) -zz
+MX_KL         := KLAYOUT_PATH=$(MX_KIT) KLAYOUT=$(or $(KLAYOUT),klayout) mk/klayout.sh -zz
 
 .PHONY: mixer-layout mixer-drc mixer-lvs mixer-signoff
 

@@ -31,7 +31,7 @@ SW_TEMPS      ?= 0,27,85
 SW_CHECK_DIR  ?= $(SW_BUILD)/check
 KLAYOUT       ?= klayout
 SW_KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-SW_KL         := KLAYOUT_PATH=$(SW_KIT) $(KLAYOUT) -zz
+SW_KL         := KLAYOUT_PATH=$(SW_KIT) KLAYOUT=$(KLAYOUT) mk/klayout.sh -zz
 
 .PHONY: switch-layout switch-drc switch-lvs switch-pex switch-check switch-postlayout switch-signoff \
         switch-datasheet

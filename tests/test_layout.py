@@ -41,7 +41,7 @@ needs_kit = pytest.mark.usefixtures("layout_tools")
 
 
 def klayout(script, **rd):
-    cmd = ["klayout", "-zz", "-r", os.path.join(ROOT, "layout", script)]
+    cmd = [os.path.join(ROOT, "mk", "klayout.sh"), "-zz", "-r", os.path.join(ROOT, "layout", script)]
     for k, v in rd.items():
         cmd += ["-rd", "%s=%s" % (k, v)]
     env = dict(os.environ, KLAYOUT_PATH=KIT)
@@ -339,3 +339,23 @@ def test_mirror_array_odd_sum_other_unit():
     off = offsets(out)
     assert off["P1*"] == (0.0, 0.0, True), out
     assert 1.0 < abs(off["PB"][0]) <= 1.56 and off["PB"][2], out
+
+
+@needs_kit
+def test_klayout_wrapper_private_tmpdir(tmp_path):
+    """mk/klayout.sh gives each klayout its own TMPDIR (the kit's PCell library writes and deletes
+    $TMPDIR/<module>_pre.py while loading: two layouts sharing one /tmp lose PCells) and removes
+    it afterwards; the kit's PCells still load through it."""
+    script = tmp_path / "tmp.py"
+    script.write_text("import tempfile, pya\n"
+                      "print('TMP', tempfile.gettempdir())\n"
+                      "print('PCELL', pya.Library.library_by_name('SG13_dev') is not None)\n")
+    procs = [subprocess.Popen([os.path.join(ROOT, "mk", "klayout.sh"), "-zz", "-r", str(script)],
+                              env=dict(os.environ, KLAYOUT_PATH=KIT, TMPDIR=str(tmp_path)),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) for _ in range(4)]
+    outs = [p.communicate()[0] for p in procs]
+    assert all(p.returncode == 0 for p in procs), outs
+    tmps = [re.search(r"^TMP (\S+)$", o, re.M).group(1) for o in outs]
+    assert len(set(tmps)) == 4, tmps
+    assert all(os.path.dirname(t) == str(tmp_path) and not os.path.exists(t) for t in tmps), tmps
+    assert all(re.search(r"^PCELL True$", o, re.M) for o in outs), outs

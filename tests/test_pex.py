@@ -35,7 +35,7 @@ needs_tools = pytest.mark.usefixtures("pex_tools")
 def _gen(out: Path, netlist: Path, fault: str = "") -> Path:
     out.mkdir(parents=True, exist_ok=True)
     gds = out / "lna_nc.gds"
-    cmd = ["klayout", "-zz", "-r", str(ROOT / "layout" / "gen_lna.py"), "-rd", f"netlist={netlist}",
+    cmd = [str(ROOT / "mk" / "klayout.sh"), "-zz", "-r", str(ROOT / "layout" / "gen_lna.py"), "-rd", f"netlist={netlist}",
            "-rd", f"out={gds}"] + (["-rd", f"fault={fault}"] if fault else [])
     r = subprocess.run(cmd, env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)), cwd=ROOT,
                        capture_output=True, text=True)

@@ -46,7 +46,7 @@ def extracted() -> Path:
     netlist = WORK / "bypass_sw.spice"
     shutil.copy(SCH, netlist)  # a snapshot: the design may be resized while this runs
     gds, cdl = WORK / "bypass_sw.gds", WORK / "bypass_sw.cdl"
-    _run(["klayout", "-zz", "-r", str(ROOT / "layout" / "gen_switch.py"), "-rd", f"netlist={netlist}",
+    _run([str(ROOT / "mk" / "klayout.sh"), "-zz", "-r", str(ROOT / "layout" / "gen_switch.py"), "-rd", f"netlist={netlist}",
           "-rd", f"out={gds}"], env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)))
     _run([sys.executable, str(ROOT / "layout" / "write_cdl.py"), str(netlist), str(cdl)])
     _run(["bash", str(ROOT / "pex" / "extract.sh"), str(gds), str(cdl), str(netlist), str(WORK / "pex")],
