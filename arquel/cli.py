@@ -93,6 +93,8 @@ COMMANDS: dict[str, tuple[str, AddArgs, Run]] = {
     "losses": ("post-layout loss report: what each net family's wiring costs, mirror/emitter IR drops, "
                "branch currents; --check holds it against the layout targets",
                _lazy("losses", "add_args"), _lazy("losses", "run")),
+    "stability": ("stability note: mu, K, |Delta| before and after the stabilising network, schematic and "
+                  "extracted (stability.md, stability.png)", _lazy("stabnote", "add_args"), _lazy("stabnote", "run")),
     "mixer": ("I/Q passive mixer and LNA -> mixer front-end (issue 17): 'check' every row, 'size' by simulation",
               _lazy("mixer", "add_args"), _lazy("mixer", "run")),
 }

@@ -56,7 +56,9 @@ class SmallSignal:
 
 
 def stability(s: np.ndarray) -> dict[str, np.ndarray]:
-    """Rollett K, |Delta| and Edwards-Sinsky mu (source side) of 2-port S-parameters (n, 2, 2).
+    """Rollett K, |Delta| and Edwards-Sinsky mu of 2-port S-parameters (n, 2, 2). mu is the
+    distance from the Smith chart's centre to the nearest load reflection that makes |Gamma_in| >= 1
+    (tests/test_stabnote.py finds it by brute force over the load plane).
 
     mu = (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|); mu > 1 alone is necessary and
     sufficient for unconditional stability (K > 1 needs |Delta| < 1 beside it).

@@ -137,6 +137,35 @@ def rf_short(record) -> None:
                bool(new_rows), seen_txt)
 
 
+def stab_cap(record) -> None:
+    """The input stabiliser's MIM left out of the layout (its node open): LVS fails, and the
+    extracted stability row (mu, 10 MHz - 50 GHz, typ) fails where the clean extraction passes."""
+    r = make("lvs", "nostabcap", fault="nostabcap")
+    record("stabiliser MIM left out", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
+           "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
+    mu = {}
+    for name, fault in (("pex_clean", ""), ("nostabcap", "nostabcap")):
+        d = WORK / name
+        mk = make("layout", name, fault=fault)
+        cdl = make(str(d / "lna_nc.cdl"), name)
+        sh(["make", "--no-print-directory", "kpex-venv"])
+        x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
+                str(d / "pex"), "--layout-names-on-mismatch"])
+        pexnl = d / "pex" / "lna_nc_pex.spice"
+        if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
+            mu[name] = (None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}")
+            continue
+        c = sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
+                         "--netlist", str(pexnl), "--build", str(d / "check_stab")])
+        m = re.search(r"^stability\s.*\s(\S+)\s+\S+\s+(PASS|FAIL)$", c.stdout, re.M)
+        mu[name] = (c, (float(m.group(1)), m.group(2)) if m else f"no stability row (exit {c.returncode})")
+    ok = all(isinstance(v[1], tuple) for v in mu.values()) and \
+        mu["nostabcap"][1][1] == "FAIL" and mu["pex_clean"][1][1] == "PASS"
+    seen = "; ".join(f"{n} " + (f"mu_min {v[1][0]:.3f} {v[1][1]}" if isinstance(v[1], tuple) else v[1])
+                     for n, v in (("faulty", mu["nostabcap"]), ("clean", mu["pex_clean"])))
+    record("stabiliser MIM left out", "post-layout stability", "mu < 1 (clean >= 1)", mu["nostabcap"][0], ok, seen)
+
+
 def spacing(record) -> None:
     """Emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)."""
     r = make("drc", "spacing", fault="spacing")
@@ -178,7 +207,7 @@ def layout_lvs(record) -> None:
 
 
 #: the planted faults in the order of the table; each records one row per check it plants
-FAULTS = (q2_halved, rf_halved, rf_short, spacing, guard_ring, centroid, layout_lvs, switch_faults)
+FAULTS = (q2_halved, rf_halved, rf_short, stab_cap, spacing, guard_ring, centroid, layout_lvs, switch_faults)
 
 
 def main() -> int:

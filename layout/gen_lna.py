@@ -4,7 +4,7 @@ Run inside KLayout with the IHP SG13G2 technology on KLAYOUT_PATH:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
     klayout -zz -r layout/gen_lna.py -rd netlist=designs/lna_nc/lna_nc.spice \
-            -rd out=build/layout/lna_nc.gds [-rd fault=noguard|rfshort|spacing|ringgap|nocentroid]
+            -rd out=build/layout/lna_nc.gds [-rd fault=noguard|rfshort|spacing|ringgap|nocentroid|nostabcap]
 
 Every device is an SG13_dev PCell (npn13G2, rppd, cmim, pmosHV, nmosHV) sized from
 the netlist. Devices sit in rows by kind (HBTs in a contacted p+ guard ring, NMOS +
@@ -19,6 +19,8 @@ Faults (for the tests, never for sign-off):
   rfshort  short the RF feedback resistor with a Metal1 shape
   spacing  pull two HBTs together so their emitters violate spacing rules
   narrowe  every HBT emitter strap at minimum width (the post-layout loss report must catch it)
+  nostabcap  the input stabiliser's MIM left out (its node open): LVS and the extracted
+           stability row must fail
 """
 import os
 import sys
@@ -802,6 +804,122 @@ class CapMacro(Macro):
         cv.box("Metal2", ox + xt - self.PW / 2, oy + self.y0, ox + xt + self.PW / 2, oy + yt)
 
 
+class SideCapMacro(Macro):
+    """cap_cmim drawn low enough for the HBT row (l <= ~5.9 um): both plates reach their via
+    stacks beside the plate instead of below it. p (TopMetal1 plate) by a TopMetal1 tab to the
+    left onto a Metal5 island (TopVia1), m (Metal5 plate) by a Metal5 tab to the right; each stack
+    (Metal5..Metal2) sits at the plate's mid-height. pin_p / pin_m: which plate gets a bottom pin
+    (a plate without one is joined inside a composite macro)."""
+
+    TAB = CapMacro.TAB
+    IH = CapMacro.IH
+    SB = CapMacro.SB
+    PW = CapMacro.PW
+    GAP = 0.6           # Metal5 island to the bottom plate (M5 space is far less; CapMacro's margin)
+
+    def __init__(self, layout, dev, unit, pin_p=True, pin_m=True):
+        Macro.__init__(self)
+        self.kind = "cmim"
+        self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
+        self.dev = dev
+        self.cw = dev.num("w") * 1e6
+        self.cl = dev.num("l") * 1e6
+        self.params = {"w": "%gu" % round(self.cw, 4), "l": "%gu" % round(self.cl, 4)}
+        self.cell = pcell(layout, "cmim", self.params)
+        self.tm = dbox(cell_shapes(layout, self.cell, "TopMetal1")[0])
+        self.m5 = dbox(cell_shapes(layout, self.cell, "Metal5")[0])
+        self.yc = snap(self.cl / 2.0)
+        self.x_top = snap(self.m5[0] - self.GAP - self.TAB / 2.0)
+        self.x_bot = snap(self.m5[2] + self.SB / 2.0)
+        self.x0 = self.x_top - self.TAB / 2.0 - 0.5
+        self.x1 = self.x_bot + self.SB / 2.0 + 0.5
+        self.y0 = min(self.m5[1], self.yc - self.IH / 2.0) - 0.3
+        self.y1 = max(self.m5[3], self.yc + self.IH / 2.0) + 0.3
+        if pin_p:
+            self.pins.append(Pin(dev.net("p"), self.x_top, "bot", self.PW))
+        if pin_m:
+            self.pins.append(Pin(dev.net("m"), self.x_bot, "bot", self.PW))
+        self.pin_p, self.pin_m = pin_p, pin_m
+
+    def draw(self, cv, ox, oy):
+        place_inst(cv, self.cell, ox, oy, self.name)
+        yc = self.yc
+        # bottom plate: the Metal5 plate runs on into the stack at its right
+        sb = self.SB
+        cv.box("Metal5", ox + self.m5[2] - 0.1, oy + yc - sb / 2.0, ox + self.x_bot + sb / 2.0, oy + yc + sb / 2.0)
+        CapMacro._stack(self, cv, ox + self.x_bot, oy + yc, sb, sb)
+        if self.pin_m:
+            cv.box("Metal2", ox + self.x_bot - self.PW / 2, oy + self.y0, ox + self.x_bot + self.PW / 2, oy + yc)
+        # top plate: TopMetal1 tab left over the bottom plate's margin onto the island
+        iw, ih, xt = self.TAB, self.IH, self.x_top
+        cv.box("TopMetal1", ox + xt - iw / 2.0, oy + yc - ih / 2.0, ox + self.tm[0] + 0.5, oy + yc + ih / 2.0)
+        cv.cbox("Metal5", ox + xt, oy + yc, iw, ih)
+        cv.varray("TopVia1", ox + xt - iw / 2.0 + 0.42, oy + yc - ih / 2.0 + 0.42,
+                  ox + xt + iw / 2.0 - 0.42, oy + yc + ih / 2.0 - 0.42, size=0.42, pitch=0.84)
+        CapMacro._stack(self, cv, ox + xt, oy + yc, iw, ih)
+        if self.pin_p:
+            cv.box("Metal2", ox + xt - self.PW / 2, oy + self.y0, ox + xt + self.PW / 2, oy + yc)
+
+
+class SeriesRCMacro(Macro):
+    """A resistor and a MIM in series on a node of their own (the LNA's input stabiliser: rppd
+    from `in`, MIM to vss), one macro low enough for the HBT row: the rppd upright at the left,
+    its top pad joined in Metal2 to the MIM's top-plate stack, so the private node never reaches
+    a channel. Pins at the bottom: the resistor's other net (a strap BW_OUT wide, as the HBT
+    bases: its run across the emitter bus is capacitance to vss) and the MIM's bottom plate.
+    no_cap (the planted `nostabcap` fault): the MIM left out, the node open."""
+
+    BW = NpnMacro.BW_OUT
+
+    def __init__(self, layout, r_dev, c_dev, no_cap=False):
+        Macro.__init__(self)
+        self.kind = "rc"
+        self.name = r_dev.base
+        self.dev = r_dev
+        self.r = RppdMacro(layout, r_dev, 0)
+        self.c = SideCapMacro(layout, c_dev, 0, pin_p=False)
+        self.no_cap = no_cap
+        node = r_dev.net("b")
+        if not self.r.upright or c_dev.net("p") != node:
+            raise RuntimeError("SeriesRC %s/%s: expects an upright rppd whose second terminal is the "
+                               "MIM's top plate" % (r_dev.base, c_dev.base))
+        c, r = self.c, self.r
+        # the rppd's top pad level with the MIM's top-plate stack (its Metal2 pad)
+        self.r_oy = snap(c.yc - (r.pad_b[1] + r.pad_b[3]) / 2.0)
+        self.r_ox = snap(c.x0 - r.x1 - 0.5)
+        self.x0 = self.r_ox + r.x0
+        self.x1 = c.x1
+        self.y0 = min(c.y0, self.r_oy + r.y0)
+        self.y1 = max(c.y1, self.r_oy + r.y1)
+        self.x_in = snap(self.r_ox + r.xa)
+        self.pins.append(Pin(r_dev.net("a"), self.x_in, "bot", self.BW))
+        self.pins.append(Pin(c_dev.net("m"), c.x_bot, "bot", c.PW))
+
+    def recentre(self, yc):
+        """Move the content so its vertical centre sits at local y *yc* (a row's HBT centre: the
+        macro then adds no height to the row when it is no taller than the HBTs)."""
+        d = snap(yc - (self.y0 + self.y1) / 2.0)
+        self.dy += d
+        self.y0 += d
+        self.y1 += d
+
+    dy = 0.0
+
+    def draw(self, cv, ox, oy):
+        r, c = self.r, self.c
+        oy += self.dy
+        rx, ry = ox + self.r_ox, oy + self.r_oy
+        r.draw(cv, rx, ry)
+        # the resistor's bottom strap on down to the macro edge, BW wide
+        cv.box("Metal2", ox + self.x_in - self.BW / 2, oy + self.y0 - self.dy, ox + self.x_in + self.BW / 2,
+               ry + r.y0 + 0.01)
+        # its top pad to the MIM's top-plate stack (Metal2 pad IH tall at the stack)
+        cv.box("Metal2", rx + r.sxb[0], ry + r.pad_b[1], ox + c.x_top, ry + r.y1)
+        if not self.no_cap:
+            c.draw(cv, ox, oy)
+            cv.box("Metal2", ox + c.x_bot - c.PW / 2, oy + self.y0 - self.dy, ox + c.x_bot + c.PW / 2, oy + c.y0 + 0.01)
+
+
 class Flip(Macro):
     """A macro mirrored about its local x axis (y -> -y): its pins leave through the other
     edge. Lets a row face the neighbour its RF nets go to (short x / b3 / out runs). Drawn in
@@ -931,13 +1049,37 @@ def mirror_units(sc, fault=""):
     return units, used
 
 
+def series_rc(sc):
+    """(rppd, cmim) pairs in series on a node no other device and no pin touches, the MIM's other
+    plate on a supply (the LNA's input stabiliser): drawn as one SeriesRCMacro."""
+    users = {}
+    for d in sc.devices:
+        for n in d.nodes:
+            users.setdefault(n, []).append(d)
+    out = []
+    for d in sc.devices:
+        if d.kind != "rppd" or int(round(d.num("m", 1))) != 1:
+            continue
+        n = d.net("b")
+        u = users.get(n, [])
+        if n in sc.pins or n in POWER or len(u) != 2:
+            continue
+        c = [o for o in u if o is not d and o.kind == "cmim" and o.net("p") == n and o.net("m") in POWER]
+        if c and d.num("w") >= d.num("l"):
+            out.append((d, c[0]))
+    return out
+
+
 def build_macros(layout, sc, fault=""):
-    macros = {"npn": [], "nmos": [], "rppd": [], "pmos": [], "cmim": []}
+    macros = {"npn": [], "nmos": [], "rppd": [], "pmos": [], "cmim": [], "rc": []}
     mir = mirror_units(sc, fault)
     skip = set()
     if mir is not None:
         macros["pmos"].append(MirrorArray(layout, mir[0]))
         skip = set(id(d) for d in mir[1])
+    for r, c in series_rc(sc):
+        macros["rc"].append(SeriesRCMacro(layout, r, c, no_cap=fault == "nostabcap"))
+        skip |= {id(r), id(c)}
     # a supply-fed MOS whose drain is another MOS's source (a trim leg PT/PU feeding its series
     # switch ST/SU) is drawn with its diffusions swapped: the inner node then leaves both devices
     # on the same side, one short track in one channel, instead of a track in each channel joined
@@ -1130,6 +1272,9 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             if set(p.net for p in r.pins) & q1_nets:
                 placed.add(id(r))
                 items.append(face(r, top_nets))
+        # a series RC on `in` (the input stabiliser) between RF and the blocks: its `in` strap
+        # meets the in track where Q1's bases already run it, its MIM's plate the emitter bus
+        items += [m for m in macros["rc"] if "in" in set(p.net for p in m.pins)]
         for k in range(0, len(q1), 2):
             a, b = q2[k], q2[k + 1]
             items += own(a, True) + [a, q1[k], q1[k + 1], b] + own(b, True)
@@ -1143,6 +1288,11 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
         for i, m in enumerate(npns):
             mine = own(m)
             items += (mine + [m]) if i == 0 else ([m] + mine)
+        items += macros["rc"]
+    hbts = [m for m in items if m.kind == "npn"]
+    for m in items:
+        if isinstance(m, SeriesRCMacro) and hbts:
+            m.recentre((min(h.y0 for h in hbts) + max(h.y1 for h in hbts)) / 2.0)
     r = Row("npn")
     ring_gap = GuardRing.GAP
     x = GuardRing.AW + ring_gap + 0.3
@@ -1175,8 +1325,16 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             return Flip(m)
         return m
 
-    core_m = ([c for c in core_c] + [face_down(rr, LOWC) for rr in core_r]) if CORE_ABOVE else \
-        ([Flip(c) for c in core_c] + [face(rr, LOWC) for rr in core_r])
+    # the input stabiliser (a resistor from `in` to a node whose other device is a MIM to vss,
+    # lna_nc.spice.j2) beside them: its resistor's `in` end faces the HBT row (the short way to
+    # the in track; wiring capacitance on `in` costs S11 and NF), the node and the MIM behind it
+    stab_r = [m for m in macros["rppd"] if id(m) not in placed and m not in core_r
+              and "in" in set(p.net for p in m.pins)]
+    stab_n = set(p.net for m in stab_r for p in m.pins) - {"in"} - set(POWER)
+    stab_c = [m for m in macros["cmim"] if set(p.net for p in m.pins) & stab_n]
+    core_c, core_r = core_c + stab_c, core_r + stab_r
+    core_m = ([c for c in core_c] + [face_down(rr, LOWC + ("in",)) for rr in core_r]) if CORE_ABOVE else \
+        ([Flip(c) for c in core_c] + [face(rr, LOWC + ("in",)) for rr in core_r])
     for m in core_m:
         m.ox = x - m.x0
         core.macros.append(m)
@@ -1671,10 +1829,10 @@ def _main():
     if g.get("pwrm4") is not None:
         POWER_M4 = g.get("pwrm4") not in ("0", "")
     if fault not in ("", "none", "noguard", "ringgap", "rfshort", "spacing", "nocentroid", "nopcentroid",
-                     "narrowe"):
+                     "narrowe", "nostabcap"):
         # klayout -zz swallows a SystemExit message: print it and exit non-zero
         sys.stderr.write("gen_lna: unknown fault %r (noguard, ringgap, rfshort, spacing, nocentroid, "
-                         "nopcentroid, narrowe)\n" % fault)
+                         "nopcentroid, narrowe, nostabcap)\n" % fault)
         sys.exit(2)
     if fault == "none":
         fault = ""

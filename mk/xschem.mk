@@ -3,17 +3,23 @@
 # Makefile.
 #   make xschem      netlist (build/<block>/xschem/) + compare, both blocks; exit 1 listing every difference
 #   make xschem-png  redraw designs/<block>/xschem/<block>.png, both blocks (needs xvfb-run: apt-get install xvfb)
-# XSCHEM_SIZING is the sizing the tool's netlist is rendered with. The schematic draws the Q2
-# collector stoppers (rc2_w), which designs/lna_nc/sizing.yaml does not carry yet, so the default is
-# the test case (committed sizing + rc2_w 4u); once the sizing adopts rc2_w, make it $(LNA)/sizing.yaml.
-XSCHEM_SIZING ?= tests/cases/lna_nc_rc2_sizing.yaml
+#   make xschem-sizing  print the sizing the LNA view is compared with (tests/test_xschem.py reads it)
+# XSCHEM_SIZING is the sizing the tool's netlist is rendered with. The view draws the input
+# stabiliser (XRS/XCS: rs_w, cs_w), so the rule is: $(LNA)/sizing.yaml once it carries rs_w (the
+# sizing arquel size adopts with the stabiliser), else the test case (committed values + rs_w,
+# cs_w). This is the only place the rule is written.
+XSCHEM_CASE   := tests/cases/lna_nc_stab_sizing.yaml
+XSCHEM_SIZING ?= $(if $(shell grep -qsE '^rs_w[[:space:]]*:' $(LNA)/sizing.yaml && echo y),$(LNA)/sizing.yaml,$(XSCHEM_CASE))
 XSCHEM_VIEW   := $(LNA)/xschem
 XSCHEMRC      ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: xschem xschem-png
+.PHONY: xschem xschem-png xschem-sizing
 xschem: $(VENV_STAMP)
 	$(VENV)/bin/arquel xschem $(LNA) --sizing $(XSCHEM_SIZING)
 	$(VENV)/bin/arquel xschem designs/bypass_sw
+
+xschem-sizing:
+	@echo $(XSCHEM_SIZING)
 
 # the kit's xschemrc sources $PDK_ROOT/$PDK/...: PDK is exported as ihp-sg13g2 by the top Makefile
 # $(call xschem_png,view folder,block,width,height)

@@ -105,14 +105,16 @@ def offsets(out):
     return res
 
 
-def sized_netlist(name, **over):
-    """The template rendered with the committed sizing and some keys changed."""
+def sized_netlist(name, drop=(), **over):
+    """The template rendered with the committed sizing, some keys changed and those in *drop* left
+    out (an optional structure of the template, such as the input stabiliser, then goes)."""
     sys.path.insert(0, ROOT)
     from pathlib import Path
 
     from arquel.netlist import load_sizing, render_netlist
     design = Path(ROOT) / "designs" / "lna_nc"
-    text = render_netlist(design, dict(load_sizing(design / "sizing.yaml"), **over))
+    sizing = {k: v for k, v in dict(load_sizing(design / "sizing.yaml"), **over).items() if k not in drop}
+    text = render_netlist(design, sizing)
     path = os.path.join(WORK, name, "lna_nc.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:
@@ -251,6 +253,43 @@ def test_fault_rfshort_caught_by_lvs():
     assert not ok, "LVS matched a layout with RF shorted"
 
 
+#: an input stabiliser inside the search bounds (designs/lna_nc/spec.yaml: rs_w_um, cs_w_um)
+STAB = {"rs_w": "6u", "cs_w": "12.8u"}
+
+
+def bbox_um(gds):
+    """(width, height) of the top cell in um, from gen_lna's area report line."""
+    r = klayout("area.py", gds=gds, limit="1")
+    m = re.search(r"bbox ([\d.]+) x ([\d.]+) um", r.stdout)
+    assert m, r.stdout + r.stderr
+    return float(m.group(1)), float(m.group(2))
+
+
+@needs_kit
+def test_stabiliser_in_hbt_row_adds_no_height():
+    """The input stabiliser (rppd + 5 um MIM, one SeriesRC macro) sits in the HBT row beside Q1's
+    bases: the layout with it is exactly as tall as without it and keeps the area row; LVS
+    matches (XRS and XCS as drawn devices)."""
+    with_nl = sized_netlist("stab_with", **STAB)
+    without_nl = sized_netlist("stab_without", drop=tuple(STAB))
+    g1, g0 = build("stab_with", netlist=with_nl), build("stab_without", netlist=without_nl)
+    (w1, h1), (w0, h0) = bbox_um(g1), bbox_um(g0)
+    assert abs(h1 - h0) < 0.01, (h1, h0)
+    from arquel.spec import load_spec
+    assert w1 * h1 * 1e-6 <= load_spec(os.path.join(ROOT, "designs", "lna_nc", "spec.yaml")).rows["area"].limit, (w1, h1)
+    ok, log = lvs(g1, with_nl)
+    assert ok, log[-4000:]
+
+
+@needs_kit
+def test_fault_nostabcap_caught_by_lvs():
+    """The stabiliser's MIM left out of the layout (`make faults` also extracts it: mu < 1)."""
+    nl = sized_netlist("nostabcap_nl", **STAB)
+    gds = build("nostabcap", "nostabcap", netlist=nl)
+    ok, log = lvs(gds, nl)
+    assert not ok, "LVS matched a layout without the stabiliser's MIM"
+
+
 @needs_kit
 def test_fault_spacing_caught_by_drc():
     gds = build("spacing", "spacing")
@@ -311,12 +350,13 @@ def test_fault_nopcentroid_caught_by_centroid_check():
 
 @needs_kit
 @pytest.mark.parametrize("name,over", [
-    ("mirror_max_rc2", {"mp1": 6, "mp2": 16, "rc2_w": "4u"}),
+    ("mirror_max_stab", {"mp1": 6, "mp2": 16, "rs_w": "12u", "cs_w": "20u"}),
     ("mirror_one_odd", {"mp1": 1, "mp2": 3}),
 ])
 def test_mirror_array_other_sizings_sign_off(name, over):
-    """The mirror array follows the sizing: the largest mp1/mp2 with the Q2 collector stoppers,
-    and mp1 1 with mp2 odd (two interior dummies): DRC clean, LVS match, centroids within limits."""
+    """The mirror array follows the sizing: the largest mp1/mp2 with the input stabiliser at the
+    top of its search bounds, and mp1 1 with mp2 odd (two interior dummies): DRC clean, LVS match,
+    centroids within limits."""
     nl = sized_netlist(name, **over)
     gds = build(name, netlist=nl)
     rc, out = centroid(gds)

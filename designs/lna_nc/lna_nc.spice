@@ -53,12 +53,9 @@ XQ3 c3 b3 e3 vss npn13G2 Nx=4
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
 XRE e3 out vss rppd w=6u l=0.5u b=0 m=1
 * cancelling common-emitter stage (two groups since Nx <= 10, each of q2_units units) and its PMOS source.
-* Stoppers, one rppd per Q2 unit (sizing keys rc2_w: collector to out; rb2_w: base from in;
-* either, both or none): Q2's 16 emitters put a large Cbc from out back to in, and with the input
-* and output capacitances that reverse path leaves the 50 ohm two-port only conditionally stable
-* at 15-50 GHz (Edwards-Sinsky mu 0.89-0.92 at 25 GHz without them). A collector stopper costs
-* Q2's Vce (its DC drop) and puts its strap on out; a base stopper costs NF (its thermal noise
-* at Q2's input: about +0.5 dB for 4u). arquel size chooses their widths.
+* Q2's 16 emitters put a large Cbc from out back to in: the input stabiliser above breaks that loop
+* out of band (per-unit collector or base stoppers, tried first, cost the 4 GHz band edge at
+* slow/85 C or NF: designs/lna_nc/stability.md).
 XQ2A_0 out in vss vss npn13G2 Nx=4
 XQ2A_1 out in vss vss npn13G2 Nx=4
 XQ2B_0 out in vss vss npn13G2 Nx=4

@@ -37,6 +37,16 @@ XQ1{{ '_%d' % i if n('q1_units') > 1 else '' }} x in vss vss npn13G2 Nx={{ v('nx
 {%- endfor %}
 XP1 x pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp1') }}
 XRF x in vss rppd w={{ v('rf_w') }} l={{ v('rf_l') }} b=0 m=1
+{%- if has('rs_w') %}
+* input stabiliser (issue 22; sizing keys rs_w, cs_w): series rppd + MIM from in to vss. Q2's
+* collector-base capacitance (16 emitters, out -> in) closes a loop that leaves the two-port only
+* conditionally stable at 20-32 GHz (mu 0.89-0.92); there the MIM's reactance is near RS's and
+* the rppd loads the input, while at 4 GHz it is ~8x larger and the branch barely touches S11/NF.
+* The MIM's bottom plate on vss (its parasitic to the substrate then does nothing); 5 um tall so the
+* pair sits in the HBT row beside Q1's bases (layout/gen_lna.py), its width the sizing key.
+XRS in sn vss rppd w={{ v('rs_w') }} l=0.5u b=0 m=1
+XCS sn vss cap_cmim w={{ v('cs_w') }} l=5u
+{%- endif %}
 * high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd.
 * CHP 20x20 um (0.6 pF; with RH the corner sits near 45 MHz): a 30 um plate put 13 fF of
 * bottom-plate capacitance on b3, which loads x through CHP
@@ -56,24 +66,13 @@ XQ3 c3 b3 e3 vss npn13G2 Nx={{ v('nx3') }}
 * near 50 ohm; Q2's collector sits after it, so path 2 still sees the full output node
 XRE e3 out vss rppd w={{ v('re_w') }} l=0.5u b=0 m=1
 * cancelling common-emitter stage (two groups since Nx <= 10, each of q2_units units) and its PMOS source.
-* Stoppers, one rppd per Q2 unit (sizing keys rc2_w: collector to out; rb2_w: base from in;
-* either, both or none): Q2's 16 emitters put a large Cbc from out back to in, and with the input
-* and output capacitances that reverse path leaves the 50 ohm two-port only conditionally stable
-* at 15-50 GHz (Edwards-Sinsky mu 0.89-0.92 at 25 GHz without them). A collector stopper costs
-* Q2's Vce (its DC drop) and puts its strap on out; a base stopper costs NF (its thermal noise
-* at Q2's input: about +0.5 dB for 4u). arquel size chooses their widths.
+* Q2's 16 emitters put a large Cbc from out back to in: the input stabiliser above breaks that loop
+* out of band (per-unit collector or base stoppers, tried first, cost the 4 GHz band edge at
+* slow/85 C or NF: designs/lna_nc/stability.md).
 {%- for g in ('a', 'b') %}
 {%- for i in range(n('q2_units')) %}
 {%- set u = g ~ ('_%d' % i if n('q2_units') > 1 else '') %}
-{%- set c = 'c2' ~ u if has('rc2_w') else 'out' %}
-{%- set b = 'b2' ~ u if has('rb2_w') else 'in' %}
-XQ2{{ u.upper() }} {{ c }} {{ b }} vss vss npn13G2 Nx={{ v('nx2' ~ g, n('q2_units')) }}
-{%- if has('rc2_w') %}
-XRC2{{ u.upper() }} c2{{ u }} out vss rppd w={{ v('rc2_w') }} l=0.5u b=0 m=1
-{%- endif %}
-{%- if has('rb2_w') %}
-XRB2{{ u.upper() }} b2{{ u }} in vss rppd w={{ v('rb2_w') }} l=0.5u b=0 m=1
-{%- endif %}
+XQ2{{ u.upper() }} out in vss vss npn13G2 Nx={{ v('nx2' ~ g, n('q2_units')) }}
 {%- endfor %}
 {%- endfor %}
 XP2 out pgm vdd vdd sg13_hv_pmos w={{ v('wp') }} l={{ v('lp') }} ng=1 m={{ v('mp2') }}

@@ -6,12 +6,14 @@ S {}
 E {}
 T {lna_nc: inductorless noise-cancelling wideband LNA (IHP SG13G2)} 0 -800 0 0 0.6 0.6 {}
 T {Values in braces are sizing.yaml keys: arquel xschem writes the .param lines from the sizing; literal values are fixed by lna_nc.spice.j2.} 0 -730 0 0 0.3 0.3 {}
-T {Template: designs/lna_nc/lna_nc.spice.j2 rendered with rc2_w (per-unit Q2 collector stoppers), q1_units 4, q2_units 2.} 0 -700 0 0 0.3 0.3 {}
+T {Template: designs/lna_nc/lna_nc.spice.j2 rendered with rs_w, cs_w (input stabiliser RS/CS), q1_units 4, q2_units 2.} 0 -700 0 0 0.3 0.3 {}
 T {stage 1: shunt-feedback CE (RF, Q1 in 4 units), P1 load} 200 260 0 0 0.35 0.35 {layer=4}
+T {input stabiliser:} 10 230 0 0 0.3 0.3 {layer=4}
+T {RS + CS, in to vss} 10 255 0 0 0.3 0.3 {layer=4}
 T {high-pass to the follower,} 1280 -150 0 0 0.3 0.3 {layer=4}
 T {RC-filtered base bias} 1280 -125 0 0 0.3 0.3 {layer=4}
 T {emitter follower Q3} 1570 -640 0 0 0.35 0.35 {layer=4}
-T {cancelling CE Q2 (2 groups x 2 units), one collector stopper per unit; P2 source} 1810 260 0 0 0.35 0.35 {layer=4}
+T {cancelling CE Q2 (2 groups x 2 units), collectors on out; P2 source} 1810 260 0 0 0.35 0.35 {layer=4}
 T {supply decoupling} 2840 -640 0 0 0.35 0.35 {layer=4}
 T {bias reference, RC filter to the mirror gates} 100 1130 0 0 0.35 0.35 {layer=4}
 T {trim bit 0: inverter, 2^0 legs to x (P1), 4x2^0 legs to out (P2)} 940 1130 0 0 0.35 0.35 {layer=4}
@@ -23,7 +25,8 @@ N 630 -600 1230 -600 {}
 N 1230 -600 1630 -600 {}
 N 1630 -600 2690 -600 {}
 N 2690 -600 2900 -600 {}
-N 0 200 380 200 {}
+N 0 200 140 200 {}
+N 140 200 380 200 {}
 N 380 200 560 200 {}
 N 560 200 740 200 {}
 N 740 200 920 200 {}
@@ -32,7 +35,12 @@ N 1890 200 2090 200 {}
 N 2090 200 2290 200 {}
 N 2290 200 2490 200 {}
 N 2490 200 2900 200 {}
-N 80 0 220 0 {}
+N 80 0 140 0 {}
+N 140 0 220 0 {}
+N 140 0 140 10 {}
+N 140 70 140 90 {}
+N 140 90 140 110 {}
+N 140 170 140 200 {}
 N 220 -90 220 0 {}
 N 220 -200 220 -150 {}
 N 220 -200 380 -200 {}
@@ -75,20 +83,16 @@ N 2090 -30 2290 -30 {}
 N 2290 -30 2490 -30 {}
 N 2490 -30 2690 -30 {}
 N 2690 -30 2700 -30 {}
-N 1890 60 1890 80 {}
-N 1890 -30 1890 0 {}
+N 1890 -30 1890 80 {}
 N 1890 140 1890 200 {}
 N 1890 110 1890 140 {}
-N 2090 60 2090 80 {}
-N 2090 -30 2090 0 {}
+N 2090 -30 2090 80 {}
 N 2090 140 2090 200 {}
 N 2090 110 2090 140 {}
-N 2290 60 2290 80 {}
-N 2290 -30 2290 0 {}
+N 2290 -30 2290 80 {}
 N 2290 140 2290 200 {}
 N 2290 110 2290 140 {}
-N 2490 60 2490 80 {}
-N 2490 -30 2490 0 {}
+N 2490 -30 2490 80 {}
 N 2490 140 2490 200 {}
 N 2490 110 2490 140 {}
 N 2690 -600 2690 -330 {}
@@ -196,6 +200,9 @@ N 2700 780 2740 780 {}
 C {iopin.sym} 0 -600 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 200 0 1 {name=p2 lab=vss}
 C {ipin.sym} 80 0 0 0 {name=p3 lab=in}
+C {sg13g2_pr/rppd.sym} 140 40 0 0 {name=RS w=\{rs_w\} l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X value=""}
+C {lab_pin.sym} 140 90 0 0 {name=l88 sig_type=std_logic lab=sn}
+C {sg13g2_pr/cap_cmim.sym} 140 140 0 0 {name=CS w=\{cs_w\} l=5u m=1 model=cap_cmim spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 220 -120 0 0 {name=RF w=\{rf_w\} l=\{rf_l\} b=0 m=1 model=rppd body=vss spiceprefix=X value=""}
 C {lab_pin.sym} 220 -200 0 0 {name=l4 sig_type=std_logic lab=x}
 C {sg13g2_pr/npn13G2.sym} 360 -100 0 0 {name=Q1_0 model=npn13G2 spiceprefix=X Nx=\{nx1/q1_units\}}
@@ -224,21 +231,13 @@ C {lab_pin.sym} 1770 -360 3 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1630 -200 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1630 -170 0 0 {name=l16 sig_type=std_logic lab=e3}
 C {sg13g2_pr/npn13G2.sym} 1870 110 0 0 {name=Q2A_0 model=npn13G2 spiceprefix=X Nx=\{nx2a/q2_units\}}
-C {sg13g2_pr/rppd.sym} 1890 30 2 0 {name=RC2A_0 w=\{rc2_w\} l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X value=""}
 C {lab_pin.sym} 1850 110 0 0 {name=l17 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1890 80 0 0 {name=l18 sig_type=std_logic lab=c2a_0}
 C {sg13g2_pr/npn13G2.sym} 2070 110 0 0 {name=Q2A_1 model=npn13G2 spiceprefix=X Nx=\{nx2a/q2_units\}}
-C {sg13g2_pr/rppd.sym} 2090 30 2 0 {name=RC2A_1 w=\{rc2_w\} l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X value=""}
 C {lab_pin.sym} 2050 110 0 0 {name=l19 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2090 80 0 0 {name=l20 sig_type=std_logic lab=c2a_1}
 C {sg13g2_pr/npn13G2.sym} 2270 110 0 0 {name=Q2B_0 model=npn13G2 spiceprefix=X Nx=\{nx2b/q2_units\}}
-C {sg13g2_pr/rppd.sym} 2290 30 2 0 {name=RC2B_0 w=\{rc2_w\} l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X value=""}
 C {lab_pin.sym} 2250 110 0 0 {name=l21 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2290 80 0 0 {name=l22 sig_type=std_logic lab=c2b_0}
 C {sg13g2_pr/npn13G2.sym} 2470 110 0 0 {name=Q2B_1 model=npn13G2 spiceprefix=X Nx=\{nx2b/q2_units\}}
-C {sg13g2_pr/rppd.sym} 2490 30 2 0 {name=RC2B_1 w=\{rc2_w\} l=0.5u b=0 m=1 model=rppd body=vss spiceprefix=X value=""}
 C {lab_pin.sym} 2450 110 0 0 {name=l23 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2490 80 0 0 {name=l24 sig_type=std_logic lab=c2b_1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2670 -300 0 0 {name=P2 w=\{wp\} l=\{lp\} ng=1 m=\{mp2\} model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2650 -300 0 0 {name=l25 sig_type=std_logic lab=pgm}
 C {opin.sym} 2700 -30 0 0 {name=p26 lab=out}
