@@ -72,8 +72,10 @@ HARD = {
     "wp_um": (2.0, 40.0), "lp_um": (0.45, 2.0), "wt_um": (1.0, 40.0), "rb_l_um": (0.5, 40.0),
     "rf_w_um": (0.5, 10.0), "rf_l_um": (0.5, 40.0), "rc3_l_um": (0.5, 40.0), "re_w_um": (0.5, 40.0),
     "A": (1.5, 20.0), "q3_allow": (0.5, 10.0),
-    "nx1u": (1, 2), "nx2u": (1, NX_MAX), "rc2_w_um": (1.0, 20.0), "rt_l_um": (2.0, 40.0),
+    "nx1u": (1, 2), "nx2u": (1, NX_MAX), "rt_l_um": (2.0, 40.0),
     "wst_um": (1.0, 20.0), "wsu_um": (1.0, 20.0),
+    "rs_w_um": (1.0, 20.0),  # input stabiliser rppd width (l = 0.5 um): ~200..10 ohm
+    "cs_w_um": (2.0, 40.0),  # input stabiliser MIM width (l = 5 um): ~15..300 fF
 }
 INTS = {"nx1", "nx3", "nx2", "mp1", "mp2", "nx1u", "nx2u"}
 FREE_VARS = ("nx1", "nx3", "nx2", "mp1", "mp2", "wp_um", "lp_um", "wt_um", "rb_l_um", "rf_w_um",
@@ -92,9 +94,11 @@ PAIR_CONSTRAINTS = ("s21", "nf", "s11", "s22", "supply_current", "trim_err", "in
 FAIL = 1e3        #: constraint violation of a candidate that did not simulate
 CSV_VARS = ("nx1", "nx3", "nx2a", "nx2b", "mp1", "mp2", "wp", "lp", "wt", "rb_l", "rf_w", "rf_l",
             "rc3_l", "re_w")
-#: structural keys of sizing.yaml that the search does not move; an adopted or qualified candidate
-#: takes them from the design's sizing (unit splits, the Q2 collector stopper)
-STRUCT_KEYS = ("q1_units", "q2_units", "rc2_w")
+#: structural keys of sizing.yaml that the ``arquel optimize`` search (FREE_VARS/FIXED_VARS) does
+#: not move; its adopted or qualified candidate takes them from the design's sizing (unit splits,
+#: the input stabiliser). ``arquel size`` does not use this list: it decodes every key itself and
+#: moves rs_w/cs_w (SIZE_VARS) when the stabiliser is on.
+STRUCT_KEYS = ("q1_units", "q2_units", "rs_w", "cs_w")
 CSV_FIGS = ("s21_db", "nf_db", "nf_min_db", "power_mw", "current_ma", "bw_ghz", "s11_db", "s22_db",
             "supply_rejection_db", "mismatch", "path_ratio", "fom", "feasible", "cv")
 
@@ -209,10 +213,15 @@ def encode_free(sizing: dict) -> dict:
 
 #: ``arquel size`` variables: the unit rule of the template is part of the sizing. Q1 and Q2 are
 #: Q_UNITS matched units each (Q1 unit Nx nx1u, Q2 unit Nx nx2u, so Q2 = (nx2u/nx1u)*Q1 holds unit
-#: by unit and the common-centroid row pairs every Q1 unit with a Q2 unit), every Q2 unit with its
-#: own collector stopper (rc2_w); the PMOS mirror is mp1/mp2 units of wp.
+#: by unit and the common-centroid row pairs every Q1 unit with a Q2 unit); the PMOS mirror is
+#: mp1/mp2 units of wp; the input stabiliser (rs_w, cs_w: rppd + MIM from in to vss) is searched
+#: only when it is on (:data:`STAB_VARS`, :func:`size_vars`).
 SIZE_VARS = ("nx1u", "nx2u", "nx3", "mp1", "mp2", "wp_um", "lp_um", "wt_um", "rb_l_um", "rf_w_um",
-             "rf_l_um", "rc3_l_um", "re_w_um", "rc2_w_um", "rt_l_um", "wst_um", "wsu_um")
+             "rf_l_um", "rc3_l_um", "re_w_um", "rt_l_um", "wst_um", "wsu_um", "rs_w_um", "cs_w_um")
+STAB_VARS = ("rs_w_um", "cs_w_um")  #: the input stabiliser's variables (sizing keys rs_w, cs_w)
+#: where encode_size starts the stabiliser for a sizing without one (when inside the bounds): a
+#: schematic check gave mu 1.035-1.061 at every corner/temperature pair, S21 -0.05..-0.11 dB
+STAB_START = {"rs_w_um": 6.0, "cs_w_um": 12.8}
 Q_UNITS = 4  #: Q1 units = Q2 units (two Q2 groups of Q_UNITS // 2), even for the centroid blocks
 
 
@@ -226,31 +235,45 @@ def mirror_dummies(mp1: int, mp2: int) -> int:
     return 2 + mod.interior_dummies(int(mp1), int(mp2))
 
 
-def decode_size(p: dict, stoppers: bool = True) -> dict:
-    """``arquel size`` variables -> sizing.yaml (the template's keys, unit rule applied); with
-    *stoppers* False the Q2 collector stoppers are left out (``rc2_w_um`` unused)."""
+def size_vars(stabiliser: bool) -> tuple[str, ...]:
+    """The ``arquel size`` variables searched: :data:`SIZE_VARS`, without :data:`STAB_VARS` when
+    the input stabiliser is off."""
+    return SIZE_VARS if stabiliser else tuple(n for n in SIZE_VARS if n not in STAB_VARS)
+
+
+def decode_size(p: dict, stabiliser: bool = False) -> dict:
+    """``arquel size`` variables -> sizing.yaml (the template's keys, unit rule applied); the input
+    stabiliser's keys (rs_w, cs_w) only with *stabiliser* (``rs_w_um``/``cs_w_um`` unused
+    otherwise, and may be absent)."""
     half = Q_UNITS // 2
     out = {"nx1": Q_UNITS * int(p["nx1u"]), "q1_units": Q_UNITS, "nx3": int(p["nx3"]),
            "nx2a": half * int(p["nx2u"]), "nx2b": half * int(p["nx2u"]), "q2_units": half,
            "mp1": int(p["mp1"]), "mp2": int(p["mp2"])}
     out.update({k: um_str(p[v]) for k, v in UM_KEYS.items()})
-    if stoppers:
-        out["rc2_w"] = um_str(p["rc2_w_um"])
     out["rt_l"] = um_str(p["rt_l_um"])
     out["wst"] = um_str(p["wst_um"])
     out["wsu"] = um_str(p["wsu_um"])
     out["mpd"] = mirror_dummies(out["mp1"], out["mp2"])
+    if stabiliser:
+        out["rs_w"] = um_str(p["rs_w_um"])
+        out["cs_w"] = um_str(p["cs_w_um"])
     return out
 
 
 def encode_size(sizing: dict, spec) -> dict:
     """sizing.yaml -> ``arquel size`` variables (candidate 0 of a run). A sizing drawn before the
-    unit rule or without stoppers maps to the nearest point: unit Nx rounded, the narrowest
-    (highest-resistance, smallest) stopper of the bounds."""
+    unit rule maps to the nearest point (unit Nx rounded); one without the input stabiliser starts
+    it at :data:`STAB_START` where that lies inside the spec's bounds, else at the bounds' midpoint
+    (on the grid); it is used only when the search turns the stabiliser on."""
     p = encode_free(sizing)
     p["nx1u"] = max(1, round(int(sizing["nx1"]) / Q_UNITS))
     p["nx2u"] = max(1, round((int(sizing["nx2a"]) + int(sizing["nx2b"])) / Q_UNITS))
-    p["rc2_w_um"] = parse_um(sizing["rc2_w"]) if "rc2_w" in sizing else spec.design.bounds["rc2_w_um"][0]
+    for n, k in zip(STAB_VARS, ("rs_w", "cs_w")):
+        if k in sizing:
+            p[n] = parse_um(sizing[k])
+        else:
+            lo, hi = spec.design.bounds[n]
+            p[n] = STAB_START[n] if lo <= STAB_START[n] <= hi else snap_um((lo + hi) / 2)
     # the template's values before they were variables
     p["rt_l_um"] = parse_um(sizing.get("rt_l", "16u"))
     p["wst_um"] = parse_um(sizing.get("wst", "8u"))
@@ -359,9 +382,8 @@ def make_context(design: Path, workdir: Path, corner: str = "typ") -> Context:
     # are a mismatch/layout choice made after it: q1_units, q2_units in sizing.yaml)
     nl = render_netlist(design, dict(base, q1_units=1, q2_units=1), symbolic=True)
     ctx = Context(design, spec, cs.corner(corner), nl, hbt_probes(nl), Path(workdir))
-    # one stopper per Q2 device here: as wide as the design's per-unit stoppers in parallel
-    if "rc2_w" in base:
-        ctx.fixed = {"rc2_w": um_str(parse_um(base["rc2_w"]) * int(base.get("q2_units", 1)))}
+    # the design's input stabiliser (not an arquel optimize variable) stays as committed
+    ctx.fixed = {k: base[k] for k in ("rs_w", "cs_w") if k in base}
     return ctx
 
 

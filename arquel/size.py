@@ -3,7 +3,8 @@
 One command, in rounds:
 
 1. **Search** (Optuna TPE, seeded): the unit-aware variables of :data:`arquel.optimize.SIZE_VARS`
-   (Q1/Q2 as matched unit devices, Q2's collector stoppers, the PMOS units), every candidate
+   (Q1/Q2 as matched unit devices, the PMOS units, the input stabiliser when the committed
+   sizing has it or ``--stabiliser`` asks for it), every candidate
    judged at typ 27 C (nominal trim code) and at the binding corner/temperature pairs, each at
    its best trim code, with the last extraction's wiring capacitance per net added to the bench
    (``parasitics.yaml``: the layout in the loop). Every spec row that the small-signal bench
@@ -127,8 +128,8 @@ def load_allowances(path: Path) -> tuple[list[tuple[str, str, str]], dict, dict]
 
 def on_nets(allow: list, netlist_text: str) -> list:
     """The allowance capacitors whose nets exist in *netlist_text*'s subckt (an extraction of a
-    sizing with the Q2 stoppers names nets c2a_0.. that a sizing without them lacks: a capacitor
-    there would float)."""
+    sizing with the input stabiliser names its net sn, which a sizing without it lacks: a
+    capacitor there would float)."""
     from .netlist import parse_subckt
     sub = parse_subckt(netlist_text)
     nets = {n for d in sub.devices for n in d.nodes.values()}
@@ -218,14 +219,21 @@ def objective(rec: dict, spec, skip: frozenset | set = frozenset()) -> float:
     return min(v for k, v in margins(rec, spec).items() if k not in skip)
 
 
+def use_stabiliser(sizing: dict, asked: bool = False) -> bool:
+    """Whether the search renders the input stabiliser: the committed *sizing*'s structure (on
+    iff it has ``rs_w``), or on when *asked* (``--stabiliser``)."""
+    return bool(asked) or "rs_w" in sizing
+
+
 def make_size_context(design: Path, workdir: Path, allow: list, pairs: str,
-                      views: list | None = None, stoppers: bool = True) -> O.Context:
-    """Search context: the template rendered with the unit rule and the stoppers (the signed-off
-    structure, so the searched deck is the one that is laid out), symbolic values."""
+                      views: list | None = None, stabiliser: bool = False) -> O.Context:
+    """Search context: the template rendered with the unit rule and, with *stabiliser*, the input
+    stabiliser (the signed-off structure, so the searched deck is the one that is laid out),
+    symbolic values."""
     spec = load_spec(design / "spec.yaml")
     cs = load_corners(design / "corners.yaml")
     base = O.encode_size(load_sizing(design / "sizing.yaml"), spec)
-    nl = render_netlist(design, O.decode_size(base, stoppers), symbolic=True)
+    nl = render_netlist(design, O.decode_size(base, stabiliser), symbolic=True)
     from .runner import hbt_probes
     ctx = O.Context(design, spec, cs.corner("typ"), nl, hbt_probes(nl), Path(workdir))
     ctx.pairs = O.parse_pairs(design, pairs)
@@ -246,23 +254,25 @@ def unblock(rec: dict, names: list[str], waiting_rows: set[str]) -> dict:
 
 
 def search(ctx: O.Context, seed: int, n_batch: int, pop: int, start: dict, tag: str,
-           out=sys.stderr, waiting_rows: set[str] = frozenset(), stoppers: bool = True) -> list[dict]:
+           out=sys.stderr, waiting_rows: set[str] = frozenset(), stabiliser: bool = False) -> list[dict]:
     """Optuna TPE (seeded, batches of *pop*) maximising :func:`objective` under the constraints;
     *start* (the committed sizing's variables) is candidate 0. Rows in *waiting_rows* are not
-    constraints (see :func:`unblock`)."""
+    constraints (see :func:`unblock`). The input stabiliser's widths are searched only with
+    *stabiliser* (the structure of *ctx*'s netlist)."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     bounds = O.bounds_for(ctx.spec, "size")
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=min(pop, 10))
     study = optuna.create_study(direction="maximize", sampler=sampler)
-    study.enqueue_trial({n: start[n] for n in O.SIZE_VARS})
+    var_names = O.size_vars(stabiliser)
+    study.enqueue_trial({n: start[n] for n in var_names})
     names = O.constraint_names(ctx)
     records, t0 = [], time.time()
     # candidate 0 alone first, at all 8 codes of every pair: the other candidates then simulate
     # the CODE_WINDOW codes around its choice at each pair (the trim moves a pair's code by one
     # or two steps between neighbouring sizings; the pair's code is still the best among those)
-    base = O.evaluate(ctx, [O.decode_size(start, stoppers)], f"{tag}_base")[0]
+    base = O.evaluate(ctx, [O.decode_size(start, stabiliser)], f"{tag}_base")[0]
     for name, p in base.get("pairs", {}).items():
         if "code" in p:
             lo = min(max(0, p["code"] - CODE_WINDOW // 2), 8 - CODE_WINDOW)
@@ -272,7 +282,7 @@ def search(ctx: O.Context, seed: int, n_batch: int, pop: int, start: dict, tag: 
         for _ in range(pop):
             t = study.ask()
             p = {}
-            for n in O.SIZE_VARS:
+            for n in var_names:
                 lo, hi = bounds[n]
                 if n in O.INTS:
                     p[n] = t.suggest_int(n, math.ceil(lo), math.floor(hi))
@@ -282,7 +292,7 @@ def search(ctx: O.Context, seed: int, n_batch: int, pop: int, start: dict, tag: 
                     p[n] = t.suggest_float(n, lo_g, lo_g + round((hi_g - lo_g) / O.GRID_UM) * O.GRID_UM,
                                            step=O.GRID_UM)
             trials.append(t)
-            sz.append(O.decode_size(p, stoppers))
+            sz.append(O.decode_size(p, stabiliser))
         recs = [unblock(r, names, waiting_rows) for r in O.evaluate(ctx, sz, f"{tag}_g{gen}")]
         for k, (t, r) in enumerate(zip(trials, recs)):
             r["id"] = f"{tag}-{gen * pop + k}"
@@ -594,8 +604,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--rounds", type=int, default=1, help="search/qualify/refresh rounds")
     p.add_argument("--top", type=int, default=2, help="candidates qualified per round beside candidate 0")
     p.add_argument("--pairs", default=DEFAULT_PAIRS, help=f"binding corner@temperature pairs (default {DEFAULT_PAIRS})")
-    p.add_argument("--stoppers", action="store_true",
-                   help="search with the Q2 collector stoppers even if the committed sizing has none")
+    p.add_argument("--stabiliser", action="store_true",
+                   help="search with the input stabiliser (rs_w, cs_w) even if the committed sizing has none")
     p.add_argument("--qual-corners", default=QUAL_CORNERS)
     p.add_argument("--qual-temps", default=QUAL_TEMPS)
     p.add_argument("--spec", type=Path, default=None,
@@ -652,17 +662,17 @@ def run(args: argparse.Namespace) -> int:
                 allow, points, asrc = load_allowances(par)
                 offsets = points.get("residual", {})
                 base = O.encode_size(load_sizing(design / "sizing.yaml"), spec)
-                # the search keeps the committed sizing's structure (Q2 collector stoppers or
-                # none) unless --stoppers asks for them
-                stoppers = args.stoppers or "rc2_w" in load_sizing(design / "sizing.yaml")
+                # the search keeps the committed sizing's structure (input stabiliser or none)
+                # unless --stabiliser asks for it
+                stabiliser = use_stabiliser(load_sizing(design / "sizing.yaml"), args.stabiliser)
                 ctx = make_size_context(design, build / f"r{rnd}" / "search", allow, args.pairs,
-                                        search_views(points), stoppers)
+                                        search_views(points), stabiliser)
                 ctx.executor = ex
                 print(f"[size] round {rnd}/{args.rounds}: search {args.budget} x {args.pop} at typ + "
                       f"{args.pairs} on {ex.describe()}; {len(allow)} allowance capacitor(s)",
                       file=sys.stderr, flush=True)
                 recs = search(ctx, args.seed + rnd - 1, args.budget, args.pop, base, f"r{rnd}",
-                              waiting_rows=wait_rows, stoppers=stoppers)
+                              waiting_rows=wait_rows, stabiliser=stabiliser)
                 names = O.constraint_names(ctx)
                 for r in recs:
                     r["g_names"] = names
@@ -670,7 +680,7 @@ def run(args: argparse.Namespace) -> int:
                 O._save(build / f"r{rnd}" / "records.json", recs)
                 # the best candidates whose generated layout fits the area row (baseline first)
                 # The committed sizing itself is qualified too, as it stands: the search's unit
-                # rule may not reach it (a sizing drawn before the rule, or without stoppers), and
+                # rule may not reach it (a sizing drawn before the rule), and
                 # a prediction is no reason to drop the design that is signed off today; the
                 # extraction decides between it and the searched candidates.
                 # Its prediction is candidate 0's (the same sizing through the unit rule): a
@@ -812,7 +822,8 @@ def retarget_run(args: argparse.Namespace) -> int:
         if rc == 0 and a:
             s = a["sizing"]
             sz = (f"Q1 {s['nx1']}, Q2 {s['nx2a'] + s['nx2b']}, Q3 {s['nx3']} emitters; P1/P2 {s['mp1']}/{s['mp2']} x "
-                  f"{s['wp']}; RF {s['rf_w']} x {s['rf_l']}; RE {s['re_w']}; stoppers {s.get('rc2_w', 'none')}")
+                  f"{s['wp']}; RF {s['rf_w']} x {s['rf_l']}; RE {s['re_w']}; "
+                  + (f"stabiliser RS w {s['rs_w']}, CS w {s['cs_w']}" if "rs_w" in s else "no stabiliser"))
             worst = "; ".join(f"{k} {v:.2f} ({m:+.2f}, {c})" for k, (m, c, v) in a["worst"].items())
             result = f"adopted {a['id']}"
         else:

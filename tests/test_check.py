@@ -114,12 +114,17 @@ def test_interrupted_run_keeps_the_previous_result(tmp_path):
     assert json.loads(js.read_text()) == {"previous": True}
 
 
-def test_stability_row_fails_without_the_stoppers(tmp_path):
+def test_stability_row_fails_without_the_stabiliser(tmp_path):
     """The stability row is measured (mu over 10 MHz-50 GHz). The planted fault, the design
-    without Q2's stoppers, dips below 1 and fails the run (exit 2) when UNMET.md does not list
-    the row; the committed design either meets it or, with the project's list, waits there."""
+    without the input stabiliser (rs_w/cs_w), dips below 1 and fails the run (exit 2) when
+    UNMET.md does not list the row; the same design with the stabiliser (its committed widths, or
+    rs_w 6u / cs_w 12.8u) meets it; the committed design either meets it or, with the project's
+    list, waits there."""
     import os
     import shutil
+
+    from arquel.netlist import load_sizing, render_netlist
+
     empty = tmp_path / "UNMET.md"
     empty.write_text("| block | row | target | measured | why |\n| --- | --- | --- | --- | --- |\n")
 
@@ -131,15 +136,26 @@ def test_stability_row_fails_without_the_stoppers(tmp_path):
         mu = [x for x in json.loads((tmp_path / f"{tag}.json").read_text())["rows"] if x["row"] == "stability"][0]
         return r, mu
 
-    bad = tmp_path / "nostop" / "lna_nc"
-    shutil.copytree(DESIGN, bad)
-    sz = [ln for ln in (bad / "sizing.yaml").read_text().splitlines()
-          if not ln.startswith(("rc2_w:", "rb2_w:"))]
-    (bad / "sizing.yaml").write_text("\n".join(sz) + "\n")
-    r, mu = check(bad, "nostop", empty)
+    text = (DESIGN / "sizing.yaml").read_text()
+    keep = [ln for ln in text.splitlines() if not ln.startswith(("rs_w:", "cs_w:"))]
+    stab = [ln for ln in text.splitlines() if ln.startswith(("rs_w:", "cs_w:"))] or ["rs_w: 6u", "cs_w: 12.8u"]
+    cut = next(i for i, ln in enumerate(keep) if ln.startswith("provenance:"))
+    for tag, lines in (("nostab", keep), ("stab", keep[:cut] + stab + keep[cut:])):
+        d = tmp_path / tag / "lna_nc"
+        shutil.copytree(DESIGN, d)
+        (d / "sizing.yaml").write_text("\n".join(lines) + "\n")
+    assert "XRS in sn vss" in render_netlist(tmp_path / "stab" / "lna_nc",
+                                             load_sizing(tmp_path / "stab" / "lna_nc" / "sizing.yaml"))
+    assert "XRS" not in render_netlist(tmp_path / "nostab" / "lna_nc",
+                                       load_sizing(tmp_path / "nostab" / "lna_nc" / "sizing.yaml"))
+    r, mu = check(tmp_path / "nostab" / "lna_nc", "nostab", empty)
     assert 0.5 < mu["measured"] < 1.0 and mu["ok"] is False
     assert r.returncode == 2, r.stdout + r.stderr
     assert re.search(r"^stability .*FAIL$", r.stdout, re.M)
+    r, mu = check(tmp_path / "stab" / "lna_nc", "stab", empty)
+    assert 1.0 < mu["measured"] < 1.5 and mu["ok"] is True, mu
+    assert r.returncode == 0, r.stdout + r.stderr  # every small-signal row at typ still passes
+    assert not re.search(r"^stability .*FAIL", r.stdout, re.M), r.stdout
     r, mu = check(DESIGN, "committed")
     assert r.returncode == 0, r.stdout + r.stderr
     assert mu["ok"] is True or "FAIL (waiting: UNMET.md)" in r.stdout

@@ -29,21 +29,154 @@ def arquel(*args: str) -> subprocess.CompletedProcess:
                           capture_output=True, text=True)
 
 
-def test_unit_rule_renders_matched_units_with_stoppers():
-    """Q1 and Q2 as Q_UNITS units each (unit Nx nx1u, nx2u), every Q2 unit with its own stopper."""
+def test_unit_rule_renders_matched_units():
+    """Q1 and Q2 as Q_UNITS units each (unit Nx nx1u, nx2u); without the stabiliser no XRS/XCS
+    and no net sn, and the round trip encode(decode(p)) gives p back."""
     spec = load_spec(DESIGN / "spec.yaml")
     p = O.encode_size(load_sizing(DESIGN / "sizing.yaml"), spec)
-    p.update(nx1u=2, nx2u=3, rc2_w_um=3.3)
+    p.update(nx1u=2, nx2u=3)
     s = O.decode_size(p)
-    assert (s["nx1"], s["nx2a"] + s["nx2b"], s["rc2_w"]) == (8, 12, "3.3u")
+    assert (s["nx1"], s["nx2a"] + s["nx2b"]) == (8, 12)
+    assert "rs_w" not in s and "cs_w" not in s
     sub = parse_subckt(render_netlist(DESIGN, s, symbolic=False))
     q1 = [d for d in sub.devices if d.name.startswith("XQ1")]
     q2 = [d for d in sub.devices if d.name.startswith("XQ2")]
-    rc2 = [d for d in sub.devices if d.name.startswith("XRC2")]
-    assert len(q1) == len(q2) == len(rc2) == O.Q_UNITS
+    assert len(q1) == len(q2) == O.Q_UNITS
     assert {d.params["Nx"] for d in q1} == {"2"} and {d.params["Nx"] for d in q2} == {"3"}
-    assert {d.nodes["c"] for d in q2} == {d.nodes["a"] for d in rc2}  # each collector to its stopper
+    assert {(d.nodes["c"], d.nodes["b"]) for d in q2} == {("out", "in")}  # no stoppers any more
+    assert not [d for d in sub.devices if d.name in ("XRS", "XCS")]
+    assert "sn" not in {n for d in sub.devices for n in d.nodes.values()}
     assert O.encode_size(s, spec) == {k: p[k] for k in O.SIZE_VARS}
+
+
+def test_stabiliser_round_trip_and_render():
+    """With the stabiliser on, decode_size writes rs_w/cs_w on the 0.05 um grid, the template
+    renders XRS (in-sn rppd, l 0.5u) and XCS (sn-vss MIM, l 5u) with them, and encode_size reads
+    them back."""
+    spec = load_spec(DESIGN / "spec.yaml")
+    p = O.encode_size(load_sizing(DESIGN / "sizing.yaml"), spec)
+    p.update(rs_w_um=7.35, cs_w_um=15.2)
+    s = O.decode_size(p, stabiliser=True)
+    assert (s["rs_w"], s["cs_w"]) == ("7.35u", "15.2u")
+    assert O.encode_size(s, spec) == p
+    sub = parse_subckt(render_netlist(DESIGN, s, symbolic=False))
+    dev = {d.name: d for d in sub.devices}
+    rs, cs = dev["XRS"], dev["XCS"]
+    assert (rs.model, rs.nodes["a"], rs.nodes["b"], rs.params["w"], rs.params["l"]) == \
+        ("rppd", "in", "sn", "7.35u", "0.5u")
+    assert (cs.model, cs.params["w"], cs.params["l"]) == ("cap_cmim", "15.2u", "5u")
+    assert set(cs.nodes.values()) == {"sn", "vss"}
+    # off-grid widths snap to the grid; the same variables without the stabiliser drop the keys
+    p.update(rs_w_um=6.02, cs_w_um=12.83)
+    assert (O.decode_size(p, True)["rs_w"], O.decode_size(p, True)["cs_w"]) == ("6u", "12.85u")
+    off = O.decode_size(p, False)
+    assert "rs_w" not in off and "cs_w" not in off
+    assert {k: v for k, v in O.decode_size(p, True).items() if k not in ("rs_w", "cs_w")} == off
+
+
+def test_stabiliser_start_point():
+    """A sizing without rs_w starts the stabiliser at rs_w 6 um, cs_w 12.8 um when those lie in
+    the spec's bounds; otherwise at the bounds' midpoint, on the grid."""
+    import types
+    spec = load_spec(DESIGN / "spec.yaml")
+    sizing = load_sizing(DESIGN / "sizing.yaml")
+    assert "rs_w" not in sizing  # the committed structure these tests assume
+    p = O.encode_size(sizing, spec)
+    assert (p["rs_w_um"], p["cs_w_um"]) == (6.0, 12.8)
+    bounds = dict(spec.design.bounds, rs_w_um=(8.0, 12.13), cs_w_um=(2.0, 12.0))
+    fake = types.SimpleNamespace(design=types.SimpleNamespace(bounds=bounds))
+    p = O.encode_size(sizing, fake)
+    assert p["rs_w_um"] == pytest.approx(10.05) and p["cs_w_um"] == pytest.approx(7.0)
+    # a sizing that has the stabiliser keeps its own widths whatever the start
+    p = O.encode_size(dict(sizing, rs_w="4.5u", cs_w="9u"), fake)
+    assert (p["rs_w_um"], p["cs_w_um"]) == (4.5, 9.0)
+
+
+def test_spec_bounds_inside_hard_limits():
+    """Every spec the size search reads (the design's and the retarget variants) bounds the
+    stabiliser, inside the physical limits, and no longer names the Q2 stopper."""
+    for path in [DESIGN / "spec.yaml"] + sorted(RETARGET.glob("*.yaml")):
+        spec = load_spec(path)
+        b = O.bounds_for(spec, "size")
+        assert set(b) == set(O.SIZE_VARS), path
+        for k, (lo, hi) in b.items():
+            hlo, hhi = O.HARD[k]
+            assert hlo <= lo <= hi <= hhi, (path, k)
+        assert (b["rs_w_um"], b["cs_w_um"]) == ((3.0, 12.0), (6.0, 20.0)), path
+        assert "rc2_w_um" not in spec.design.bounds, path
+        for k, v in O.STAB_START.items():
+            assert b[k][0] <= v <= b[k][1], (path, k)
+    assert (O.HARD["rs_w_um"], O.HARD["cs_w_um"]) == ((1.0, 20.0), (2.0, 40.0))
+    assert "rc2_w_um" not in O.HARD and "rc2_w_um" not in O.SIZE_VARS
+
+
+def test_search_keeps_the_committed_structure(tmp_path):
+    """The search context renders the stabiliser iff the committed sizing has rs_w or the run asks
+    for it (--stabiliser), symbolic ({rs_w}, {cs_w}); only then are its widths searched."""
+    committed = load_sizing(DESIGN / "sizing.yaml")
+    assert S.use_stabiliser(committed) is False
+    assert S.use_stabiliser(committed, asked=True) is True
+    assert S.use_stabiliser(dict(committed, rs_w="6u", cs_w="12.8u")) is True
+    assert O.size_vars(False) == tuple(k for k in O.SIZE_VARS if k not in ("rs_w_um", "cs_w_um"))
+    assert O.size_vars(True) == O.SIZE_VARS
+
+    plain = S.make_size_context(DESIGN, tmp_path / "a", [], "slow@85", stabiliser=S.use_stabiliser(committed))
+    assert "XRS" not in plain.netlist and "XCS" not in plain.netlist and "{rs_w}" not in plain.netlist
+    asked = S.make_size_context(DESIGN, tmp_path / "b", [], "slow@85",
+                                stabiliser=S.use_stabiliser(committed, asked=True))
+    assert "XRS in sn vss rppd w={rs_w} l=0.5u b=0 m=1" in asked.netlist
+    assert "XCS sn vss cap_cmim w={cs_w} l=5u" in asked.netlist
+    # a committed sizing that has the stabiliser keeps it without being asked
+    d = tmp_path / "lna_nc"
+    d.mkdir()
+    for f in ("spec.yaml", "corners.yaml", "lna_nc.spice.j2"):
+        (d / f).write_text((DESIGN / f).read_text())
+    (d / "sizing.yaml").write_text((DESIGN / "sizing.yaml").read_text().split("provenance:")[0]
+                                   + "rs_w: 5u\ncs_w: 10u\n")
+    own = load_sizing(d / "sizing.yaml")
+    ctx = S.make_size_context(d, tmp_path / "c", [], "slow@85", stabiliser=S.use_stabiliser(own))
+    assert "w={rs_w}" in ctx.netlist and "w={cs_w}" in ctx.netlist
+    start = O.encode_size(own, ctx.spec)
+    assert (start["rs_w_um"], start["cs_w_um"]) == (5.0, 10.0)
+    # arquel optimize does not move the stabiliser: its context holds the committed widths as
+    # fixed values and an adopted candidate keeps them (STRUCT_KEYS)
+    octx = O.make_context(d, tmp_path / "o")
+    assert octx.fixed == {"rs_w": "5u", "cs_w": "10u"} and "w={rs_w}" in octx.netlist
+    cand = O.decode([O.encode_free(own)[k] for k in O.FREE_VARS], O.FREE_VARS, "free",
+                    O.bounds_for(octx.spec, "free"))
+    assert "rs_w" not in cand
+    assert {k: O.with_struct(d, cand)[k] for k in ("rs_w", "cs_w")} == {"rs_w": "5u", "cs_w": "10u"}
+    assert O.make_context(DESIGN, tmp_path / "p").fixed == {}
+
+
+def test_stabiliser_flag_on_size_and_retarget():
+    """--stabiliser on arquel size and arquel retarget (shared options); --stoppers is gone."""
+    import argparse
+    for add in (S.add_args, S.retarget_args):
+        ap = argparse.ArgumentParser()
+        add(ap)
+        extra = [str(RETARGET / "low_noise.yaml")] if add is S.retarget_args else []
+        assert ap.parse_args([str(DESIGN), *extra]).stabiliser is False
+        assert ap.parse_args([str(DESIGN), *extra, "--stabiliser"]).stabiliser is True
+        with pytest.raises(SystemExit):
+            ap.parse_args([str(DESIGN), *extra, "--stoppers"])
+
+
+def test_allowances_on_the_stabiliser_net(tmp_path):
+    """parasitics.yaml naming the stabiliser's net sn: its capacitors reach a bench with the
+    stabiliser and are dropped (not left floating) without it; a file without sn changes nothing."""
+    p = tmp_path / "parasitics.yaml"
+    p.write_text(yaml.safe_dump({"ground_fF": {"x": 30.0, "sn": 4.0}, "coupling_fF": {"in-sn": 1.5}}))
+    caps, _, _ = S.load_allowances(p)
+    assert ("x1.sn", "0", "4.000f") in caps and ("in", "x1.sn", "1.500f") in caps
+    sz = O.decode_size(O.encode_size(load_sizing(DESIGN / "sizing.yaml"), load_spec(DESIGN / "spec.yaml")), True)
+    with_s = render_netlist(DESIGN, sz, symbolic=True)
+    without = render_netlist(DESIGN, load_sizing(DESIGN / "sizing.yaml"), symbolic=True)
+    assert S.on_nets(caps, with_s) == caps
+    assert S.on_nets(caps, without) == [("x1.x", "0", "30.000f")]
+    p.write_text(yaml.safe_dump({"ground_fF": {"x": 30.0}, "coupling_fF": {"in-out": 2.0}}))
+    caps, _, _ = S.load_allowances(p)
+    assert S.on_nets(caps, with_s) == S.on_nets(caps, without) == caps
 
 
 def test_allowances_from_an_extraction_report():
@@ -132,6 +265,32 @@ def test_search_judges_pairs_at_their_best_code_and_repeats(tiny_search):
     assert a[0]["pairs"]["slow@85C"]["code"] > 3
     assert [r.get("objective") for r in a] == [r.get("objective") for r in b]
     assert [r["sizing"] for r in a] == [r["sizing"] for r in b]
+    # the committed sizing has no stabiliser, and the search does not add one unasked
+    assert all("rs_w" not in r["sizing"] and "cs_w" not in r["sizing"] for r in a)
+
+
+def test_search_with_the_stabiliser(tiny_search, tmp_path):
+    """--stabiliser (search(..., stabiliser=True)): candidate 0 carries the start widths, every
+    candidate its own on the grid inside the bounds, and the stabiliser lifts mu above 1 at typ
+    and at slow/85 C where the committed design without it dips below."""
+    require_tools(ngspice=True)
+    from arquel.executor import make_executor
+    ctx = S.make_size_context(DESIGN, tmp_path, [], "slow@85", stabiliser=True)
+    with make_executor() as ex:
+        ctx.executor = ex
+        start = O.encode_size(load_sizing(DESIGN / "sizing.yaml"), ctx.spec)
+        recs = S.search(ctx, 5, 1, 3, start, "s", stabiliser=True)
+    assert len(recs) == 3 and not [r for r in recs if "error" in r]
+    b = O.bounds_for(ctx.spec, "size")
+    for r in recs:
+        for k, n in (("rs_w", "rs_w_um"), ("cs_w", "cs_w_um")):
+            v = O.parse_um(r["sizing"][k])
+            assert b[n][0] <= v <= b[n][1] and abs(v / O.GRID_UM - round(v / O.GRID_UM)) < 1e-6
+    c0 = recs[0]
+    assert (c0["sizing"]["rs_w"], c0["sizing"]["cs_w"]) == ("6u", "12.8u")
+    plain = tiny_search[0][0]
+    assert plain["mu_min"] < 1.0 and plain["pairs"]["slow@85C"]["stability"] < 1.0
+    assert c0["mu_min"] > 1.0 and c0["pairs"]["slow@85C"]["stability"] > 1.0
 
 
 def test_infeasible_spec_exits_2_naming_the_binding_rows(tmp_path):

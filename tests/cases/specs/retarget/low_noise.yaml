@@ -26,7 +26,8 @@ design:
     # arquel size (unit-aware): Q1 and Q2 as 4 matched units each, unit Nx nx1u and nx2u
     nx1u: [1, 2]       # Q1 unit Nx (Q1 = 4 x nx1u emitters)
     nx2u: [2, 6]       # Q2 unit Nx (Q2 = 4 x nx2u emitters; A = nx2u/nx1u per unit pair)
-    rc2_w_um: [3.0, 12.0]  # per-unit Q2 collector stopper rppd width (l = 0.5 um, upright in the HBT row): ~66..17 ohm
+    rs_w_um: [3.0, 12.0]   # input stabiliser rppd RS width (l = 0.5 um; in to sn): ~66..17 ohm, ~33 at 6 um
+    cs_w_um: [6.0, 20.0]   # input stabiliser MIM CS width (l = 5 um; sn to vss): ~45..150 fF, ~97 at 12.8 um
     rt_l_um: [4.0, 16.0]  # Q3 base-bias rppd RT length (w = 1 um): its drop sets the output DC level
     wst_um: [2.0, 12.0]  # P1 trim-leg switch width (x side): reach vs drain capacitance on x
     wsu_um: [2.0, 12.0]  # P2 trim-leg switch width (out side)
