@@ -554,8 +554,10 @@ def write_report(path: Path, meta: dict) -> None:
          "through layout, DRC, LVS, extraction, post-layout trim and check.", ""]
     for rd in meta["round_info"]:
         L += [f"## Round {rd['round']}", "",
-              f"Search: {rd['evals']} evaluations, {rd['feasible']} feasible; allowances from "
-              f"{rd['allow_source'] or 'none'}.", "",
+              (f"Search: {rd['evals']} evaluations, {rd['feasible']} feasible; allowances from "
+               f"{rd['allow_source'] or 'none'}." if rd["round"] else
+               "No search (--refresh): the start point qualified first; its extraction replaced the allowances "
+               f"of {rd['allow_source'] or 'none'} for the search."), "",
               "| candidate | search worst margin (x target) | schematic typ | post-layout | worst margin (x target) | failing |",
               "| --- | --- | --- | --- | --- | --- |"]
         for q in rd["qualified"]:
@@ -604,6 +606,9 @@ def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--rounds", type=int, default=1, help="search/qualify/refresh rounds")
     p.add_argument("--top", type=int, default=2, help="candidates qualified per round beside candidate 0")
     p.add_argument("--pairs", default=DEFAULT_PAIRS, help=f"binding corner@temperature pairs (default {DEFAULT_PAIRS})")
+    p.add_argument("--refresh", action="store_true",
+                   help="qualify the start point first and refresh the allowances from its extraction "
+                        "(after the layout generator or the structure changed)")
     p.add_argument("--stabiliser", action="store_true",
                    help="search with the input stabiliser (rs_w, cs_w) even if the committed sizing has none")
     p.add_argument("--qual-corners", default=QUAL_CORNERS)
@@ -657,7 +662,38 @@ def run(args: argparse.Namespace) -> int:
         if wait_rows:
             print(f"[size] rows waiting in UNMET.md (measured, not constraints): {', '.join(sorted(wait_rows))}",
                   file=sys.stderr, flush=True)
+        qualified_nl: dict[str, dict] = {}  # rendered netlist -> its qualification (none twice)
         try:
+            if args.refresh:
+                # parasitics.yaml holds the gap of the layout it was extracted from; after the
+                # generator or the structure changed, the search would predict with that old gap
+                # (issue 22: 0.5 dB of S21 and 0.75 dB of S11 at slow/85 C pessimistic, so the
+                # start point fell outside NEAR_CV and nothing was qualified). --refresh qualifies
+                # the start point first (the committed sizing through this run's structure) and
+                # refreshes the working allowances from its extraction: round 0 of the report, a
+                # qualified candidate like any other.
+                committed0 = load_sizing(design / "sizing.yaml")
+                sz0 = O.decode_size(O.encode_size(committed0, spec), use_stabiliser(committed0, args.stabiliser))
+                r0 = {"id": "r0-start", "source": "start", "objective": float("nan"), "sizing": sz0}
+                _, _, asrc0 = load_allowances(par)
+                print("[size] round 0: qualifying the start point to refresh the allowances (--refresh)",
+                      file=sys.stderr, flush=True)
+                q = qualify(design, r0, build / "r0" / "q_r0-start", jobs, args.qual_corners, args.qual_temps)
+                q.update(search_objective=float("nan"), sizing=sz0, round=0, pair_codes=pex_codes(Path(q["dir"])),
+                         brief="the start point: the committed sizing through this run's structure")
+                qualified_nl[render_netlist(design, sz0)] = q
+                if q["signoff"]:
+                    # what the old allowances predicted for it against its extraction (the report's gap)
+                    allow0, points0, _ = load_allowances(par)
+                    q["gap"] = gaps(design, q, allow0, points0.get("residual", {}), args.pairs,
+                                    Path(q["dir"]) / "gap")
+                rounds.append({"round": 0, "evals": 0, "feasible": 0, "allow_source": asrc0.get("candidate", ""),
+                               "qualified": [q]})
+                if q["signoff"] and Path(q["pex_report"]).exists():
+                    refresh(design, q, args.pairs, Path(q["dir"]) / "refresh",
+                            {"run": run_id, "round": 0, "candidate": q["id"]}, par)
+                if q["pass"]:
+                    adopted = q
             for rnd in range(1, args.rounds + 1):
                 allow, points, asrc = load_allowances(par)
                 offsets = points.get("residual", {})
@@ -700,6 +736,7 @@ def run(args: argparse.Namespace) -> int:
                 for r in ranked[:len(fits)]:
                     print(f"[size] round {rnd}: {r['id']} {r['area_line']}", file=sys.stderr, flush=True)
                 fit = [r for r, ok in zip(ranked, fits) if ok]
+                fit = [r for r in fit if render_netlist(design, r["sizing"]) not in qualified_nl]
                 cands = ([r for r in fit if r["source"] in ("committed", "baseline")]
                          + [r for r in fit if r["source"] not in ("committed", "baseline")][:args.top])
                 for k, r in enumerate(cands):
@@ -711,6 +748,7 @@ def run(args: argparse.Namespace) -> int:
                     quals = list(pool.map(lambda r: qualify(design, r, build / f"r{rnd}" / f"q_{r['id']}",
                                                             share, args.qual_corners, args.qual_temps), cands))
                 for q, r in zip(quals, cands):
+                    qualified_nl[render_netlist(design, r["sizing"])] = q
                     q.update(search_objective=r["objective"], brief=_rec_brief(r), sizing=r["sizing"],
                              round=rnd, pair_codes={k: p["code"] for k, p in r.get("pairs", {}).items()
                                                     if "code" in p} or pex_codes(Path(q["dir"])))
@@ -721,7 +759,10 @@ def run(args: argparse.Namespace) -> int:
                 rounds.append({"round": rnd, "evals": len(recs), "feasible": sum(bool(r.get("feasible")) for r in recs),
                                "allow_source": asrc.get("candidate", ""), "qualified": quals})
                 passing = [q for q in quals if q["pass"]]
-                best = max(passing or [q for q in quals if q["signoff"]] or [None],
+                # the next round's allowances: the best passing extraction of this round; with none,
+                # the best signed-off one, unless an earlier round's passing candidate (the one that
+                # would be adopted) already gave them
+                best = max(passing or ([] if adopted is not None else [q for q in quals if q["signoff"]]) or [None],
                            key=lambda q: -CLAMP if q is None else q["objective"])
                 if best is not None and Path(best["pex_report"]).exists():
                     # the layout in the loop: the next round's bench carries this extraction
@@ -763,7 +804,7 @@ def run(args: argparse.Namespace) -> int:
         meta["adopted"] = adopted
         meta["seconds"] = time.time() - t_start
         write_report(design / "size-report.md", meta)
-        write_atomic(build / "result.json", json.dumps({"adopted": {k: adopted[k] for k in (
+        write_atomic(build / "result.json", json.dumps({"adopted": {k: adopted.get(k) for k in (
             "id", "round", "sizing", "worst", "objective", "gap")}, "design": str(design),
             "seconds": meta["seconds"]}))
         print(f"arquel size: adopted {adopted['id']} (post-layout worst margin {adopted['objective']:+.2f} x "

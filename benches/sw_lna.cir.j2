@@ -20,6 +20,10 @@ X1 in out en vdd 0 {{ block }}
 * power-down LNA ("timestep too small" in XQ1_0), whose XSM now holds m; without it the operating
 * point converges at all 5 corner sets x 0/27/85 C, alone and with the switch, to the same node
 * voltages (within 2 uV) wherever both converged
+* Only the input as a first guess (issue 22): with the input stabiliser (in -> XRS -> sn -> XCS)
+* the operating point from all-zero failed at fast/85 C with the switch attached ("timestep too
+* small" in XQ1_0); v(in) at Q1's base level converges at every corner set x 0/27/85 C
+.nodeset v(in)=0.85
 * 50 ohm ports (noiseless: .noise gives the circuit's own noise) behind the board DC blocks
 V1 p1 0 dc 0 ac 0 portnum 1 z0 {{ rs }}
 V2 p2 0 dc 0 ac 0 portnum 2 z0 {{ rl }}

@@ -185,8 +185,9 @@ def test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch(runs):
             assert x["ok"] or x["waiting"], (row, c, x["measured"])
             if not x["ok"]:
                 assert "(waiting: UNMET.md)" in r.stdout
-    # a failing row must be one the list names (the stability rows wait there today)
+    # a failing row must be one the list names; stability (issue 22) waits there no more
     assert all(x["ok"] or x["waiting"] for x in data["rows"] if x["ok"] is not None)
+    assert all(by[("stability", c)]["ok"] for c in ("typ", "slow", "fast"))
     assert data["mc"]["n"] == 10 and data["mc"]["yield"] == 1.0
 
 

@@ -79,8 +79,7 @@ def test_stabiliser_start_point():
     the spec's bounds; otherwise at the bounds' midpoint, on the grid."""
     import types
     spec = load_spec(DESIGN / "spec.yaml")
-    sizing = load_sizing(DESIGN / "sizing.yaml")
-    assert "rs_w" not in sizing  # the committed structure these tests assume
+    sizing = {k: v for k, v in load_sizing(DESIGN / "sizing.yaml").items() if k not in ("rs_w", "cs_w")}
     p = O.encode_size(sizing, spec)
     assert (p["rs_w_um"], p["cs_w_um"]) == (6.0, 12.8)
     bounds = dict(spec.design.bounds, rs_w_um=(8.0, 12.13), cs_w_um=(2.0, 12.0))
@@ -110,19 +109,32 @@ def test_spec_bounds_inside_hard_limits():
     assert "rc2_w_um" not in O.HARD and "rc2_w_um" not in O.SIZE_VARS
 
 
+def plain_design(root: Path) -> Path:
+    """A copy of the design whose committed sizing has no input stabiliser (rs_w, cs_w left out,
+    whatever the design's own sizing carries)."""
+    d = root / "plain" / "lna_nc"
+    d.mkdir(parents=True)
+    for f in ("spec.yaml", "corners.yaml", "lna_nc.spice.j2"):
+        (d / f).write_text((DESIGN / f).read_text())
+    s = {k: v for k, v in load_sizing(DESIGN / "sizing.yaml").items() if k not in ("rs_w", "cs_w")}
+    (d / "sizing.yaml").write_text(yaml.safe_dump(s))
+    return d
+
+
 def test_search_keeps_the_committed_structure(tmp_path):
     """The search context renders the stabiliser iff the committed sizing has rs_w or the run asks
     for it (--stabiliser), symbolic ({rs_w}, {cs_w}); only then are its widths searched."""
-    committed = load_sizing(DESIGN / "sizing.yaml")
+    pd = plain_design(tmp_path)
+    committed = load_sizing(pd / "sizing.yaml")
     assert S.use_stabiliser(committed) is False
     assert S.use_stabiliser(committed, asked=True) is True
     assert S.use_stabiliser(dict(committed, rs_w="6u", cs_w="12.8u")) is True
     assert O.size_vars(False) == tuple(k for k in O.SIZE_VARS if k not in ("rs_w_um", "cs_w_um"))
     assert O.size_vars(True) == O.SIZE_VARS
 
-    plain = S.make_size_context(DESIGN, tmp_path / "a", [], "slow@85", stabiliser=S.use_stabiliser(committed))
+    plain = S.make_size_context(pd, tmp_path / "a", [], "slow@85", stabiliser=S.use_stabiliser(committed))
     assert "XRS" not in plain.netlist and "XCS" not in plain.netlist and "{rs_w}" not in plain.netlist
-    asked = S.make_size_context(DESIGN, tmp_path / "b", [], "slow@85",
+    asked = S.make_size_context(pd, tmp_path / "b", [], "slow@85",
                                 stabiliser=S.use_stabiliser(committed, asked=True))
     assert "XRS in sn vss rppd w={rs_w} l=0.5u b=0 m=1" in asked.netlist
     assert "XCS sn vss cap_cmim w={cs_w} l=5u" in asked.netlist
@@ -146,7 +158,7 @@ def test_search_keeps_the_committed_structure(tmp_path):
                     O.bounds_for(octx.spec, "free"))
     assert "rs_w" not in cand
     assert {k: O.with_struct(d, cand)[k] for k in ("rs_w", "cs_w")} == {"rs_w": "5u", "cs_w": "10u"}
-    assert O.make_context(DESIGN, tmp_path / "p").fixed == {}
+    assert O.make_context(pd, tmp_path / "p").fixed == {}
 
 
 def test_stabiliser_flag_on_size_and_retarget():
@@ -171,7 +183,8 @@ def test_allowances_on_the_stabiliser_net(tmp_path):
     assert ("x1.sn", "0", "4.000f") in caps and ("in", "x1.sn", "1.500f") in caps
     sz = O.decode_size(O.encode_size(load_sizing(DESIGN / "sizing.yaml"), load_spec(DESIGN / "spec.yaml")), True)
     with_s = render_netlist(DESIGN, sz, symbolic=True)
-    without = render_netlist(DESIGN, load_sizing(DESIGN / "sizing.yaml"), symbolic=True)
+    without = render_netlist(DESIGN, {k: v for k, v in load_sizing(DESIGN / "sizing.yaml").items()
+                                      if k not in ("rs_w", "cs_w")}, symbolic=True)
     assert S.on_nets(caps, with_s) == caps
     assert S.on_nets(caps, without) == [("x1.x", "0", "30.000f")]
     p.write_text(yaml.safe_dump({"ground_fF": {"x": 30.0}, "coupling_fF": {"in-out": 2.0}}))
@@ -265,7 +278,7 @@ def test_search_judges_pairs_at_their_best_code_and_repeats(tiny_search):
     assert a[0]["pairs"]["slow@85C"]["code"] > 3
     assert [r.get("objective") for r in a] == [r.get("objective") for r in b]
     assert [r["sizing"] for r in a] == [r["sizing"] for r in b]
-    # the committed sizing has no stabiliser, and the search does not add one unasked
+    # a search without the stabiliser (stabiliser=False) never renders one
     assert all("rs_w" not in r["sizing"] and "cs_w" not in r["sizing"] for r in a)
 
 
@@ -326,3 +339,27 @@ def test_retarget_variant_end_to_end(tmp_path, layout_tools, pex_tools):
     assert nf[2] <= 3.0 and nf[0] >= 0.0, nf
     assert all(m >= 0.0 for row, (m, _, _) in worst.items() if row != "stability"), worst
     assert "low_noise" in (tmp_path / "retarget.md").read_text()
+
+
+def test_refresh_option_and_round_zero_in_the_report(tmp_path):
+    """--refresh (qualify the start point, refresh the allowances before the search) is an option
+    of size and retarget, off by default; the report names round 0 as no search."""
+    import argparse as _ap
+    for fn in (S.add_args, S.retarget_args):
+        p = _ap.ArgumentParser()
+        fn(p)
+        extra = ["x.yaml"] if fn is S.retarget_args else []
+        assert p.parse_args(["designs/lna_nc"] + extra).refresh is False
+        assert p.parse_args(["designs/lna_nc", "--refresh"] + extra).refresh is True
+    q = {"id": "r0-start", "search_objective": float("nan"), "brief": "the start point", "pass": False,
+         "objective": -0.4, "failing": ["s21 at slow@85C (14.900 against 15)"], "waiting": []}
+    meta = {"design": "lna_nc", "run": "x", "seed": 1, "rounds": 1, "budget": 1, "pop": 2, "pairs": "slow@85",
+            "seconds": 60.0, "jobs": 2, "binding": [],
+            "round_info": [{"round": 0, "evals": 0, "feasible": 0, "allow_source": "r1-committed", "qualified": [q]},
+                           {"round": 1, "evals": 2, "feasible": 0, "allow_source": "r0-start", "qualified": []}]}
+    out = tmp_path / "r.md"
+    S.write_report(out, meta)
+    text = out.read_text()
+    assert "## Round 0" in text and "No search (--refresh)" in text and "allowances of r1-committed" in text
+    assert "| r0-start | - | the start point | fail | -0.40 |" in text
+    assert "Search: 2 evaluations, 0 feasible; allowances from r0-start." in text

@@ -34,6 +34,14 @@ XQ1_2 x in vss vss npn13G2 Nx=1
 XQ1_3 x in vss vss npn13G2 Nx=1
 XP1 x pgm vdd vdd sg13_hv_pmos w=14u l=0.45u ng=1 m=3
 XRF x in vss rppd w=1.5u l=3u b=0 m=1
+* input stabiliser (issue 22; sizing keys rs_w, cs_w): series rppd + MIM from in to vss. Q2's
+* collector-base capacitance (16 emitters, out -> in) closes a loop that leaves the two-port only
+* conditionally stable at 20-32 GHz (mu 0.89-0.92); there the MIM's reactance is near RS's and
+* the rppd loads the input, while at 4 GHz it is ~8x larger and the branch barely touches S11/NF.
+* The MIM's bottom plate on vss (its parasitic to the substrate then does nothing); 5 um tall so the
+* pair sits in the HBT row beside Q1's bases (layout/gen_lna.py), its width the sizing key.
+XRS in sn vss rppd w=6u l=0.5u b=0 m=1
+XCS sn vss cap_cmim w=12.8u l=5u
 * high-pass coupling to the emitter follower; follower base biased from an RC-filtered vdd.
 * CHP 20x20 um (0.6 pF; with RH the corner sits near 45 MHz): a 30 um plate put 13 fF of
 * bottom-plate capacitance on b3, which loads x through CHP

@@ -166,13 +166,17 @@ LO phases, which LVS must catch).
   fast/0 C and fast/85 C (r1-118 predicted from r1-252's extraction), where the typical-only
   residual had been 0.3-0.6 dB optimistic at slow/85 C. Also in the loop: the area (each
   candidate's generated layout is held against the area row before the minutes of DRC, LVS and
-  extraction), the unit rule (Q1 and Q2 as 4 matched units, unit Nx searched; the stoppers one
-  per Q2 unit; the mirror dummies `mpd` by the generator's rule) and the binding pairs. The
-  search keeps the committed sizing's structure (stoppers or none; `--stoppers` asks for them),
+  extraction), the unit rule (Q1 and Q2 as 4 matched units, unit Nx searched; the input stabiliser's
+  two widths; the mirror dummies `mpd` by the generator's rule) and the binding pairs. The
+  search keeps the committed sizing's structure (input stabiliser or none; `--stabiliser` asks for it),
   and the committed sizing itself is qualified beside the searched candidates whenever its
   prediction is feasible or near it (total violation < 0.3): the extraction, not the prediction,
-  decides. Rows that `UNMET.md` lists as waiting in both views (stability today) are measured and
-  reported but are neither constraints nor part of the objective, as `arquel check` treats them.
+  decides. The allowances are those of the last extraction, of whatever layout was current then:
+  after the generator or the structure changed, `--refresh` qualifies the start point first and
+  refreshes them from its extraction (round 0 of the report). Issue 22's run needed it: with the
+  allowances of the pre-issue-20 layout the start point was predicted 0.5 dB of S21 and 0.75 dB of
+  S11 worse at slow/85 C than its own extraction, outside the 0.3 window, and nothing was qualified. Rows that `UNMET.md` lists as waiting in both views are measured and reported but
+  are neither constraints nor part of the objective, as `arquel check` treats them.
 - **Power-down pin `pd` (issue 16).** Last pin of the subckt (`... trim2 pd`); pd at VDD (1.5 V)
   powers the block down, every bench drives it low unless it is the power-down bench. Six hv
   devices, fixed sizes in the template: XSRB (NMOS, 40 x 2/0.45 um) in RB's foot cuts the
@@ -201,22 +205,19 @@ LO phases, which LVS must catch).
   costs ~2.5 s per corner (one ngspice process, 8 codes x 3 operating points); `arquel check
   --small-only --short` at 5 corner sets x 0/27/85 C took 3 min 39 s on 2 jobs.
 
-- **Stability (new row beyond the brief), not yet met.** Edwards-Sinsky mu from a 10 MHz - 50 GHz
+- **Stability (new row beyond the brief; issue 22).** Edwards-Sinsky mu from a 10 MHz - 50 GHz
   `.sp` sweep in the small-signal bench (K and |Delta| beside it, `datasheet/stability.png`).
-  Measured: mu_min 0.89-0.92 at 20-32 GHz on the schematic at every corner, 0.925-0.948 after
-  extraction (0.956-0.98 before the issue-20 layout: its wiring resistance damped the loop). The loop is Q2's collector-base capacitance (16 emitters between `out` and `in`):
-  S12 reaches -20 dB while S21 is still 9 dB at 25 GHz. Per-unit stoppers fix it (template options:
-  `rc2_w`, collector to out; `rb2_w`, base from in): with the allowances and the residual of an
-  extraction, 8 um collector stoppers give mu 0.96-1.01 on the schematic and 1.14-1.15 predicted
-  after extraction, 4 um base stoppers 1.04-1.11 / 1.22-1.25 for +0.5 dB NF. What they cost is
-  the binding row: S21 at slow/85 C after extraction, at the 4 GHz band edge (17.6 dB at 0.2 GHz,
-  14.9 dB at 4 GHz for r1-252 at code 7). `arquel size` searched about 1,500 stoppered sizings over eight
-  runs (designs/lna_nc/size-report.md and build/lna_nc/size/); none is predicted to pass every
-  row after extraction, the closest short by 0.36-0.57 dB of S21 at slow/85 C, and the two that
-  were qualified measured 14.86 and 14.59 dB there. The committed sizing (no stoppers) passes
-  every other row post-layout; the row waits in `UNMET.md`. The issue-20 layout gave back most
-  of the wiring resistance (current gap -8.2 -> -3.8 %, slow/85 C S21 15.05 -> 15.61 dB after
-  extraction at code 7; layout/README.md, "Post-layout losses"): the margin the stoppers need.
+  Without help the two-port was only conditionally stable at 20-32 GHz at every corner: Q2's
+  collector-base capacitance (16 emitters between `out` and `in`) closes the loop while S21 is
+  still about 8 dB. Per-unit Q2 collector or base stoppers (the first fix, since removed from the
+  template) cost the 4 GHz band edge at slow/85 C or NF: of about 1,500 stoppered sizings none
+  passed after extraction (`designs/lna_nc/stability-search.md`, history). The template now
+  carries an input stabiliser: a series rppd + MIM from `in` to vss (XRS, XCS; sizing keys
+  `rs_w`, `cs_w`, searched by `arquel size`), lossy near the dip and a small capacitance in the
+  band. It is drawn as one macro in the HBT row beside Q1's bases (MIM 5 um tall with its via
+  stacks beside the plate: no added height). `designs/lna_nc/stability.md` is the note: the
+  loop, the network, and mu/K/|Delta| before and after, schematic and extracted, at every corner
+  set x 0/27/85 C (table and plot written by `arquel stability`).
 
 ## Parallel runs
 

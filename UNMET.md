@@ -6,16 +6,13 @@ figure is measured and met by the command named in its issue.
 
 | block | row | target | measured | why |
 | --- | --- | --- | --- | --- |
-| lna_nc | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz, every corner set (row added beyond the brief) | mu_min 0.89-0.92 at 20-32 GHz (committed sizing, no stoppers) | Q2's collector-base capacitance (16 emitters, out -> in). Per-unit stoppers (template options rc2_w, rb2_w) give mu >= 1, but `arquel size` found no stoppered sizing predicted to pass every other row after extraction: S21 at slow/85 C at the 4 GHz band edge binds (closest 0.36-0.57 dB short; the two qualified measured 14.86 and 14.59 dB). Needs the wiring resistance and the band edge back (README, "Stability", "Closed-loop sizing") |
-| lna_nc | stability (pex) | mu >= 1 from 10 MHz to 50 GHz, extracted, every corner set x 0/27/85 C | mu_min 0.925-0.948 (extracted, all 15 pairs; 0.956-0.98 before the issue-20 layout: less wiring resistance damps the loop less) | as above |
 | lna_nc | post-layout margins and MC yield (issue 15) | >= 0.5 dB S21/NF/S11/S22, >= 1 dB IIP3/P1dB, >= 0.5 mA current, over the 15 corner/temperature pairs; post-layout MC 200 yield 100 % | make pex postlayout on the issue-20 layout (same sizing): supply current +0.13 mA (fast@85C, 7.87 mA at code 4) is below the 0.5 mA margin; S21 +0.61 (slow@85C), NF +1.15, S11 +1.56, S22 +0.56, IIP3 +2.52, P1dB +2.61 meet; post-layout MC 200 at typ: yield 100 % (S21 mean 16.30, sigma 0.25, min 15.65) | the layout now keeps more of the schematic's current, so at fast/85 C the trim's code 4 draws 7.87 mA against the 8 mA row; the trim picks the code for gain, not for current margin (issue 23) |
-| lna_nc | closed-loop sizing (issue 14) | sizing adopted by `arquel size` (corners, units, layout in the loop), make retarget passing its variants | `arquel size` runs end to end (search with layout allowances and per-pair residual, area screen, layout/DRC/LVS/extraction qualification, adoption with provenance, exit 2 with binding rows); no searched candidate has passed post-layout yet; make retarget not run in full | see the stability row: the searched space (stoppers in the unit rule) is infeasible at slow/85 C after extraction; README, "Closed-loop sizing" |
-| bypass_sw | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz with the switch attached (en low), every corner (issue 16) | mu_min 0.89-0.92 (schematic, 5 corners); the LNA alone 0.895-0.93 | the LNA's own stability row above; the 5 um shunt lowers mu by <= 0.005 (a 20 um shunt raised it). Waits for the LNA's fix |
-| bypass_sw | stability (pex) | as above, the switch's extracted view attached to the LNA's schematic, typ/slow/fast x 0/27/85 C | mu_min 0.902-0.926 (9 pairs; make switch-postlayout) | as above |
+| lna_nc | closed-loop sizing (issue 14) | sizing adopted by `arquel size` (corners, units, layout in the loop), make retarget passing its variants | `arquel size --refresh --stabiliser` (issue 22) qualified the start point (the committed sizing with the input stabiliser at its start widths), refreshed the allowances from its extraction and adopted it; its 24-candidate search found no other candidate predicted feasible (designs/lna_nc/size-report.md); make retarget not run in full | the search's TPE over 19 variables finds few feasible points in 24 evaluations; a run that searches a subset (the stabiliser alone) or a longer budget is the next step; README, "Closed-loop sizing" |
+| bypass_sw | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz with the switch attached (en low), every corner (issue 16) | mu_min 0.979-1.05 (make switch-check, typ/slow/fast x 0/27/85 C, 2026-12-17, the LNA with its input stabiliser: issue 22); below 1 at fast@0C 0.979, fast@27C 0.987; the LNA alone 1.035-1.061 | the off switch's series devices add their in-to-out capacitance to Q2's Cbc, the loop the LNA's stabiliser damps: with the switch attached mu falls by up to 0.056 (fast@0C). Needs the stabiliser sized with the switch attached (the sw_lna bench's mu as a constraint of arquel size) or a switch with less off-state in-to-out capacitance |
+| bypass_sw | stability (pex) | as above, the switch's extracted view attached to the LNA's schematic, typ/slow/fast x 0/27/85 C | mu_min 0.951-1.00 (make switch-postlayout, 9 pairs, 2026-12-17; fast@0C 0.951) | as above: the extracted switch adds wiring capacitance across in-out |
 | bypass_sw | post-layout IL margin (issue 16) | >= 0.2 dB IL margin after extraction at every pair (the margin `arquel switch size --margin 0.2` asks of the schematic) | IL 1.459 dB at slow@85C against 1.5 (+0.041 dB); 1.299-1.459 over typ/slow/fast x 0/27/85 C (margin < 0.2 dB at 8 of 9 pairs; fast@0C +0.201), schematic 0.81-0.96 (make switch-postlayout on the per-finger extracted view of the Via1-column MOS macro, 2026-12-16) | ~6.4 ohm of series wiring (per-stripe Via1/Via2 of the 28-finger devices, tracks); needs a switch MOS macro with more vias (gen_lna's is shared with the LNA) or a resize with the extraction in the loop (designs/bypass_sw/README.md) |
 | bypass_sw | area_combined (issue 16) | LNA + switch laid out whole <= 0.05 mm2 | switch alone 0.00499 mm2 (bbox 193.7 x 25.8 um), LNA 0.039 mm2; not laid out whole | front-end layout (issue 16 item 6) |
 | bypass_sw | mode change with the LNA (issue 16) | gain within 0.5 dB of final <= 1 us after the en edge, LNA power-up included | switch alone: tens of ns (sw_mode bench) | the LNA's pd pin exists (nA powered down, ports 0 V when held by RM); the combined transient bench (LNA pd driven by en) named in designs/bypass_sw/README.md is not written |
-| lna_nc | xschem view in CI (issue 16) | xschem netlist equal to the tool's netlist with the committed sizing | equal with tests/cases/lna_nc_rc2_sizing.yaml (the view draws the Q2 stoppers the committed sizing does not carry) | bypass_sw's view is equal with its committed sizing (tests/test_xschem_switch.py); the LNA's waits for the sizing that adopts rc2_w (mk/xschem.mk) |
 | mixer_iq | post-layout figures (issue 17) | every row of designs/mixer_iq/spec.yaml after extraction, worst corner | schematic only: every row met at typ/slow/fast (CG 25.4 dB, DSB NF 3.59 dB at 0.5 GHz, IIP3 -11.73 dBm, P1dB >= -22 dBm, I/Q 0.038 dB / 0.30 deg MC 50, LO leak -132 dBm, IF BW 39 MHz, area 0.0075 mm2) | extraction and the post-layout re-run not started; IIP3 has 0.27 dB of margin at slow (designs/mixer_iq/README.md) |
 | mixer_iq | area_combined (issue 17) | LNA + switch + mixer laid out whole <= 0.06 mm2 | mixer alone 0.0075 mm2, switch 0.0053, LNA 0.039; not laid out whole | front-end layout not started |
 | mixer_iq | xschem view, datasheet, planted faults (issue 17; issue 30) | xschem netlist equal to the tool's; datasheet; the mixer's planted faults caught | none | not started |

@@ -37,11 +37,21 @@
   kpex takes a port only where a label lies in a pin shape (without it, the net's node sits on
   an arbitrary device terminal).
 - HBT row, common centroid (issue 15): Q2's current copies Q1's through their shared Vbe, so the
-  four Q1 units (Nx 1) and four Q2 units (Nx 4) sit in blocks `RC2 Q2 Q1 Q1 Q2 RC2`, each block a
+  four Q1 units (Nx 1) and four Q2 units (Nx 4) sit in blocks `Q2 Q1 Q1 Q2`, each block a
   palindrome of macro widths: both groups' emitter-weighted centroids fall on the centre of every
   block (measured offset 0.000 um; the check fails above 0.5 um). Every Q1 unit has one Q1 and
-  one Q2 neighbour and every Q2 unit its own collector stopper and a Q1, in both blocks, so the
-  row ends need no dummies. RF sits left of the blocks, Q3 and RE right. The earlier grouped
+  one Q2 neighbour in both blocks, so the row ends need no dummies (a Q2 collector stopper, when
+  a sizing had one, sat beside its unit on the block's outside). The follower (Q3, RE) sits at
+  the row's left end, then RF, then the input stabiliser, then the blocks.
+- Input stabiliser (issue 22): XRS (rppd, in -> sn) and XCS (cap_cmim, sn -> vss) are found as a
+  resistor and a MIM in series on a node of their own (`series_rc`) and drawn as one
+  `SeriesRCMacro` in the HBT row: the rppd upright, its top pad joined in Metal2 to the MIM's
+  top-plate stack, so `sn` never reaches a channel; the MIM (l = 5 um) has both via stacks
+  beside its plate (`SideCapMacro`), so the macro is no taller than the HBTs and the layout
+  keeps its height (a test holds it). Pins at the bottom: `in` (1.5 um strap, as the HBT bases)
+  and the MIM's bottom plate on the emitter bus. The planted `nostabcap` fault leaves the MIM
+  out: LVS fails, and the extracted stability row fails where the clean extraction passes
+  (`make faults`). The earlier grouped
   order (Q1 units, then Q2 units) is the planted `nocentroid` fault: offset 67 um, check fails.
   Cost, measured on the extraction: S11 at slow -11.8 -> -11.1 dB, S21 at slow/85 C -0.1 dB, NF
   -0.1 dB (better).
@@ -68,7 +78,7 @@
   their error out. Measured: P1/P2 centroid offset 0.000 um (was 28.4 um with one PCell each),
   PB 0.000 um from P1's centroid (was 56.0 um); the array is narrower than the three PCells it
   replaces, so the PMOS row shrank 142.3 -> 137.4 um and the area stayed 0.03854 mm2. Checked
-  also with mp1 6/mp2 16 + rc2_w 4u, mp1 1/mp2 3, rc2_w 4u, and mp1 2/mp2 5 with wp 10u,
+  also with mp1 6/mp2 16 (+ Q2 stoppers rc2_w 4u then; now the stabiliser at rs_w 12u, cs_w 20u), mp1 1/mp2 3, and mp1 2/mp2 5 with wp 10u,
   lp 0.6u: DRC 0, LVS match, offsets 0.000 um (PB one pitch, 1.40 or 1.55 um, where it cannot
   sit on the centre),
   area at most 0.03989 mm2 (the same as the old packer gives those sizings). The grouped order

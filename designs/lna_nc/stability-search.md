@@ -1,5 +1,9 @@
 # Stability search: collector stoppers with the corner-aware optimiser (schematic only)
 
+History (superseded by issue 22): the stoppers left the template; the row is met by the input
+stabiliser (`stability.md`). The steps below ran on the template of commit e14f570, which still
+rendered `rc2_w`.
+
 Exploration for the stability row (UNMET.md), run 2026-12-16. It was not adopted. It shows
 where a resize with layout in the loop (issue 14) can start.
 
