@@ -14,6 +14,12 @@ VT1 t1 0 dc {tb1*{{ vdd }}}
 VT2 t2 0 dc {tb2*{{ vdd }}}
 VPD pd 0 dc {{ (pd|default(0)) * vdd }}
 X1 in out vdd 0 t0 t1 t2 pd {{ block }}
+{%- if not (pd|default(0)) %}
+* first guess of the input's DC level (Q1's base, ~0.83 V at typ): with the input stabiliser's node
+* (sn, behind its rppd on `in`, held only by its MIM) one of 200 mismatch samples met a singular
+* matrix from all-zero (issue 22). Only a guess: where both converged, the S-parameters agreed to 1e-9.
+.nodeset v(in)=0.85
+{%- endif %}
 {%- if allow|default([]) %}
 * layout allowances (arquel size): the last extraction's wiring capacitance per net, bench-only,
 * so the search sees the post-layout loading of the nodes it sizes (designs/<block>/parasitics.yaml)
