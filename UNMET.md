@@ -20,6 +20,8 @@ figure is measured and met by the command named in its issue.
 | lna_nc | gap_s21 (pex) | extracted S21 (min over 0.2-4 GHz) within 0.8 dB of the schematic, same sizing, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | 1.11 dB (schematic 17.41, extracted 16.30; the landed layout lost 1.63 dB); slow@85C at its code: 15.61 dB, target >= 15.5 met | `arquel losses` splits it: every wiring resistor shorted gives back 0.68 dB, every wiring capacitor removed 0.47 dB (x 0.17, b3 0.13, out 0.14). Attempts, each measured (layout/README.md, "Post-layout losses"): (1) Via1 columns + full-width emitter straps 1.58 dB; (2) emitter plate, pins on buses, mirror source plate 1.15 dB; (3) vss bus nearest + Metal4 doubles 1.26 dB; (4) 1 um x/b3 tracks 1.17 dB; (5-9) trim-leg swap, supply straps, M5/TM1 doubles, follower at the left 1.16 dB; (10) core row (CHP, RH) above the HBT row with the follower turned over 1.09-1.11 dB. What is left is x's and b3's length (the Q1/Q2 common-centroid blocks spread x's collectors over the row) and Q2's emitter return (vss still 0.19 dB): the next step is a floorplan with P1, the trim switches and CHP over the Q1 units |
 | lna_nc | gap_nf (pex) | extracted NF (max over 0.5-4 GHz) within 0.15 dB of the schematic, same sizing, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | +0.183 dB (schematic 1.735, extracted 1.917; +0.117 before the input stabiliser of issue 22) | the stabiliser's layout put 9.6 fF more on `in` (kpex in-vss 53.8 -> 63.4 fF: the rppd's 6 um head and its strap on `in` across the emitter bus, and the in track 27 um longer to the Q1/Q2 blocks the macro pushed right); `arquel losses`: `in` wiring C now costs 0.030 dB of NF and 0.47 dB of S11 (0.003 / -0.08 before). Next: the MIM first in the series pair (its TopMetal1 plate on `in`, the rppd behind it to vss) and the macro where the in track already runs |
 | lna_nc | gap_s11 (pex) | extracted S11 (max over 0.2-4 GHz) <= -13 dB, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | -12.69 dB (-13.39 before the input stabiliser) | as the gap_nf row |
+| lna_nc | pair_s21 (pex) | extracted S21 (min over 0.2-4 GHz) >= 15.5 dB at slow@85C, its calibrated code (issue 20 layout target; designs/lna_nc/postlayout.yaml) | 15.415 dB at code 7 (15.61 before the input stabiliser; the spec row's 15 dB is met) | the stabiliser's MIM (~97 fF behind 33 ohm) loads the input at the 4 GHz band edge (schematic S21 at slow/85C 16.853 -> 16.744 dB) and its layout adds 9.6 fF on `in` (gap_nf row). A smaller MIM trades mu margin (extracted mu_min 1.069) for the band edge; `arquel size` cannot see it while the supply-current margin at fast/85 C binds its objective (issue 23) |
+| lna_nc | pair_s11 (pex) | extracted S11 (max over 0.2-4 GHz) <= -11 dB at slow@85C, its calibrated code (issue 20 layout target) | -10.51 dB at code 7 (-11.56 before the stabiliser; the spec row's -10 dB is met) | as the pair_s21 row (schematic S11 at slow/85C -20.33 -> -17.09 dB) |
 | lna_nc | gap_current (pex) | extracted supply current within 3 % of the schematic, typ, code 3 (issue 20) | -3.82 % (6.178 against 6.424 mA; the landed layout -8.2 %) | shorting one family at a time gives back: vdd 0.051 mA, x 0.057, vss 0.045, bias 0.044, trim 0.028. The trim legs' sources sit 5-6 mV below PB's with the supply on Metal3+4+5+TopMetal1, straps across the row and the pin at PB; moving the legs' supply side (unswapped, local trunks) gave -4.33 %. The reference path (PB drain -> RB -> XSRB, 17-19 ohm per side) holds PB at -2.4 %: RB is one square (~330 ohm), so every ohm there is 0.3 % of every branch |
 | all | gates just past their limits (issue 24) | a missing or NaN figure fails its row unless listed here; a case just past each limit, each side and kind, that fails; one test holding the limits, corners and temperatures the code uses against the spec files | cases exist for S21 14.5 vs 15, S11 -8 vs -10, area 0.05 vs 0.04, switch IL 1.6 vs 1.5, mu 0.89, rating 1.7 vs 1.65 V; limits still written in optimize.py, mk/*.mk, layout/area.py, datasheet.py, mixer.py | not started (issue 24 lists each gap) |
 | all | independent check of each datasheet figure (issue 25) | every figure of designs/*/datasheet.md recomputed by a second method at typ and its worst corner, tight enough to catch a factor of 2, a swapped edge or sign, min for max | NF (.noise vs .sp), supply rejection at 0.9 GHz (transient DFT, 1 dB), mixer NF (two methods) | not started (issue 25 lists the methods) |
