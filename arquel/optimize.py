@@ -98,7 +98,9 @@ CSV_VARS = ("nx1", "nx3", "nx2a", "nx2b", "mp1", "mp2", "wp", "lp", "wt", "rb_l"
 #: not move; its adopted or qualified candidate takes them from the design's sizing (unit splits,
 #: the input stabiliser). ``arquel size`` does not use this list: it decodes every key itself and
 #: moves rs_w/cs_w (SIZE_VARS) when the stabiliser is on.
-STRUCT_KEYS = ("q1_units", "q2_units", "rs_w", "cs_w")
+STRUCT_KEYS = ("q1_units", "q2_units", "rs_w", "cs_w", "rt_l", "wst", "wsu")
+#: the mirror's dummy count follows mp1/mp2 (layout/ccorder.py's rule): recomputed, never copied
+DERIVED_KEYS = ("mpd",)
 CSV_FIGS = ("s21_db", "nf_db", "nf_min_db", "power_mw", "current_ma", "bw_ghz", "s11_db", "s22_db",
             "supply_rejection_db", "mismatch", "path_ratio", "fom", "feasible", "cv")
 
@@ -390,7 +392,10 @@ def make_context(design: Path, workdir: Path, corner: str = "typ") -> Context:
 def with_struct(design: Path, sizing: dict) -> dict:
     """A searched sizing completed with the design's structural keys (:data:`STRUCT_KEYS`)."""
     base = load_sizing(Path(design) / "sizing.yaml")
-    return {**{k: base[k] for k in STRUCT_KEYS if k in base}, **sizing}
+    out = {**{k: base[k] for k in STRUCT_KEYS if k in base}, **sizing}
+    if "mpd" in base and "mp1" in out and "mp2" in out:
+        out["mpd"] = mirror_dummies(out["mp1"], out["mp2"])
+    return out
 
 
 def _violations(op: dict, hbts: list, cand: dict) -> list[str]:
@@ -869,7 +874,7 @@ def write_sizing(path: Path, sizing: dict, header: list[str], provenance: dict |
 
 
 def _optimize_sizing(sizing: dict) -> dict:
-    return {k: sizing[k] for k in CSV_VARS + STRUCT_KEYS if k in sizing}
+    return {k: sizing[k] for k in CSV_VARS + STRUCT_KEYS + DERIVED_KEYS if k in sizing}
 
 
 def _optimize_header(note: str) -> list[str]:

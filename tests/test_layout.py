@@ -113,7 +113,11 @@ def sized_netlist(name, drop=(), **over):
 
     from arquel.netlist import load_sizing, render_netlist
     design = Path(ROOT) / "designs" / "lna_nc"
+    from arquel.optimize import mirror_dummies
     sizing = {k: v for k, v in dict(load_sizing(design / "sizing.yaml"), **over).items() if k not in drop}
+    if ("mp1" in over or "mp2" in over) and "mpd" not in over:
+        # the dummies follow the units (the structural key arquel size writes with them)
+        sizing["mpd"] = mirror_dummies(sizing["mp1"], sizing["mp2"])
     text = render_netlist(design, sizing)
     path = os.path.join(WORK, name, "lna_nc.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -194,13 +198,16 @@ def test_template_dummies_follow_the_layout_rule():
 
     from arquel.netlist import load_sizing, render_netlist
     design = Path(ROOT) / "designs" / "lna_nc"
-    base = load_sizing(design / "sizing.yaml")
+    from arquel.optimize import mirror_dummies
+    # the template's own rule (no mpd key), and the key arquel size writes (an adopted sizing has it)
+    base = {k: v for k, v in load_sizing(design / "sizing.yaml").items() if k != "mpd"}
     for a in range(1, 7):
         for b in range(2, 17):
-            sc = spice_parse.parse(render_netlist(design, dict(base, mp1=a, mp2=b)))
-            pd = [d for d in sc.devices if d.base.upper() == "PD"]
-            assert len(pd) == 1 and set(pd[0].nodes) == {"vdd"}, pd
-            assert int(pd[0].num("m")) == 2 + ccorder.interior_dummies(a, b), (a, b)
+            for over in ({}, {"mpd": mirror_dummies(a, b)}):
+                sc = spice_parse.parse(render_netlist(design, dict(base, mp1=a, mp2=b, **over)))
+                pd = [d for d in sc.devices if d.base.upper() == "PD"]
+                assert len(pd) == 1 and set(pd[0].nodes) == {"vdd"}, pd
+                assert int(pd[0].num("m")) == 2 + ccorder.interior_dummies(a, b), (a, b, over)
 
 
 # ---------------------------------------------------------------- sign-off and faults

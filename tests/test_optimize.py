@@ -133,10 +133,13 @@ def test_committed_bounds_hold_the_baseline():
     base = O.encode_free(load_sizing(DESIGN / "sizing.yaml"))
     for k, (lo, hi) in b.items():
         assert lo <= base[k] <= hi, k
-    # the unit-device counts (q1_units, q2_units) are structure, not optimiser variables
-    assert O.decode([base[k] for k in O.FREE_VARS], O.FREE_VARS, "free", b) == \
-        {k: v for k, v in load_sizing(DESIGN / "sizing.yaml").items()
-         if k not in O.STRUCT_KEYS}
+    # the unit-device counts (q1_units, q2_units), the stabiliser and the template's former
+    # constants are structure, not optimiser variables; the mirror dummies follow mp1/mp2
+    committed = load_sizing(DESIGN / "sizing.yaml")
+    dec = O.decode([base[k] for k in O.FREE_VARS], O.FREE_VARS, "free", b)
+    assert dec == {k: v for k, v in committed.items() if k not in O.STRUCT_KEYS + O.DERIVED_KEYS}
+    # completed with the design's structure it is the committed sizing again
+    assert O.with_struct(DESIGN, dec) == committed
 
 
 def test_binding_pairs_judged_at_their_best_trim_code(tmp_path):

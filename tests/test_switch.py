@@ -78,10 +78,18 @@ def test_typ_figures_meet_frozen_limits(figures_typ, spec):
     assert figures_typ["violations"] == []
 
 
-def test_lna_mode_stability_not_worse_than_lna_alone(figures_typ):
-    # the row itself waits for the LNA's own fix (UNMET.md): the switch must not lower mu
-    ex = figures_typ["extra"]
-    assert figures_typ["fig"]["stability"] >= ex["mu_ref"] - 0.01, (figures_typ["fig"]["stability"], ex["mu_ref"])
+def test_lna_mode_stability_against_lna_alone(figures_typ, spec):
+    """The LNA alone meets its stability row at typ (its input stabiliser, issue 22). The switch
+    attached (en low) adds its off-state in-to-out capacitance to the loop the stabiliser damps, so
+    it can only lower mu; the LNA-mode row then passes, or fails only where UNMET.md lists it
+    (bypass_sw stability: 0.979 at fast@0C on the schematic), never silently."""
+    from arquel.unmet import is_waiting, waiting
+    ex, mu = figures_typ["extra"], figures_typ["fig"]["stability"]
+    lna = load_spec(ROOT / "designs" / "lna_nc").rows["stability"]
+    assert ex["mu_ref"] >= lna.limit, ex["mu_ref"]
+    assert mu <= ex["mu_ref"] + 0.005, (mu, ex["mu_ref"])
+    ok, _ = spec.check("stability", mu)
+    assert ok or is_waiting(waiting("bypass_sw"), "stability", "schematic", "typ@27C"), mu
 
 
 def test_rating_check_reports_every_pair_beyond_rating():
