@@ -101,6 +101,23 @@ def rf_halved(record) -> None:
            r.returncode == 2 and "s21" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
 
 
+def pex_check(name: str, fault: str) -> tuple[subprocess.CompletedProcess | None, str]:
+    """Lay out (with *fault*) in build/faults/<name>, extract (mk/cached.sh: the same GDS bytes are
+    extracted once whichever group asks) and run the small-signal rows at typ on the extraction.
+    (check result, "") or (None, why the extraction failed)."""
+    d = WORK / name
+    mk = make("layout", name, fault=fault)
+    cdl = make(str(d / "lna_nc.cdl"), name)
+    sh(["make", "--no-print-directory", "kpex-venv"])
+    x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
+            str(d / "pex"), "--layout-names-on-mismatch"])
+    pexnl = d / "pex" / "lna_nc_pex.spice"
+    if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
+        return None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}"
+    return sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
+                        "--netlist", str(pexnl), "--build", str(d / "check")]), ""
+
+
 def rf_short(record) -> None:
     """RF shorted in the layout: LVS fails, and post-layout a row fails that the clean passes."""
     r = make("lvs", "rfshort", fault="rfshort")
@@ -109,19 +126,8 @@ def rf_short(record) -> None:
     # ... and post-layout: extract the faulty layout and hold it against the clean extraction
     seen = {}
     for name, fault in (("pex_clean", ""), ("rfshort", "rfshort")):
-        d = WORK / name
-        mk = make("layout", name, fault=fault)
-        cdl = make(str(d / "lna_nc.cdl"), name)
-        sh(["make", "--no-print-directory", "kpex-venv"])
-        x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
-                str(d / "pex"), "--layout-names-on-mismatch"])
-        pexnl = d / "pex" / "lna_nc_pex.spice"
-        if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
-            seen[name] = (None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}")
-            continue
-        r = sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
-                         "--netlist", str(pexnl), "--build", str(d / "check")])
-        seen[name] = (r, failed_rows(r.stdout))
+        r, why = pex_check(name, fault)
+        seen[name] = (r, failed_rows(r.stdout) if r is not None else why)
     rc, rf = seen["pex_clean"], seen["rfshort"]
     seen_txt = f"faulty FAIL rows {rf[1]}; clean FAIL rows {rc[1]}"
     # caught when the faulty extraction fails a row that the clean extraction passes.
@@ -144,25 +150,19 @@ def stab_cap(record) -> None:
     record("stabiliser MIM left out", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
            "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
     mu = {}
-    for name, fault in (("pex_clean", ""), ("nostabcap", "nostabcap")):
-        d = WORK / name
-        mk = make("layout", name, fault=fault)
-        cdl = make(str(d / "lna_nc.cdl"), name)
-        sh(["make", "--no-print-directory", "kpex-venv"])
-        x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
-                str(d / "pex"), "--layout-names-on-mismatch"])
-        pexnl = d / "pex" / "lna_nc_pex.spice"
-        if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
-            mu[name] = (None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}")
+    # its own clean folder (rf_short lays out pex_clean at the same time); the extraction of the
+    # same GDS bytes is done once (mk/cached.sh)
+    for name, fault in (("stab_clean", ""), ("nostabcap", "nostabcap")):
+        c, why = pex_check(name, fault)
+        if c is None:
+            mu[name] = (None, why)
             continue
-        c = sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
-                         "--netlist", str(pexnl), "--build", str(d / "check_stab")])
         m = re.search(r"^stability\s.*\s(\S+)\s+\S+\s+(PASS|FAIL)$", c.stdout, re.M)
         mu[name] = (c, (float(m.group(1)), m.group(2)) if m else f"no stability row (exit {c.returncode})")
     ok = all(isinstance(v[1], tuple) for v in mu.values()) and \
-        mu["nostabcap"][1][1] == "FAIL" and mu["pex_clean"][1][1] == "PASS"
+        mu["nostabcap"][1][1] == "FAIL" and mu["stab_clean"][1][1] == "PASS"
     seen = "; ".join(f"{n} " + (f"mu_min {v[1][0]:.3f} {v[1][1]}" if isinstance(v[1], tuple) else v[1])
-                     for n, v in (("faulty", mu["nostabcap"]), ("clean", mu["pex_clean"])))
+                     for n, v in (("faulty", mu["nostabcap"]), ("clean", mu["stab_clean"])))
     record("stabiliser MIM left out", "post-layout stability", "mu < 1 (clean >= 1)", mu["nostabcap"][0], ok, seen)
 
 

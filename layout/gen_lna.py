@@ -750,7 +750,8 @@ class CapMacro(Macro):
     IH = 2.6            # Metal5 island / top stack height (width = TAB)
     PW = 2.0            # Metal2 pin strap width
 
-    def __init__(self, layout, dev, unit):
+    def _plates(self, layout, dev, unit):
+        """The cmim PCell of *dev* (unit *unit*): size, parameters, cell, TopMetal1 plate box."""
         Macro.__init__(self)
         self.kind = "cmim"
         self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
@@ -759,8 +760,11 @@ class CapMacro(Macro):
         self.cl = dev.num("l") * 1e6
         self.params = {"w": "%gu" % round(self.cw, 4), "l": "%gu" % round(self.cl, 4)}
         self.cell = pcell(layout, "cmim", self.params)
-        tm = dbox(cell_shapes(layout, self.cell, "TopMetal1")[0])
-        self.tm = tm
+        self.tm = dbox(cell_shapes(layout, self.cell, "TopMetal1")[0])
+
+    def __init__(self, layout, dev, unit):
+        self._plates(layout, dev, unit)
+        tm = self.tm
         t = self.TAB
         small = (tm[2] - tm[0]) < t + 0.5 or (tm[3] - tm[1]) < t + 0.5
         if small:
@@ -818,15 +822,7 @@ class SideCapMacro(Macro):
     GAP = 0.6           # Metal5 island to the bottom plate (M5 space is far less; CapMacro's margin)
 
     def __init__(self, layout, dev, unit, pin_p=True, pin_m=True):
-        Macro.__init__(self)
-        self.kind = "cmim"
-        self.name = dev.base if unit == 0 else "%s.%d" % (dev.base, unit)
-        self.dev = dev
-        self.cw = dev.num("w") * 1e6
-        self.cl = dev.num("l") * 1e6
-        self.params = {"w": "%gu" % round(self.cw, 4), "l": "%gu" % round(self.cl, 4)}
-        self.cell = pcell(layout, "cmim", self.params)
-        self.tm = dbox(cell_shapes(layout, self.cell, "TopMetal1")[0])
+        CapMacro._plates(self, layout, dev, unit)
         self.m5 = dbox(cell_shapes(layout, self.cell, "Metal5")[0])
         self.yc = snap(self.cl / 2.0)
         self.x_top = snap(self.m5[0] - self.GAP - self.TAB / 2.0)
