@@ -207,7 +207,7 @@ LO phases, which LVS must catch).
 
 - **Stability (new row beyond the brief; issue 22).** Edwards-Sinsky mu from a 10 MHz - 50 GHz
   `.sp` sweep in the small-signal bench (K and |Delta| beside it, `datasheet/stability.png`).
-  Without help the two-port was only conditionally stable at 20-32 GHz at every corner: Q2's
+  Without help the two-port was only conditionally stable at 18-32 GHz at every corner: Q2's
   collector-base capacitance (16 emitters between `out` and `in`) closes the loop while S21 is
   still about 8 dB. Per-unit Q2 collector or base stoppers (the first fix, since removed from the
   template) cost the 4 GHz band edge at slow/85 C or NF: of about 1,500 stoppered sizings none
