@@ -12,7 +12,7 @@ import numpy as np
 
 from . import measure as M
 from .netlist import resolve_param
-from .runner import BatchRun, hbt_probes, run_batch
+from .runner import BatchRun, dut_pairs, hbt_probes, run_batch
 
 RS = 50.0  #: source / port impedance, ohm
 RL = 50.0  #: load / port impedance, ohm
@@ -58,12 +58,15 @@ def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_tex
     run = run_batch("smallsig", design_dir, corner, cands, Path(workdir) / "smallsig",
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, ppd=form.ppd,
                     fstart=1e8, fstop=6e9, **extra)
+    pairs = _pairs(run, netlist_text)
     out = []
     for i in range(len(cands)):
         e = _err(run, i)
         if e is None:
             try:
-                out.append(M.small_signal(run, i, RS))
+                ss = M.small_signal(run, i, RS)
+                ss.ratings = [ratings(run, i, "op", pairs, "op", None, f"DC operating point at {corner.name}")]
+                out.append(ss)
             except (OSError, ValueError, KeyError) as exc:
                 e = {"error": f"smallsig candidate {i} at corner '{corner.name}': unreadable output: {exc}"}
         if e is not None:
@@ -71,9 +74,32 @@ def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_tex
     return out, run
 
 
-def _per_candidate(run: BatchRun, bench: str, corner, n: int, netlist_text, workdir, measure) -> list:
-    """Apply *measure(i)* to every candidate that ran; add the transient HBT maxima; keep errors."""
-    hb = hbt_probes(netlist_text or (Path(workdir) / bench / "dut.spice").read_text())
+def _pairs(run: BatchRun, netlist_text: str | None) -> list[dict]:
+    """The rated pairs the deck probed (``runner.dut_pairs`` of the DUT it ran)."""
+    return dut_pairs(netlist_text if netlist_text is not None else (run.workdir / "dut.spice").read_text())
+
+
+def ratings(run: BatchRun, i: int, tag: str, pairs: list[dict], bench: str, pin_dbm: float | None,
+            where: str, tran: bool = False) -> dict:
+    """Every rated terminal pair of candidate *i* in one section of the deck's output: DC
+    (``@@dc i tag``, after an op) or the largest |V| over a transient (``@@tmax i tag``).
+
+    Returns ``bench``, ``pin_dbm`` (the input level; None for DC), ``where`` (bench, level and
+    corner, named in each violation), ``worst`` (:func:`measure.least_margin`) and
+    ``violations``. A probe missing from the section raises ValueError (not measured is never
+    a pass).
+    """
+    sec = f"{'tmax' if tran else 'dc'} {i} {tag}"
+    volts = M.pair_volts(run.section(sec), pairs, "rt" if tran else "rp",
+                         f"{where}: section @@{sec} of {run.workdir / (run.bench + '.log')}")
+    return {"bench": bench, "pin_dbm": pin_dbm, "where": where, "worst": M.least_margin(pairs, volts),
+            "violations": M.rating_violations(pairs, volts, where)}
+
+
+def _per_candidate(run: BatchRun, bench: str, corner, n: int, netlist_text, measure, levels) -> list:
+    """Apply *measure(i)* to every candidate that ran and read its rated pairs over each
+    transient (*levels*: (section tag, input level dBm, description) per transient); keep errors."""
+    pairs = _pairs(run, netlist_text)
     out = []
     for i in range(n):
         e = _err(run, i)
@@ -82,7 +108,8 @@ def _per_candidate(run: BatchRun, bench: str, corner, n: int, netlist_text, work
             continue
         try:
             r = measure(i)
-            r["vmax_tran"], r["tran_violations"] = M.tran_violations(run.section(f"tmax {i}"), hb)
+            r["ratings"] = [ratings(run, i, tag, pairs, bench, pin, f"{bench} {text} at {corner.name}", tran=True)
+                            for tag, pin, text in levels]
             out.append(r)
         except (ValueError, KeyError) as exc:
             out.append({"error": f"{bench} candidate {i} at corner '{corner.name}': {exc}"})
@@ -101,14 +128,15 @@ def twotone(design_dir, corner, cands, workdir, form: Form = SHORT, f1=2.00e9, f
                     nharm=int(round((2 * f2 - f1) / fgrid)) + 2, tstep=form.tstep, tstop=tstop)
     def measure(i):
         return M.iip3(M.fourier_bins(run.section(f"fourier {i}")), fgrid, f1, f2, pin, RL)
-    return _per_candidate(run, "twotone", corner, len(cands), netlist_text, workdir, measure), run
+    levels = [("tran", pin, f"{pin:g} dBm per tone ({f1 / 1e9:g}/{f2 / 1e9:g} GHz)")]
+    return _per_candidate(run, "twotone", corner, len(cands), netlist_text, measure, levels), run
 
 
 def compression_part(design_dir, corner, cands, workdir, form: Form = SHORT, f0=2.0e9,
                      netlist_text=None, part: int = 0, nparts: int = 1):
     """One contiguous slice of the compression sweep (part of nparts) in one ngspice process.
 
-    Returns per candidate ``{"pins", "pouts", "vmax_tran", "tran_violations"}`` for the slice;
+    Returns per candidate ``{"pins", "pouts", "ratings"}`` for the slice (one ratings entry per level);
     :func:`merge_compression` joins the slices. Splitting the sweep lets two processes share a
     corner's longest bench (each still loads the models once and runs every candidate).
     """
@@ -123,7 +151,8 @@ def compression_part(design_dir, corner, cands, workdir, form: Form = SHORT, f0=
     def measure(i):
         return {"pins": pins, "pouts": [M.dbm(M.fourier_bins(run.section(f"fourier {i} {j}"))[10][1], RL)
                                         for j in range(len(pins))]}
-    return _per_candidate(run, "p1db", corner, len(cands), netlist_text, workdir, measure), run
+    levels = [(str(j), p, f"{p:g} dBm ({f0 / 1e9:g} GHz)") for j, p in enumerate(pins)]
+    return _per_candidate(run, "p1db", corner, len(cands), netlist_text, measure, levels), run
 
 
 def merge_compression(parts: list[dict]) -> dict:
@@ -134,8 +163,7 @@ def merge_compression(parts: list[dict]) -> dict:
     pins = [x for p in parts for x in p["pins"]]
     pouts = [x for p in parts for x in p["pouts"]]
     return M.p1db(pins, pouts) | {"pins": pins, "pouts": pouts,
-                                  "vmax_tran": max(p["vmax_tran"] for p in parts),
-                                  "tran_violations": [v for p in parts for v in p["tran_violations"]]}
+                                  "ratings": [x for p in parts for x in p["ratings"]]}
 
 
 def compression(design_dir, corner, cands, workdir, form: Form = SHORT, f0=2.0e9, netlist_text=None):
@@ -160,7 +188,8 @@ def supply_tone(design_dir, corner, cands, workdir, form: Form = SHORT, fsup=0.9
         b = M.fourier_bins(run.section(f"fourier {i}"))
         spur, sig = b[int(round(fsup / fgrid))][1], b[int(round(fsig / fgrid))][1]
         return {"spur_v": spur, "tvdd_tran": spur / vtone, "sig_v": sig, "fsup": fsup}
-    return _per_candidate(run, "supply", corner, len(cands), netlist_text, workdir, measure), run
+    levels = [("tran", pin_dbm, f"{vtone * 1e3:g} mV at {fsup / 1e9:g} GHz on vdd, {pin_dbm:g} dBm input")]
+    return _per_candidate(run, "supply", corner, len(cands), netlist_text, measure, levels), run
 
 
 RHOLD = "21k"   #: bypass-mode stand-in: the bypass switch's RM holds the LNA's ports to vss (bench only)
@@ -181,6 +210,7 @@ def powerdown(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_te
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, pd=pd, pd_low=PD_LOW,
                     rhold=RHOLD)
     hb = hbt_probes(netlist_text or (Path(workdir) / "powerdown" / "dut.spice").read_text())
+    pairs = _pairs(run, netlist_text)
     out = []
     for i in range(len(cands)):
         e = _err(run, i)
@@ -192,8 +222,12 @@ def powerdown(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_te
                     for f in files:
                         op |= {k: float(v[0].real) for k, v in M.read_table(run.file(i, f)).items()}
                     hbq = [dict(q, nx=resolve_param(q["nx"], cands[i])) for q in hb]
+                    code = sum(int(cands[i].get(f"tb{k}", 0)) << k for k in range(3))
+                    rt = ratings(run, i, {"float": "op", "hold": "hold", "pd_low": "pd_low"}[state], pairs,
+                                 "powerdown", None, f"power-down ({state}) DC, trim code {code}, at {corner.name}")
                     r[state] = {"idd_ma": op["idd"] * 1e3, "vin": op["vin"], "vout": op["vout"],
-                                "ipd_ua": op["ipd"] * 1e6, "violations": M.op_violations(op, hbq)}
+                                "ipd_ua": op["ipd"] * 1e6, "violations": M.op_violations(op, hbq, pairs=False),
+                                "ratings": rt}
                 r["idd_ma"] = max(r["float"]["idd_ma"], r["hold"]["idd_ma"])
                 out.append(r)
             except (OSError, ValueError, KeyError) as exc:

@@ -9,7 +9,7 @@ import numpy as np
 from . import measure as M
 from .corners import load_corners
 from .netlist import parse_subckt
-from .runner import DUT_NETS
+from .runner import DUT_NETS, pair_expr  # noqa: F401 (pair_expr: the block modules import it from here)
 
 ROOT = Path(__file__).resolve().parent.parent
 LNA_DIR = ROOT / "designs" / "lna_nc"
@@ -27,12 +27,6 @@ def corners_at(design: Path, names: str, temps: str | None) -> list:
         c = cs.corner(n.strip())
         out += [c.at(float(t)) for t in temps.split(",")] if temps else [c]
     return out
-
-
-def pair_expr(a: str, b: str) -> str:
-    """ngspice expression of V(a) - V(b) (0 for ground)."""
-    va = "0" if a == "0" else f"v({a})"
-    return va if b == "0" else f"{va} - v({b})"
 
 
 def namer(pins: dict[str, str], inst: str, sub_pins: list[str]):

@@ -106,7 +106,8 @@ def powerdown_job(design_dir: Path, corner, cand: dict, workdir: Path, form: B.F
     bad = [x["error"] for x in r if "error" in x]
     if bad:
         raise CheckError(bad[0])
-    out = {"idd_ma": max(x["idd_ma"] for x in r), "violations": []}
+    out = {"idd_ma": max(x["idd_ma"] for x in r), "violations": [],
+           "ratings": [x[st]["ratings"] for x in r for st in PD_STATES]}
     for st in PD_STATES:
         out[st] = {"idd_ma": max(x[st]["idd_ma"] for x in r),
                    "vin": [min(x[st]["vin"] for x in r), max(x[st]["vin"] for x in r)],
@@ -133,20 +134,56 @@ def corner_jobs(design_dir: Path, corner, code: int, form: B.Form, workdir: Path
             for b, kw in benches]
 
 
+def judged_levels(entries: list[dict], spec) -> list[dict]:
+    """The ratings entries the ratings row judges: every DC operating point and every transient
+    at the level its own row is measured at, the compression sweep up to the p1db_in limit (the
+    sweep's higher levels only locate P1dB; they give the maximum-input rating)."""
+    top = spec.rows["p1db_in"].limit
+    return [e for e in entries if e["bench"] != "p1db" or e["pin_dbm"] <= top + 1e-9]
+
+
+def ratings_summary(entries: list[dict], spec) -> dict:
+    """The ratings row of one corner: ``count`` of violations over the judged entries, their
+    text, the least margin judged (``worst``: :func:`measure.least_margin` of the entry nearest
+    or furthest beyond its rating) and the compression sweep's maximum-input rating
+    (``max_input``: :func:`measure.max_input`, with the pair that reaches its rating first)."""
+    judged = judged_levels(entries, spec)
+    if not judged:
+        raise CheckError("ratings: no bench entry to judge (no DC operating point read)")
+    out = {"count": sum(len(e["violations"]) for e in judged),
+           "violations": [v for e in judged for v in e["violations"]],
+           "worst": min((e["worst"] | {"where": e["where"]} for e in judged), key=lambda w: w["margin"]),
+           "max_input": None}
+    sweep = [e for e in entries if e["bench"] == "p1db"]
+    if sweep:
+        mi = M.max_input([(e["pin_dbm"], e["worst"]["margin"]) for e in sweep])
+        first = [e for e in sorted(sweep, key=lambda e: e["pin_dbm"]) if e["worst"]["margin"] < 0]
+        w = (first[0] if first else max(sweep, key=lambda e: e["pin_dbm"]))["worst"]
+        out["max_input"] = mi | {"device": w["device"], "pair": w["pair"], "v": w["v"], "limit": w["limit"]}
+    return out
+
+
 def assemble(corner, code: int, parts: list, spec, hbts: list[dict], cand: dict) -> dict:
-    """Figures, curves and violations of one corner from its bench results (corner_jobs order)."""
+    """Figures, curves and violations of one corner from its bench results (corner_jobs order).
+
+    ``violations`` holds the npn13G2 model box at DC; every rated terminal pair (DC and over each
+    transient) is the ratings row (``fig["ratings"]``: violations counted, ``ratings``: detail).
+    """
     ss, pd = parts[0], parts[1]
     hb = [dict(q, nx=resolve_param(q["nx"], cand)) for q in hbts]
     res = {"corner": corner.name, "temp_c": corner.temp_c, "code": code, "ss": ss, "powerdown": pd,
            "fig": figures(ss, spec) | {"supply": corner.vdd, "powerdown_current": pd["idd_ma"]},
-           "violations": M.op_violations(ss.op, hb) + pd["violations"]}
+           "violations": M.op_violations(ss.op, hb, pairs=False) + pd["violations"]}
+    entries = list(ss.ratings or []) + pd["ratings"]
     if len(parts) > 2:
         res["twotone"], res["supply"] = parts[2], parts[3]
         res["p1db"] = B.merge_compression(parts[4:])
         for name in ("twotone", "supply", "p1db"):
-            res["violations"] += res[name]["tran_violations"]
+            entries += res[name]["ratings"]
         res["fig"]["iip3"] = float(res["twotone"]["iip3_dbm"])
         res["fig"]["p1db_in"] = float(res["p1db"]["p1db_dbm"])
+    res["ratings"] = ratings_summary(entries, spec)
+    res["fig"]["ratings"] = float(res["ratings"]["count"])
     return res
 
 
@@ -212,7 +249,7 @@ def mc_summary(chunks: list[list], n: int, seed: int, spec) -> dict:
 
 
 ORDER = ("supply", "supply_current", "s21", "nf", "s11", "s22", "iip3", "p1db_in",
-         "supply_rejection", "stability", "powerdown_current", "area")
+         "supply_rejection", "stability", "powerdown_current", "ratings", "area")
 
 
 def table(spec, results: list[dict], area: float | None) -> tuple[list[dict], bool]:
@@ -250,7 +287,8 @@ def curves(res: dict, spec) -> dict:
         if k in res:
             out[k] = {a: (float(b) if isinstance(b, (float, np.floating)) else
                           [float(x) for x in b] if isinstance(b, list) and b and not isinstance(b[0], str) else b)
-                      for a, b in res[k].items()}
+                      for a, b in res[k].items() if a != "ratings"}
+    out["ratings"] = res["ratings"]
     return out
 
 
@@ -292,6 +330,27 @@ def print_powerdown(results: list[dict], out=sys.stdout) -> None:
     for r in results:
         if r.get("powerdown"):
             print("  " + " | ".join([r["corner"]] + powerdown_cells(r["powerdown"])), file=out)
+
+
+def print_ratings(results: list[dict], spec, out=sys.stdout) -> None:
+    """The ratings row's detail per corner: the pair nearest (or beyond) its rating, the
+    compression sweep's maximum-input rating and every violation (device, pair, bench, level, V)."""
+    top = spec.rows["p1db_in"].limit
+    print(f"\ndevice ratings (every rated terminal pair, npn13G2 <= 1.5 V incl. substrate; DC at every"
+          f" operating point, maxima over every transient; compression levels judged up to {top:g} dBm):",
+          file=out)
+    for r in results:
+        rt = r["ratings"]
+        w = rt["worst"]
+        line = (f"  {r['corner']}: {'PASS' if rt['count'] == 0 else 'FAIL (%d)' % rt['count']}; least margin "
+                f"{w['margin']:+.3f} V: {w['device']} {w['pair']} {w['v']:.3f} V ({w['where']})")
+        mi = rt["max_input"]
+        if mi:
+            b = {"below": "<= ", "above": ">= ", None: ""}[mi["bound"]]
+            line += f"; maximum input {b}{mi['dbm']:.1f} dBm ({mi['device']} {mi['pair']})"
+        print(line, file=out)
+        for v in rt["violations"]:
+            print("    " + v, file=out)
 
 
 def add_args(p: argparse.ArgumentParser) -> None:
@@ -397,8 +456,8 @@ def run(args: argparse.Namespace) -> int:
                 print(f"note: {r['corner']}: no 1 dB compression up to {r['p1db']['p1db_dbm']:g} dBm; "
                       f"p1db_in is a lower bound")
         print_powerdown(results)
-        print(f"\nnpn13G2 invariant (every terminal pair <= 1.5 V, model box at DC): "
-              f"{'PASS' if not viol else 'FAIL'}")
+        print_ratings(results, spec)
+        print(f"\nnpn13G2 model validity box at DC (Vbe, Vce, Ic): {'PASS' if not viol else 'FAIL'}")
         for v in viol:
             print("  " + v)
         mc = None

@@ -126,6 +126,39 @@ def pair_table(spec, d: dict) -> list[str]:
     return out
 
 
+def ratings_table(spec, sch: dict | None, pex: dict | None) -> list[str]:
+    """Device ratings per corner, schematic and extracted: the ratings row's verdict, the pair
+    nearest (or furthest past) its rating, and the maximum-input rating: the available input
+    level at 2 GHz at which the first terminal pair reaches its rating (compression sweep)."""
+    top = spec.rows["p1db_in"].limit
+    out = ["## Device ratings and maximum input", "",
+           "Every rated terminal pair of every device (npn13G2: B-E, B-C, C-E, B-sub, C-sub, E-sub "
+           "<= 1.5 V; MOS: the kit's ratings, `arquel/measure.py` KIT_RATINGS): DC at every operating "
+           "point and the largest |V| over every transient (two-tone, supply tone, compression sweep "
+           f"up to the p1db_in limit, {top:g} dBm). Maximum input: the available input power at "
+           f"{spec.rows['p1db_in'].f_ghz:g} GHz at which the first pair reaches its rating, interpolated "
+           "over the compression sweep (`<=`: already reached at the sweep's lowest level; `>=`: not "
+           "reached at its highest).", "",
+           "| view | corner | ratings row | least margin (pair, V, bench) | maximum input (dBm) | first pair |",
+           "| --- | --- | --- | --- | --- | --- |"]
+    for view, d in (("schematic", sch), ("post-layout", pex)):
+        for c in (d or {}).get("corners", []):
+            rt = c.get("ratings")
+            if not rt:
+                out.append(f"| {view} | {c['corner']} | not measured | | | |")
+                continue
+            w, mi = rt["worst"], rt.get("max_input")
+            row = [x for x in d["rows"] if x["row"] == "ratings" and x["corner"] == c["corner"]]
+            verdict = ("pass" if rt["count"] == 0 else f"FAIL ({rt['count']})"
+                       + (", waiting (UNMET.md)" if row and row[0].get("waiting") else ""))
+            mcell = "not swept" if not mi else \
+                f"{ {'below': '<= ', 'above': '>= ', None: ''}[mi['bound']]}{mi['dbm']:.1f}"
+            out.append(f"| {view} | {c['corner']} | {verdict} | {w['margin']:+.3f} ({w['device']} {w['pair']}, "
+                       f"{w['v']:.3f} V, {w['where']}) | {mcell} | "
+                       f"{(mi['device'] + ' ' + mi['pair']) if mi else ''} |")
+    return out + [""]
+
+
 def powerdown_table(sch: dict, pex: dict | None) -> list[str]:
     """Power-down (pd at VDD) per corner: supply current and the ports' DC levels, worst or range
     over the 8 trim codes (benches/powerdown.cir.j2)."""
@@ -255,7 +288,9 @@ def write(design: Path) -> Path:
         if sch.get("mc"):
             mc = sch["mc"]
             md += [f"Monte Carlo: {mc['n']} local-mismatch samples, seed {mc['seed']}, yield {mc['yield']*100:.0f} %."]
-        md += [f"HBT 1.5 V invariant: {'pass' if not sch['violations'] else 'FAIL: ' + '; '.join(sch['violations'])}.", ""]
+        md += [f"npn13G2 model validity box at DC (Vbe, Vce, Ic): "
+               f"{'pass' if not sch['violations'] else 'FAIL: ' + '; '.join(sch['violations'])}.", ""]
+        md += ratings_table(spec, sch, pex)
         md += powerdown_table(sch, pex)
         plot_sparams(sch, pex, figdir / "sparams.png")
         plot_nf(sch, pex, figdir / "nf.png")

@@ -53,6 +53,7 @@ class SmallSignal:
     op: dict[str, float]
     stab_freq: np.ndarray | None = None  # Hz, the 10 MHz - 50 GHz stability sweep
     stab_s: np.ndarray | None = None     # (m, 2, 2) complex
+    ratings: list | None = None          # DC rated-pair entries (benches.ratings) at the op
 
 
 def stability(s: np.ndarray) -> dict[str, np.ndarray]:
@@ -184,13 +185,18 @@ def printed(text: str) -> dict[str, float]:
     return {m.group(1): float(m.group(2)) for m in _PRINT.finditer(text)}
 
 
-def op_violations(op: dict[str, float], hbts: list[dict]) -> list[str]:
-    """DC checks of every npn13G2: each terminal pair <= 1.5 V, and the model validity box."""
+def op_violations(op: dict[str, float], hbts: list[dict], pairs: bool = True) -> list[str]:
+    """DC checks of every npn13G2: the model validity box and, with *pairs*, each terminal pair
+    (B-E, B-C, C-E and B, C, E to the substrate) <= 1.5 V.
+
+    ``arquel check`` passes ``pairs=False``: it holds every rated pair of every device, DC and
+    transient, in its ratings row (:func:`rating_violations`); the optimiser's screen keeps both.
+    """
     bad = []
     for q in hbts:
         t = q["tag"]
         ic = op[f"ic_{t}"]
-        for pair in ("vbe", "vbc", "vce", "vcs"):
+        for pair in ("vbe", "vbc", "vce", "vcs", "vbs", "ves") if pairs else ():
             if abs(op[f"{pair}_{t}"]) > V_PAIR_MAX:
                 bad.append(f"{q['name']}: |{pair}| = {abs(op[f'{pair}_{t}']):.3f} V > {V_PAIR_MAX} V")
         if ic < IC_OFF:
@@ -203,21 +209,6 @@ def op_violations(op: dict[str, float], hbts: list[dict]) -> list[str]:
         if ic > IC_MAX_PER_NX * nx:
             bad.append(f"{q['name']}: Ic = {ic*1e3:.2f} mA > 3 mA x Nx")
     return bad
-
-
-def tran_violations(text: str, hbts: list[dict]) -> tuple[float, list[str]]:
-    """Largest HBT terminal-pair voltage over a transient and the pairs above 1.5 V."""
-    vals = printed(text)
-    worst, bad = 0.0, []
-    for q in hbts:
-        for pair in ("be", "bc", "ce", "cs"):
-            v = vals.get(f"t{pair}_{q['tag']}")
-            if v is None:
-                continue
-            worst = max(worst, v)
-            if v > V_PAIR_MAX:
-                bad.append(f"{q['name']}: max |V{pair}| = {v:.3f} V > {V_PAIR_MAX} V (transient)")
-    return worst, bad
 
 
 # ---------------------------------------------------------------- binary raw files (transient)
@@ -251,7 +242,7 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
 #: Sources (all in the kit, $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf, "SG13G2
 #: Process Specification Rev. 1.2"):
 #:   npn13G2       the project's 1.5 V invariant (BRIEF), inside BVceo 1.6 V typ (KIT-NOTES); every
-#:                 pair and each terminal to substrate, as op_violations/tran_violations hold it
+#:                 pair and each terminal to substrate (DC and transient: arquel check's ratings row)
 #:   sg13_lv_nmos  section 2.1 "NMOS VGS <= 1,65 V @ 125 C" (gate oxide); BVDSSN013 2.0 V min;
 #:                 BVNPW 12 V (n+ to p-well junction)
 #:   sg13_lv_pmos  section 2.2 "PMOS VGS <= 1,65 V @ 125 C"; BVDSSP013 -2.2 V (|min|); BVPNW -12 V
@@ -337,3 +328,64 @@ def rating_violations(pairs: list[dict], volts: dict[tuple[str, str], float], wh
         fingers = f"; worst of {n} fingers: {p['device']}" if p["device"] != dev else ""
         bad.append(f"{dev} ({p['model']}): |V{pair}| = {v:.3f} V > {p['limit']:g} V ({where}{fingers})")
     return bad
+
+
+def pair_volts(text: str, pairs: list[dict], prefix: str, where: str) -> dict[tuple[str, str], float]:
+    """(a, b) -> the value a bench printed for each distinct net pair of *pairs*.
+
+    *text* is one ``@@dc``/``@@tmax`` section (``benches/_pairs_dc.j2``, ``_pairs_tran.j2``):
+    ``<prefix>_k = value`` for probe k in :func:`node_pairs` order. A probe that is missing or
+    not a finite number raises ValueError naming *where* and the nets: a pair that was not
+    measured is never a pass.
+    """
+    vals = printed(text)
+    out = {}
+    for k, ab in enumerate(node_pairs(pairs)):
+        v = vals.get(f"{prefix}_{k}")
+        if v is None or not np.isfinite(v):
+            raise ValueError(f"{where}: no {'finite ' if v is not None else ''}voltage for the pair "
+                             f"{ab[0]}-{ab[1]} ({prefix}_{k})")
+        out[ab] = v
+    return out
+
+
+def least_margin(pairs: list[dict], volts: dict[tuple[str, str], float]) -> dict:
+    """The pair nearest its rating (or furthest beyond it): ``margin`` = limit - |V| (V, < 0
+    beyond), with its device, model, pair, ``v`` (|V|) and ``limit``. Raises ValueError when
+    *pairs* is empty (nothing judged is not a pass)."""
+    if not pairs:
+        raise ValueError("no rated terminal pair to judge")
+    best = None
+    for p in pairs:
+        v = abs(volts[(p["a"], p["b"])])
+        m = p["limit"] - v
+        if best is None or m < best["margin"]:
+            best = {"margin": m, "v": v, "limit": p["limit"], "device": p["device"].split("__f")[0],
+                    "model": p["model"], "pair": p["pair"]}
+    return best
+
+
+def max_input(levels: list[tuple[float, float]]) -> dict:
+    """Maximum-input rating of a power sweep: the input level (dBm) at which the first terminal
+    pair reaches its rating, interpolated linearly in dBm between the last level inside every
+    rating and the first beyond one.
+
+    Args:
+        levels: (input level dBm, least margin V) per sweep point, any order.
+    Returns:
+        ``dbm`` and ``bound``: None when interpolated, ``"below"`` when the lowest level is already
+        beyond (dbm = that level, an upper bound), ``"above"`` when no level is (dbm = the highest,
+        a lower bound).
+    """
+    pts = sorted(levels)
+    if not pts:
+        raise ValueError("max_input: no sweep level")
+    if any(not np.isfinite(m) for _, m in pts):
+        raise ValueError("max_input: a level without a finite margin")
+    for k, (p, m) in enumerate(pts):
+        if m < 0:
+            if k == 0:
+                return {"dbm": float(p), "bound": "below"}
+            p0, m0 = pts[k - 1]
+            return {"dbm": float(p0 + (p - p0) * m0 / (m0 - m)), "bound": None}
+    return {"dbm": float(pts[-1][0]), "bound": "above"}

@@ -161,9 +161,35 @@ def hbt_probes(netlist_text: str, inst: str = "x1", pins: Sequence[str] = ()) ->
         out.append({
             "tag": tag, "name": d.name, "nx": d.params.get("Nx", "1"),
             "c": node(d.nodes["c"]), "b": node(d.nodes["b"]), "e": node(d.nodes["e"]),
+            "s": node(d.nodes["sub"]),
             "ic": f"@q.{inst}.{d.name.lower()}.qnpn13g2[ic]",
         })
     return out
+
+
+def pair_expr(a: str, b: str) -> str:
+    """ngspice expression of V(a) - V(b) (net names as in the deck; ``0`` is ground)."""
+    va = "0" if a == "0" else f"v({a})"
+    return va if b == "0" else f"{va} - v({b})"
+
+
+def dut_pairs(netlist_text: str, inst: str = "x1", pins: Sequence[str] = ()) -> list[dict]:
+    """Every rated terminal pair of every device of the DUT (``measure.rated_pairs``: the
+    npn13G2's six pairs, substrate included, and each MOS's), its nets named as in the deck:
+    subckt pins on the deck's top-level nets (:data:`DUT_NETS` unless *pins* given), inner
+    nets as ``inst.net``."""
+    from .measure import rated_pairs
+    sub = parse_subckt(netlist_text)
+    top = dict(zip(sub.pins, pins or DUT_NETS))
+    # node 0 is ground in a subckt too
+    return rated_pairs(sub.devices, lambda n: "0" if n == "0" else top.get(n, f"{inst}.{n}"))
+
+
+def pair_probes(pairs: list[dict]) -> list[str]:
+    """One ngspice expression per distinct net pair of *pairs* (``measure.node_pairs`` order):
+    the benches write probe k as ``rp_k`` (DC) or ``rt_k`` (largest |V| over a transient)."""
+    from .measure import node_pairs
+    return [pair_expr(a, b) for a, b in node_pairs(pairs)]
 
 
 def render_bench(bench: str, design_dir: Path, corner: CornerLike, candidates: list[dict],
@@ -172,7 +198,8 @@ def render_bench(bench: str, design_dir: Path, corner: CornerLike, candidates: l
     if netlist_text is None:
         netlist_text = render_netlist(design_dir, load_sizing(Path(design_dir) / "sizing.yaml"), True)
     ctx = dict(bench=bench, block=Path(design_dir).name, corner=corner, candidates=candidates,
-               dut_file=dut_file, hbts=hbt_probes(netlist_text), vdd=corner.vdd, offset=0)
+               dut_file=dut_file, hbts=hbt_probes(netlist_text), vdd=corner.vdd, offset=0,
+               pairs=pair_probes(dut_pairs(netlist_text)))
     ctx.update(args)
     return render_template(f"{bench}.cir.j2", **ctx)
 

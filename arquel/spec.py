@@ -42,6 +42,7 @@ ROW_UNITS: dict[str, str] = {
     "area": "mm2",
     "stability": "mu",  # a row added beyond the brief (BRIEF.md), not a revision of one
     "powerdown_current": "mA",  # issue 16: supply current with pd high, every corner set x 0/27/85 C
+    "ratings": "violations",  # device terminal pairs beyond the kit rating, DC and transient (issue 40)
 }
 
 #: Rows of the bypass switch (issue 16), chosen when ``design.name`` is ``bypass_sw``.

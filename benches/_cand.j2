@@ -8,3 +8,5 @@ op
 {%- set opfile = "op" %}
 {%- set opextra = [] %}
 {% include "_opprobe.j2" %}
+{%- set tag = "op" %}
+{% include "_pairs_dc.j2" %}

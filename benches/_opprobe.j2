@@ -6,6 +6,8 @@ let ic_{{ q.tag }} = {{ q.ic }}
 let vbe_{{ q.tag }} = {{ q.b }} - {{ q.e }}
 let vbc_{{ q.tag }} = {{ q.b }} - {{ q.c }}
 let vce_{{ q.tag }} = {{ q.c }} - {{ q.e }}
-let vcs_{{ q.tag }} = {{ q.c }}
+let vcs_{{ q.tag }} = {{ q.c }} - {{ q.s }}
+let vbs_{{ q.tag }} = {{ q.b }} - {{ q.s }}
+let ves_{{ q.tag }} = {{ q.e }} - {{ q.s }}
 {%- endfor %}
-wrdata {{ i }}_{{ opfile }}.txt idd{% for x in opextra %} {{ x }}{% endfor %}{% for q in hbts %} ic_{{ q.tag }} vbe_{{ q.tag }} vbc_{{ q.tag }} vce_{{ q.tag }} vcs_{{ q.tag }}{% endfor %}
+wrdata {{ i }}_{{ opfile }}.txt idd{% for x in opextra %} {{ x }}{% endfor %}{% for q in hbts %} ic_{{ q.tag }} vbe_{{ q.tag }} vbc_{{ q.tag }} vce_{{ q.tag }} vcs_{{ q.tag }} vbs_{{ q.tag }} ves_{{ q.tag }}{% endfor %}

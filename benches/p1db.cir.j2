@@ -21,9 +21,10 @@ reset
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 echo "@@fourier {{ i }} {{ loop.index0 }}"
 fourier {{ fgrid }} v(p2)
-{%- if loop.last %}
-{% include "_tranmax.j2" %}
-{%- endif %}
+{#- every input level: the rating row is judged up to the spec's level, the maximum-input
+    rating is read across the sweep #}
+{%- set tag = loop.index0 %}
+{% include "_pairs_tran.j2" %}
 destroy all
 {%- endfor %}
 {%- endfor %}

@@ -41,6 +41,8 @@ let vout = v(out)
 let ipd = -i(vpd)
 {%- set opfile = "pdh" %}
 {% include "_opprobe.j2" %}
+{%- set tag = "hold" %}
+{% include "_pairs_dc.j2" %}
 alter vpd dc = {{ pd_low }}
 op
 let vin = v(in)
@@ -48,6 +50,8 @@ let vout = v(out)
 let ipd = -i(vpd)
 {%- set opfile = "pdl" %}
 {% include "_opprobe.j2" %}
+{%- set tag = "pd_low" %}
+{% include "_pairs_dc.j2" %}
 alter vpd dc = {{ pd * vdd }}
 alter rhi = 1e15
 alter rho = 1e15

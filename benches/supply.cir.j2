@@ -18,7 +18,8 @@ set nfreqs={{ nharm }}
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 echo "@@fourier {{ i }}"
 fourier {{ fgrid }} v(p2)
-{% include "_tranmax.j2" %}
+{%- set tag = "tran" %}
+{% include "_pairs_tran.j2" %}
 destroy all
 {%- endfor %}
 echo "@@done"

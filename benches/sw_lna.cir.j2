@@ -46,7 +46,7 @@ wrdata {{ i }}_lop.txt idd
 wrdata {{ i }}_op.txt idd
 {%- if attach %}
 {%- set tag = "lna" %}
-{% include "_sw_pairs_dc.j2" %}
+{% include "_pairs_dc.j2" %}
 {%- endif %}
 sp dec {{ ppd }} {{ fstart }} {{ fstop }}
 let s11 = s_1_1

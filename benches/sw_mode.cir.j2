@@ -17,7 +17,7 @@ let idd = -i(vdd)
 wrdata {{ i }}_op.txt idd
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 {%- set tag = "mode" %}
-{% include "_sw_pairs_tran.j2" %}
+{% include "_pairs_tran.j2" %}
 linearize v(rfout)
 wrdata {{ i }}_mode.txt v(rfout)
 destroy all

@@ -24,7 +24,7 @@ tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 echo "@@fourier {{ i }} {{ j }}"
 fourier {{ fgrid }} v(rfout)
 {%- set tag = "p1db %d" % j %}
-{% include "_sw_pairs_tran.j2" %}
+{% include "_pairs_tran.j2" %}
 destroy all
 {%- endfor %}
 {%- endfor %}

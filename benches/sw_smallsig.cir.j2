@@ -21,7 +21,7 @@ wrdata {{ i }}_op_{{ mode }}.txt idd ien
 wrdata {{ i }}_op.txt idd
 {%- endif %}
 {%- set tag = mode %}
-{% include "_sw_pairs_dc.j2" %}
+{% include "_pairs_dc.j2" %}
 sp dec {{ ppd }} {{ fstart }} {{ fstop }}
 let s11 = s_1_1
 let s21 = s_2_1

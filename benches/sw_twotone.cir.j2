@@ -18,12 +18,12 @@ echo "@@cand {{ i }}"
 let idd = -i(vdd)
 wrdata {{ i }}_op.txt idd
 {%- set tag = "bypass" %}
-{% include "_sw_pairs_dc.j2" %}
+{% include "_pairs_dc.j2" %}
 tran {{ tstep }} {{ tstop }} 0 {{ tstep }}
 echo "@@fourier {{ i }}"
 fourier {{ fgrid }} v(rfout)
 {%- set tag = "twotone" %}
-{% include "_sw_pairs_tran.j2" %}
+{% include "_pairs_tran.j2" %}
 destroy all
 {%- endfor %}
 echo "@@done"

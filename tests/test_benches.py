@@ -85,7 +85,10 @@ def test_iip3_from_two_tone(tmp_path, typ, cand):
     assert "error" not in r[0], r[0]
     assert r[0]["pim3_dbm"] < r[0]["pout_dbm"] - 20
     assert -30 < r[0]["iip3_dbm"] < 10
-    assert r[0]["vmax_tran"] < 1.5 and not r[0]["tran_violations"]
+    # the transient's rated pairs, every device's (ratings row: tests/test_ratings.py)
+    (e,) = r[0]["ratings"]
+    assert e["bench"] == "twotone" and e["pin_dbm"] == B.SHORT.twotone_pin and "-30 dBm per tone" in e["where"]
+    assert np.isfinite(e["worst"]["margin"]) and e["worst"]["device"].startswith("X")
 
 
 def test_short_compression_sweep_gives_the_eleven_point_p1db(tmp_path):

@@ -101,6 +101,12 @@ rows:
     kind: min
     band: [0.01, 50.0]
     note: "Edwards-Sinsky mu (K and |Delta| reported beside it), 50 ohm ports, every corner, schematic and extracted"
+  ratings:
+    brief: "0 pairs beyond kit rating, any bench (added row)"
+    limit: 0
+    unit: violations
+    kind: max
+    note: "every rated pair of every device (arquel.measure.KIT_RATINGS; npn13G2: B-E, B-C, C-E, B-sub, C-sub, E-sub <= 1.5 V): DC at every bench's operating point (power-down included) and the largest |V| over the two-tone, supply-tone and compression transients; the compression sweep judged up to the p1db_in limit, its higher levels giving the maximum-input rating (the level at which the first pair reaches its rating)"
   powerdown_current:
     brief: "<= 50 uA (issue 16)"
     limit: 0.05
