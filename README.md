@@ -39,7 +39,8 @@ rename), so a run killed half-way keeps the previous complete results and says w
 not finish.
 
 Other targets: `make layout drc lvs guardcheck area signoff` (layout/README.md), `make faults`
-(planted faults table), `make pex postlayout` (pex/README.md), `make bench` (candidates/s batched
+(planted faults table), `make headroom` (issue 40: the HBT 1.5 V headroom attempts, each held by
+`arquel check` at typ/slow/fast and laid out for its area -> `designs/lna_nc/headroom/table.md`), `make pex postlayout` (pex/README.md), `make bench` (candidates/s batched
 vs per-candidate vs split over workers, and `arquel check --jobs 1` vs `--jobs nproc`, as ratios;
 `BENCH_FULL=1` adds the full 5-corner + MC 200 check), `make release`.
 `make size` (`arquel size designs/lna_nc`, the long closed-loop search: `SIZE_SEED`,
@@ -86,7 +87,7 @@ LO phases, which LVS must catch).
 | `arquel/netlist.py` | render `lna_nc.spice.j2` from `sizing.yaml` (concrete or `{param}` for batches) |
 | `arquel/runner.py` | one ngspice process per corner runs a whole batch (`alterparam` + `reset`) |
 | `benches/*.cir.j2` | ngspice benches: `.sp` + `.noise` + supply `.ac`, two-tone, compression, supply tone |
-| `arquel/measure.py` | NF vs 4kT0RS (T0 = 290 K), IIP3 from coherent `fourier` bins, P1dB, invariants |
+| `arquel/measure.py` | NF vs 4kT0RS (T0 = 290 K), IIP3 from coherent `fourier` bins, P1dB, the model box, device ratings and the maximum-input rating |
 | `arquel/check.py` | `arquel check`: every row at every corner, MC, exit 0 / 2 (spec) / 1 (error) |
 | `arquel/trim.py` | `arquel trim`: code per corner and temperature |
 | `arquel/size.py` | `arquel size`: search (unit-aware variables, typ + binding corner/temperature pairs at their best trim code, the last extraction's per-net capacitances and residual gap in the bench), area screen, qualification through layout/DRC/LVS/extraction/post-layout, adoption with provenance (`size-report.md`); `arquel retarget` (`make retarget`, `retarget.md`) |
@@ -120,8 +121,16 @@ LO phases, which LVS must catch).
   base bias is RC-filtered, Q3's collector has a resistor and a MIM bypass so its collector-substrate
   voltage stays below 1.5 V even with the 50 mV supply tone of reference 001.
 - **Compression sweep** stops at -16 dBm (6 dB above the -22 dBm limit): further overdrive cuts Q3
-  off and its collector overshoots the supply, which would break the 1.5 V invariant in the bench
-  rather than in use.
+  off and its collector overshoots the supply. The `ratings` row judges the sweep up to the
+  p1db_in limit; the levels above it only locate P1dB and give the maximum-input rating.
+- **Device ratings over every transient (issue 40).** Every LNA bench probes every rated terminal
+  pair of every device (`arquel/measure.py` KIT_RATINGS; the npn13G2's six pairs, substrate
+  included) at each DC operating point and as the largest |V| over each transient
+  (`benches/_pairs_dc.j2`, `_pairs_tran.j2`): the `ratings` row of `arquel check`, which names
+  device, pair, bench, input level and voltage, and the maximum-input rating per corner (the
+  datasheet's "Device ratings and maximum input"). Q3's base-to-substrate pair breaks the 1.5 V
+  rule at the specification's levels at every corner; the analysis and the attempts are in
+  `designs/lna_nc/headroom/` (`make headroom`), the row waits in UNMET.md.
 - **Post-layout retune (issue 7).** The extracted wiring on x (Q1's collector) and b3 (behind
   CHP) collapses the input loop gain gm1*Zx near 4 GHz and lifts Rin toward 120 ohm (S11 -7.4 dB
   with the first layout). Two fixes, each measured on the extraction: a placement that keeps x

@@ -16,8 +16,8 @@ figure is measured and met by the command named in its issue.
 | mixer_iq | post-layout figures (issue 17) | every row of designs/mixer_iq/spec.yaml after extraction, worst corner | schematic only: every row met at typ/slow/fast (CG 25.4 dB, DSB NF 3.59 dB at 0.5 GHz, IIP3 -11.73 dBm, P1dB >= -22 dBm, I/Q 0.038 dB / 0.30 deg MC 50, LO leak -132 dBm, IF BW 39 MHz, area 0.0075 mm2) | extraction and the post-layout re-run not started; IIP3 has 0.27 dB of margin at slow (designs/mixer_iq/README.md) |
 | mixer_iq | area_combined (issue 17) | LNA + switch + mixer laid out whole <= 0.06 mm2 | mixer alone 0.0075 mm2, switch 0.0053, LNA 0.039; not laid out whole | front-end layout not started |
 | mixer_iq | xschem view, datasheet, planted faults (issue 17; issue 30) | xschem netlist equal to the tool's; datasheet; the mixer's planted faults caught | none | not started |
-| lna_nc | ratings (schematic) | no npn13G2 terminal pair above 1.5 V (substrate pairs included) in any bench, up to the specification's levels (compression to the p1db_in limit -22 dBm, two tones at -30 dBm each, the supply tone), every corner (issue 40) | XQ3 B-sub 1.692 V at -22 dBm, 1.651 V in the two-tone, 1.500 V in the supply-tone bench at typ (arquel check --corners typ --short); maximum input <= -36 dBm | PLACEHOLDER |
-| lna_nc | ratings (pex) | as above, on the extracted netlist, every corner/temperature pair (issue 40) | not yet run on the extracted view with the substrate pairs | as the schematic row |
+| lna_nc | ratings (schematic) | no npn13G2 terminal pair above 1.5 V (substrate pairs included) in any bench, up to the specification's levels (compression sweep to the p1db_in limit -22 dBm, two tones at -30 dBm each, the supply tone), every corner (issue 40) | XQ3 B-sub at -22 dBm: 1.692 V typ, 1.573 V slow@85C, 1.715 V fast@0C; two-tone 1.651 V typ; maximum input (first pair at 1.5 V, 2 GHz) -25.9 dBm slow@85C, <= -36 dBm typ and fast@0C (make headroom, designs/lna_nc/headroom/table.md) | Q3's base is the highest HBT node: b3 = Q2's Vce (model box >= 0.4 V at the lowest corner) + out's swing (>= 0.13 V at -22 dBm for S21 >= 15 dB) + RE drop + Q3's Vbe (0.84-0.87 V), with ~150 mV of corner spread from Q3's base current through XSRT/RT/RH: ~40-50 mV (~2 dB) short at fast@0C in the best attempt (designs/lna_nc/headroom/README.md). Attempts, each held by arquel check at typ/slow/fast (maximum input typ / slow / fast): (A1) divider m-vss 1000u: -31.4 / -22.8 / -34.6 dBm, Q2 Vce 0.372 V out of the model box at slow; (A2) divider 400u: -25.3 / -19.7 / -27.2 dBm, Q2 Vce 0.294 V out of the box at slow; (B1) stiffer b3 feed + Q3 Nx 10, RE w 10u: -23.9 / -20.8 / -24.8 dBm, every row met at the three corners but layout 0.0424 mm2 against 0.04 (best figure: -24.8 dBm worst corner, not carried: area); (C1) MIM b3-vss: <= -36 / -23.7 / <= -36 dBm, S11 -9.37 dB at slow, mu 0.96-0.97; (BC1) B1+C1: -22.1 / -18.6 / -23.1 dBm, S11 -9.43 dB at slow, 0.0432 mm2. Next: b3 biased from a Vbe replica (the ~55 mV spread left in B1) and the area traded back |
+| lna_nc | ratings (pex) | as above, on the extracted netlist, every corner/temperature pair (issue 40) | PEXPLACEHOLDER | as the schematic row: the extracted view keeps the schematic's bias levels (b3 DC within a few mV) |
 | lna_nc | gap_s21 (pex) | extracted S21 (min over 0.2-4 GHz) within 0.8 dB of the schematic, same sizing, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | 1.11 dB (schematic 17.41, extracted 16.30; the landed layout lost 1.63 dB); slow@85C at its code: 15.61 dB, target >= 15.5 met | `arquel losses` splits it: every wiring resistor shorted gives back 0.68 dB, every wiring capacitor removed 0.47 dB (x 0.17, b3 0.13, out 0.14). Attempts, each measured (layout/README.md, "Post-layout losses"): (1) Via1 columns + full-width emitter straps 1.58 dB; (2) emitter plate, pins on buses, mirror source plate 1.15 dB; (3) vss bus nearest + Metal4 doubles 1.26 dB; (4) 1 um x/b3 tracks 1.17 dB; (5-9) trim-leg swap, supply straps, M5/TM1 doubles, follower at the left 1.16 dB; (10) core row (CHP, RH) above the HBT row with the follower turned over 1.09-1.11 dB. What is left is x's and b3's length (the Q1/Q2 common-centroid blocks spread x's collectors over the row) and Q2's emitter return (vss still 0.19 dB): the next step is a floorplan with P1, the trim switches and CHP over the Q1 units |
 | lna_nc | gap_nf (pex) | extracted NF (max over 0.5-4 GHz) within 0.15 dB of the schematic, same sizing, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | +0.183 dB (schematic 1.735, extracted 1.917; +0.117 before the input stabiliser of issue 22) | the stabiliser's layout put 9.6 fF more on `in` (kpex in-vss 53.8 -> 63.4 fF: the rppd's 6 um head and its strap on `in` across the emitter bus, and the in track 27 um longer to the Q1/Q2 blocks the macro pushed right); `arquel losses`: `in` wiring C now costs 0.030 dB of NF and 0.47 dB of S11 (0.003 / -0.08 before). Next: the MIM first in the series pair (its TopMetal1 plate on `in`, the rppd behind it to vss) and the macro where the in track already runs |
 | lna_nc | gap_s11 (pex) | extracted S11 (max over 0.2-4 GHz) <= -13 dB, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | -12.69 dB (-13.39 before the input stabiliser) | as the gap_nf row |
