@@ -174,7 +174,8 @@ def compression(design_dir, corner, cands, workdir, form: Form = SHORT, f0=2.0e9
 
 def supply_tone(design_dir, corner, cands, workdir, form: Form = SHORT, fsup=0.9e9, fsig=1.0e9,
                 vtone=0.05, pin_dbm=-40.0, netlist_text=None):
-    """Reference 001's bench: 50 mV tone on VDD near 900 MHz with a -40 dBm input tone.
+    """The supply-injection bench of "Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", sections 3 and 4: a
+    50 mV tone on VDD near 900 MHz with a -40 dBm input tone.
 
     Returns the output spur at fsup (V peak) and the implied |T_vdd| = spur / vtone.
     """

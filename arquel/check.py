@@ -1,6 +1,6 @@
 """``arquel check``: run the benches at corners and hold every figure against the frozen spec.
 
-Prints one table, every spec row at every corner: brief | limit | corner | measured | margin | pass.
+Prints one table, every spec row at every corner: starting figure | limit | corner | measured | margin | pass.
 Exit status as CACE: 0 all pass, 2 a spec failure (or a broken invariant), 1 an error.
 """
 from __future__ import annotations
@@ -293,7 +293,7 @@ def curves(res: dict, spec) -> dict:
 
 
 def print_table(rows: list[dict], out=sys.stdout) -> None:
-    hdr = f"{'row':17s} {'brief':27s} {'limit':>9s} {'corner':8s} {'measured':>10s} {'margin':>8s}  pass"
+    hdr = f"{'row':17s} {'starting figure':27s} {'limit':>9s} {'corner':8s} {'measured':>10s} {'margin':>8s}  pass"
     print(hdr, file=out)
     print("-" * len(hdr), file=out)
     for r in rows:

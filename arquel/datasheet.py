@@ -18,13 +18,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from . import references  # noqa: E402
 from .check import ORDER, POWERDOWN_HEAD, layout_area_mm2, powerdown_cells  # noqa: E402
 from .spec import SpecError, load_spec  # noqa: E402
 from .runner import build_dir, write_atomic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-REFS = ROOT.parent / "shared" / "references"
-REF_LNA = "000_af4d91aca5a60608.txt"
 
 
 def _load(p: Path) -> dict | None:
@@ -54,7 +53,7 @@ def _fmt_row(name: str, v) -> str:
 
 
 def spec_table(spec, sch: dict | None, pex: dict | None) -> list[str]:
-    out = ["| row | brief | limit | schematic typ | schematic worst (corner) | post-layout typ "
+    out = ["| row | starting figure | limit | schematic typ | schematic worst (corner) | post-layout typ "
            "| post-layout worst (corner) | post-layout margin | MC mean / sigma |",
            "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     mc = (sch or {}).get("mc") or {}
@@ -218,7 +217,7 @@ def plot_nf(sch: dict, pex: dict | None, path: Path) -> None:
                 ax[0].semilogx([x / 1e9 for x in c["freq"]], c["nf_db"], "k--", label="NF typ post-layout")
     ax[0].axhline(3.5, color="r", lw=0.8)
     ax[0].set(xlabel="frequency (GHz)", ylabel="NF (dB)", ylim=(0, 6))
-    ax[1].set(xlabel="frequency (GHz)", ylabel="dB", title="reference 001, eq. 7, on this LNA")
+    ax[1].set(xlabel="frequency (GHz)", ylabel="dB", title="supply-aware NF, eq. (7) (the supply-noise reference, section 4), this LNA")
     _finish(fig, ax, path)
 
 
@@ -258,16 +257,14 @@ def plot_large(sch: dict, path: Path) -> None:
 
 
 def reference_table() -> list[str]:
-    """The reference's Table 2 lines, read from the copied reference (not retyped here)."""
-    p = REFS / REF_LNA
-    if not p.exists():
-        return [f"(reference {REF_LNA} not found beside the project)"]
-    text = p.read_text(errors="replace")
+    """The synthesis reference's Table 2 lines, read from the copied document (not retyped here);
+    references.ReferenceError when it cannot be opened."""
+    text = references.text(references.NC_LNA)
     m = re.search(r"Table 2\..*?(S21 \[dB\].*?FOM[^\n]*)", text, re.S)
     if not m:
         return ["(Table 2 not found in the reference text)"]
     lines = [ln.strip() for ln in m.group(1).splitlines() if ln.strip()]
-    return ["Quoted from `references/" + REF_LNA + "`, Table 2 (post-layout simulation, "
+    return [f"Quoted from \"{references.NC_LNA}\", section 5.2, Table 2 (post-layout simulation, "
             "**0.35 um SiGe, another process: not comparable with our figures**; columns: 2nd gen, 1st gen):",
             "", "```"] + lines + ["```"]
 
@@ -359,6 +356,6 @@ def run(args: argparse.Namespace) -> int:
     try:
         print(f"wrote {write(args.design)}")
         return 0
-    except (SpecError, OSError, KeyError, ValueError) as exc:
+    except (SpecError, OSError, KeyError, ValueError, references.ReferenceError) as exc:
         print(f"arquel datasheet: error: {exc}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 """First-order hand analysis of the noise-cancelling shunt-feedback LNA.
 
-Topology (references/000_af4d91aca5a60608.txt, section 2 and Figures 3/4):
+Topology ("Synthesis of a wideband SiGe noise-canceling LNA, two generations", section 2 and Figures 3 and 4):
 Q1 common-emitter with shunt feedback RF (collector ``x`` to input ``in``),
 P1 current-source load; Q3 emitter follower ``x -> out``; Q2 common-emitter
 from ``in`` to ``out``; P2 current source into ``out``.

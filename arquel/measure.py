@@ -48,7 +48,7 @@ class SmallSignal:
     nf_sp_db: np.ndarray   # ngspice .sp NF (its own temperature)
     gain_v: np.ndarray     # |v(out)/v(source EMF)|
     inoise: np.ndarray     # input-referred DUT noise, V/sqrt(Hz), referred to the source EMF
-    tvdd: np.ndarray       # complex VDD -> output transfer (reference 001, eq. 5)
+    tvdd: np.ndarray       # complex VDD -> output transfer (eq. (5) of 'Noise figure of a 900 MHz UHF RFID LNA under power/ground noise', section 4)
     idd_ma: float
     op: dict[str, float]
     stab_freq: np.ndarray | None = None  # Hz, the 10 MHz - 50 GHz stability sweep
@@ -110,7 +110,7 @@ def db20(x: np.ndarray) -> np.ndarray:
 
 
 def supply_aware_nf(ss: SmallSignal, rs: float, v_tone: float, rbw_hz: float) -> np.ndarray:
-    """Supply-aware NF (reference 001, eq. 7) in dB, as a curve: the tone assumed at each f.
+    """Supply-aware NF ("Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", section 4, eq. (7)) in dB, as a curve: the tone assumed at each f.
 
     The output noise power gains |T_vdd(f)|^2 * (v_tone^2/2)/RBW beside the circuit's own noise;
     both are compared with the source's 4 k T0 RS amplified by the same gain.

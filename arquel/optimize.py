@@ -1,6 +1,6 @@
 """``arquel optimize``: size lna_nc by simulation, in two modes, and report the cancellation.
 
-Modes (reference 000, sections 4-5):
+Modes ("Synthesis of a wideband SiGe noise-canceling LNA, two generations", sections 4 and 5):
 
 ``fixed``
     First-generation relations held: Q3 = Q1 (nx3 = nx1), Q2 = A*Q1 (nx2a + nx2b), P2 = (A - k3)*P1
@@ -50,11 +50,11 @@ from .corners import CornerError, load_corners
 from .executor import Job, add_args as add_executor_args, make_executor, run_jobs
 from .handcalc import rf_cancel
 from .netlist import NetlistError, load_sizing, render_netlist, resolve_param
+from . import references
 from .runner import SimError, build_dir, hbt_probes, write_atomic
 from .spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-REFERENCE = ROOT.parent / "shared" / "references" / "000_af4d91aca5a60608.txt"
 
 #: rppd resistance R = (RPPD_RSH * l + RPPD_RCON) / w  (ohm, l and w in um), fitted to an ngspice
 #: .op of the kit's rppd (res_typ, 27 C): w = 1u, l = 0.5/1/2/4/8u -> 198/327/584/1098/2125 ohm;
@@ -325,7 +325,7 @@ def path_gains(t: dict) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 
 def fom(s21_db: float, bw_ghz: float, nf_db: float, p_mw: float) -> float:
-    """Reference 000's FOM = S21*BW/(NF*P): S21 linear magnitude, BW GHz, NF linear factor, P mW."""
+    """The synthesis reference's FOM (section 4.2) = S21*BW/(NF*P): S21 linear magnitude, BW GHz, NF linear factor, P mW."""
     return 10 ** (s21_db / 20) * bw_ghz / (10 ** (nf_db / 10) * p_mw)
 
 
@@ -1013,10 +1013,9 @@ def _git_last(path: Path) -> str:
 # ----------------------------------------------------------------------------- report
 
 def _ref_quotes() -> list[str]:
-    """Lines of reference 000 holding its FOM values (quoted verbatim, not retyped)."""
-    if not REFERENCE.exists():
-        return []
-    lines = REFERENCE.read_text().splitlines()
+    """Lines of the synthesis reference holding its FOM values (quoted verbatim, not retyped);
+    references.ReferenceError when the document cannot be opened (never an empty quote list)."""
+    lines = references.text(references.NC_LNA).splitlines()
     pats = (r"^FOM\s+[\d.]+\s+[\d.]+", r"expected to have a FOM of", r"^Power \[mW\]",
             r"^S21 \[dB\]", r"^BW \[GHz\]", r"^NF \[dB\]", r"^Technology", r"^Simulation 2nd Gen",
             r"^Measurement Simulation", r"^Table [12]\.")
@@ -1181,11 +1180,11 @@ def write_report(design: Path, out_dir: Path, records: list[dict], front: list[d
     else:
         L += ["(not run: `make bench`)", ""]
     L += ["## Reference FOM values (not comparable)", "",
-          "Reference `000_af4d91aca5a60608.txt`, Tables 1-2 (sections 4.2 and 5.2): a **0.35 um SiGe** "
+          "\"Synthesis of a wideband SiGe noise-canceling LNA, two generations\", Tables 1 and 2 (sections 4.2 and 5.2): a **0.35 um SiGe** "
           "process at 2.5 V; its FOM units are not given and its FOM column cannot be recomputed from "
           "its tables, so these numbers stand beside ours only, never as our result. Quoted lines "
-          "(line number: text) from the reference file:", "", "```"]
-    L += _ref_quotes() or ["(reference file not found beside the repository)"]
+          "(line number: text) from the document:", "", "```"]
+    L += _ref_quotes()
     L += ["```", ""]
     if base:
         best = max((r for r in ok if r["feasible"]), key=lambda r: r["fom"], default=None)
@@ -1206,7 +1205,7 @@ def write_report(design: Path, out_dir: Path, records: list[dict], front: list[d
 
 
 def findings(records: list[dict]) -> list[str]:
-    """The comparison with reference 000's Figure 8, in words, from the data."""
+    """The comparison with the synthesis reference's Figure 8 (section 5.3), in words, from the data."""
     ok = [r for r in records if "error" not in r and r["feasible"] and np.isfinite(r["mismatch"])]
     out = []
     if not ok:
@@ -1240,7 +1239,7 @@ def findings(records: list[dict]) -> list[str]:
                if bn["mismatch"] > lo["mismatch"] + 0.05 else
                "the lowest NF sits at (or within 0.05 of) the lowest mismatch: here best NF and full "
                "cancellation coincide, unlike the reference's second-generation finding")
-    out.append(f"- Verdict: {verdict}. Reference: `000_af4d91aca5a60608.txt`, section 5.1 (\"maximum "
+    out.append(f"- Verdict: {verdict}. Reference: \"Synthesis of a wideband SiGe noise-canceling LNA, two generations\", section 5.1 (\"maximum "
                "first stage noise cancellation doesn't necessarily lead to best overall NF\") and "
                "section 5.3 / Figure 8. We measured the mismatch; no run forced it.")
     return out

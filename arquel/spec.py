@@ -6,9 +6,9 @@ A spec file has two top-level blocks:
     ``rs_ohm`` (source/load resistance, ohm), ``vdd`` (V) and ``bounds``
     (optimiser variables, ``name: [low, high]``), optional ``name``.
 ``rows``
-    one entry per row of the brief's table (all are required; the row set is
+    one entry per row of the starting table (all are required; the row set is
     the block's, :data:`BLOCK_ROWS` by ``design.name``, the LNA's by default). Each row
-    has ``brief`` (the brief's text, unchanged), ``limit`` (frozen number),
+    has ``brief`` (the starting figure's text, unchanged), ``limit`` (frozen number),
     ``unit``, ``kind`` (min|max|equal|report; a ``report`` row is measured and printed, has
     no ``limit`` and never fails) and, where the brief gives them,
     ``band`` ([f_lo_GHz, f_hi_GHz]), ``f_GHz``, ``tone_spacing_MHz``;
@@ -213,7 +213,7 @@ def _parse_row(path: Path, name: str, raw: Any, units: dict[str, str] = ROW_UNIT
     if report and "limit" in d:
         raise _err(path, f"{where}.limit", "a report row has no limit")
     if not isinstance(d["brief"], str) or not d["brief"].strip():
-        raise _err(path, f"{where}.brief", "expected the brief's text figure")
+        raise _err(path, f"{where}.brief", "expected the starting figure's text")
     limit = math.nan if report else _number(path, f"{where}.limit", d["limit"])
     unit = d["unit"]
     if unit != units[name]:

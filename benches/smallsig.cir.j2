@@ -27,7 +27,7 @@ wrdata {{ i }}_sp.txt s11 s21 s12 s22 nfsp
 noise v(p2) V1 dec {{ ppd }} {{ fstart }} {{ fstop }}
 setplot noise1
 wrdata {{ i }}_nz.txt inoise_spectrum onoise_spectrum
-* supply transfer VDD -> output (reference 001, eq. 5): unit ac on VDD, input port quiet
+* supply transfer VDD -> output (eq. (5) of "Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", section 4): unit ac on VDD, input port quiet
 alter vdd ac = 1
 ac dec {{ ppd }} {{ fstart }} {{ fstop }}
 let tvdd = v(p2)

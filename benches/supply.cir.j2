@@ -1,5 +1,5 @@
 {% include "_header.j2" %}
-* reference 001 set-up: a tone on VDD ({{ vtone }} V at {{ fsup }} Hz) while a small input tone
+* supply-injection set-up of "Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", sections 3 and 4: a tone on VDD ({{ vtone }} V at {{ fsup }} Hz) while a small input tone
 * ({{ pin_dbm }} dBm at {{ fsig }} Hz) passes; the output spur at fsup gives the VDD->out transfer
 VA s 0 dc 0 sin(0 {{ amp }} {{ fsig }})
 RS s p1 {{ rs }}

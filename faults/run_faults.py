@@ -13,6 +13,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lvs_damage import lvs_damage  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "designs" / "lna_nc" / "lna_nc.spice"
 SW_NETLIST = ROOT / "designs" / "bypass_sw" / "bypass_sw.spice"
@@ -207,7 +210,8 @@ def layout_lvs(record) -> None:
 
 
 #: the planted faults in the order of the table; each records one row per check it plants
-FAULTS = (q2_halved, rf_halved, rf_short, stab_cap, spacing, guard_ring, centroid, layout_lvs, switch_faults)
+FAULTS = (q2_halved, rf_halved, rf_short, stab_cap, spacing, guard_ring, centroid, layout_lvs, switch_faults,
+          lvs_damage)
 
 
 def main() -> int:

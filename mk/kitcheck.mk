@@ -7,7 +7,11 @@
 # antenna, then the extra rules), NPROC its KLayout threads. --mp=N starts one KLayout per table
 # (~40, each loading the deck and the GDS again): on the LNA that was 3 min of CPU (106 s on 2
 # cores) against 61 s in one process, the same 893 rules and markers.
-#   $(call kit_lvs,GDS,CDL,TOPCELL,RUN_DIR)     deep mode; fails unless the netlists match
+#   $(call kit_lvs,GDS,CDL,TOPCELL,RUN_DIR)     deep mode; fails unless the netlists match and the
+#                                               interface holds (layout/lvs_gate.py: the CDL's port
+#                                               order and the layout's pin labels against
+#                                               designs/TOPCELL/interface.yaml; a verdict-less log
+#                                               or an empty layout fails)
 
 KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
@@ -24,8 +28,15 @@ define kit_lvs
 -mk/cached.sh --key "kit LVS deep topcell $(3)" --dir $(4) --done '*.lvsdb' \
   --input $(1) --input $(2) --input $(KIT_TECH)/lvs/run_lvs.py -- \
   "$(EDA_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) --run_mode=deep > $(4)/run_lvs.log 2>&1"
-@if grep -q "Congratulations! Netlists match." $(4)/run_lvs.log; then \
-  echo "LVS: Congratulations! Netlists match. (log $(4)/run_lvs.log)"; \
-else echo "LVS: FAIL, netlists do not match (log $(4)/run_lvs.log)"; \
-  grep -iE "error|mismatch" $(4)/run_lvs.log | tail -5; exit 1; fi
+@python3 layout/lvs_gate.py $(4) --cdl $(2) --topcell $(3) --interface designs/$(3)/interface.yaml || \
+  { grep -iE "error|mismatch" $(4)/run_lvs.log 2>/dev/null | tail -5; exit 1; }
 endef
+
+# The same recipe on any GDS/CDL pair (the LVS damage cases of faults/lvs_damage.py: a block's
+# clean layout against a damaged copy of its schematic CDL):
+#   make kit-lvs LVS_GDS=X.gds LVS_CDL=Y.cdl LVS_TOP=block LVS_RUN=dir
+.PHONY: kit-lvs
+kit-lvs:
+	@test -f "$(LVS_GDS)" && test -f "$(LVS_CDL)" && test -n "$(LVS_TOP)" && test -n "$(LVS_RUN)" || \
+	  { echo "kit-lvs: needs LVS_GDS, LVS_CDL (existing files), LVS_TOP and LVS_RUN"; exit 2; }
+	$(call kit_lvs,$(LVS_GDS),$(LVS_CDL),$(LVS_TOP),$(LVS_RUN))

@@ -57,7 +57,7 @@ def test_nf_planted_fault_halving_q2(tmp_path, typ, cand):
 
 
 def test_supply_tone_dft_agrees_with_ac_transfer(tmp_path, typ, cand, ss):
-    """Reference 001's two views of VDD->out: the transient spur's DFT and the .ac transfer.
+    """The two views of VDD->out ("Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", section 4): the transient spur's DFT and the .ac transfer.
 
     50 mV on a 1.5 V supply is a small signal for this stage (the transfer is linear to a few
     per cent: the spur's 2nd harmonic terms are ~vtone/VT smaller), the Fourier window holds whole

@@ -40,7 +40,7 @@ def test_check_ci_corners_and_mc(tmp_path):
     for row in ("supply_current", "s21", "nf", "s11", "s22", "iip3", "p1db_in", "supply_rejection"):
         for c in ("typ", "slow", "fast"):
             assert (row, c) in rows
-    # every printed row shows the brief's figure beside the limit
+    # every printed row shows the starting figure beside the specification's limit
     assert ">= 15 dB over 0.2-4 GHz" in r.stdout and "<= 3.5 dB over 0.5-4 GHz" in r.stdout
     assert data["mc"]["n"] == 20 and data["mc"]["yield"] == 1.0
     assert not data["violations"]

@@ -21,7 +21,7 @@ def test_real_spec_loads_all_rows():
     assert s.design.bounds["A"] == (4, 12)
     assert s.row("s21").band == (0.2, 4.0) and s.row("nf").band == (0.5, 4.0)
     assert s.row("iip3").f_ghz == 2.0 and s.row("iip3").tone_spacing_mhz == 10
-    # every limit equals the brief's figure (milestone one revised none)
+    # every limit equals its starting figure (milestone one revised none)
     for r in s.rows.values():
         assert r.reason is None
         # the power-down row's brief is the "<= 50 uA", its limit in the row unit mA

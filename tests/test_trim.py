@@ -1,4 +1,4 @@
-"""Trim calibration: the brief's invariant over every corner set at 0, 27 and 85 C (short form)."""
+"""Trim calibration: the specification's trim invariant over every corner set at 0, 27 and 85 C (short form)."""
 from __future__ import annotations
 
 import csv

@@ -2,7 +2,7 @@
 # input match (Rin = 1/gm1 needs about 0.5 mA in Q1 alone, and Q2 = A x Q1): arquel size must
 # exit 2 naming supply_current among the binding rows, and adopt nothing.
 # lna_nc frozen specification (milestone one). Hand analysis: spec-freeze.md.
-# `brief` is the brief's figure unchanged; `limit` the frozen number; a row
+# `brief` is the starting figure (the brief's table) unchanged; `limit` the frozen number; a row
 # carries `reason` only where its limit differs from the brief (none does).
 design:
   name: lna_nc

@@ -1,7 +1,7 @@
 # Retarget variant (arquel size, make retarget): NF <= 3.0 dB (lna_nc: 3.5 dB). CI sizes this one
 # end to end through extraction with a short budget (tests/test_size.py).
 # lna_nc frozen specification (milestone one). Hand analysis: spec-freeze.md.
-# `brief` is the brief's figure unchanged; `limit` the frozen number; a row
+# `brief` is the starting figure (the brief's table) unchanged; `limit` the frozen number; a row
 # carries `reason` only where its limit differs from the brief (none does).
 design:
   name: lna_nc

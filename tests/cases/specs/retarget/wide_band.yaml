@@ -1,6 +1,6 @@
 # Retarget variant (arquel size, make retarget): S21, NF, S11, S22 up to 5 GHz (lna_nc: 4 GHz).
 # lna_nc frozen specification (milestone one). Hand analysis: spec-freeze.md.
-# `brief` is the brief's figure unchanged; `limit` the frozen number; a row
+# `brief` is the starting figure (the brief's table) unchanged; `limit` the frozen number; a row
 # carries `reason` only where its limit differs from the brief (none does).
 design:
   name: lna_nc

@@ -108,7 +108,7 @@ LO phases, which LVS must catch).
 
 ## Engineering notes (what differs from the brief, and why)
 
-- **RF = (A-1)*RS**, not (1+A)*RS: reference section 2 and an ideal-element ngspice test agree
+- **RF = (A-1)*RS**, not (1+A)*RS: "Synthesis of a wideband SiGe noise-canceling LNA, two generations", section 2, and an ideal-element ngspice test agree
   (`designs/lna_nc/spec-freeze.md`).
 - **Trim.** Binary legs on Q2 and P2 alone (the first draft) moved S21 by only 0.25 dB over all
   eight codes, against a 2 dB slow-to-typical spread: S21 is set by gm1*RF. The trim legs now add
@@ -119,7 +119,7 @@ LO phases, which LVS must catch).
   (P1dB -23.6 dBm). Q3 now runs ~1.7 mA with a ~30 ohm emitter resistor keeping Rout near 50 ohm.
 - **Supply rejection.** The mirror gates are RC-filtered (10 kohm rppd, 1.35 pF MIM to VDD), Q3's
   base bias is RC-filtered, Q3's collector has a resistor and a MIM bypass so its collector-substrate
-  voltage stays below 1.5 V even with the 50 mV supply tone of reference 001.
+  voltage stays below 1.5 V even with the 50 mV supply tone of "Noise figure of a 900 MHz UHF RFID LNA under power/ground noise" (sections 3 and 4).
 - **Compression sweep** stops at -16 dBm (6 dB above the -22 dBm limit): further overdrive cuts Q3
   off and its collector overshoots the supply. The `ratings` row judges the sweep up to the
   p1db_in limit; the levels above it only locate P1dB and give the maximum-input rating.
@@ -154,7 +154,7 @@ LO phases, which LVS must catch).
   A collector-base short makes Q1 a diode (1/gm1 to ground), which matches the input by itself:
   post-layout S11 -14.6 dB, S21 7.5 dB, NF 7.6 dB at typ. `make faults` counts the fault caught
   post-layout when the faulty extraction fails a row the clean one passes.
-- **Supply-aware NF** (reference 001, eq. 7) is plotted with the 50 mV tone placed at each frequency
+- **Supply-aware NF** ("Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", section 4, eq. (7)) is plotted with the 50 mV tone placed at each frequency
   and a 1 MHz resolution bandwidth; the spec row is the VDD-to-output rejection from `.ac`, checked
   against the transient spur's DFT in `tests/test_benches.py`.
 

@@ -1,11 +1,11 @@
 # lna_nc: specification freeze (milestone one)
 
-Each of the ten rows of the brief's table held against first-order hand analysis, then frozen in
-`spec.yaml`. Result: **all ten rows confirmed at the brief's figure; none revised.** Hand analysis
+Each of the ten rows of the starting table held against first-order hand analysis, then frozen in
+`spec.yaml`. Result: **all ten rows confirmed at their starting figure; none revised.** Hand analysis
 gave no engineering reason to tighten a row, and a row is never loosened. Several rows are tight
 or depend on a design choice; those are written below as design requirements, not spec changes.
 
-Reference: `shared/references/000_af4d91aca5a60608.txt` ("the reference"), equations (1)-(3) of
+Reference: "Synthesis of a wideband SiGe noise-canceling LNA, two generations" ("the reference"), equations (1)-(3) of
 its section 2 and the constraints of its section 4.1 / Figure 4. The numbers below come from
 `arquel handcalc designs/lna_nc` (`arquel/handcalc.py`) unless worked here. Conditions: 27 C,
 VT = 25.86 mV, RS = RL = 50 ohm, VDD = 1.5 V, ideal cancellation unless stated.
@@ -115,7 +115,7 @@ but does not shrink the Vbe swing. A bare exponential has IIP3 at sqrt(8)*VT = 7
 i.e. P_av = v^2/(2*RS) = -12.7 dBm. Q1's distortion current enters at its collector and cancels like
 its noise, leaving Q2's, which carries (A/2)/|S21| = 4/7 of the output fundamental: IIP3 ~ -10.3 dBm.
 Hand range -12.7 to -10.3 dBm against -12 dBm; the follower (its Vbe swings by v_in too) pulls
-toward the low end. Kept at the brief's figure: a failure is a design problem (bias, A), and the
+toward the low end. Kept at the starting figure: a failure is a design problem (bias, A), and the
 reference's -1.1 dBm (its Table 1) was at 2.5 V and 13 mA, not comparable.
 
 ### 8. input P1dB: >= -22 dBm - confirmed, tight
