@@ -2,7 +2,8 @@
 
 One command, in rounds:
 
-1. **Search** (Optuna TPE, seeded): the unit-aware variables of :data:`arquel.optimize.SIZE_VARS`
+1. **Search** (a seeded trust-region local search from the committed sizing, feasibility
+   first: :func:`search`): the unit-aware variables of :data:`arquel.optimize.SIZE_VARS`
    (Q1/Q2 as matched unit devices, the PMOS units, the input stabiliser when the committed
    sizing has it or ``--stabiliser`` asks for it), every candidate
    judged at typ 27 C (nominal trim code) and at the binding corner/temperature pairs, each at
@@ -253,20 +254,59 @@ def unblock(rec: dict, names: list[str], waiting_rows: set[str]) -> dict:
     return dict(rec, g=g, cv=cv, feasible=cv == 0.0)
 
 
+#: trust region of the local search, as a fraction of each variable's range: the first radius,
+#: its growth on a better batch and shrink on none, and its bounds (the smallest still moves a
+#: variable by about one layout grid step or one unit)
+TR_START, TR_GROW, TR_SHRINK, TR_MIN, TR_MAX = 0.08, 1.6, 0.5, 0.02, 0.5
+
+
+def rank(r: dict) -> tuple:
+    """Feasibility first: a feasible record beats any infeasible one, then the larger objective;
+    among infeasible ones the smaller total violation; a failed simulation comes last."""
+    if "error" in r:
+        return (2, 0.0)
+    return (0, -r["objective"]) if r.get("feasible") else (1, r.get("cv", FAIL_CV))
+
+
+def neighbour(x: dict, names: tuple, bounds: dict, radius: float, rng: np.random.Generator) -> dict:
+    """A point near *x*: each variable moves with probability max(0.3, 2/n) by a normal step of
+    *radius* x its range (integers by at least one unit), clipped to the bounds and snapped to
+    the layout grid; at least one variable moves."""
+    for _ in range(100):
+        out = dict(x)
+        moved = False
+        for n in names:
+            if rng.random() >= max(0.3, 2.0 / len(names)):
+                continue
+            lo, hi = bounds[n]
+            if n in O.INTS:
+                step = int(round(rng.normal(0.0, max(1.0, radius * (hi - lo)))))
+                v = int(min(math.floor(hi), max(math.ceil(lo), int(x[n]) + step)))
+            else:
+                v = float(x[n]) + rng.normal(0.0, radius * (hi - lo))
+                v = min(hi, max(lo, v))
+                v = round(round(v / O.GRID_UM) * O.GRID_UM, 6)
+                v = min(math.floor(hi / O.GRID_UM + 1e-9) * O.GRID_UM, max(math.ceil(lo / O.GRID_UM - 1e-9) * O.GRID_UM, v))
+            moved |= v != x[n]
+            out[n] = v
+        if moved:
+            return out
+    raise SizeError("search: no neighbour differs from the incumbent (every variable pinned by its bounds?)")
+
+
 def search(ctx: O.Context, seed: int, n_batch: int, pop: int, start: dict, tag: str,
            out=sys.stderr, waiting_rows: set[str] = frozenset(), stabiliser: bool = False) -> list[dict]:
-    """Optuna TPE (seeded, batches of *pop*) maximising :func:`objective` under the constraints;
-    *start* (the committed sizing's variables) is candidate 0. Rows in *waiting_rows* are not
-    constraints (see :func:`unblock`). The input stabiliser's widths are searched only with
-    *stabiliser* (the structure of *ctx*'s netlist)."""
-    import optuna
-
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    """Seeded trust-region local search from *start* (the committed sizing's variables,
+    candidate 0), batches of *pop* neighbours of the incumbent, feasibility first
+    (:func:`rank`): a batch that holds a better record moves the incumbent there and widens the
+    region (x :data:`TR_GROW`), a batch without one narrows it (x :data:`TR_SHRINK`). Objective
+    :func:`objective` (the worst normalised margin); rows in *waiting_rows* are not constraints
+    (see :func:`unblock`). The input stabiliser's widths are searched only with *stabiliser*
+    (the structure of *ctx*'s netlist). Each batch prints evaluations, the feasible fraction,
+    the best margin and the radius."""
+    rng = np.random.default_rng(seed)
     bounds = O.bounds_for(ctx.spec, "size")
-    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=min(pop, 10))
-    study = optuna.create_study(direction="maximize", sampler=sampler)
     var_names = O.size_vars(stabiliser)
-    study.enqueue_trial({n: start[n] for n in var_names})
     names = O.constraint_names(ctx)
     records, t0 = [], time.time()
     # candidate 0 alone first, at all 8 codes of every pair: the other candidates then simulate
@@ -277,39 +317,35 @@ def search(ctx: O.Context, seed: int, n_batch: int, pop: int, start: dict, tag: 
         if "code" in p:
             lo = min(max(0, p["code"] - CODE_WINDOW // 2), 8 - CODE_WINDOW)
             ctx.pair_codes[name] = tuple(range(lo, lo + CODE_WINDOW))
+    inc, inc_rec, radius = {n: start[n] for n in var_names}, None, TR_START
     for gen in range(n_batch):
-        trials, sz = [], []
-        for _ in range(pop):
-            t = study.ask()
-            p = {}
-            for n in var_names:
-                lo, hi = bounds[n]
-                if n in O.INTS:
-                    p[n] = t.suggest_int(n, math.ceil(lo), math.floor(hi))
-                else:
-                    lo_g = math.ceil(lo / O.GRID_UM - 1e-9) * O.GRID_UM
-                    hi_g = math.floor(hi / O.GRID_UM + 1e-9) * O.GRID_UM
-                    p[n] = t.suggest_float(n, lo_g, lo_g + round((hi_g - lo_g) / O.GRID_UM) * O.GRID_UM,
-                                           step=O.GRID_UM)
-            trials.append(t)
-            sz.append(O.decode_size(p, stabiliser))
-        recs = [unblock(r, names, waiting_rows) for r in O.evaluate(ctx, sz, f"{tag}_g{gen}")]
-        for k, (t, r) in enumerate(zip(trials, recs)):
+        pts = ([dict(inc)] if gen == 0 else []) + [neighbour(inc, var_names, bounds, radius, rng)
+                                                   for _ in range(pop - (1 if gen == 0 else 0))]
+        recs = [unblock(r, names, waiting_rows) for r in
+                O.evaluate(ctx, [O.decode_size(x, stabiliser) for x in pts], f"{tag}_g{gen}")]
+        for k, (x, r) in enumerate(zip(pts, recs)):
             r["id"] = f"{tag}-{gen * pop + k}"
             r["source"] = "baseline" if gen == 0 and k == 0 else "size"
             r["objective"] = objective(r, ctx.spec, waiting_rows)
             r["margins"] = margins(r, ctx.spec)
-            for name, v in zip(names, r["g"]):
-                t.set_constraint(name, float(v))
-            study.tell(t, r["objective"])
+            r["x"] = x
         records.extend(recs)
+        best = min(recs, key=rank)
+        if inc_rec is None or rank(best) < rank(inc_rec):
+            moved = inc_rec is not None
+            inc, inc_rec = dict(best["x"]), best
+            radius = min(TR_MAX, radius * TR_GROW) if moved else radius
+        else:
+            radius = max(TR_MIN, radius * TR_SHRINK)
         feas = [r for r in records if r.get("feasible")]
         el = time.time() - t0
-        best = max(feas, key=lambda r: r["objective"]) if feas else None
-        print(f"[size {tag}] gen {gen + 1}/{n_batch}  evals {len(records)}  feasible {len(feas)}  "
-              + (f"best worst-margin {best['objective']:+.2f} ({best['id']}: S21 {best['s21_db']:.2f} dB, "
-                 f"NF {best['nf_db']:.2f} dB, I {best['current_ma']:.2f} mA, mu {best['mu_min']:.3f})"
-                 if best else "no feasible candidate yet")
+        top = max(feas, key=lambda r: r["objective"]) if feas else None
+        print(f"[size {tag}] batch {gen + 1}/{n_batch}  evals {len(records)}  feasible {len(feas)} "
+              f"({100.0 * len(feas) / len(records):.0f} %; this batch {sum(bool(r.get('feasible')) for r in recs)}/"
+              f"{len(recs)})  radius {radius:.3f}  "
+              + (f"best worst-margin {top['objective']:+.2f} ({top['id']}: S21 {top['s21_db']:.2f} dB, "
+                 f"NF {top['nf_db']:.2f} dB, I {top['current_ma']:.2f} mA, mu {top['mu_min']:.3f})"
+                 if top else "no feasible candidate yet")
               + f"  ({el:.0f} s, ETA {el / (gen + 1) * (n_batch - gen - 1):.0f} s)", file=out, flush=True)
     return records
 
@@ -554,7 +590,8 @@ def write_report(path: Path, meta: dict) -> None:
          "through layout, DRC, LVS, extraction, post-layout trim and check.", ""]
     for rd in meta["round_info"]:
         L += [f"## Round {rd['round']}", "",
-              (f"Search: {rd['evals']} evaluations, {rd['feasible']} feasible; allowances from "
+              (f"Search: {rd['evals']} evaluations, {rd['feasible']} feasible"
+               f"{' (%.0f %%)' % (100.0 * rd['feasible'] / rd['evals']) if rd['evals'] else ''}; allowances from "
                f"{rd['allow_source'] or 'none'}." if rd["round"] else
                "No search (--refresh): the start point qualified first; its extraction replaced the allowances "
                f"of {rd['allow_source'] or 'none'} for the search."), "",

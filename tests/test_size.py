@@ -337,7 +337,11 @@ def test_retarget_variant_end_to_end(tmp_path, layout_tools, pex_tools):
     worst = res["adopted"]["worst"]
     nf = worst["nf"]
     assert nf[2] <= 3.0 and nf[0] >= 0.0, nf
-    assert all(m >= 0.0 for row, (m, _, _) in worst.items() if row != "stability"), worst
+    # every row after extraction, stability included; a row UNMET.md lets wait (the ratings row,
+    # issue 40) is held there, not here
+    from arquel.unmet import waiting
+    waits = {w[0] for w in waiting("lna_nc") if w[1] == "pex" and w[2] is None}
+    assert all(m >= 0.0 for row, (m, _, _) in worst.items() if row not in waits), worst
     assert "low_noise" in (tmp_path / "retarget.md").read_text()
 
 
@@ -362,4 +366,51 @@ def test_refresh_option_and_round_zero_in_the_report(tmp_path):
     text = out.read_text()
     assert "## Round 0" in text and "No search (--refresh)" in text and "allowances of r1-committed" in text
     assert "| r0-start | - | the start point | fail | -0.40 |" in text
-    assert "Search: 2 evaluations, 0 feasible; allowances from r0-start." in text
+    assert "Search: 2 evaluations, 0 feasible (0 %); allowances from r0-start." in text
+
+
+def test_trust_region_search_leaves_its_start_and_ranks_feasibility_first(monkeypatch, tmp_path):
+    """The local search on a planted landscape (no simulation): a record is feasible where
+    nx3 <= 6 and its objective grows with rf_l_um; the search moves its incumbent from the start
+    toward larger rf_l_um, widens the region after a better batch and narrows it after none,
+    keeps every candidate inside the bounds on the grid, and prints the feasible fraction."""
+    import io
+    spec = load_spec(DESIGN / "spec.yaml")
+    bounds = O.bounds_for(spec, "size")
+
+    def fake_evaluate(ctx, sizings, tag):
+        out = []
+        for s in sizings:
+            x = O.encode_size(s, spec)
+            feas = x["nx3"] <= 6
+            out.append({"sizing": s, "feasible": feas, "cv": 0.0 if feas else float(x["nx3"] - 6),
+                        "g": [], "s21_db": 17.0, "nf_db": 2.0, "current_ma": 6.0, "mu_min": 1.05,
+                        "rf_l": x["rf_l_um"]})
+        return out
+    monkeypatch.setattr(O, "evaluate", fake_evaluate)
+    monkeypatch.setattr(O, "constraint_names", lambda ctx: [])
+    monkeypatch.setattr(S, "objective", lambda r, spec, skip=frozenset(): r["rf_l"] if r["feasible"] else -10.0)
+    monkeypatch.setattr(S, "margins", lambda r, spec: {})
+
+    class Ctx:
+        pass
+    ctx = Ctx()
+    ctx.spec, ctx.pair_codes = spec, {}
+    start = O.encode_size(load_sizing(DESIGN / "sizing.yaml"), spec)
+    log = io.StringIO()
+    recs = S.search(ctx, 3, 6, 8, start, "t", out=log)
+    assert len(recs) == 48 and recs[0]["source"] == "baseline" and recs[0]["x"] == {n: start[n] for n in recs[0]["x"]}
+    best = max((r for r in recs if r["feasible"]), key=lambda r: r["rf_l"])
+    assert best["rf_l"] > start["rf_l_um"] and best["source"] == "size"
+    for r in recs:
+        for n, v in r["x"].items():
+            lo, hi = bounds[n]
+            assert lo - 1e-9 <= v <= hi + 1e-9, (n, v)
+            if n not in O.INTS:
+                assert abs(v / O.GRID_UM - round(v / O.GRID_UM)) < 1e-6, (n, v)
+    lines = [ln for ln in log.getvalue().splitlines() if "batch" in ln]
+    assert len(lines) == 6 and "feasible" in lines[-1] and "%" in lines[-1] and "radius" in lines[-1]
+    # same seed, same records; feasibility first in the ranking, whatever the order
+    assert [r["x"] for r in S.search(ctx, 3, 6, 8, start, "t", out=io.StringIO())] == [r["x"] for r in recs]
+    f, i, e = {"feasible": True, "objective": -1.0}, {"feasible": False, "cv": 0.01, "objective": 5.0}, {"error": "x"}
+    assert sorted([e, i, f], key=S.rank) == [f, i, e] == sorted([f, e, i], key=S.rank)
