@@ -821,17 +821,27 @@ def read_pareto(path: Path) -> list[dict]:
 def bench(design: Path, n: int, workdir: Path, out=sys.stdout, workers: int = 1) -> dict:
     """Candidates per second: one ngspice process for n candidates, one process per candidate,
     and the n candidates split over *workers* processes (the optimiser's population fan-out)."""
+    from .size import TR_START, neighbour  # the sizing search's own candidates (arquel size)
     ctx = make_context(design, workdir)
     base = load_sizing(Path(design) / "sizing.yaml")
-    bounds = bounds_for(ctx.spec, "free")
-    x = _initial_population(FREE_VARS, bounds, n, 1, encode_free(base))
-    cands = [dict(decode(v, FREE_VARS, "free", bounds, ctx.spec.design.rs_ohm), **code_bits(NOMINAL_CODE))
-             for v in x]
+    bounds = bounds_for(ctx.spec, "size")
+    stab = "rs_w" in base
+    start = encode_size(base, ctx.spec)
+    rng = np.random.default_rng(1)
+    # the committed sizing and n - 1 neighbours at the search's first radius: the candidates
+    # `arquel size` evaluates (the free-mode population of the whole box had no operating point
+    # for every one of 16, and the bench stopped on an empty list)
+    pts = [start] + [neighbour(start, size_vars(stab), bounds, TR_START, rng) for _ in range(n - 1)]
+    cands = [dict(decode_size(x, stab), **code_bits(NOMINAL_CODE)) for x in pts]
+    ctx.netlist = render_netlist(design, decode_size(start, stab), symbolic=True)
     # screen out candidates whose operating point has no solution (the timed runs below would
-    # spend ngspice's full convergence aids on them)
+    # spend ngspice's full convergence aids on them); none left is an error, never a silent 0/s
     _, bad = run_paths(ctx, cands, Path(workdir) / "screen")
     cands = [c for i, c in enumerate(cands) if i not in bad]
     n = len(cands)
+    if n < 2:
+        raise RuntimeError(f"bench: {len(pts) - n} of {len(pts)} candidates have no operating point (screen "
+                           f"{Path(workdir) / 'screen'}): nothing to time")
     t = time.time()
     B.smallsig(ctx.design, ctx.corner, cands, Path(workdir) / "batched", B.SHORT, ctx.netlist)
     tb = time.time() - t
@@ -850,7 +860,8 @@ def bench(design: Path, n: int, workdir: Path, out=sys.stdout, workers: int = 1)
     res = {"n": n, "batched_s": tb, "single_s": ts, "split_s": tp, "workers": workers,
            "batched_per_s": n / tb, "single_per_s": n / ts, "split_per_s": n / tp,
            "ratio": ts / tb, "ratio_split": tb / tp,
-           "bench": "smallsig (.op, .sp, .noise, .ac) at typ, short form"}
+           "bench": "smallsig (.op, .sp, .noise, .ac) at typ, short form",
+           "candidates": "the committed sizing and its arquel size neighbours (first search radius)"}
     print(f"  {n} candidates, smallsig at typ (short form)\n"
           f"    batched  (1 ngspice process)        {tb:6.2f} s  {res['batched_per_s']:6.2f} candidates/s\n"
           f"    single   ({n} ngspice processes)     {ts:6.2f} s  {res['single_per_s']:6.2f} candidates/s\n"
