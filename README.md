@@ -186,6 +186,15 @@ LO phases, which LVS must catch).
   allowances of the pre-issue-20 layout the start point was predicted 0.5 dB of S21 and 0.75 dB of
   S11 worse at slow/85 C than its own extraction, outside the 0.3 window, and nothing was qualified. Rows that `UNMET.md` lists as waiting in both views are measured and reported but
   are neither constraints nor part of the objective, as `arquel check` treats them.
+  The search itself (issue 42) is a seeded trust-region local search from the committed sizing:
+  each batch holds neighbours of the incumbent (each variable moved with probability
+  max(0.3, 2/n) by a normal step of the radius times its range, snapped to the layout grid),
+  ranked feasibility first (a feasible candidate beats any infeasible one, then the larger worst
+  margin; among infeasible ones the smaller total violation); a better batch moves the incumbent
+  and widens the radius (x1.6 from 0.08 of each range, at most 0.5), a batch without one narrows
+  it (x0.5, at least 0.02). It replaced Optuna's TPE, whose first batch was random in the whole
+  box of 19 variables, where nearly nothing meets every row at four corner/temperature pairs
+  (issue 22's run: 24 evaluations, one feasible, the start point).
 - **Power-down pin `pd` (issue 16).** Last pin of the subckt (`... trim2 pd`); pd at VDD (1.5 V)
   powers the block down, every bench drives it low unless it is the power-down bench. Six hv
   devices, fixed sizes in the template: XSRB (NMOS, 40 x 2/0.45 um) in RB's foot cuts the
