@@ -163,8 +163,12 @@ def iip3(bins: dict, fgrid: float, f1: float, f2: float, pin_dbm: float, rl: flo
 
 
 def p1db(pins: list[float], pouts: list[float]) -> dict:
-    """Input 1 dB compression (dBm) by interpolating gain(Pin) against its small-signal value."""
-    pins_a, g = np.asarray(pins), np.asarray(pouts) - np.asarray(pins)
+    """Input 1 dB compression (dBm) by interpolating gain(Pin) against its small-signal value
+    (the gain at the lowest input level): the first level, in rising input, whose gain has dropped
+    by 1 dB, whatever order the points come in."""
+    order = np.argsort(np.asarray(pins, dtype=float), kind="stable")
+    pins_a = np.asarray(pins, dtype=float)[order]
+    g = np.asarray(pouts, dtype=float)[order] - pins_a
     g0 = g[0]
     drop = g0 - g
     k = np.nonzero(drop >= 1.0)[0]
