@@ -7,7 +7,7 @@ figure is measured and met by the command named in its issue.
 | block | row | target | measured | why |
 | --- | --- | --- | --- | --- |
 | lna_nc | post-layout margins and MC yield (issue 15) | >= 0.5 dB S21/NF/S11/S22, >= 1 dB IIP3/P1dB, >= 0.5 mA current, over the 15 corner/temperature pairs; post-layout MC 200 yield 100 % | make pex postlayout on the issue-20 layout (same sizing): supply current +0.13 mA (fast@85C, 7.87 mA at code 4) is below the 0.5 mA margin; S21 +0.61 (slow@85C), NF +1.15, S11 +1.56, S22 +0.56, IIP3 +2.52, P1dB +2.61 meet; post-layout MC 200 at typ: yield 100 % (S21 mean 16.30, sigma 0.25, min 15.65) | the layout now keeps more of the schematic's current, so at fast/85 C the trim's code 4 draws 7.87 mA against the 8 mA row; the trim picks the code for gain, not for current margin (issue 23) |
-| lna_nc | closed-loop sizing (issue 14) | sizing adopted by `arquel size` (corners, units, layout in the loop), make retarget passing its variants | `arquel size --refresh --stabiliser` (issue 22) qualified the start point (the committed sizing with the input stabiliser at its start widths), refreshed the allowances from its extraction and adopted it; its 24-candidate search found no other candidate predicted feasible (designs/lna_nc/size-report.md); make retarget not run in full | the search's TPE over 19 variables finds few feasible points in 24 evaluations; a run that searches a subset (the stabiliser alone) or a longer budget is the next step; README, "Closed-loop sizing" |
+| lna_nc | closed-loop sizing (issues 14, 42) | `arquel size` finds designs: search variables the design's own quantities (branch currents, A, gm1*RF, Q3's current, unit counts, the stabiliser's R and C) mapped to sizes by the hand analysis, its start the hand-analysis point for the spec at hand; >= 30 % feasible over 64 evaluations on the default spec and a searched candidate adopted whose post-layout worst margin beats the start point's (or the report says none does); make lna qualifying each candidate once (the content-keyed cache of the post-layout results); post-layout MC 200 at typ/27 C and slow/85 C; CI's retarget test on a variant the start point fails; make retarget passing its variants | the search is a seeded trust-region local search from the committed sizing (feasibility first, feasible fraction per batch in the log and report); on the low_current variant (supply current <= 6 mA) it found 0 feasible of 12 evaluations (2 x 6; binding: supply current +0.22 mA at typ, +0.73 mA at slow@85C; arquel retarget, this session); the 64-evaluation run on the default spec, the design-quantity variables, the hand-analysis start, the cached post-layout reuse and the slow/85 C Monte Carlo are not built; CI's retarget test still sizes the low-noise variant, which the start point meets | the search works in the sizing's own variables around the committed point: a 25 % current cut is far outside its first radius, and the hand-analysis start that would place it there is not written (next: arquel/handcalc.py's relations inverted per design quantity) |
 | bypass_sw | stability (schematic) | mu >= 1 from 10 MHz to 50 GHz with the switch attached (en low), every corner (issue 16) | mu_min 0.979-1.05 (make switch-check, typ/slow/fast x 0/27/85 C, 2026-12-17, the LNA with its input stabiliser: issue 22); below 1 at fast@0C 0.979, fast@27C 0.987; the LNA alone 1.035-1.061 | the off switch's series devices add their in-to-out capacitance to Q2's Cbc, the loop the LNA's stabiliser damps: with the switch attached mu falls by up to 0.056 (fast@0C). Needs the stabiliser sized with the switch attached (the sw_lna bench's mu as a constraint of arquel size) or a switch with less off-state in-to-out capacitance |
 | bypass_sw | stability (pex) | as above, the switch's extracted view attached to the LNA's schematic, typ/slow/fast x 0/27/85 C | mu_min 0.951-1.00 (make switch-postlayout, 9 pairs, 2026-12-17; fast@0C 0.951) | as above: the extracted switch adds wiring capacitance across in-out |
 | bypass_sw | post-layout IL margin (issue 16) | >= 0.2 dB IL margin after extraction at every pair (the margin `arquel switch size --margin 0.2` asks of the schematic) | IL 1.459 dB at slow@85C against 1.5 (+0.041 dB); 1.299-1.459 over typ/slow/fast x 0/27/85 C (margin < 0.2 dB at 8 of 9 pairs; fast@0C +0.201), schematic 0.81-0.96 (make switch-postlayout on the per-finger extracted view of the Via1-column MOS macro, 2026-12-16) | ~6.4 ohm of series wiring (per-stripe Via1/Via2 of the 28-finger devices, tracks); needs a switch MOS macro with more vias (gen_lna's is shared with the LNA) or a resize with the extraction in the loop (designs/bypass_sw/README.md) |
