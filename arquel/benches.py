@@ -5,6 +5,7 @@ Each function runs ONE ngspice process for all candidates and returns one result
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,11 +54,36 @@ def _err(run: BatchRun, i: int) -> dict | None:
     return {"error": run.errors[i]} if i in run.errors else None
 
 
+FSTART, FSTOP = 1e8, 6e9       #: small-signal sweep, Hz
+FSTART_STAB, FSTOP_STAB = 1e7, 5e10  #: stability sweep, Hz
+
+
+def on_grid(fstart: float, fstop: float, ppd: int) -> float:
+    """The last point of ``.sp``'s decade grid fstart * 10^(k/ppd) not above *fstop*, Hz: ``ac``
+    and ``noise`` spread their points to end exactly on their stop frequency, ``sp`` keeps its
+    decade grid, so the three sweeps give the same points only when they stop on it."""
+    return fstart * 10 ** (math.floor(math.log10(fstop / fstart) * ppd + 1e-9) / ppd)
+
+
+def band_edges(design_dir, lo: float, hi: float) -> list[float]:
+    """Every band edge of the design's spec rows inside [lo, hi] Hz (one-point analyses beside
+    the sweeps, so a band's extreme at its edge is measured)."""
+    from .spec import load_spec
+    spec = load_spec(Path(design_dir) / "spec.yaml")
+    return sorted({f * 1e9 for r in spec.rows.values() if r.band for f in r.band if lo <= f * 1e9 <= hi})
+
+
 def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_text=None, **extra):
-    """S-parameters (.sp), NF (.noise vs 4kT0RS), VDD->out transfer (.ac), operating point."""
+    """S-parameters (.sp), NF (.noise vs 4kT0RS), VDD->out transfer (.ac), operating point; the
+    three sweeps on one grid, plus a point at every band edge of the spec rows."""
     run = run_batch("smallsig", design_dir, corner, cands, Path(workdir) / "smallsig",
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, ppd=form.ppd,
-                    fstart=1e8, fstop=6e9, **extra)
+                    # a hair above the grid point: ac and noise then count it in (printed to 12
+                    # digits, the point itself can fall just below and lose the sweep's last step)
+                    fstart=FSTART, fstop=f"{on_grid(FSTART, FSTOP, form.ppd) * (1 + 1e-9):.15g}",
+                    edges=[f"{f:.12g}" for f in band_edges(design_dir, FSTART, FSTOP)],
+                    edges_stab=[f"{f:.12g}" for f in band_edges(design_dir, FSTART_STAB, FSTOP_STAB)
+                                if f > FSTART_STAB], **extra)
     pairs = _pairs(run, netlist_text)
     out = []
     for i in range(len(cands)):

@@ -80,15 +80,31 @@ def nf_from_inoise(inoise: np.ndarray, rs: float, t0: float = T0) -> np.ndarray:
     return 10 * np.log10(1 + np.abs(inoise) ** 2 / (4 * K_B * t0 * rs))
 
 
+def _merged(run, i: int, kind: str) -> dict[str, np.ndarray]:
+    """The sweep ``<i>_<kind>.txt`` with the band-edge points ``<i>_<kind>e<k>.txt`` merged in,
+    sorted by frequency."""
+    t = read_table(run.file(i, kind))
+    k = 0
+    while run.file(i, f"{kind}e{k}").exists():
+        e = read_table(run.file(i, f"{kind}e{k}"))
+        t = {n: np.concatenate([v, e[n]]) for n, v in t.items()}
+        k += 1
+    o = np.argsort(t["frequency"].real, kind="stable")
+    return {n: v[o] for n, v in t.items()}
+
+
 def small_signal(run, i: int, rs: float) -> SmallSignal:
-    sp = read_table(run.file(i, "sp"))
-    nz = read_table(run.file(i, "nz"))
-    ps = read_table(run.file(i, "ps"))
+    sp, nz, ps = (_merged(run, i, k) for k in ("sp", "nz", "ps"))
+    # S, NF and the supply transfer are paired point by point: never on two grids
+    for name, t in (("nz", nz), ("ps", ps)):
+        if len(t["frequency"]) != len(sp["frequency"]) or not np.allclose(
+                t["frequency"].real, sp["frequency"].real, rtol=1e-6, atol=0.0):
+            raise ValueError(f"{run.file(i, name)}: its frequencies are not those of {run.file(i, 'sp')}")
     op = {k: float(v[0].real) for k, v in read_table(run.file(i, "op")).items()}
     s = np.empty((len(sp["frequency"]), 2, 2), complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = sp["s11"], sp["s21"], sp["s12"], sp["s22"]
     inoise = nz["inoise_spectrum"].real
-    st = read_table(run.file(i, "st"))
+    st = _merged(run, i, "st")
     ss = np.empty((len(st["frequency"]), 2, 2), complex)
     ss[:, 0, 0], ss[:, 1, 0], ss[:, 0, 1], ss[:, 1, 1] = st["s11"], st["s21"], st["s12"], st["s22"]
     return SmallSignal(

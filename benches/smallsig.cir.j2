@@ -33,13 +33,41 @@ ac dec {{ ppd }} {{ fstart }} {{ fstop }}
 let tvdd = v(p2)
 wrdata {{ i }}_ps.txt tvdd
 alter vdd ac = 0
+{#- the spec rows' band edges, each a one-point analysis of its own: a decade sweep holds neither
+    0.2, 0.5 nor 4 GHz, so a band's extreme at its edge would be missed (measure.small_signal
+    merges these points into the sweeps) #}
+{%- for f in edges|default([]) %}
+sp lin 1 {{ f }} {{ f }} 1
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+let nfsp = nf
+wrdata {{ i }}_spe{{ loop.index0 }}.txt s11 s21 s12 s22 nfsp
+noise v(p2) V1 lin 1 {{ f }} {{ f }}
+setplot noise{{ 3 + 2 * loop.index0 }}
+wrdata {{ i }}_nze{{ loop.index0 }}.txt inoise_spectrum onoise_spectrum
+alter vdd ac = 1
+ac lin 1 {{ f }} {{ f }}
+let tvdd = v(p2)
+wrdata {{ i }}_pse{{ loop.index0 }}.txt tvdd
+alter vdd ac = 0
+{%- endfor %}
 * stability: S-parameters 10 MHz - 50 GHz (no noise) for Rollett K, |Delta| and Edwards-Sinsky mu
-sp dec {{ ppd_stab|default(20) }} 1e7 5e10
+sp dec {{ ppd_stab|default(20) }} 1e7 {{ fstop_stab|default(5e10) }}
 let s11 = s_1_1
 let s21 = s_2_1
 let s12 = s_1_2
 let s22 = s_2_2
 wrdata {{ i }}_st.txt s11 s21 s12 s22
+{%- for f in edges_stab|default([]) %}
+sp lin 1 {{ f }} {{ f }}
+let s11 = s_1_1
+let s21 = s_2_1
+let s12 = s_1_2
+let s22 = s_2_2
+wrdata {{ i }}_ste{{ loop.index0 }}.txt s11 s21 s12 s22
+{%- endfor %}
 destroy all
 {%- endfor %}
 echo "@@done"
