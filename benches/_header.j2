@@ -18,7 +18,9 @@ X1 in out vdd 0 t0 t1 t2 pd {{ block }}
 * first guess of the input's DC level (Q1's base, ~0.83 V at typ): with the input stabiliser's node
 * (sn, behind its rppd on `in`, held only by its MIM) one of 200 mismatch samples met a singular
 * matrix from all-zero (issue 22). Only a guess: where both converged, the S-parameters agreed to 1e-9.
-.nodeset v(in)=0.85
+* The follower's and the output's levels too (typ, code 3): from v(in) alone the operating point
+* at sf/27 C, code 3 failed ("timestep too small" in XQ1), which the trim calibration met.
+.nodeset v(in)=0.85 v(x1.x)=0.83 v(out)=0.54 v(x1.b3)=1.45 v(x1.e3)=0.61 v(x1.c3)=1.24
 {%- endif %}
 {%- if allow|default([]) %}
 * layout allowances (arquel size): the last extraction's wiring capacitance per net, bench-only,

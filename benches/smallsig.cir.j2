@@ -45,7 +45,9 @@ let s22 = s_2_2
 let nfsp = nf
 wrdata {{ i }}_spe{{ loop.index0 }}.txt s11 s21 s12 s22 nfsp
 noise v(p2) V1 lin 1 {{ f }} {{ f }}
-setplot noise{{ 3 + 2 * loop.index0 }}
+{#- the sweep made noise1 (spectrum) and noise2 (integrated); a one-point noise analysis makes
+    its spectrum plot alone #}
+setplot noise{{ 3 + loop.index0 }}
 wrdata {{ i }}_nze{{ loop.index0 }}.txt inoise_spectrum onoise_spectrum
 alter vdd ac = 1
 ac lin 1 {{ f }} {{ f }}
