@@ -10,6 +10,11 @@ PYTHON ?= python3
 export JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 VENV := .venv
 VENV_STAMP := $(VENV)/.stamp
+# one value of a block's spec.yaml / corners.yaml (arquel/limits.py), read when a recipe runs: the
+# Makefiles write no limit, corner list or temperature (issue 38; tests/test_limits.py holds it).
+# Use as $$($(SPEC_VALUE) designs/<block> KEY) in a variable: a key that is missing prints nothing
+# and every consumer refuses an empty value.
+SPEC_VALUE = $(VENV)/bin/python -m arquel.limits
 
 .PHONY: all lna test clean-venv
 all: test
@@ -45,7 +50,7 @@ lna: $(VENV_STAMP)
 	$(MAKE) --no-print-directory layout drc lvs guardcheck centroidcheck area
 	# a spec failure (exit 2) still writes the datasheet, which shows it; the job then fails
 	@mkdir -p build/lna_nc/check
-	$(VENV)/bin/arquel check $(LNA) --corners typ,slow,fast,sf,fs --mc 200 --seed 1 --jobs $(JOBS) \
+	$(VENV)/bin/arquel check $(LNA) --corners $(PEX_CORNERS) --mc 200 --seed 1 --jobs $(JOBS) \
 	    --json build/lna_nc/check/schematic.json; echo $$? > build/lna_nc/check/schematic.rc
 	$(MAKE) --no-print-directory postlayout; echo $$? > build/lna_nc/check/postlayout.rc
 	$(VENV)/bin/arquel datasheet $(LNA)

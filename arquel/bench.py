@@ -22,6 +22,7 @@ import time
 from pathlib import Path
 
 from .executor import default_jobs
+from .corners import load_corners
 from .runner import build_dir, write_atomic
 
 
@@ -39,9 +40,11 @@ def _timed(cmd: list[str], log: Path) -> float:
 def _check_cmd(design: Path, jobs: int, build: Path, full: bool) -> list[str]:
     cmd = [sys.executable, "-m", "arquel.cli", "check", str(design), "--jobs", str(jobs),
            "--build", str(build)]
+    # the corner sets of corners.yaml: `signoff` for the full check, `ci` for the short one
+    cs = load_corners(Path(design) / "corners.yaml")
     if full:
-        return cmd + ["--corners", "typ,slow,fast,sf,fs", "--mc", "200", "--seed", "1"]
-    return cmd + ["--corners", "typ,slow,fast", "--short"]
+        return cmd + ["--corners", ",".join(cs.named_set("signoff")), "--mc", "200", "--seed", "1"]
+    return cmd + ["--corners", ",".join(cs.named_set("ci")), "--short"]
 
 
 def run_bench(design: Path, n: int, full: bool, out=sys.stdout) -> dict:

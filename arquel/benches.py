@@ -13,6 +13,7 @@ import numpy as np
 from . import measure as M
 from .netlist import resolve_param
 from .runner import BatchRun, dut_pairs, hbt_probes, run_batch
+from .spec import load_spec
 
 RS = 50.0  #: source / port impedance, ohm
 RL = 50.0  #: load / port impedance, ohm
@@ -55,9 +56,11 @@ def _err(run: BatchRun, i: int) -> dict | None:
 
 def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_text=None, **extra):
     """S-parameters (.sp), NF (.noise vs 4kT0RS), VDD->out transfer (.ac), operating point."""
+    # the stability sweep spans the stability row's band (spec.yaml), not a range of its own
+    lo, hi = load_spec(Path(design_dir) / "spec.yaml").rows["stability"].band
     run = run_batch("smallsig", design_dir, corner, cands, Path(workdir) / "smallsig",
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, ppd=form.ppd,
-                    fstart=1e8, fstop=6e9, **extra)
+                    fstart=1e8, fstop=6e9, stab_lo=f"{lo * 1e9:g}", stab_hi=f"{hi * 1e9:g}", **extra)
     pairs = _pairs(run, netlist_text)
     out = []
     for i in range(len(cands)):

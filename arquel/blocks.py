@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure as M
-from .corners import load_corners
+from .corners import CornerError, load_corners
 from .netlist import parse_subckt
 from .runner import DUT_NETS, pair_expr  # noqa: F401 (pair_expr: the block modules import it from here)
 
@@ -18,14 +18,28 @@ LNA_DIR = ROOT / "designs" / "lna_nc"
 LNA_NETS = DUT_NETS
 
 
-def corners_at(design: Path, names: str, temps: str | None) -> list:
+def corners_at(design: Path, names: str | None, temps: str | None, default_set: str | None = "signoff",
+               every_temp: bool = False) -> list:
     """Corner sets named in *names* (comma list) of the design's corners.yaml, each at every
-    temperature of *temps* (comma list of C) or at its own when *temps* is empty."""
+    temperature of *temps* (comma list of C) or at its own when *temps* is None.
+
+    *names* None: the named set *default_set* of corners.yaml (None: every corner that is not a
+    mismatch one); *temps* None with *every_temp*: the temperatures of corners.yaml. No corner or
+    no temperature named is an error (nothing checked is not a pass)."""
     cs = load_corners(design)
+    if names is None:
+        picked = cs.named_set(default_set) if default_set else cs.plain()
+    else:
+        picked = [n.strip() for n in names.split(",") if n.strip()]
+    if temps is None and every_temp:
+        temps = ",".join(f"{t:g}" for t in cs.temperatures)
+    tl = [t for t in temps.split(",") if t.strip()] if temps is not None else None
+    if not picked or tl == []:
+        raise CornerError(f"{cs.path}: no corner ({names!r}) or no temperature ({temps!r}) named")
     out = []
-    for n in names.split(","):
-        c = cs.corner(n.strip())
-        out += [c.at(float(t)) for t in temps.split(",")] if temps else [c]
+    for n in picked:
+        c = cs.corner(n)
+        out += [c.at(float(t)) for t in tl] if tl else [c]
     return out
 
 
@@ -72,8 +86,8 @@ def size_parser(sub, help_text: str, n_default: int):
     s.add_argument("design", type=_P)
     s.add_argument("--seed", type=int, default=1)
     s.add_argument("--n", type=int, default=n_default, help="candidates drawn from the grid (plus the current sizing)")
-    s.add_argument("--corners", default="typ,slow,fast")
-    s.add_argument("--temps", default="0,27,85")
+    s.add_argument("--corners", default=None, help="default: the `signoff` set of corners.yaml")
+    s.add_argument("--temps", default=None, help="default: the temperatures of corners.yaml")
     return s
 
 

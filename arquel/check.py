@@ -2,6 +2,12 @@
 
 Prints one table, every spec row at every corner: starting figure | limit | corner | measured | margin | pass.
 Exit status as CACE: 0 all pass, 2 a spec failure (or a broken invariant), 1 an error.
+
+A row that cannot be decided fails: a figure that is missing or not a finite number prints
+"not measured" with the bench and file it comes from, and exits 2, unless UNMET.md lists the row
+as waiting (it prints as waiting) or it is a large-signal row under ``--small-only`` (not run by
+the user's request: "not run (--small-only)"). The area row reads the layout's report
+(``--area``, default ``build/<design>/layout/area.txt``, written by ``make layout area``).
 """
 from __future__ import annotations
 
@@ -25,7 +31,23 @@ from .spec import SpecError, load_spec
 from .unmet import is_waiting, waiting
 
 ROOT = Path(__file__).resolve().parent.parent
-NOMINAL_CODE = 3  #: trim code of the typical design (room both ways: slow needs up, fast down)
+#: trim code of the typical design: the LNA spec's ``checks.trim_nominal_code`` (a command that
+#: has the design's spec reads it from there: :func:`nominal_code`)
+NOMINAL_CODE: int = load_spec(ROOT / "designs" / "lna_nc" / "spec.yaml").limit("trim_nominal_code")
+#: rows measured only by the transient benches (not run under --small-only)
+LARGE_SIGNAL_ROWS = ("iip3", "p1db_in")
+#: the bench (and the file under its run folder) each row's figure is read from
+ROW_SOURCE = {"supply": "smallsig (<i>_op.txt: v(vdd) at the block's pin)",
+              "supply_current": "smallsig (<i>_op.txt)", "s21": "smallsig (<i>_sp.txt)",
+              "nf": "smallsig (<i>_nz.txt)", "s11": "smallsig (<i>_sp.txt)", "s22": "smallsig (<i>_sp.txt)",
+              "supply_rejection": "smallsig (<i>_ps.txt)", "stability": "smallsig (<i>_st.txt)",
+              "iip3": "twotone (fourier bins)", "p1db_in": "p1db (fourier bins)",
+              "powerdown_current": "powerdown (<i>_op/pdh/pdl.txt)", "ratings": "every bench (@@dc/@@tmax probes)"}
+
+
+def nominal_code(spec) -> int:
+    """The typical design's trim code of a loaded spec (``checks.trim_nominal_code``)."""
+    return int(spec.limit("trim_nominal_code"))
 
 
 class CheckError(RuntimeError):
@@ -41,24 +63,57 @@ def code_bits(code: int) -> dict[str, int]:
 
 def trim_codes(design_dir: Path, table: Path | None = None) -> dict[tuple[str, float], int]:
     """Calibrated codes (corner, temp) -> code from *table* (default the design's
-    ``trim_table.csv``); empty if not calibrated."""
+    ``trim_table.csv``, written by ``arquel trim``).
+
+    Raises :class:`CheckError` naming the file when it is missing or a line does not parse (a
+    corner that is not in it is :func:`code_for`'s error): a code is never assumed."""
     p = Path(table) if table is not None else Path(design_dir) / "trim_table.csv"
-    if table is not None and not p.exists():
-        raise CheckError(f"{p}: trim table not found (--codes)")
     if not p.exists():
-        return {}
+        raise CheckError(f"{p}: trim table not found (run `arquel trim {design_dir}`, or give --code N)")
+    out = {}
     with p.open() as fh:
-        return {(r["corner"], float(r["temp_c"])): int(r["code"]) for r in csv.DictReader(fh)}
+        for n, r in enumerate(csv.DictReader(fh), 2):
+            try:
+                key, code = (r["corner"], float(r["temp_c"])), int(r["code"])
+                code_bits(code)
+            except (KeyError, TypeError, ValueError) as e:
+                raise CheckError(f"{p}:{n}: trim table line does not parse ({e}): {dict(r)}") from None
+            out[key] = code
+    if not out:
+        raise CheckError(f"{p}: trim table holds no code")
+    return out
 
 
-def layout_area_mm2(design: Path) -> float | None:
-    """Bounding-box area of the design's generated layout (``make layout``), or None if not built."""
-    p = build_dir(design) / "layout" / "area.txt"
-    if not p.exists():
-        return None
+def code_for(codes: dict[tuple[str, float], int], corner, table: Path) -> int:
+    """The calibrated code of *corner* (its corner set at its temperature); raises
+    :class:`CheckError` naming the table and the corner when it is not calibrated there."""
+    key = (corner.set_name, float(corner.temp_c))
+    if key not in codes:
+        raise CheckError(f"{table}: no trim code for corner '{corner.set_name}' at {corner.temp_c:g} C "
+                         f"(calibrated: {', '.join(sorted(f'{c}@{t:g}C' for c, t in codes))}); "
+                         f"run `arquel trim` for it, or give --code N")
+    return codes[key]
+
+
+def default_area_file(design: Path) -> Path:
+    """The layout's area report that ``make layout area`` writes for *design*."""
+    return build_dir(design) / "layout" / "area.txt"
+
+
+def layout_area_mm2(design: Path, path: Path | None = None) -> tuple[float | None, str]:
+    """Bounding-box area (mm2) from the layout's area report (*path*, default
+    :func:`default_area_file`), and why it is missing when it is: (None, reason naming the file)."""
     import re
+    p = Path(path) if path is not None else default_area_file(design)
+    if not p.exists():
+        return None, f"{p} not found (run `make layout area`)"
     m = re.search(r"=\s*([\d.]+)\s*mm2", p.read_text())
-    return float(m.group(1)) if m else None
+    if not m:
+        return None, f"{p}: no '= <area> mm2' in it (run `make layout area` again)"
+    v = float(m.group(1))
+    if not math.isfinite(v) or v <= 0:
+        return None, f"{p}: area {v!r} is not a positive number"
+    return v, ""
 
 
 def figures(ss: M.SmallSignal, spec) -> dict[str, float]:
@@ -171,8 +226,11 @@ def assemble(corner, code: int, parts: list, spec, hbts: list[dict], cand: dict)
     """
     ss, pd = parts[0], parts[1]
     hb = [dict(q, nx=resolve_param(q["nx"], cand)) for q in hbts]
+    if "vdd_pin" not in ss.op:
+        raise CheckError(f"smallsig at corner '{corner.name}': no v(vdd) at the block's pin in its op file "
+                         f"(<i>_op.txt): the supply row cannot be read")
     res = {"corner": corner.name, "temp_c": corner.temp_c, "code": code, "ss": ss, "powerdown": pd,
-           "fig": figures(ss, spec) | {"supply": corner.vdd, "powerdown_current": pd["idd_ma"]},
+           "fig": figures(ss, spec) | {"supply": ss.op["vdd_pin"], "powerdown_current": pd["idd_ma"]},
            "violations": M.op_violations(ss.op, hb, pairs=False) + pd["violations"]}
     entries = list(ss.ratings or []) + pd["ratings"]
     if len(parts) > 2:
@@ -212,7 +270,7 @@ def mc_jobs(design_dir: Path, corner, n: int, seed: int, code: int, form: B.Form
 
 def check_jobs(design: Path, picked: list, form: B.Form, build: Path, spec, sizing: dict,
                netlist_text: str, large_signal: bool, mc_corner, mc: int, seed: int,
-               workers: int) -> tuple[list[Job], list[tuple[int, int]], int]:
+               workers: int, mc_code: int | None = None) -> tuple[list[Job], list[tuple[int, int]], int]:
     """The job list of one `arquel check`: every (corner, code) of *picked*, each in
     ``<build>/<corner name>``, then the Monte Carlo chunks in ``<build>/mc`` (when *mc*).
 
@@ -227,8 +285,8 @@ def check_jobs(design: Path, picked: list, form: B.Form, build: Path, spec, sizi
         jobs += js
     mc_start = len(jobs)
     if mc:
-        jobs += mc_jobs(design, mc_corner, mc, seed, NOMINAL_CODE, form, Path(build) / "mc", sizing,
-                        netlist_text, workers)
+        jobs += mc_jobs(design, mc_corner, mc, seed, nominal_code(spec) if mc_code is None else mc_code,
+                        form, Path(build) / "mc", sizing, netlist_text, workers)
     return jobs, spans, mc_start
 
 
@@ -238,8 +296,15 @@ def mc_summary(chunks: list[list], n: int, seed: int, spec) -> dict:
     figs = [figures(s, spec) for s in ss if not isinstance(s, dict)]
     errors = [s["error"] for s in ss if isinstance(s, dict)]
     rows = ("s21", "nf", "s11", "s22", "supply_current")
+    if len(ss) != n:
+        # a chunk that came back short: the samples not there are failures, never left out
+        errors.append(f"Monte Carlo: {len(ss)} of {n} samples came back")
+    if not figs:
+        raise CheckError(f"Monte Carlo (seed {seed}): no sample simulated"
+                         f"{': ' + errors[0] if errors else ''}")
     passed = [all(spec.check(k, f[k])[0] for k in rows) for f in figs]
-    out = {"n": n, "seed": seed, "errors": errors, "yield": float(np.mean(passed)) if figs else 0.0}
+    # over the samples asked for: an errored or missing sample counts as failed
+    out = {"n": n, "seed": seed, "errors": errors, "yield": float(sum(passed)) / n}
     for k in rows:
         v = np.array([f[k] for f in figs])
         out[k] = {"mean": float(v.mean()), "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0,
@@ -252,21 +317,32 @@ ORDER = ("supply", "supply_current", "s21", "nf", "s11", "s22", "iip3", "p1db_in
          "supply_rejection", "stability", "powerdown_current", "ratings", "area")
 
 
-def table(spec, results: list[dict], area: float | None) -> tuple[list[dict], bool]:
-    """Rows of the report and whether every measured row passes (unmeasured rows are listed)."""
+def table(spec, results: list[dict], area: float | None, area_why: str = "",
+          small_only: bool = False) -> tuple[list[dict], bool]:
+    """Rows of the report and whether every row passes.
+
+    A figure that is missing or not finite is ``ok`` False with ``why`` (the bench and file it
+    comes from): it fails, as a failing figure does (:func:`run` lets it wait when UNMET.md lists
+    it). The one exception: the large-signal rows under *small_only* are ``ok`` None, "not run".
+    """
     rows, ok = [], True
     for name in ORDER:
         r = spec.rows[name]
         for res in results if name != "area" else [{"corner": "layout", "fig": {"area": area}}]:
             v = res["fig"].get(name)
-            if v is None or (isinstance(v, float) and math.isnan(v)):
-                rows.append(dict(row=name, brief=r.brief, limit=r.limit, unit=r.unit,
-                                 corner=res["corner"], measured=None, margin=None, ok=None))
+            base = dict(row=name, brief=r.brief, limit=r.limit, unit=r.unit, corner=res["corner"])
+            if v is None or not math.isfinite(float(v)):
+                if small_only and name in LARGE_SIGNAL_ROWS and v is None:
+                    rows.append(base | dict(measured=None, margin=None, ok=None, why="not run (--small-only)"))
+                    continue
+                src = area_why if name == "area" else (
+                    f"{'no figure' if v is None else f'figure {v!r}'} from {ROW_SOURCE.get(name, 'its bench')}")
+                rows.append(base | dict(measured=None, margin=None, ok=False, why=f"not measured: {src}"))
+                ok = False
                 continue
             p, m = spec.check(r, float(v))
             ok &= p
-            rows.append(dict(row=name, brief=r.brief, limit=r.limit, unit=r.unit,
-                             corner=res["corner"], measured=float(v), margin=float(m), ok=p))
+            rows.append(base | dict(measured=float(v), margin=float(m), ok=p))
     return rows, ok
 
 
@@ -301,7 +377,10 @@ def print_table(rows: list[dict], out=sys.stdout) -> None:
         # three decimals, or three significant digits below 0.01 (power-down current in mA)
         meas = "n/a" if v is None else f"{v:.3f}" if abs(v) >= 0.01 or v == 0 else f"{v:.3g}"
         marg = "" if r["margin"] is None else f"{r['margin']:+.3f}"
-        flag = "not measured" if r["ok"] is None else ("PASS" if r["ok"] else "FAIL")
+        if r["measured"] is None:
+            flag = r.get("why", "not measured") if r["ok"] is None else "FAIL (not measured)"
+        else:
+            flag = "PASS" if r["ok"] else "FAIL"
         if r.get("waiting"):
             flag += " (waiting: UNMET.md)"
         print(f"{r['row']:17s} {r['brief']:27s} {r['limit']:>7g} {r['unit']:<3s}{r['corner']:8s}"
@@ -355,7 +434,8 @@ def print_ratings(results: list[dict], spec, out=sys.stdout) -> None:
 
 def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("design", type=Path, help="design folder, e.g. designs/lna_nc")
-    p.add_argument("--corners", default="typ,slow,fast", help="comma-separated corner names")
+    p.add_argument("--corners", default=None,
+                   help="comma-separated corner names (default: the `ci` set of corners.yaml)")
     p.add_argument("--short", action="store_true", help="short bench forms (CI)")
     p.add_argument("--mc", type=int, default=0, help="Monte Carlo samples (mismatch corner 'mc')")
     p.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
@@ -372,6 +452,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
                    help="trim table to take the codes from (default <design>/trim_table.csv)")
     p.add_argument("--small-only", action="store_true",
                    help="small-signal benches only (no transients): S, NF, supply transfer, DC")
+    p.add_argument("--area", type=Path, default=None,
+                   help="the layout's area report (default build/<design>/layout/area.txt, `make layout area`)")
     add_executor_args(p)
 
 
@@ -402,15 +484,21 @@ def run(args: argparse.Namespace) -> int:
         design = args.design
         spec = load_spec(design / "spec.yaml")
         cs = load_corners(design / "corners.yaml")
-        corners = [cs.corner(c.strip()) for c in args.corners.split(",") if c.strip()]
+        names = cs.named_set("ci") if args.corners is None else [c.strip() for c in args.corners.split(",") if c.strip()]
+        if not names:
+            raise CheckError(f"--corners {args.corners!r}: no corner named (nothing checked is not a pass)")
+        corners = [cs.corner(c) for c in names]
         mc_corner = cs.corner("mc") if args.mc else None
         form = B.SHORT if args.short else B.FULL
-        codes = trim_codes(design, args.codes)
+        table_file = Path(args.codes) if args.codes is not None else design / "trim_table.csv"
+        codes = trim_codes(design, args.codes) if args.code is None else {}
         if args.temps:
             try:
                 temps = [float(t) for t in args.temps.split(",") if t.strip()]
             except ValueError:
                 raise CheckError(f"--temps: {args.temps!r} is not a comma-separated list of numbers") from None
+            if not temps:
+                raise CheckError(f"--temps {args.temps!r}: no temperature named")
             corners = [c.at(t) for c in corners for t in temps]
         build = args.build or build_dir(design) / "check"
         sizing = load_sizing(design / "sizing.yaml")
@@ -423,7 +511,7 @@ def run(args: argparse.Namespace) -> int:
         hbts = hbt_probes(netlist)
         picked = []
         for c in corners:
-            code = args.code if args.code is not None else codes.get((c.set_name, float(c.temp_c)), NOMINAL_CODE)
+            code = args.code if args.code is not None else code_for(codes, c, table_file)
             code_bits(code)
             picked.append((c, code))
         ex = make_executor(args.jobs, args.scheduler)
@@ -440,7 +528,7 @@ def run(args: argparse.Namespace) -> int:
             write_touchstone(res["ss"], build / args.source / c.name / f"{design.name}.s2p",
                              f"{design.name} {args.source} corner {c.name} code {code}")
             results.append(res)
-        rows, ok = table(spec, results, layout_area_mm2(design))
+        rows, ok = table(spec, results, *layout_area_mm2(design, args.area), small_only=args.small_only)
         # a failing row listed in UNMET.md (row, view, corner@temp) waits there: it prints as
         # FAIL and stays in the JSON, but does not fail the run (BRIEF: the one list)
         waits = waiting(design.resolve().name)
@@ -450,6 +538,10 @@ def run(args: argparse.Namespace) -> int:
                             is_waiting(waits, r["row"], args.source, pair.get(r["corner"], r["corner"])))
         ok = all(r["ok"] is not False or r["waiting"] for r in rows)
         print_table(rows)
+        for r in rows:
+            if r["measured"] is None and r["ok"] is False:
+                print(f"{r['row']} ({r['corner']}): {r['why']}"
+                      f"{' (waiting: UNMET.md)' if r['waiting'] else ''}")
         viol = [f"{r['corner']}: {v}" for r in results for v in r["violations"]]
         for r in results:
             if "p1db" in r and not r["p1db"]["reached"]:
@@ -469,7 +561,10 @@ def run(args: argparse.Namespace) -> int:
                 d = mc[k]
                 print(f"  {k:15s} mean {d['mean']:8.3f}  sigma {d['sigma']:6.3f}  "
                       f"min {d['min']:8.3f}  max {d['max']:8.3f}")
-            ok &= mc["yield"] == 1.0 and not mc["errors"]
+            ymin = spec.limit("mc_yield_min")
+            print(f"  yield target {ymin * 100:g} % (spec checks.mc_yield_min): "
+                  f"{'PASS' if mc['yield'] >= ymin and not mc['errors'] else 'FAIL'}")
+            ok &= mc["yield"] >= ymin and not mc["errors"]
         if args.json:
             # written whole or not at all: an interrupted run keeps the previous file
             write_atomic(args.json, json.dumps({"rows": rows, "violations": viol, "mc": mc,

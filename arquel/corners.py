@@ -68,6 +68,21 @@ class CornerSet:
     path: Path
     corners: dict[str, Corner]
     temperatures: list[float]
+    sets: dict[str, list[str]] = dataclasses.field(default_factory=dict)
+    sets_path: Path | None = None
+
+    def named_set(self, name: str) -> list[str]:
+        """Corner names of the named set ``name`` (``sets:`` of corners.yaml, or of the block's
+        checks.yaml); raises :class:`CornerError` naming the file and the set."""
+        try:
+            return list(self.sets[name])
+        except KeyError:
+            raise CornerError(f"{self.sets_path or self.path}: sets.{name}: missing corner set "
+                              f"(sets: {', '.join(self.sets) or 'none'})") from None
+
+    def plain(self) -> list[str]:
+        """Every corner set that is not a mismatch one, in file order."""
+        return [n for n, c in self.corners.items() if not c.mismatch]
 
     def corner(self, name: str) -> Corner:
         """Corner ``name``; raises :class:`CornerError` naming the file and the corner."""
@@ -136,7 +151,24 @@ def load_corners(path: str | Path) -> CornerSet:
             nums[k] = float(v)
         corners[str(name)] = Corner(name=str(name), libs=libs, temp_c=nums["temp_c"],
                                     vdd=nums["vdd"], mismatch=mismatch)
-    return CornerSet(path=p, corners=corners, temperatures=[float(t) for t in temps])
+    from .spec import SpecError, side_section
+    try:
+        sraw, spath = side_section(p, raw, "sets")
+    except SpecError as e:
+        raise CornerError(str(e)) from None
+    sets: dict[str, list[str]] = {}
+    if sraw is not None:
+        if not isinstance(sraw, dict):
+            raise _fail(spath, "sets", "expected a mapping name: [corner, ...]")
+        for name, names in sraw.items():
+            if not isinstance(names, list) or not names:
+                raise _fail(spath, f"sets.{name}", "expected a non-empty list of corner names")
+            for n in names:
+                if str(n) not in corners:
+                    raise _fail(spath, f"sets.{name}", f"unknown corner {n!r} (known: {', '.join(corners)})")
+            sets[str(name)] = [str(n) for n in names]
+    return CornerSet(path=p, corners=corners, temperatures=[float(t) for t in temps], sets=sets,
+                     sets_path=spath)
 
 
 def corner(name: str, path: str | Path) -> Corner:

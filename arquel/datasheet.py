@@ -93,11 +93,6 @@ def is_typ(corner: str) -> bool:
     return corner in ("typ", "typ@27C", "layout")
 
 
-#: margins a design review asks of the post-layout figures (issue 15), in the rows' units
-MARGIN_TARGET = {"s21": 0.5, "nf": 0.5, "s11": 0.5, "s22": 0.5, "iip3": 1.0, "p1db_in": 1.0,
-                 "supply_current": 0.5}
-
-
 def pair_table(spec, d: dict) -> list[str]:
     """Every row at every corner/temperature pair of a run (measured and margin), with the
     margin targets and the worst margin of each row."""
@@ -118,7 +113,9 @@ def pair_table(spec, d: dict) -> list[str]:
     worst = []
     for n in names:
         w = _worst(spec, d["rows"], n)
-        t = MARGIN_TARGET.get(n)
+        # the margins a design review asks of the post-layout figures (issue 15): the spec's
+        # checks.postlayout_margin, in the rows' units
+        t = spec.limit("postlayout_margin").get(n)
         worst.append("n/a" if w is None else f"{w['margin']:+.2f} ({w['corner']})"
                      + ("" if t is None else f" {'meets' if w['margin'] >= t else 'BELOW'} {t:g}"))
     out.append("| worst margin | | " + " | ".join(worst) + " |")

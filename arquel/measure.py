@@ -10,12 +10,91 @@ import numpy as np
 K_B = 1.380649e-23  #: Boltzmann constant, J/K
 T0 = 290.0          #: noise-figure reference temperature, K (IEEE), not ngspice's 27 C
 
-#: npn13G2 limits (KIT-NOTES / model card): pair voltage invariant and model validity box
-V_PAIR_MAX = 1.5
-VBE_BOX = (0.65, 0.96)
-VCE_BOX = (0.4, 2.0)
-IC_MAX_PER_NX = 3e-3
-IC_OFF = 1e-6  #: below this a device is a switched-off trim leg; its box is not checked
+#: the kit's device ratings and the npn13G2 model box, read from arquel/kit_ratings.yaml (the one
+#: file that holds them, citing the kit document and section of each figure)
+RATINGS_FILE = Path(__file__).resolve().parent / "kit_ratings.yaml"
+
+
+class RatingsError(ValueError):
+    """The ratings file is missing or malformed (the message names the file and the field)."""
+
+
+def load_kit_ratings(path: Path = RATINGS_FILE) -> dict:
+    """Parse *path* into ``pair_v`` (npn13G2 pair rule, V), ``vbe_box``/``vce_box`` (V),
+    ``ic_max_per_nx`` and ``ic_off`` (A) and ``ratings`` (model -> (terminal, terminal) -> V).
+
+    Raises :class:`RatingsError` naming the file and the field: a rating that cannot be read
+    is never a default."""
+    import yaml
+    try:
+        raw = yaml.safe_load(Path(path).read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise RatingsError(f"{path}: cannot read the kit's ratings: {e}") from None
+
+    def num(where: str, v) -> float:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v) or v <= 0:
+            raise RatingsError(f"{path}: {where}: expected a positive number, got {v!r}")
+        return float(v)
+
+    def get(d, key: str, where: str):
+        if not isinstance(d, dict) or key not in d:
+            raise RatingsError(f"{path}: {where}: missing")
+        return d[key]
+
+    if not isinstance(raw, dict) or not str(raw.get("document", "")).strip():
+        raise RatingsError(f"{path}: document: the kit document the ratings come from is missing")
+    q = get(get(raw, "hbt", "hbt"), "npn13G2", "hbt.npn13G2")
+    w = "hbt.npn13G2"
+    pair_v = num(f"{w}.pair_v", get(q, "pair_v", f"{w}.pair_v"))
+    boxes = {}
+    for k in ("vbe_box_v", "vce_box_v"):
+        b = get(q, k, f"{w}.{k}")
+        if not isinstance(b, list) or len(b) != 2:
+            raise RatingsError(f"{path}: {w}.{k}: expected [low, high]")
+        lo, hi = (num(f"{w}.{k}", x) for x in b)
+        if lo >= hi:
+            raise RatingsError(f"{path}: {w}.{k}: low {lo} not below high {hi}")
+        boxes[k] = (lo, hi)
+    pairs = get(q, "pairs", f"{w}.pairs")
+    if not isinstance(pairs, list) or not pairs or not all(isinstance(p, list) and len(p) == 2 for p in pairs):
+        raise RatingsError(f"{path}: {w}.pairs: expected a list of [terminal, terminal]")
+    ratings: dict[str, dict[tuple[str, str], float]] = {"npn13G2": {(str(a), str(b)): pair_v for a, b in pairs}}
+    mos = get(raw, "mos", "mos")
+    if not isinstance(mos, dict) or not mos:
+        raise RatingsError(f"{path}: mos: expected a mapping model -> ratings")
+    for model, d in mos.items():
+        if not str(get(d, "section", f"mos.{model}.section")).strip():
+            raise RatingsError(f"{path}: mos.{model}.section: the document's section is missing")
+        ox, bv, jn = (num(f"mos.{model}.{k}", get(d, k, f"mos.{model}.{k}"))
+                      for k in ("oxide_v", "bvdss_v", "junction_v"))
+        ratings[str(model)] = _mos_rating(ox, bv, jn)
+    return {"pair_v": pair_v, "vbe_box": boxes["vbe_box_v"], "vce_box": boxes["vce_box_v"],
+            "ic_max_per_nx": num(f"{w}.ic_max_per_nx_a", get(q, "ic_max_per_nx_a", f"{w}.ic_max_per_nx_a")),
+            "ic_off": num(f"{w}.ic_off_a", get(q, "ic_off_a", f"{w}.ic_off_a")), "ratings": ratings}
+
+
+#: the gate-oxide figure is held on every pair with the gate (G-S, G-D and G-B): the kit states
+#: VGS only, and the oxide sees G-B when no channel screens it, so G-B is held too (conservative)
+_OXIDE = (("g", "s"), ("g", "d"), ("g", "b"))
+_JUNC = (("d", "b"), ("s", "b"))
+
+
+def _mos_rating(vgs: float, bvdss: float, junction: float) -> dict[tuple[str, str], float]:
+    """Pair -> V of a MOS from its oxide, drain-source and junction figures (V)."""
+    r = {p: vgs for p in _OXIDE}
+    r[("d", "s")] = bvdss
+    r.update({p: junction for p in _JUNC})
+    return r
+
+
+_KIT = load_kit_ratings()
+V_PAIR_MAX: float = _KIT["pair_v"]                   #: npn13G2 pair rule, V (BRIEF invariant)
+VBE_BOX: tuple[float, float] = _KIT["vbe_box"]       #: npn13G2 model validity, V
+VCE_BOX: tuple[float, float] = _KIT["vce_box"]       #: npn13G2 model validity, V
+IC_MAX_PER_NX: float = _KIT["ic_max_per_nx"]         #: npn13G2 model validity, A per emitter
+IC_OFF: float = _KIT["ic_off"]                       #: below this (A) a trim leg is off: box not held
+#: Kit ratings per model: terminal pair -> largest |V| allowed (V), in any bench, DC or transient
+KIT_RATINGS: dict[str, dict[tuple[str, str], float]] = _KIT["ratings"]
 
 
 def read_table(path: Path) -> dict[str, np.ndarray]:
@@ -207,7 +286,7 @@ def op_violations(op: dict[str, float], hbts: list[dict], pairs: bool = True) ->
         if not VCE_BOX[0] <= op[f"vce_{t}"] <= VCE_BOX[1]:
             bad.append(f"{q['name']}: Vce = {op[f'vce_{t}']:.3f} V outside model box {VCE_BOX}")
         if ic > IC_MAX_PER_NX * nx:
-            bad.append(f"{q['name']}: Ic = {ic*1e3:.2f} mA > 3 mA x Nx")
+            bad.append(f"{q['name']}: Ic = {ic*1e3:.2f} mA > {IC_MAX_PER_NX * 1e3:g} mA x Nx")
     return bad
 
 
@@ -238,41 +317,6 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
 
 
 # ---------------------------------------------------------------- device ratings (every model)
-#: Kit ratings per model: terminal pair -> largest |V| allowed (V), in any bench, DC or transient.
-#: Sources (all in the kit, $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf, "SG13G2
-#: Process Specification Rev. 1.2"):
-#:   npn13G2       the project's 1.5 V invariant (BRIEF), inside BVceo 1.6 V typ (KIT-NOTES); every
-#:                 pair and each terminal to substrate (DC and transient: arquel check's ratings row)
-#:   sg13_lv_nmos  section 2.1 "NMOS VGS <= 1,65 V @ 125 C" (gate oxide); BVDSSN013 2.0 V min;
-#:                 BVNPW 12 V (n+ to p-well junction)
-#:   sg13_lv_pmos  section 2.2 "PMOS VGS <= 1,65 V @ 125 C"; BVDSSP013 -2.2 V (|min|); BVPNW -12 V
-#:   sg13_hv_nmos  section 2.4 "HV-NMOS VGS <= 3,3 V (Maximum) @ 27 C for LG >= 0,6 um";
-#:                 BVDSSNHV045 5.3 V min (10 x 0.45 um); BVNPWhv 12 V
-#:   sg13_hv_pmos  section 2.5 "HV-PMOS VGS <= 3,3 V (Maximum) @ 27 C for LG >= 0,5 um";
-#:                 BVDSSPHV04 -5.3 V (|min|); junction 12 V (as BVPNW)
-#: The gate-oxide figure is held on every pair with the gate (G-S, G-D and G-B): the spec states
-#: VGS only, and the oxide sees G-B when no channel screens it, so G-B is held too (conservative).
-_OXIDE = (("g", "s"), ("g", "d"), ("g", "b"))
-_JUNC = (("d", "b"), ("s", "b"))
-
-
-def _mos_rating(vgs: float, bvdss: float, junction: float) -> dict[tuple[str, str], float]:
-    r = {p: vgs for p in _OXIDE}
-    r[("d", "s")] = bvdss
-    r.update({p: junction for p in _JUNC})
-    return r
-
-
-KIT_RATINGS: dict[str, dict[tuple[str, str], float]] = {
-    "npn13G2": {("b", "e"): V_PAIR_MAX, ("b", "c"): V_PAIR_MAX, ("c", "e"): V_PAIR_MAX,
-                ("c", "sub"): V_PAIR_MAX, ("b", "sub"): V_PAIR_MAX, ("e", "sub"): V_PAIR_MAX},
-    "sg13_lv_nmos": _mos_rating(1.65, 2.0, 12.0),
-    "sg13_lv_pmos": _mos_rating(1.65, 2.2, 12.0),
-    "sg13_hv_nmos": _mos_rating(3.3, 5.3, 12.0),
-    "sg13_hv_pmos": _mos_rating(3.3, 5.3, 12.0),
-}
-
-
 def rated_pairs(devices, node_name, ratings: dict = KIT_RATINGS) -> list[dict]:
     """Every rated terminal pair of *devices* (``netlist.Device``: name, model, nodes).
 

@@ -41,6 +41,7 @@ from .executor import Job, add_args as add_executor_args, make_executor, run_job
 from .netlist import NetlistError, load_sizing, parse_subckt, render_netlist, spice_value
 from .runner import ROOT, BatchRun, build_dir, run_batch, run_deck, render_template, write_atomic
 from .spec import load_spec
+from .unmet import listed_rows
 
 RS = 50.0
 F_IF = 10e6          #: the table's IF, Hz
@@ -49,7 +50,8 @@ CL_IF = 1e-12        #: ... in parallel with 1 pF
 T_RISE = 20e-12      #: LO edges (0-100 %), s
 VLO = 1.2            #: LO high level, V
 CBLOCK = "100p"      #: the board DC block between the RF source and the LNA's input (bench)
-LNA_CODE = 3         #: the LNA's nominal trim code
+#: the LNA's nominal trim code: its spec's checks.trim_nominal_code
+LNA_CODE: int = load_spec(LNA_DIR / "spec.yaml").limit("trim_nominal_code")
 LO_PINS = ("lo0m", "lo1m", "lo2m", "lo3m")   #: phase 0/90/180/270 -> lo_ip lo_qp lo_in lo_qn
 AMP_SS = 1e-3        #: small-signal EMF per tone, V peak (-56 dBm available)
 IF_BW_TONES = (10e6, 20e6, 40e6, 80e6)       #: IF bins of the gain-vs-IF tones (USB)
@@ -533,19 +535,40 @@ ROW_ORDER = ("cg", "nf_dsb", "iip3", "p1db_in", "iq_gain", "iq_phase", "lo_leak"
              "area_combined", "lo_load", "lo_power", "ratings")
 
 
-def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | None) -> tuple[str, bool]:
-    """Markdown table: row | brief | limit | each corner | worst | pass; and whether all pass."""
+def _finite(v) -> bool:
+    """A figure that was measured: a finite number (None and NaN are not)."""
+    try:
+        return v is not None and bool(np.isfinite(float(v)))
+    except (TypeError, ValueError):
+        return False
+
+
+def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | None, area_why: str = "",
+          listed: set[str] | None = None) -> tuple[str, bool]:
+    """Markdown table: row | brief | limit | each corner | worst | pass; and whether all pass.
+
+    A figure missing or not finite at any corner fails its row ("not measured", naming the
+    corners), a report row included, unless UNMET.md lists the row (*listed*, default read from
+    it), which then prints "waiting (UNMET.md)"."""
+    listed = listed_rows(spec.design.name or "mixer_iq") if listed is None else listed
     names = list(results)
     lines = ["| row | brief | limit | " + " | ".join(names) + " | worst | pass |",
              "| --- | --- | --- | " + " | ".join("---" for _ in names) + " | --- | --- |"]
     ok_all = True
+
+    def unmeasured(row: str, r, lim: str, cells: str, what: str) -> None:
+        nonlocal ok_all
+        wait = row in listed
+        ok_all &= wait
+        lines.append(f"| {row} | {r.brief} | {lim} | {cells} | {what} | {'waiting (UNMET.md)' if wait else 'FAIL'} |")
+
     for row in ROW_ORDER:
         r = spec.rows[row]
         lim = "report" if r.kind == "report" else f"{r.limit:g} {r.unit}"
+        dashes = " | ".join("-" for _ in names)
         if row in ("iq_gain", "iq_phase"):
-            if mc_res is None:
-                lines.append(f"| {row} | {r.brief} | {lim} | " + " | ".join("-" for _ in names) + " | MC not run | waits |")
-                ok_all = False
+            if mc_res is None or not _finite(mc_res.get(row)):
+                unmeasured(row, r, lim, dashes, "MC not run" if mc_res is None else "MC figure not finite")
                 continue
             v = mc_res[row]
             ok = spec.check(r, v)[0]
@@ -555,20 +578,19 @@ def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | Non
                          f"f_LO {mc_res['f_lo'] / 1e9:g} GHz) | {'pass' if ok else 'FAIL'} |")
             continue
         if row == "area_combined":
-            lines.append(f"| {row} | {r.brief} | {lim} | " + " | ".join("-" for _ in names) + " | not laid out whole | waits |")
+            unmeasured(row, r, lim, dashes, "not laid out whole")
             continue
         vals = {n: (area if row == "area" else results[n]["fig"].get(row)) for n in names}
-        known = {n: v for n, v in vals.items() if v is not None}
-        if not known:
-            lines.append(f"| {row} | {r.brief} | {lim} | " + " | ".join("-" for _ in names) + " | not run | - |")
-            if r.kind != "report":
-                ok_all = False
+        known = {n: float(v) for n, v in vals.items() if _finite(v)}
+        missing = [n for n in names if n not in known]
+        cells = " | ".join(f"{known[n]:.4g}" if n in known else "-" for n in names)
+        if missing:
+            unmeasured(row, r, lim, cells, area_why if row == "area" else f"not measured at {', '.join(missing)}")
             continue
         worst_n = min(known, key=lambda n: spec.check(r, known[n])[1]) if r.kind != "report" else \
             max(known, key=lambda n: known[n])
         ok = spec.check(r, known[worst_n])[0]
         ok_all &= ok
-        cells = " | ".join("-" if vals[n] is None else f"{vals[n]:.4g}" for n in names)
         extra = ""
         if row == "nf_dsb":
             extra = " (SSB " + "/".join(f"{results[n]['extra']['nf_ssb']:.2f}" for n in names) + ")"
@@ -581,8 +603,10 @@ def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | Non
 def add_args(p: argparse.ArgumentParser) -> None:
     sub = p.add_subparsers(dest="action", required=True)
     c = check_parser(sub, "every row at corners (LNA -> mixer, schematic), table against the frozen spec",
-                     "typ,slow,fast", "FULL bench lengths (more f_LO points, full P1dB sweep)")
+                     None, "FULL bench lengths (more f_LO points, full P1dB sweep)")
     c.add_argument("--mc", type=int, default=0, help="Monte Carlo samples of the I/Q rows (0: not run)")
+    c.add_argument("--area", type=Path, default=None,
+                   help="the layout's area report (default build/<design>/layout/area.txt, make mixer-layout)")
     c.add_argument("--seed", type=int, default=1)
     c.add_argument("--json", type=Path, default=None)
     add_executor_args(c)
@@ -624,7 +648,8 @@ def _check(args) -> int:
                         executor=ex, chunks=_jobs(args), form=form)
     res1 = {n: r[0] for n, r in res.items()}
     from .check import layout_area_mm2
-    text, ok = table(spec, res1, mc_res, layout_area_mm2(design))
+    area, area_why = layout_area_mm2(design, args.area)
+    text, ok = table(spec, res1, mc_res, area, area_why)
     print(text)
     for n, r in res1.items():
         for v in r["violations"]:
@@ -650,11 +675,9 @@ def _ci_form(args) -> int:
 #: the search grid: switch width (um, 5 um fingers), IF cap side (um), coupling cap side (um),
 #: channel-bias rppd length (um at w = 0.5 um)
 GRID = {"ws": [2.5, 3.5, 5, 10], "cif_w": [15, 20, 25, 30], "cc_w": [40, 60, 80, 100, 120], "rb_l": [10, 20, 40]}
-#: the LNA's worst figures over its corners (designs/lna_nc/datasheet.md, schematic): the search
-#: runs the mixer alone behind a 50 ohm source and predicts the front-end rows from these
-LNA_S21_WORST_DB = 16.95
-LNA_NF_WORST_DB = 2.26
-SEARCH_MARGIN_DB = 0.3
+#: the LNA's worst figures over its corners, from which the search (the mixer alone behind a 50 ohm
+#: source) predicts the front-end rows, and the margin it asks of them: the block's checks
+#: (designs/mixer_iq/checks.yaml: lna_s21_worst_dB, lna_nf_worst_dB, search_margin_dB)
 
 
 def cand_from(ws: float, cif_w: float, cc_w: float, rb_l: float) -> dict:
@@ -690,7 +713,9 @@ def layout_area(design_dir: Path, cand: dict, workdir: Path) -> float:
 def _size(args) -> int:
     design = args.design
     spec = load_spec(design)
-    corners = corners_at(design, args.corners, args.temps)
+    corners = corners_at(design, args.corners, args.temps, every_temp=True)
+    lna_s21, lna_nf = spec.limit("lna_s21_worst_dB"), spec.limit("lna_nf_worst_dB")
+    margin_db = spec.limit("search_margin_dB")
     rng = random.Random(args.seed)
     grid = [(a, b, c, d) for a in GRID["ws"] for b in GRID["cif_w"] for c in GRID["cc_w"] for d in GRID["rb_l"]]
     picks = rng.sample(grid, min(args.n, len(grid)))
@@ -709,9 +734,9 @@ def _size(args) -> int:
     rows = []
     for i, c in enumerate(cands):
         cg = min(p[0][i]["cg"] for p in per.values())  # EMF/2 -> I, 50 ohm source, at the band's low edge
-        fe_cg = LNA_S21_WORST_DB + cg                   # A_oc = S21 + 6 dB, mixer EMF -> I = cg - 6 dB
+        fe_cg = lna_s21 + cg                   # A_oc = S21 + 6 dB, mixer EMF -> I = cg - 6 dB
         fold = max(p[1][i]["fold"] for p in per.values())
-        fe_nf = LNA_NF_WORST_DB + 10 * math.log10(fold)
+        fe_nf = lna_nf + 10 * math.log10(fold)
         bw = min(p[0][i]["if_bw"] for p in per.values())
         viol = sum(len(p[k][i]["violations"]) for p in per.values() for k in range(2))
         try:
@@ -719,7 +744,7 @@ def _size(args) -> int:
         except MixerError as exc:
             print(f"candidate {i}: no layout ({exc}); infeasible")
             area = math.inf
-        feas = (fe_cg >= spec.rows["cg"].limit + SEARCH_MARGIN_DB and fe_nf <= spec.rows["nf_dsb"].limit - SEARCH_MARGIN_DB
+        feas = (fe_cg >= spec.rows["cg"].limit + margin_db and fe_nf <= spec.rows["nf_dsb"].limit - margin_db
                 and bw >= spec.rows["if_bw"].limit and viol == 0 and area <= spec.rows["area"].limit)
         rows.append({"i": i, "cand": c, "feasible": feas, "area_est": area, "fe_cg_pred": fe_cg, "fe_nf_pred": fe_nf,
                      "fold": fold, "if_bw": bw, "violations": viol,
@@ -765,14 +790,15 @@ def _size(args) -> int:
         return 2
     c = best["cand"]
     prov = [f"# Sizing of mixer_iq, written by `arquel mixer size {design} --seed {args.seed} --n {args.n} "
-            f"--corners {args.corners} --temps {args.temps}`",
+            f"--corners {','.join(dict.fromkeys(c.set_name for c in corners))} "
+            f"--temps {','.join(dict.fromkeys(f'{c.temp_c:g}' for c in corners))}`",
             f"# ({time.strftime('%Y-%m-%d')}): the smallest-area candidate (layout {best['area_est']:.5f} mm2) of "
             f"{len(cands)} (the previous sizing + {len(picks)} drawn with seed {args.seed} from the grid",
             f"# {GRID})",
             f"# meeting, at all {len(corners)} corner/temperature pairs, mixer alone behind 50 ohm: predicted front-end",
-            f"# CG = LNA S21 worst {LNA_S21_WORST_DB} dB + mixer CG >= limit + {SEARCH_MARGIN_DB} dB "
+            f"# CG = LNA S21 worst {lna_s21} dB + mixer CG >= limit + {margin_db} dB "
             f"(worst {best['fe_cg_pred']:.2f} dB), predicted",
-            f"# DSB NF = LNA NF worst {LNA_NF_WORST_DB} dB + 10 log10(fold at f_LO 0.5 GHz) <= limit - {SEARCH_MARGIN_DB} dB "
+            f"# DSB NF = LNA NF worst {lna_nf} dB + 10 log10(fold at f_LO 0.5 GHz) <= limit - {margin_db} dB "
             f"(worst {best['fe_nf_pred']:.2f} dB),",
             f"# IF BW at f_LO 0.2 GHz >= {spec.rows['if_bw'].limit:g} MHz ({best['if_bw']:.0f}), no rating violation;",
             f"# then behind the LNA at {', '.join(c.name for c in qual_corners)}: IIP3 >= {spec.rows['iip3'].limit:g} dBm "

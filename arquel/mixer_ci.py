@@ -35,24 +35,10 @@ MC_N = 10                 #: Monte Carlo samples in CI (arquel mixer check --mc 
 MC_SEED = 1
 KNOWN_ANSWER_CC = 120e-12  #: the known-answer bench's coupling cap (the derivation takes it as a short)
 
-#: figure -> (tolerance, unit): how far the CI form may sit from the long form on the same deck.
-#: Each is held against the figure's printed precision and the row's margin at typ
-#: (designs/mixer_iq/README.md, "CI form"): gains and NF 0.01 dB (printed to 0.01 dB; the
-#: CG/NF margins are 8.4/1.4 dB), IIP3 and the compression drop 0.05 dB (IIP3 margin 1.0 dB at
-#: typ, 0.27 dB at slow; drop 0.47 dB against 1 dB), I/Q 0.005 dB / 0.1 deg (MC 3 sigma
-#: 0.034 dB / 0.27 deg against 0.2 dB / 1 deg), IF bandwidth 0.1 MHz (printed to 0.1 MHz,
-#: 45 MHz inside), LO load 0.01 fF (printed to 0.01 fF, a report row), LO leakage 1 dB (a
-#: figure at the numerical floor, -146 dBm, 86 dB inside -60 dBm).
-TOL = {
-    "cg": (0.01, "dB"), "cg_q": (0.01, "dB"), "gain_if": (0.01, "dB"), "if_bw": (0.1, "MHz"),
-    "iq_gain": (0.005, "dB"), "iq_phase": (0.1, "deg"), "lo_leak": (1.0, "dB"), "lo_load": (0.01, "fF"),
-    "nf_dsb": (0.01, "dB"), "nf_ssb": (0.01, "dB"), "nz_g_usb_db": (0.01, "dB"),
-    "iip3": (0.05, "dB"), "p1db_in": (0.0, "dB"), "p1db_gain_db": (0.01, "dB"), "p1db_drop": (0.05, "dB"),
-    "mc_iq_gain": (0.005, "dB"), "mc_iq_phase": (0.1, "deg"),
-    "mc_gain_samples": (0.005, "dB"), "mc_phase_samples": (0.1, "deg"),
-    "alone_g_usb_db": (0.01, "dB"), "alone_nf_no_sw": (0.01, "dB"),
-    "missized_iq_gain": (0.005, "dB"), "missized_iq_phase": (0.1, "deg"),
-}
+#: figure -> (tolerance, unit): how far the CI form may sit from the long form on the same deck,
+#: each held against the figure's printed precision and the row's margin at typ: the mixer's
+#: checks (designs/mixer_iq/checks.yaml: ci_form_tol, with the reason for each)
+TOL: dict[str, tuple[float, str]] = load_spec(ROOT / "designs" / "mixer_iq" / "spec.yaml").limit("ci_form_tol")
 
 #: files whose bytes set the CI benches' figures (the fixture is stale when one changes)
 INPUTS = ("designs/mixer_iq/sizing.yaml", "designs/mixer_iq/mixer_iq.spice.j2", "designs/mixer_iq/corners.yaml",

@@ -28,11 +28,14 @@ import numpy as np
 from . import pnoise as P
 from .measure import K_B, T0, read_raw
 from .runner import ROOT, render_template, run_deck
+from .spec import load_spec
 
 BUILD = ROOT / "build" / "mixer_iq" / "nf"
-#: method (a) must land within this of the derivation; method (b) within this many sigma
-NF_LIMIT_DB = 0.2
-STAT_LIMIT_SIGMA = 4.0
+#: method (a) must land within NF_LIMIT_DB of the derivation; method (b) within STAT_LIMIT_SIGMA
+#: sigma: the mixer's checks (designs/mixer_iq/checks.yaml: nf_method_dB, nf_method_sigma)
+_CHECKS = load_spec(ROOT / "designs" / "mixer_iq" / "spec.yaml")
+NF_LIMIT_DB: float = _CHECKS.limit("nf_method_dB")
+STAT_LIMIT_SIGMA: float = _CHECKS.limit("nf_method_sigma")
 #: at most this many ngspice processes at once (shared machine), never more than nproc
 MAX_JOBS = 3
 

@@ -85,7 +85,13 @@ FIXED_VARS = ("nx1", "A", "q3_allow", "mp1", "wp_um", "lp_um", "wt_um", "rb_l_um
 #: sizing.yaml keys given as SPICE lengths, and the bound that drives each
 UM_KEYS = {"wp": "wp_um", "lp": "lp_um", "wt": "wt_um", "rb_l": "rb_l_um", "rf_w": "rf_w_um",
            "rf_l": "rf_l_um", "rc3_l": "rc3_l_um", "re_w": "re_w_um"}
-BW_MIN_GHZ = 4.0  #: bandwidth bound of the free mode (issue 4)
+
+
+def bw_min_ghz(spec) -> float:
+    """Bandwidth bound of the free mode (issue 4), GHz: the top of the S21 row's band."""
+    return float(spec.rows["s21"].band[1])
+
+
 BW_RANGE_HZ = (1e7, 5e10)  #: range of the path bench's wide S21 sweep (bandwidth), Hz
 CONSTRAINTS = ("s21", "nf", "s11", "s22", "supply_current", "supply_rejection", "bw", "invariant",
                "stability")
@@ -434,7 +440,7 @@ def constraint_vector(rec: dict, spec) -> list[float]:
     return [r["s21"].limit - rec["s21_db"], rec["nf_db"] - r["nf"].limit,
             rec["s11_db"] - r["s11"].limit, rec["s22_db"] - r["s22"].limit,
             rec["current_ma"] - r["supply_current"].limit,
-            r["supply_rejection"].limit - rec["supply_rejection_db"], BW_MIN_GHZ - rec["bw_ghz"],
+            r["supply_rejection"].limit - rec["supply_rejection_db"], bw_min_ghz(spec) - rec["bw_ghz"],
             float(rec["n_violations"]), r["stability"].limit - rec["mu_min"]]
 
 
@@ -931,7 +937,7 @@ def layout_area(netlist: Path, build: Path) -> tuple[float | None, bool | None]:
 
 def qualify(design: Path, sizing: dict, work: Path, mc: int = 20, out=sys.stderr) -> dict:
     """The issue's acceptance on a copy of the design: ``arquel trim`` (all rows pass) then
-    ``arquel check --corners typ,slow,fast --short --mc 20`` (exit 0)."""
+    ``arquel check --short --mc 20`` at the `ci` corner sets of corners.yaml (exit 0)."""
     d = copy_design(design, work, _optimize_sizing(with_struct(design, sizing)),
                     _optimize_header("candidate under qualification"))
     t = time.time()
@@ -940,7 +946,7 @@ def qualify(design: Path, sizing: dict, work: Path, mc: int = 20, out=sys.stderr
     rc_trim = _trim(d, work / "trim") if res["area_ok"] is not False else None
     res["trim_rc"] = rc_trim
     if rc_trim == 0:
-        res["check_rc"] = _cli("check", str(d), "--corners", "typ,slow,fast", "--short", "--mc", str(mc),
+        res["check_rc"] = _cli("check", str(d), "--short", "--mc", str(mc), "--area", str(work / "layout" / "area.txt"),
                                "--json", str(work / "check.json"), "--build", str(work / "check"),
                                log=work / "check.log")
     res["ok"] = rc_trim == 0 and res["check_rc"] == 0
@@ -949,25 +955,30 @@ def qualify(design: Path, sizing: dict, work: Path, mc: int = 20, out=sys.stderr
     return res
 
 
-#: typical-corner margins (spec units) a candidate needs before it is tried for adoption: the
-#: slow/fast corners, 0-85 C, trim steps and mismatch eat into them (the baseline has S21 +2.3 dB,
-#: S22 +1.3 dB, NF +1.7 dB and 2.9 mA of current margin at typ). S21 needs 1.5 dB: a first
-#: selection at 1.0 dB adopted a candidate (optuna-1319, seed 1) that passed trim and check but sat
-#: 0.43 dB above the limit at the slow corner with a 0.31 dB mismatch sigma (MC min 15.33 dB).
-SELECT_MARGIN = {"s21_db": 1.5, "nf_db": 0.5, "s11_db": 1.0, "s22_db": 1.0, "current_ma": 1.5,
-                 "supply_rejection_db": 2.0}
+#: the record field each selection margin is held on (the spec's ``checks.select_margin``:
+#: typical-corner margins, row units, a candidate needs before it is tried for adoption; the
+#: slow/fast corners, 0-85 C, trim steps and mismatch eat into them)
+SELECT_FIELDS = {"s21": "s21_db", "nf": "nf_db", "s11": "s11_db", "s22": "s22_db",
+                 "supply_current": "current_ma", "supply_rejection": "supply_rejection_db"}
 
 
-def has_margin(r: dict) -> bool:
-    return (r["s21_db"] >= 15.0 + SELECT_MARGIN["s21_db"] and r["nf_db"] <= 3.5 - SELECT_MARGIN["nf_db"]
-            and r["s11_db"] <= -10.0 - SELECT_MARGIN["s11_db"] and r["s22_db"] <= -10.0 - SELECT_MARGIN["s22_db"]
-            and r["current_ma"] <= 8.0 - SELECT_MARGIN["current_ma"]
-            and r["supply_rejection_db"] >= 15.0 + SELECT_MARGIN["supply_rejection_db"])
+def has_margin(r: dict, spec) -> bool:
+    """Whether record *r* meets every row of ``checks.select_margin`` with that margin (each
+    margin :meth:`Spec.check`'s, positive inside the row's limit; a missing or NaN figure fails)."""
+    for row, m in spec.limit("select_margin").items():
+        v = r.get(SELECT_FIELDS[row])
+        if v is None:
+            return False
+        ok, margin = spec.check(row, float(v))
+        if not margin >= m:  # NaN fails
+            return False
+    return True
 
 
 def select(design: Path, records: list[dict], work: Path, top: int = 6, out=sys.stderr) -> dict:
     """Try the feasible candidates that beat the baseline's FOM, best first; the first that passes
     trim + check is chosen. Returns a summary (chosen record or None, tries)."""
+    spec = load_spec(design / "spec.yaml")
     base = [r for r in records if r["source"] == "baseline" and "error" not in r]
     base_fom = base[0]["fom"] if base else 0.0
     seen, cands = set(), []
@@ -975,7 +986,7 @@ def select(design: Path, records: list[dict], work: Path, top: int = 6, out=sys.
                     key=lambda r: -r["fom"]):
         s = r["sizing"]
         sig = (s["nx1"], s["nx3"], s["nx2a"] + s["nx2b"], s["mp1"])  # one try per device family
-        if sig in seen or r["fom"] <= base_fom or not has_margin(r):
+        if sig in seen or r["fom"] <= base_fom or not has_margin(r, spec):
             continue
         seen.add(sig)
         cands.append(r)
@@ -1094,6 +1105,8 @@ HDR = ("| id | run | Nx Q1/Q3/Q2 | P1/P2 units | RF l | S21 dB | NF max dB | NF 
 
 def write_report(design: Path, out_dir: Path, records: list[dict], front: list[dict], meta: dict) -> Path:
     """optimiser-report.md with the plots (PNG) beside it."""
+    spec = load_spec(design / "spec.yaml")
+    rl = spec.rows
     out_dir.mkdir(parents=True, exist_ok=True)
     plot_mismatch(records, out_dir / "optimiser-mismatch-nf.png")
     plot_front(records, front, out_dir / "optimiser-pareto.png")
@@ -1130,8 +1143,10 @@ def write_report(design: Path, out_dir: Path, records: list[dict], front: list[d
           "collector injection. mismatch = mean over 0.5-4 GHz of |H1 + H2| / |H2| (the fraction of the "
           "first stage's collector noise left at the output: 0 = full cancellation, 1 = none); "
           "H1/H2 = mean |H1|/|H2| (< 1: under-cancelled, > 1: over-cancelled).",
-          "- Constraints (all modes): S21 >= 15 dB, NF <= 3.5 dB, S11 and S22 <= -10 dB, supply "
-          f"current <= 8 mA, supply rejection >= 15 dB, BW >= {BW_MIN_GHZ:g} GHz, and no npn13G2 "
+          f"- Constraints (all modes): S21 >= {rl['s21'].limit:g} dB, NF <= {rl['nf'].limit:g} dB, S11 and "
+          f"S22 <= {rl['s11'].limit:g} / {rl['s22'].limit:g} dB, supply current <= {rl['supply_current'].limit:g} "
+          f"mA, supply rejection >= {rl['supply_rejection'].limit:g} dB, BW >= {bw_min_ghz(spec):g} GHz "
+          "(the spec rows; BW the top of the S21 band), and no npn13G2 "
           "operating-point violation (1.5 V pair invariant, model box). IIP3, P1dB and area are "
           "checked only for the candidates tried for adoption (`arquel check`).",
           f"- Fixed mode: nx3 = nx1, nx2a + nx2b = round(A nx1) <= {Q2_MAX}, RF = (A-1) RS with the "
@@ -1351,7 +1366,7 @@ def run(args: argparse.Namespace) -> int:
                       "design): chosen candidate not adopted", file=sys.stderr)
             _save(chosen_path, sel)
         if chosen_path.exists():
-            meta["chosen"] = _chosen_text(json.loads(chosen_path.read_text()), records)
+            meta["chosen"] = _chosen_text(json.loads(chosen_path.read_text()), records, spec)
         rep = write_report(design, out_dir, records, front, meta)
         feas = [r for r in records if r.get("feasible")]
         print(f"arquel optimize: {len(records)} evaluations, {len(feas)} feasible, {len(front)} on the "
@@ -1372,8 +1387,8 @@ def run(args: argparse.Namespace) -> int:
             ex.close()
 
 
-def _chosen_text(sel: dict, records: list[dict]) -> list[str]:
-    m = ", ".join(f"{k} {v:g}" for k, v in SELECT_MARGIN.items())
+def _chosen_text(sel: dict, records: list[dict], spec) -> list[str]:
+    m = ", ".join(f"{k} {v:g}" for k, v in spec.limit("select_margin").items())
     L = ["Candidates tried for adoption: feasible, FOM above the baseline's, typical-corner margins "
          f"at least ({m}; spec units), best FOM first, one per device family (Nx of Q1/Q3/Q2 and P1 "
          "units). Each is qualified on a copy of the design: layout area (`make area`), `arquel trim` "

@@ -9,7 +9,7 @@ One command, in rounds:
    its best trim code, with the last extraction's wiring capacitance per net added to the bench
    (``parasitics.yaml``: the layout in the loop). Every spec row that the small-signal bench
    measures is a constraint; the objective is the worst margin, each row's margin divided by the
-   design-review target of :data:`MARGIN_TARGET`.
+   design-review target of the spec's ``checks.search_margin``.
 2. **Qualify**: the committed sizing (candidate 0) and the best distinct feasible candidates go
    through layout, DRC, LVS, guard-ring, centroid and area checks, RC extraction, the trim
    calibration on the extracted netlist and every small-signal row at every qualification pair,
@@ -42,7 +42,7 @@ import yaml
 
 from . import benches as B
 from . import optimize as O
-from .check import NOMINAL_CODE, code_bits, figures
+from .check import NOMINAL_CODE, code_bits, figures, nominal_code
 from .corners import CornerError, load_corners
 from .executor import add_args as add_executor_args, make_executor
 from .netlist import NetlistError, load_sizing, render_netlist
@@ -52,20 +52,17 @@ from .unmet import is_waiting, waiting
 
 ROOT = Path(__file__).resolve().parent.parent
 
-#: design-review margin targets (issue 15), spec units: the objective divides each margin by them
-MARGIN_TARGET = {"s21": 0.5, "nf": 0.5, "s11": 0.5, "s22": 0.5, "supply_current": 0.5,
-                 "supply_rejection": 1.0, "stability": 0.05, "trim_err": 0.3,
-                 "iip3": 1.0, "p1db_in": 1.0}
+#: the design-review margin targets (issue 15, spec units; the objective divides each margin by
+#: them) are the spec's ``checks.search_margin``; the trim rule's tolerance its ``trim_gain_tol_dB``
 #: rows the search measures (small-signal bench), and whether larger is better
 SEARCH_ROWS = {"s21": True, "nf": False, "s11": False, "s22": False, "supply_current": False,
                "stability": True}
 #: corner/temperature pairs the search judges beside typ (found binding: slow/85 C sets S21,
 #: S11 and the trim reach; fast/0 C and fast/85 C set the current and the stability dip)
 DEFAULT_PAIRS = "slow@85,fast@0,fast@85"
-#: post-layout qualification: these corner sets at these temperatures (every small-signal row
-#: at the pair's own calibrated trim code), large-signal rows at typ
-QUAL_CORNERS = "typ,slow,fast"
-QUAL_TEMPS = "0,27,85"
+#: post-layout qualification: the `ci` corner set of corners.yaml at its temperatures (every
+#: small-signal row at the pair's own calibrated trim code), large-signal rows at typ
+QUAL_SET = "ci"
 #: nets whose extracted capacitance goes into the search bench (the signal and bias nodes
 #: that set gain, match and stability; supply nets are held by ideal bench sources anyway)
 ALLOW_SKIP = {"vdd", "vss", "trim0", "trim1", "trim2", "pd"}  # pins held by ideal bench sources
@@ -189,8 +186,9 @@ def write_allowances(path: Path, allow: dict, residual: dict, source: dict,
 # ----------------------------------------------------------------------------- search
 
 def margins(rec: dict, spec) -> dict[str, float]:
-    """Normalised margins (margin / :data:`MARGIN_TARGET`) of a search record: the worst over
-    typ and every judged pair, per row."""
+    """Normalised margins (margin / the spec's ``checks.search_margin``) of a search record: the
+    worst over typ and every judged pair, per row."""
+    target = spec.limit("search_margin")
     if "error" in rec:
         return {k: -CLAMP for k in SEARCH_ROWS}
     r = spec.rows
@@ -204,10 +202,11 @@ def margins(rec: dict, spec) -> dict[str, float]:
             out[k] = -CLAMP
             continue
         m = min((v - r[k].limit) if up else (r[k].limit - v) for v in vals)
-        out[k] = float(np.clip(m / MARGIN_TARGET[k], -CLAMP, CLAMP))
+        out[k] = float(np.clip(m / target[k], -CLAMP, CLAMP))
     errs = [p["trim_err_db"] for p in rec.get("pairs", {}).values() if "trim_err_db" in p]
     if errs:
-        out["trim_err"] = float(np.clip((1.0 - max(errs)) / MARGIN_TARGET["trim_err"], -CLAMP, CLAMP))
+        out["trim_err"] = float(np.clip((spec.limit("trim_gain_tol_dB") - max(errs)) / target["trim_err"],
+                                        -CLAMP, CLAMP))
     if len(rec.get("pairs", {})) != len(pts) - 1:
         out["pairs"] = -CLAMP  # a pair with no simulated code
     return out
@@ -362,10 +361,13 @@ def pex_codes(work: Path) -> dict[str, int]:
 
 
 def post_layout_rows(json_paths: list[Path]) -> list[dict]:
-    """Rows of ``arquel check --json`` outputs (strict: a waiting row still counts as failing)."""
+    """Rows of ``arquel check --json`` outputs (strict: a waiting row still counts as failing, a
+    row not measured is kept and fails; only a row not run by request, ``--small-only``'s
+    large-signal rows, is left out)."""
     rows = []
     for p in json_paths:
-        rows += [r for r in json.loads(Path(p).read_text())["rows"] if r["measured"] is not None]
+        rows += [r for r in json.loads(Path(p).read_text())["rows"]
+                 if r["measured"] is not None or r["ok"] is not None]
     return rows
 
 
@@ -373,8 +375,8 @@ def worst_margins(rows: list[dict]) -> dict[str, tuple[float, str, float]]:
     """Worst margin per row over every corner: {row: (margin, corner, measured)}."""
     out: dict[str, tuple[float, str, float]] = {}
     for r in rows:
-        if r["row"] in ("supply", "area"):
-            continue
+        if r["row"] in ("supply", "area") or r["measured"] is None:
+            continue  # a row not measured is a failing row (qualify), not a margin
         if r["row"] not in out or r["margin"] < out[r["row"]][0]:
             out[r["row"]] = (r["margin"], r["corner"], r["measured"])
     return out
@@ -401,12 +403,21 @@ def screen_area(design: Path, rec: dict, work: Path) -> bool:
     return rc == 0
 
 
-def qualify(design: Path, rec: dict, work: Path, jobs: int, corners: str = QUAL_CORNERS,
-            temps: str = QUAL_TEMPS, out=sys.stderr, waiting_rows: list | None = None) -> dict:
+def qual_default(design: Path) -> tuple[str, str]:
+    """The qualification's corner sets and temperatures: the `ci` set and the temperatures of the
+    design's corners.yaml, as ``--corners``/``--temps`` text."""
+    cs = load_corners(Path(design) / "corners.yaml")
+    return ",".join(cs.named_set(QUAL_SET)), ",".join(f"{t:g}" for t in cs.temperatures)
+
+
+def qualify(design: Path, rec: dict, work: Path, jobs: int, corners: str | None = None,
+            temps: str | None = None, out=sys.stderr, waiting_rows: list | None = None) -> dict:
     """Layout, DRC, LVS, guard/centroid/area, extraction and post-layout check of one candidate
     on a copy of the design under *work*. Returns the step results and post-layout margins."""
     t0 = time.time()
     work = Path(work)
+    qc, qt = qual_default(design)
+    corners, temps = corners or qc, temps or qt
     d = work / design.name
     if not d.exists():
         O.copy_design(design, work, rec["sizing"], [f"candidate {rec['id']} under qualification"])
@@ -430,7 +441,8 @@ def qualify(design: Path, rec: dict, work: Path, jobs: int, corners: str = QUAL_
                                "--out", str(work / "trim_pex.csv"), "--build", str(work / "ptrim"),
                                "--jobs", str(jobs)]) or res["steps"]["trim_pex"] == 2
         arq = [py, "-m", "arquel.cli", "check", str(d), "--source", "pex", "--netlist", str(pex),
-               "--codes", str(work / "trim_pex.csv"), "--short", "--jobs", str(jobs)]
+               "--codes", str(work / "trim_pex.csv"), "--short", "--jobs", str(jobs),
+               "--area", str(work / "layout" / "area.txt")]
         if ok:
             step("check_small", arq + ["--corners", corners, "--temps", temps, "--small-only",
                                        "--json", str(work / "pex_small.json"), "--build", str(work / "chk_s")])
@@ -444,7 +456,8 @@ def qualify(design: Path, rec: dict, work: Path, jobs: int, corners: str = QUAL_
     res["failing"], res["waiting"] = [], []
     for r in rows:
         if r["ok"] is False:
-            text = f"{r['row']} at {r['corner']} ({r['measured']:.3f} against {r['limit']:g})"
+            text = (f"{r['row']} at {r['corner']} ({r['measured']:.3f} against {r['limit']:g})"
+                    if r["measured"] is not None else f"{r['row']} at {r['corner']} ({r.get('why', 'not measured')})")
             res["waiting" if is_waiting(waits, r["row"], "pex", r["corner"]) else "failing"].append(text)
     res["failing"], res["waiting"] = sorted(set(res["failing"])), sorted(set(res["waiting"]))
     res["signoff"] = all(res["steps"].get(t) == 0 for t in
@@ -452,7 +465,9 @@ def qualify(design: Path, rec: dict, work: Path, jobs: int, corners: str = QUAL_
     res["pass"] = bool(res["signoff"] and rows and not res["failing"]
                        and res["steps"].get("trim_pex") == 0)
     skip = {w[0] for w in waits if w[2] is None}
-    norm = [m / MARGIN_TARGET[k] for k, (m, _, _) in res["worst"].items() if k in MARGIN_TARGET and k not in skip]
+    target = load_spec(d / "spec.yaml").limit("search_margin") if (d / "spec.yaml").exists() else \
+        load_spec(design / "spec.yaml").limit("search_margin")
+    norm = [m / target[k] for k, (m, _, _) in res["worst"].items() if k in target and k not in skip]
     res["objective"] = min(norm) if norm else -CLAMP
     res["seconds"] = time.time() - t0
     res["pex_report"] = str(work / "pex" / "pex_report.json")
@@ -471,13 +486,13 @@ GAP_ROWS = ("s21", "nf", "s11", "s22", "supply_current", "stability")
 
 
 def gap(design: Path, sizing: dict, pex_netlist: Path, allow: list, offsets: dict, work: Path,
-        corner=None, code: int = NOMINAL_CODE) -> dict:
+        corner=None, code: int | None = None) -> dict:
     """Schematic-to-extracted gap at *corner* (default typ 27 C) and trim *code*: {row:
     (schematic, schematic with the allowances and the residual offsets of that point,
     extracted)}."""
     spec = load_spec(design / "spec.yaml")
     corner = corner or load_corners(design / "corners.yaml").corner("typ")
-    cand = dict(sizing, **code_bits(code))
+    cand = dict(sizing, **code_bits(nominal_code(spec) if code is None else code))
     nl = render_netlist(design, sizing, symbolic=True)
     allow = on_nets(allow, nl)
     w = Path(work) / corner.name.replace("@", "_")
@@ -547,10 +562,11 @@ def write_report(path: Path, meta: dict) -> None:
          f"Run {meta['run']} (seed {meta['seed']}, {meta['rounds']} round(s) of {meta['budget']} batches x "
          f"{meta['pop']} candidates, pairs {meta['pairs']}), {meta['seconds'] / 60:.1f} min on {meta['jobs']} "
          "worker(s). Written by `arquel size`; the adopted sizing's provenance is in `sizing.yaml`.", "",
-         "Method: every candidate is judged at typ 27 C (code 3) and at the pairs above, each at its best "
-         "trim code, with the last extraction's per-net wiring capacitance added to the bench "
+         f"Method: every candidate is judged at typ 27 C (code {meta['nominal_code']}) and at the pairs above, "
+         "each at its best trim code, with the last extraction's per-net wiring capacitance added to the bench "
          "(`parasitics.yaml`); the objective is the worst row margin over the design-review targets "
-         f"({', '.join(f'{k} {v:g}' for k, v in MARGIN_TARGET.items())}). The best candidates are qualified "
+         f"({', '.join(f'{k} {v:g}' for k, v in meta['margin_target'].items())}; the spec's "
+         "checks.search_margin). The best candidates are qualified "
          "through layout, DRC, LVS, extraction, post-layout trim and check.", ""]
     for rd in meta["round_info"]:
         L += [f"## Round {rd['round']}", "",
@@ -611,8 +627,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
                         "(after the layout generator or the structure changed)")
     p.add_argument("--stabiliser", action="store_true",
                    help="search with the input stabiliser (rs_w, cs_w) even if the committed sizing has none")
-    p.add_argument("--qual-corners", default=QUAL_CORNERS)
-    p.add_argument("--qual-temps", default=QUAL_TEMPS)
+    p.add_argument("--qual-corners", default=None, help="default: the `ci` set of corners.yaml")
+    p.add_argument("--qual-temps", default=None, help="default: the temperatures of corners.yaml")
     p.add_argument("--spec", type=Path, default=None,
                    help="size against this spec.yaml instead of the design's (retarget)")
     p.add_argument("--out", type=Path, default=None,
@@ -775,6 +791,7 @@ def run(args: argparse.Namespace) -> int:
         finally:
             ex.close()
         meta = {"design": src.name, "run": run_id, "seed": args.seed, "rounds": args.rounds,
+                "margin_target": spec.limit("search_margin"), "nominal_code": nominal_code(spec),
                 "budget": args.budget, "pop": args.pop, "pairs": args.pairs, "jobs": jobs,
                 "round_info": [{**rd, "qualified": [{k: v for k, v in q.items() if k != "rows"}
                                                     for q in rd["qualified"]]} for rd in rounds]}
@@ -842,6 +859,8 @@ def retarget_run(args: argparse.Namespace) -> int:
     design = Path(args.design)
     base = load_spec(design / "spec.yaml")
     root = Path(args.build or build_dir(design) / "retarget")
+    qc, qt = qual_default(design)
+    args.qual_corners, args.qual_temps = args.qual_corners or qc, args.qual_temps or qt
     lines = ["# Retarget proof: `arquel size` on spec variants of lna_nc", "",
              f"Written by `arquel retarget` (`make retarget`): seed {args.seed}, {args.rounds} round(s) of "
              f"{args.budget} x {args.pop}, qualification {args.qual_corners} x {args.qual_temps} C. Each variant "

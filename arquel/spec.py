@@ -14,6 +14,12 @@ A spec file has two top-level blocks:
     ``band`` ([f_lo_GHz, f_hi_GHz]), ``f_GHz``, ``tone_spacing_MHz``;
     ``reason`` only where ``limit`` differs from the brief; ``tol`` (same
     unit) for ``equal`` rows; ``note`` free text.
+``checks``
+    the limits of the block's gates that are not rows (design-review margins, the trim rule,
+    the Monte Carlo yield target, the layout checks' limits), frozen as the rows are; the fields
+    are the block's, :data:`BLOCK_CHECKS` (each required, none other allowed). A block whose
+    spec.yaml bytes key a committed fixture (``mixer_iq``: arquel/mixer_ci.py INPUTS) keeps this
+    section in ``checks.yaml`` beside it instead; one of the two places holds it, never both.
 
 Every validation problem raises :class:`SpecError` naming the file and the
 field (``rows.s21.band`` style).
@@ -88,7 +94,43 @@ KINDS = ("min", "max", "equal", "report")
 ROW_FIELDS = {"brief", "limit", "unit", "kind", "band", "f_GHz", "tone_spacing_MHz",
               "reason", "tol", "note"}
 DESIGN_FIELDS = {"name", "rs_ohm", "vdd", "bounds"}
-TOP_FIELDS = {"design", "rows"}
+TOP_FIELDS = {"design", "rows", "checks"}
+#: a side file holding a block's ``checks`` (and its corner ``sets``, arquel/corners.py)
+CHECKS_FILE = "checks.yaml"
+
+#: margins of the LNA's rows (spec units) a design review asks for
+_LNA_MARGIN_ROWS = {"s21", "nf", "s11", "s22", "supply_current", "supply_rejection", "stability",
+                    "iip3", "p1db_in"}
+#: Fields of each block's ``checks`` section and their kind: ``number`` (finite), ``positive``,
+#: ``fraction`` (0..1], ``code`` (trim code 0..7), ``margins:<keys>`` (a mapping of some of those
+#: keys to positive numbers), ``pairs`` (centroid groups ``A:B`` or ``A:B:Np``, N unit pitches),
+#: ``tols`` (figure -> [tolerance >= 0, unit]).
+BLOCK_CHECKS: dict[str, dict[str, str]] = {
+    "lna_nc": {
+        "trim_nominal_code": "code",     # the typical design's trim code
+        "trim_gain_tol_dB": "positive",  # BRIEF invariant: a code restores S21 to within this of typical
+        "mc_yield_min": "fraction",      # Monte Carlo yield target of arquel check --mc
+        "select_margin": "margins:" + ",".join(sorted(_LNA_MARGIN_ROWS)),   # arquel optimize adoption
+        "search_margin": "margins:" + ",".join(sorted(_LNA_MARGIN_ROWS | {"trim_err"})),  # arquel size
+        "postlayout_margin": "margins:" + ",".join(sorted(_LNA_MARGIN_ROWS)),  # datasheet, issue 15
+        "guard_gap_um": "positive",      # layout/guard_check.py: Activ to the nearest contact
+        "centroid_um": "positive",       # layout/centroid_check.py: centroid offset
+        "centroid_grid_um": "positive",  # added to a pitch-counted limit (layout grid rounding)
+        "centroid_pairs": "pairs",
+    },
+    "bypass_sw": {
+        "mode_time_settle_dB": "positive",  # mode_time: gain within this of its final value
+        "size_margin_dB": "positive",       # arquel switch size: margin on il, s11/s22, nf/s21 deltas
+    },
+    "mixer_iq": {
+        "search_margin_dB": "positive",     # arquel mixer size: margin on the predicted CG/NF rows
+        "lna_s21_worst_dB": "number",       # the LNA's worst S21 over its corners (its datasheet)
+        "lna_nf_worst_dB": "number",        # the LNA's worst NF over its corners (its datasheet)
+        "nf_method_dB": "positive",         # arquel mixer-nf: method (a) against the derivation
+        "nf_method_sigma": "positive",      # arquel mixer-nf: method (b) within this many sigma
+        "ci_form_tol": "tols",              # arquel mixer ci-form: CI form against the long form
+    },
+}
 BAND_MIN_GHZ = 0.01
 BAND_MAX_GHZ = 100.0
 
@@ -135,6 +177,16 @@ class Spec:
     path: Path
     design: Design
     rows: dict[str, Row] = field(default_factory=dict)
+    checks: dict[str, Any] = field(default_factory=dict)
+    checks_path: Path | None = None
+
+    def limit(self, name: str) -> Any:
+        """Field ``name`` of the ``checks`` section; raises :class:`SpecError` naming the file."""
+        try:
+            return self.checks[name]
+        except KeyError:
+            raise SpecError(f"{self.checks_path or self.path}: checks.{name}: missing "
+                            f"(fields: {', '.join(self.checks) or 'none'})") from None
 
     def row(self, name: str) -> Row:
         """Row ``name``; raises :class:`SpecError` if the spec has no such row."""
@@ -267,6 +319,90 @@ def _parse_design(path: Path, raw: Any) -> Design:
     return Design(rs_ohm=rs, vdd=vdd, bounds=bounds, name=str(d.get("name", "")))
 
 
+def _parse_checks(path: Path, raw: Any, block: str) -> dict[str, Any]:
+    """Validate a ``checks`` section against :data:`BLOCK_CHECKS` of *block*."""
+    # a block not listed is held to the LNA's fields, as its rows are (BLOCK_ROWS)
+    schema = BLOCK_CHECKS.get(block, BLOCK_CHECKS["lna_nc"])
+    if raw is None:
+        raise _err(path, "checks", f"missing section (fields: {', '.join(schema)})")
+    d = _mapping(path, "checks", raw, set(schema))
+    out: dict[str, Any] = {}
+    for name, kind in schema.items():
+        where = f"checks.{name}"
+        if name not in d:
+            raise _err(path, where, "missing field")
+        v = d[name]
+        if kind in ("number", "positive", "fraction"):
+            x = _number(path, where, v)
+            if kind == "positive" and x <= 0:
+                raise _err(path, where, "must be positive")
+            if kind == "fraction" and not 0 < x <= 1:
+                raise _err(path, where, "must be in (0, 1]")
+            out[name] = x
+        elif kind == "code":
+            if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= 7:
+                raise _err(path, where, f"expected a trim code 0..7, got {v!r}")
+            out[name] = v
+        elif kind.startswith("margins:"):
+            keys = set(kind.split(":", 1)[1].split(","))
+            m = _mapping(path, where, v, keys)
+            if not m:
+                raise _err(path, where, "expected a non-empty mapping row: margin")
+            out[name] = {}
+            for k, x in m.items():
+                x = _number(path, f"{where}.{k}", x)
+                if x <= 0:
+                    raise _err(path, f"{where}.{k}", "must be positive")
+                out[name][str(k)] = x
+        elif kind == "pairs":
+            if not isinstance(v, list) or not v:
+                raise _err(path, where, "expected a list of 'A:B' or 'A:B:Np'")
+            for k, p in enumerate(v):
+                parts = str(p).split(":")
+                ok = isinstance(p, str) and len(parts) in (2, 3) and all(parts[:2])
+                if ok and len(parts) == 3:
+                    try:
+                        ok = parts[2].endswith("p") and float(parts[2][:-1]) > 0
+                    except ValueError:
+                        ok = False
+                if not ok:
+                    raise _err(path, f"{where}[{k}]", f"expected 'A:B' or 'A:B:Np', got {p!r}")
+            out[name] = [str(p) for p in v]
+        elif kind == "tols":
+            if not isinstance(v, dict) or not v:
+                raise _err(path, where, "expected a mapping figure: [tolerance, unit]")
+            out[name] = {}
+            for k, t in v.items():
+                if not isinstance(t, list) or len(t) != 2 or not isinstance(t[1], str):
+                    raise _err(path, f"{where}.{k}", f"expected [tolerance, unit], got {t!r}")
+                x = _number(path, f"{where}.{k}", t[0])
+                if x < 0:
+                    raise _err(path, f"{where}.{k}", "must be >= 0")
+                out[name][str(k)] = (x, t[1])
+    return out
+
+
+def side_section(path: Path, raw: dict, key: str) -> tuple[Any, Path]:
+    """Section *key* of a spec or corners file: from the file itself (*raw*) or from the block's
+    ``checks.yaml`` beside it; both holding it is an error. Returns (section or None, its file)."""
+    side = Path(path).parent / CHECKS_FILE
+    own = raw.get(key) if isinstance(raw, dict) else None
+    if not side.exists():
+        return own, Path(path)
+    try:
+        sraw = yaml.safe_load(side.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise SpecError(f"{side}: cannot read: {e}") from None
+    if not isinstance(sraw, dict):
+        raise SpecError(f"{side}: expected a mapping with 'checks' and 'sets'")
+    unknown = sorted(str(k) for k in sraw if k not in ("checks", "sets"))
+    if unknown:
+        raise SpecError(f"{side}: {unknown[0]}: unknown section (allowed: checks, sets)")
+    if key in sraw and own is not None:
+        raise SpecError(f"{path}: {key}: also in {side}; one place holds it")
+    return (sraw[key], side) if key in sraw else (own, Path(path))
+
+
 def load_spec(path: str | Path) -> Spec:
     """Load and validate a spec YAML file (or a design directory holding ``spec.yaml``)."""
     p = Path(path)
@@ -300,4 +436,6 @@ def load_spec(path: str | Path) -> Spec:
     if missing:
         raise _err(p, f"rows.{missing[0]}", "missing row (every row stays for ever)")
     rows = {name: _parse_row(p, name, rows_raw[name], units) for name in units}
-    return Spec(path=p, design=design, rows=rows)
+    craw, cpath = side_section(p, top, "checks")
+    checks = _parse_checks(cpath, craw, design.name)
+    return Spec(path=p, design=design, rows=rows, checks=checks, checks_path=cpath)

@@ -32,7 +32,7 @@ from .executor import Job, add_args as add_executor_args, make_executor, run_job
 from .netlist import NetlistError, load_sizing, parse_subckt, render_netlist
 from .runner import BatchRun, build_dir, run_batch, write_atomic
 from .spec import load_spec
-from .unmet import is_waiting, waiting
+from .unmet import is_waiting, listed_rows, waiting
 
 ROOT = Path(__file__).resolve().parent.parent
 LNA_DIR = ROOT / "designs" / "lna_nc"
@@ -41,7 +41,8 @@ CBLOCK = "100p"      #: board DC blocks of the combined bench (bench only)
 VEN_ON = 1.2         #: en high level, V (spec-freeze.md: oxide headroom under signal)
 LNA_IN_DC = 0.85     #: LNA-mode DC level of rfin (Q1's Vbe), V: the port's DC in the isolation state
 LNA_OUT_DC = 0.70    #: LNA-mode DC level of rfout, V
-LNA_CODE = 3         #: the LNA's nominal trim code (arquel.check.NOMINAL_CODE)
+#: the LNA's nominal trim code: its spec's checks.trim_nominal_code (arquel.check.NOMINAL_CODE)
+LNA_CODE: int = load_spec(LNA_DIR / "spec.yaml").limit("trim_nominal_code")
 PIN_MAP = {"rfin": "rfin", "rfout": "rfout", "en": "en", "vdd": "vdd", "vss": "0"}
 LNA_ROWS = ("s21", "nf", "s11", "s22", "supply_current")  #: LNA rows measured in the combined bench
 
@@ -138,7 +139,8 @@ def smallsig(design_dir, corner, cands, workdir, spec, form: Form = SHORT, netli
     pairs = device_pairs(netlist_text)
     modes = [("byp", VEN_ON, 0, 0), ("lna", 0, LNA_IN_DC, LNA_OUT_DC)]
     run = _bench("sw_smallsig", design_dir, corner, cands, workdir, netlist_text, pairs, modes=modes,
-                 ppd=form.ppd, ppd_stab=form.ppd_stab, fstart=1e8, fstop=6e9)
+                 ppd=form.ppd, ppd_stab=form.ppd_stab, fstart=1e8, fstop=6e9,
+                 stab_lo=f"{spec.rows['stability'].band[0] * 1e9:g}", stab_hi=f"{spec.rows['stability'].band[1] * 1e9:g}")
     band = spec.rows["il"].band
     out = []
     for i in range(len(cands)):
@@ -177,7 +179,8 @@ def lna_mode(design_dir, corner, cands, workdir, spec, lna_spec, form: Form = SH
     bits = code_bits(LNA_CODE)
     trim = [bits[f"tb{k}"] * corner.vdd for k in range(3)]
     common = dict(lna_file=str(LNA_DIR / "lna_nc.spice"), code=LNA_CODE, trim=trim, cblock=CBLOCK,
-                  ppd=form.ppd, ppd_stab=form.ppd_stab, fstart=1e8, fstop=6e9)
+                  ppd=form.ppd, ppd_stab=form.ppd_stab, fstart=1e8, fstop=6e9,
+                 stab_lo=f"{spec.rows['stability'].band[0] * 1e9:g}", stab_hi=f"{spec.rows['stability'].band[1] * 1e9:g}")
     # the LNA alone in a process of its own (one run: no switch, so no candidate changes it)
     ref_run = _bench("sw_lna", design_dir, corner, cands[:1], Path(workdir) / "ref", netlist_text, pairs,
                      attach=False, **common)
@@ -259,10 +262,16 @@ def compression(design_dir, corner, cands, workdir, spec, form: Form = SHORT, ne
     return out
 
 
+#: periods at the end of each watched window that set the final gain (their mean)
+FINAL_PERIODS = 10
+
+
 def settling(t: np.ndarray, v: np.ndarray, f0: float, emf: float, edges: list[float], until: list[float],
-             tol_db: float = 0.5) -> list[dict]:
+             tol_db: float) -> list[dict]:
     """Gain (dB, |v_out| / (EMF/2)) per RF period by lock-in; after each edge the time until it
-    stays within *tol_db* of its final value (mean of the last 10 periods before *until*)."""
+    stays within *tol_db* (the spec's ``checks.mode_time_settle_dB``) of its final value (mean of
+    the last :data:`FINAL_PERIODS` periods before *until*). Raises :class:`SwitchError` when a
+    window holds too few periods to decide (an empty window is never "settled at 0")."""
     per = 1.0 / f0
     n = int(np.floor((t[-1] - t[0]) / per))
     tc, g = [], []
@@ -279,7 +288,10 @@ def settling(t: np.ndarray, v: np.ndarray, f0: float, emf: float, edges: list[fl
     for e, u in zip(edges, until):
         win = (tc > e) & (tc < u)
         gw, tw = g[win], tc[win]
-        final = float(np.mean(gw[-10:]))
+        if len(gw) < 2 * FINAL_PERIODS or not np.all(np.isfinite(gw)):
+            raise SwitchError(f"mode_time: the window {e * 1e9:g}-{u * 1e9:g} ns after the en edge holds "
+                              f"{len(gw)} finite periods (needs {2 * FINAL_PERIODS}): cannot decide")
+        final = float(np.mean(gw[-FINAL_PERIODS:]))
         off = np.nonzero(np.abs(gw - final) > tol_db)[0]
         ts = float(tw[off[-1]] + per / 2 - e) if len(off) else 0.0
         out.append({"edge_s": e, "final_db": final, "settle_s": max(ts, 0.0)})
@@ -291,7 +303,12 @@ def mode_change(design_dir, corner, cands, workdir, spec, form: Form = SHORT, ne
     """Transient gain after the en edges (switch alone): rising (bypass on) and falling (off)."""
     netlist_text = netlist_text or netlist(design_dir)
     pairs = device_pairs(netlist_text)
-    t_on, t_off, t_end, t_edge = 20e-9, 220e-9, 420e-9, 100e-12
+    # each edge is watched for the row's limit and 2 x FINAL_PERIODS beyond it (the final gain):
+    # a gain still moving at the limit sets a settle time past it, so the row can fail
+    watch = spec.rows["mode_time"].limit * 1e-6 + 2 * FINAL_PERIODS / f0
+    t_on, t_edge = 20e-9, 100e-12
+    t_off = t_on + watch
+    t_end = t_off + watch
     ven_line = (f"VEN en 0 pwl(0 0 {t_on:g} 0 {t_on + t_edge:g} {VEN_ON} {t_off:g} {VEN_ON} "
                 f"{t_off + t_edge:g} 0)")
     amp = M.amp_for_dbm(pin_dbm, RS)
@@ -304,7 +321,7 @@ def mode_change(design_dir, corner, cands, workdir, spec, form: Form = SHORT, ne
         d = M.read_table(run.file(i, "mode"))
         tcol = d["time"].real
         vcol = d["v(rfout)"].real
-        st = settling(tcol, vcol, f0, amp, [t_on, t_off], [t_off, t_end])
+        st = settling(tcol, vcol, f0, amp, [t_on, t_off], [t_off, t_end], spec.limit("mode_time_settle_dB"))
         out.append({"mode_time": max(s["settle_s"] for s in st) * 1e6, "edges": st,
                     "violations": violations(run, f"tmax {i} mode", pairs, "mode-change transient", tran=True)})
     return out
@@ -367,12 +384,29 @@ ROW_ORDER = ("il", "s11_bypass", "s22_bypass", "p1db_in", "iip3", "supply_curren
              "nf_delta", "s21_delta", "stability", "mode_time", "ratings")
 
 
-def table(spec, results: dict[str, dict], area: float | None, waits=(), source: str = "schematic") -> tuple[str, bool]:
+#: rows measured only by the transient benches (sw_twotone, sw_p1db, sw_mode): not run under --small-only
+LARGE_ROWS = ("p1db_in", "iip3", "mode_time")
+
+
+def _finite(v) -> bool:
+    """A figure that was measured: a finite number (None and NaN are not)."""
+    try:
+        return v is not None and bool(np.isfinite(float(v)))
+    except (TypeError, ValueError):
+        return False
+
+
+def table(spec, results: dict[str, dict], area: float | None, waits=(), source: str = "schematic",
+          small_only: bool = False, area_why: str = "", listed: set[str] | None = None) -> tuple[str, bool]:
     """Markdown table: row | brief | limit | measured per corner | worst | pass; and all-pass.
 
     A row that fails only at pairs UNMET.md lets wait (*waits* from :func:`arquel.unmet.waiting`,
     for *source*) prints ``FAIL (waiting: UNMET.md)`` and does not fail the table, as in
-    ``arquel check``."""
+    ``arquel check``. A figure missing or not finite at any pair fails the row ("not measured",
+    naming the pairs), unless it is a transient row under *small_only* ("not run (--small-only)")
+    or UNMET.md lists the row (*listed*, default read from it: "waiting (UNMET.md)")."""
+    block = spec.design.name or "bypass_sw"
+    listed = listed_rows(block) if listed is None else listed
     names = list(results)
     lines = ["| row | brief | limit | " + " | ".join(names) + " | worst | pass |",
              "| --- | --- | --- | " + " | ".join("---" for _ in names) + " | --- | --- |"]
@@ -383,22 +417,34 @@ def table(spec, results: dict[str, dict], area: float | None, waits=(), source: 
             vals = {n: area for n in names}
         else:
             vals = {n: results[n]["fig"].get(row) for n in names}
-        known = {n: v for n, v in vals.items() if v is not None}
-        if not known:
-            lines.append(f"| {row} | {r.brief} | {r.limit:g} {r.unit} | " + " | ".join("-" for _ in names) + " | not run | - |")
+        known = {n: float(v) for n, v in vals.items() if _finite(v)}
+        missing = [n for n in names if n not in known]
+        cells = " | ".join(f"{known[n]:.3g}" if n in known else "-" for n in names)
+        if missing:
+            if small_only and row in LARGE_ROWS and all(vals[n] is None for n in missing):
+                lines.append(f"| {row} | {r.brief} | {r.limit:g} {r.unit} | {cells} | - | not run (--small-only) |")
+                continue
+            what = area_why if row == "area" else f"not measured at {', '.join(missing)}"
+            if row in listed:
+                lines.append(f"| {row} | {r.brief} | {r.limit:g} {r.unit} | {cells} | {what} | waiting (UNMET.md) |")
+                continue
+            ok_all = False
+            lines.append(f"| {row} | {r.brief} | {r.limit:g} {r.unit} | {cells} | {what} | FAIL |")
             continue
         worst_n = min(known, key=lambda n: spec.check(r, known[n])[1])
         ok = spec.check(r, known[worst_n])[0]
         failing = [n for n in known if not spec.check(r, known[n])[0]]
         waits_here = bool(failing) and all(is_waiting(waits, row, source, n) for n in failing)
         ok_all &= ok or waits_here
-        cells = " | ".join("-" if vals[n] is None else f"{vals[n]:.3g}" for n in names)
         verdict = "pass" if ok else "FAIL (waiting: UNMET.md)" if waits_here else "FAIL"
         lines.append(f"| {row} | {r.brief} | {r.limit:g} {r.unit} | {cells} | {known[worst_n]:.3g} ({worst_n}) | "
                      f"{verdict} |")
     r = spec.rows["area_combined"]
+    # the LNA and the switch are not laid out whole yet: the row waits only while UNMET.md lists it
+    verdict = "waiting (UNMET.md)" if "area_combined" in listed else "FAIL"
+    ok_all &= "area_combined" in listed
     lines.append(f"| area_combined | {r.brief} | {r.limit:g} {r.unit} | " + " | ".join("-" for _ in names)
-                 + " | not laid out whole | waits |")
+                 + f" | not laid out whole | {verdict} |")
     return "\n".join(lines), ok_all
 
 
@@ -407,7 +453,7 @@ def add_args(p: argparse.ArgumentParser) -> None:
     sub = p.add_subparsers(dest="action", required=True)
     c = sub.add_parser("check", help="every row at corners (schematic), table against the frozen spec")
     c.add_argument("design", type=Path)
-    c.add_argument("--corners", default="typ,slow,fast,sf,fs")
+    c.add_argument("--corners", default=None, help="default: every corner set of corners.yaml but mismatch")
     c.add_argument("--temps", default=None, help="comma list of C: each corner set at each temperature")
     c.add_argument("--full", action="store_true", help="FULL bench lengths (datasheet)")
     c.add_argument("--source", choices=("schematic", "pex"), default="schematic",
@@ -418,6 +464,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
     c.add_argument("--small-only", action="store_true",
                    help="small-signal benches only (sw_smallsig, sw_lna): no transients")
     c.add_argument("--json", type=Path, default=None)
+    c.add_argument("--area", type=Path, default=None,
+                   help="the layout's area report (default build/<design>/layout/area.txt, make switch-layout)")
     add_executor_args(c)
     d = sub.add_parser("datasheet", help="designs/<block>/datasheet.md + datasheet/*.png from the check JSON files")
     d.add_argument("design", type=Path)
@@ -427,10 +475,11 @@ def add_args(p: argparse.ArgumentParser) -> None:
     s.add_argument("design", type=Path)
     s.add_argument("--seed", type=int, default=1)
     s.add_argument("--n", type=int, default=24, help="candidates drawn from the grid (plus the current sizing)")
-    s.add_argument("--corners", default="typ,slow,fast")
-    s.add_argument("--temps", default="0,27,85")
-    s.add_argument("--margin", type=float, default=0.2,
-                   help="required margin on il, s11/s22_bypass, nf/s21_delta (dB) at every pair")
+    s.add_argument("--corners", default=None, help="default: the `signoff` set of corners.yaml")
+    s.add_argument("--temps", default=None, help="default: the temperatures of corners.yaml")
+    s.add_argument("--margin", type=float, default=None,
+                   help="required margin on il, s11/s22_bypass, nf/s21_delta (dB) at every pair "
+                        "(default: the spec's checks.size_margin_dB)")
     s.add_argument("--dry-run", action="store_true", help="print the choice, write nothing")
     add_executor_args(s)
 
@@ -475,7 +524,7 @@ def _datasheet(args) -> int:
 def _check(args) -> int:
     design = args.design
     spec = load_spec(design)
-    corners = corners_at(design, args.corners, args.temps)
+    corners = corners_at(design, args.corners, args.temps, default_set=None)
     sizing = load_sizing(design / "sizing.yaml")
     cand = {k: v for k, v in sizing.items()}
     dut = dut_netlist(design, args.source, args.netlist)
@@ -494,7 +543,9 @@ def _check(args) -> int:
         c = r["extra"]["curves"]
         write_touchstone(SimpleNamespace(freq=c["f"], s=c["s_bypass"]), work / n / f"{Path(design).resolve().name}.s2p",
                          f"{Path(design).resolve().name} {source} {n} bypass (en high)")
-    text, ok = table(spec, res1, layout_area_mm2(design), waiting(Path(design).resolve().name), args.source)
+    area, area_why = layout_area_mm2(design, args.area)
+    text, ok = table(spec, res1, area, waiting(Path(design).resolve().name), args.source,
+                     small_only=args.small_only, area_why=area_why)
     print(text)
     for n, r in res1.items():
         for v in r["violations"]:
@@ -537,7 +588,8 @@ def cost(c: dict) -> float:
 def _size(args) -> int:
     design = args.design
     spec = load_spec(design)
-    corners = corners_at(design, args.corners, args.temps)
+    corners = corners_at(design, args.corners, args.temps, every_temp=True)
+    margin_db = spec.limit("size_margin_dB") if args.margin is None else args.margin
     rng = random.Random(args.seed)
     grid = [(a, b, c) for a in GRID["ws"] for b in GRID["wsh"] for c in GRID["rg_l"]]
     picks = rng.sample(grid, min(args.n, len(grid)))
@@ -562,7 +614,7 @@ def _size(args) -> int:
         rank = []
         for i, c in enumerate(cands):
             w = worst(i)
-            feasible = all(m >= (args.margin if row in MARGIN_ROWS else 0.0) for row, (_, m) in w.items())
+            feasible = all(m >= (margin_db if row in MARGIN_ROWS else 0.0) for row, (_, m) in w.items())
             rank.append((not feasible, cost(c), i, w))
         rank.sort(key=lambda t: (t[0], t[1]))
         print(f"{len(cands)} candidates x {len(corners)} corner/temperature pairs, small signal: {small_s:.1f} s")
@@ -591,10 +643,11 @@ def _size(args) -> int:
     i, w, figs = chosen
     c = cands[i]
     prov = [f"# Sizing of bypass_sw, written by `arquel switch size {design} --seed {args.seed} --n {args.n} "
-            f"--corners {args.corners} --temps {args.temps} --margin {args.margin}`",
+            f"--corners {','.join(dict.fromkeys(c.set_name for c in corners))} "
+            f"--temps {','.join(dict.fromkeys(f'{c.temp_c:g}' for c in corners))} --margin {margin_db}`",
             f"# ({time.strftime('%Y-%m-%d')}): the cheapest candidate (total gate width {cost(c):.0f} um) of "
             f"{len(cands)} (the previous sizing + {len(picks)} drawn from the grid",
-            f"# {GRID}) meeting every small-signal row with {args.margin} dB margin and then the large-signal,",
+            f"# {GRID}) meeting every small-signal row with {margin_db} dB margin and then the large-signal,",
             f"# mode-change and rating rows at all {len(corners)} corner/temperature pairs. Candidate index {i}.",
             "# Worst figures over the pairs: " + ", ".join(f"{k} {v[0]:.3f}" for k, v in w.items()) + ";",
             "#   iip3 " + f"{min(f['iip3'] for f in figs.values()):.2f} dBm, p1db_in "

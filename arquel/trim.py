@@ -3,7 +3,9 @@
 For every corner set of corners.yaml at every trim temperature (0, 27, 85 C), one ngspice process
 simulates all 8 codes; the chosen code minimises the worst in-band |S21(f) - S21_typ(f)| subject to
 NF, S11 and supply current inside their frozen limits. S21_typ is the typical corner at 27 C and
-the nominal code.
+the nominal code. The gain tolerance and the nominal code are the spec's ``checks``
+(``trim_gain_tol_dB``, ``trim_nominal_code``). A code whose simulation failed stops the calibration
+with its error: a choice among the codes that ran is not a choice among all eight.
 """
 from __future__ import annotations
 
@@ -17,7 +19,7 @@ import numpy as np
 
 from . import benches as B
 from . import measure as M
-from .check import NOMINAL_CODE, code_bits, figures
+from .check import code_bits, figures, nominal_code
 from .corners import CornerError, load_corners
 from .netlist import NetlistError, load_sizing, render_netlist
 from .executor import Job, add_args as add_executor_args, make_executor, run_on
@@ -25,7 +27,9 @@ from .runner import SimError, build_dir, write_atomic
 from .spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
-GAIN_TOL_DB = 1.0  #: brief invariant: a code restores S21 to within 1 dB of typical
+#: brief invariant: a code restores S21 to within this of typical (dB): the LNA spec's
+#: ``checks.trim_gain_tol_dB`` (calibrate reads the design's own spec)
+GAIN_TOL_DB: float = load_spec(ROOT / "designs" / "lna_nc" / "spec.yaml").limit("trim_gain_tol_dB")
 FIELDS = ("corner", "temp_c", "code", "s21_err_db", "s21_min_db", "nf_max_db", "s11_max_db",
           "current_ma", "pass")
 
@@ -61,7 +65,8 @@ def calibrate(design: Path, corners: list[str] | None = None, temps: list[float]
     band = spec.rows["s21"].band
     ref_corner = cs.corner("typ")
     pairs = [(n, float(t)) for n in names for t in temps]
-    jobs = [Job("typ ref", B.smallsig, (design, ref_corner, [dict(sizing, **code_bits(NOMINAL_CODE))],
+    tol = spec.limit("trim_gain_tol_dB")
+    jobs = [Job("typ ref", B.smallsig, (design, ref_corner, [dict(sizing, **code_bits(nominal_code(spec)))],
                                         build / "ref", form, netlist_text), weight=0.2)]
     jobs += [Job(f"{n} {t:g} C", _codes_job,
                  (design, dataclasses.replace(cs.corner(n), temp_c=t), sizing, build / f"{n}_{t:g}",
@@ -76,22 +81,21 @@ def calibrate(design: Path, corners: list[str] | None = None, temps: list[float]
         rows = []
         for code, r in enumerate(res):
             if isinstance(r, dict):
-                rows.append({"code": code, "error": r["error"]})
-                continue
+                raise SimError(f"trim: code {code} at corner '{name}' {temp:g} C did not simulate "
+                               f"(smallsig, {build / f'{name}_{temp:g}'}): {r['error']}")
             fig = figures(r, spec)
             _, s21 = _s21_curve(r, band)
             err = float(np.max(np.abs(s21 - s21_typ)))
-            ok = (err <= GAIN_TOL_DB and spec.check("nf", fig["nf"])[0]
+            ok = (err <= tol and spec.check("nf", fig["nf"])[0]
                   and spec.check("s11", fig["s11"])[0] and spec.check("supply_current", fig["supply_current"])[0])
             rows.append({"corner": name, "temp_c": float(temp), "code": code, "s21_err_db": err,
                          "s21_min_db": fig["s21"], "nf_max_db": fig["nf"], "s11_max_db": fig["s11"],
                          "current_ma": fig["supply_current"], "pass": ok})
         every[(name, float(temp))] = rows
-        good = [r for r in rows if "error" not in r]
-        if not good:
-            raise SimError(f"trim: every code failed at corner '{name}' {temp} C: {rows[0]['error']}")
+        if len(rows) != 8 or not all(np.isfinite(r["s21_err_db"]) for r in rows):
+            raise SimError(f"trim: corner '{name}' {temp:g} C: {len(rows)} of 8 codes with a finite S21 error")
         # feasible codes first, then the smallest gain error
-        best = min(good, key=lambda r: (not r["pass"], r["s21_err_db"]))
+        best = min(rows, key=lambda r: (not r["pass"], r["s21_err_db"]))
         chosen.append(best)
         print(f"[trim] {name:5s} {temp:5.1f} C -> code {best['code']}  S21 err {best['s21_err_db']:.2f} dB"
               f"  NF {best['nf_max_db']:.2f}  S11 {best['s11_max_db']:.1f}  {'pass' if best['pass'] else 'FAIL'}",

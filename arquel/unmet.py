@@ -71,6 +71,16 @@ def waiting(block: str, path: Path | None = None) -> list[tuple[str, str, set[st
     return out
 
 
+def listed_rows(block: str, path: Path | None = None) -> set[str]:
+    """Names of *block*'s rows the list holds in any form (``area_combined (issue 16)``,
+    ``s21 (pex: ...)``): the first word of each row cell. A row that is not measured at all (a
+    bench or a layout not built yet) prints as waiting when it is here, and fails when not."""
+    path = path or UNMET
+    if not path.exists():
+        return set()
+    return {m.group(1) for r in load(path) if r["block"] == block and (m := re.match(r"^(\w+)", r["row"]))}
+
+
 def is_waiting(waits, row: str, source: str, corner: str) -> bool:
     """Whether a failing (row, source, corner@temp) is listed in the waiting rows."""
     return any(w[0] == row and w[1] == source and (w[2] is None or corner in w[2]) for w in waits)

@@ -34,7 +34,7 @@ let tvdd = v(p2)
 wrdata {{ i }}_ps.txt tvdd
 alter vdd ac = 0
 * stability: S-parameters 10 MHz - 50 GHz (no noise) for Rollett K, |Delta| and Edwards-Sinsky mu
-sp dec {{ ppd_stab|default(20) }} 1e7 5e10
+sp dec {{ ppd_stab|default(20) }} {{ stab_lo }} {{ stab_hi }}
 let s11 = s_1_1
 let s21 = s_2_1
 let s12 = s_1_2

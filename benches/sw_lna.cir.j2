@@ -57,7 +57,7 @@ wrdata {{ i }}_lsp.txt s11 s21 s12 s22
 noise v(p2) V1 dec {{ ppd }} {{ fstart }} {{ fstop }}
 setplot noise1
 wrdata {{ i }}_lnz.txt inoise_spectrum onoise_spectrum
-sp dec {{ ppd_stab }} 1e7 5e10
+sp dec {{ ppd_stab }} {{ stab_lo }} {{ stab_hi }}
 let s11 = s_1_1
 let s21 = s_2_1
 let s12 = s_1_2

@@ -28,7 +28,7 @@ let s21 = s_2_1
 let s12 = s_1_2
 let s22 = s_2_2
 wrdata {{ i }}_sp_{{ mode }}.txt s11 s21 s12 s22
-sp dec {{ ppd_stab }} 1e7 5e10
+sp dec {{ ppd_stab }} {{ stab_lo }} {{ stab_hi }}
 let s11 = s_1_1
 let s21 = s_2_1
 let s12 = s_1_2

@@ -1,14 +1,15 @@
 """Guard-ring check for lna_nc (extraction cannot see a guard ring, so we check it here).
 
     klayout -zz -r layout/guard_check.py -rd gds=build/layout/lna_nc.gds \
-            [-rd topcell=lna_nc] [-rd net=vss] [-rd require=Q1*,Q2*,QT*] [-rd report=file]
+            -rd max_gap=UM [-rd topcell=lna_nc] [-rd net=vss] [-rd require=Q1*,Q2*,QT*] [-rd report=file]
 
 For every required HBT (npn13G2 PCell instance whose instance property "name" matches
 one of the `require` patterns; all npn13G2 instances if none carry names) it demands a
 contacted substrate ring:
   1. a polygon of p+ Activ (Activ AND pSD) that touches Cont and has a hole which holds
      the whole HBT (the PCell's own p+ ring has no contacts and does not count),
-  2. contacts all along it: no part of the ring further than MAX_GAP um from a Cont,
+  2. contacts all along it: no part of the ring further than max_gap um from a Cont (the limit
+     `checks.guard_gap_um` of the block's spec.yaml, which `make guardcheck` passes; no default),
   3. Metal1 over all of it,
   4. its Metal1 on the net named `net` (vss): metal connectivity M1..TopMetal1 with the
      pin labels.
@@ -19,7 +20,6 @@ import sys
 
 import pya
 
-MAX_GAP = 2.0   # um: max distance from any point of the ring's Activ to a contact
 
 LAY = {
     "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -82,7 +82,11 @@ def netlist_probe(ly, top):
     return l2n, L
 
 
-def check(gds, topcell=None, net="vss", require=("Q1*", "Q2*", "QT*")):
+def check(gds, topcell=None, net="vss", require=("Q1*", "Q2*", "QT*"), max_gap=None):
+    """(errors, info) of the guard rings in *gds*; *max_gap* (um) is the largest distance from the
+    ring's Activ to a contact, required (the block's spec: checks.guard_gap_um)."""
+    if max_gap is None or not max_gap > 0:
+        return ["no contact-gap limit given (max_gap %r)" % (max_gap,)], []
     ly = pya.Layout()
     ly.read(gds)
     top = ly.cell(topcell) if topcell else ly.top_cell()
@@ -122,12 +126,12 @@ def check(gds, topcell=None, net="vss", require=("Q1*", "Q2*", "QT*")):
             errors.append("%s: no closed contacted p+ (Activ+pSD+Cont) ring around it" % label)
             continue
         ring = pya.Region(found)
-        gap = int(round(MAX_GAP / dbu))
+        gap = int(round(max_gap / dbu))
         uncont = ring - (cont & ring).sized(gap)
         if not uncont.is_empty():
             b = uncont.bbox()
             problems.append("ring Activ further than %.1f um from a contact near %.2f,%.2f"
-                            % (MAX_GAP, b.center().x * dbu, b.center().y * dbu))
+                            % (max_gap, b.center().x * dbu, b.center().y * dbu))
         bare = ring - m1
         if not bare.is_empty():
             b = bare.bbox()
@@ -157,7 +161,15 @@ def _main():
     topcell = g.get("topcell") or None
     net = g.get("net") or "vss"
     require = (g.get("require") or "Q1*,Q2*,QT*").split(",")
-    errors, info = check(gds, topcell, net, require)
+    try:
+        max_gap = float(g.get("max_gap") or "")
+    except ValueError:
+        # a limit that was not passed or not read is a failure, never a default
+        print("guard_check: FAIL: -rd max_gap=UM (the spec's checks.guard_gap_um) missing or not a "
+              "number: %r" % g.get("max_gap"))
+        sys.stdout.flush()
+        sys.exit(1)
+    errors, info = check(gds, topcell, net, require, max_gap)
     lines = ["guard_check %s" % gds] + ["  " + s for s in info]
     if errors:
         lines += ["  FAIL " + s for s in errors]

@@ -4,6 +4,8 @@
 # area; the table goes to designs/lna_nc/headroom/table.md.
 HEADROOM_DIR   := build/lna_nc/headroom
 HEADROOM_NAMES := A1 A2 B1 C1 BC1
+# typ and the two extremes: the `ci` set of designs/lna_nc/corners.yaml
+LNA_CI_CORNERS ?= $$($(SPEC_VALUE) designs/lna_nc sets.ci)
 .PHONY: headroom
 headroom: $(VENV_STAMP)
 	@mkdir -p $(HEADROOM_DIR)
@@ -11,7 +13,8 @@ headroom: $(VENV_STAMP)
 	  nl=designs/lna_nc/headroom/$$n.spice; [ $$n = committed ] && nl=designs/lna_nc/lna_nc.spice; \
 	  $(KL) -r layout/gen_lna.py -rd netlist=$$nl -rd out=$(HEADROOM_DIR)/$$n.gds > $(HEADROOM_DIR)/$$n.area; \
 	  echo "headroom $$n: $$(cat $(HEADROOM_DIR)/$$n.area)"; \
-	  rc=0; $(VENV)/bin/arquel check designs/lna_nc --netlist $$nl --corners typ,slow,fast --short \
+	  rc=0; $(VENV)/bin/arquel check designs/lna_nc --netlist $$nl --corners $(LNA_CI_CORNERS) --short \
+	    --area $(HEADROOM_DIR)/$$n.area \
 	    --jobs $(JOBS) --json $(HEADROOM_DIR)/$$n.json --build $(HEADROOM_DIR)/$$n > $(HEADROOM_DIR)/$$n.txt || rc=$$?; \
 	  test $$rc -le 2 || { echo "headroom $$n: arquel check exit $$rc ($(HEADROOM_DIR)/$$n.txt)"; exit 1; }; \
 	done

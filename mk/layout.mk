@@ -6,7 +6,7 @@
 #   make guardcheck  contacted p+ guard ring around Q1/Q2 on vss (our own check)
 #   make centroidcheck  common centroid of the matched Q1/Q2 units and P1/P2 mirror units, PB within
 #                    one unit pitch of P1's centroid (our own check)
-#   make area        bounding box <= LNA_AREA_MM2
+#   make area        bounding box <= LNA_AREA_MM2 (the area row's limit of designs/lna_nc/spec.yaml)
 #   make signoff     all of the above (BLOCK=lna_nc, the default); BLOCK=bypass_sw runs
 #                    switch-signoff (mk/switch.mk: layout, DRC, LVS, extraction, post-layout check)
 
@@ -21,13 +21,17 @@ LAYOUT_BUILD  ?= build/lna_nc/layout
 LNA_GDS       := $(LAYOUT_BUILD)/lna_nc.gds
 LNA_CDL       := $(LAYOUT_BUILD)/lna_nc.cdl
 LNA_PNG       ?= designs/lna_nc/layout.png
-LNA_AREA_MM2  ?= 0.04
+LNA_AREA_MM2  ?= $$($(SPEC_VALUE) designs/lna_nc rows.area.limit)
 DRC_DIR       ?= build/lna_nc/drc
 LVS_DIR       ?= build/lna_nc/lvs
 LAYOUT_NPROC  ?= $(shell nproc 2>/dev/null || echo 1)
 LAYOUT_SRC    := layout/gen_lna.py layout/spice_parse.py layout/ccorder.py
-# matched groups for centroidcheck: A:B[:limit] (limit in um, or Np unit pitches; default 0.5 um)
-CENTROID_GROUPS ?= Q1*:Q2*,P1*:P2*,PB:P1*:1p
+# matched groups for centroidcheck: A:B[:Np] (N unit pitches; else CENTROID_UM), the limits and
+# the guard ring's gap: the `checks:` section of designs/lna_nc/spec.yaml
+CENTROID_GROUPS ?= $$($(SPEC_VALUE) designs/lna_nc checks.centroid_pairs)
+CENTROID_UM   ?= $$($(SPEC_VALUE) designs/lna_nc checks.centroid_um)
+CENTROID_GRID ?= $$($(SPEC_VALUE) designs/lna_nc checks.centroid_grid_um)
+GUARD_GAP_UM  ?= $$($(SPEC_VALUE) designs/lna_nc checks.guard_gap_um)
 
 .PHONY: layout drc lvs guardcheck centroidcheck area signoff
 
@@ -42,11 +46,11 @@ $(LNA_CDL): $(LNA_SCH_NETLIST) layout/write_cdl.py layout/spice_parse.py
 $(LNA_PNG): $(LNA_GDS) layout/render_png.py
 	$(KL) -r layout/render_png.py -rd gds=$(LNA_GDS) -rd png=$@
 
-layout: $(LNA_GDS) $(LNA_PNG)
-	@$(KL) -r layout/area.py -rd gds=$(LNA_GDS) -rd limit=$(LNA_AREA_MM2) -rd out=$(LAYOUT_BUILD)/area.txt
+layout: $(LNA_GDS) $(LNA_PNG) | $(VENV_STAMP)
+	@$(KL) -r layout/area.py -rd gds=$(LNA_GDS) -rd limit="$(LNA_AREA_MM2)" -rd out=$(LAYOUT_BUILD)/area.txt
 
-area: $(LNA_GDS)
-	@$(KL) -r layout/area.py -rd gds=$(LNA_GDS) -rd limit=$(LNA_AREA_MM2) -rd out=$(LAYOUT_BUILD)/area.txt -rd check=1
+area: $(LNA_GDS) | $(VENV_STAMP)
+	@$(KL) -r layout/area.py -rd gds=$(LNA_GDS) -rd limit="$(LNA_AREA_MM2)" -rd out=$(LAYOUT_BUILD)/area.txt -rd check=1
 
 drc: $(LNA_GDS)
 	$(call kit_drc,$(LNA_GDS),lna_nc,$(DRC_DIR),$(LAYOUT_NPROC))
@@ -54,12 +58,13 @@ drc: $(LNA_GDS)
 lvs: $(LNA_GDS) $(LNA_CDL)
 	$(call kit_lvs,$(LNA_GDS),$(LNA_CDL),lna_nc,$(LVS_DIR))
 
-guardcheck: $(LNA_GDS)
-	$(KL) -r layout/guard_check.py -rd gds=$(LNA_GDS) -rd topcell=lna_nc -rd net=vss \
+guardcheck: $(LNA_GDS) | $(VENV_STAMP)
+	$(KL) -r layout/guard_check.py -rd gds=$(LNA_GDS) -rd topcell=lna_nc -rd net=vss -rd max_gap="$(GUARD_GAP_UM)" \
 	  -rd report=$(LAYOUT_BUILD)/guard.txt
 
-centroidcheck: $(LNA_GDS)
-	$(KL) -r layout/centroid_check.py -rd gds=$(LNA_GDS) -rd topcell=lna_nc -rd groups='$(CENTROID_GROUPS)' \
+centroidcheck: $(LNA_GDS) | $(VENV_STAMP)
+	$(KL) -r layout/centroid_check.py -rd gds=$(LNA_GDS) -rd topcell=lna_nc -rd groups="$(CENTROID_GROUPS)" \
+	  -rd limit="$(CENTROID_UM)" -rd grid="$(CENTROID_GRID)" \
 	  -rd report=$(LAYOUT_BUILD)/centroid.txt
 
 BLOCK ?= lna_nc

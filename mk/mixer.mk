@@ -32,7 +32,7 @@ MX_BUILD      ?= build/mixer_iq
 MX_LAYOUT     := $(MX_BUILD)/layout
 MX_GDS        := $(MX_LAYOUT)/mixer_iq.gds
 MX_CDL        := $(MX_LAYOUT)/mixer_iq.cdl
-MX_AREA_MM2   ?= 0.01
+MX_AREA_MM2   ?= $$($(SPEC_VALUE) designs/mixer_iq rows.area.limit)
 MX_DRC_DIR    ?= $(MX_BUILD)/drc
 MX_LVS_DIR    ?= $(MX_BUILD)/lvs
 MX_NPROC      ?= 2
@@ -42,10 +42,10 @@ MX_KL         := KLAYOUT_PATH=$(MX_KIT) KLAYOUT=$(or $(KLAYOUT),klayout) mk/klay
 .PHONY: mixer-layout mixer-drc mixer-lvs mixer-signoff
 
 # always regenerated: the fault switch changes the GDS without changing any input file
-mixer-layout:
+mixer-layout: | $(VENV_STAMP)
 	@mkdir -p $(MX_LAYOUT)
 	$(MX_KL) -r layout/gen_mixer.py -rd netlist=$(MX_NETLIST) -rd out=$(MX_GDS) $(if $(MX_FAULT),-rd fault=$(MX_FAULT))
-	@$(MX_KL) -r layout/area.py -rd gds=$(MX_GDS) -rd limit=$(MX_AREA_MM2) -rd out=$(MX_LAYOUT)/area.txt -rd check=1
+	@$(MX_KL) -r layout/area.py -rd gds=$(MX_GDS) -rd limit="$(MX_AREA_MM2)" -rd out=$(MX_LAYOUT)/area.txt -rd check=1
 
 $(MX_CDL): $(MX_NETLIST) layout/write_cdl.py layout/spice_parse.py
 	@mkdir -p $(MX_LAYOUT)
@@ -66,7 +66,7 @@ mixer-signoff: mixer-layout mixer-drc mixer-lvs
 #                      (MX_MC samples, >= 50), table against the frozen spec, JSON in build/
 MX_MC      ?= 50
 MX_SEED    ?= 1
-MX_CORNERS ?= typ,slow,fast
+MX_CORNERS ?= $$($(SPEC_VALUE) designs/mixer_iq sets.signoff)
 
 .PHONY: mixer-size mixer-check mixer-ci-form
 

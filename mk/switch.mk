@@ -20,14 +20,14 @@ SW_BUILD      ?= build/bypass_sw
 SW_LAYOUT     := $(SW_BUILD)/layout
 SW_GDS        := $(SW_LAYOUT)/bypass_sw.gds
 SW_CDL        := $(SW_LAYOUT)/bypass_sw.cdl
-SW_AREA_MM2   ?= 0.01
+SW_AREA_MM2   ?= $$($(SPEC_VALUE) designs/bypass_sw rows.area.limit)
 SW_DRC_DIR    ?= $(SW_BUILD)/drc
 SW_LVS_DIR    ?= $(SW_BUILD)/lvs
 SW_NPROC      ?= 2
 SW_PEX_DIR    ?= $(SW_BUILD)/pex
 SW_PEX        := $(SW_PEX_DIR)/bypass_sw_pex.spice
-SW_CORNERS    ?= typ,slow,fast
-SW_TEMPS      ?= 0,27,85
+SW_CORNERS    ?= $$($(SPEC_VALUE) designs/bypass_sw sets.signoff)
+SW_TEMPS      ?= $$($(SPEC_VALUE) designs/bypass_sw temperatures)
 SW_CHECK_DIR  ?= $(SW_BUILD)/check
 KLAYOUT       ?= klayout
 SW_KIT        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -37,10 +37,10 @@ SW_KL         := KLAYOUT_PATH=$(SW_KIT) KLAYOUT=$(KLAYOUT) mk/klayout.sh -zz
         switch-datasheet
 
 # always regenerated: the fault switch changes the GDS without changing any input file
-switch-layout:
+switch-layout: | $(VENV_STAMP)
 	@mkdir -p $(SW_LAYOUT)
 	$(SW_KL) -r layout/gen_switch.py -rd netlist=$(SW_NETLIST) -rd out=$(SW_GDS) $(if $(SW_FAULT),-rd fault=$(SW_FAULT))
-	@$(SW_KL) -r layout/area.py -rd gds=$(SW_GDS) -rd limit=$(SW_AREA_MM2) -rd out=$(SW_LAYOUT)/area.txt -rd check=1
+	@$(SW_KL) -r layout/area.py -rd gds=$(SW_GDS) -rd limit="$(SW_AREA_MM2)" -rd out=$(SW_LAYOUT)/area.txt -rd check=1
 
 $(SW_CDL): $(SW_SCH_NETLIST) layout/write_cdl.py layout/spice_parse.py
 	@mkdir -p $(SW_LAYOUT)

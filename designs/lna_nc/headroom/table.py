@@ -12,11 +12,15 @@ import re
 import sys
 from pathlib import Path
 
+from arquel.spec import load_spec
+
 NAMES = ("committed", "A1", "A2", "B1", "C1", "BC1")
 ROWS = ("s21", "nf", "s11", "s22", "supply_current", "iip3", "p1db_in", "supply_rejection", "stability")
 
 
 def main(build: Path, commit: str) -> int:
+    # the area row's limit from the block's spec (no limit is written in code)
+    area_limit = load_spec(Path(__file__).resolve().parents[1] / "spec.yaml").rows["area"].limit
     out = [f"Written by `make headroom` at commit {commit} (arquel check --short at each corner's "
            "calibrated code; area: layout/gen_lna.py on the attempt's netlist). Maximum input: the "
            "2 GHz available input at which the first terminal pair reaches its rating (SHORT "
@@ -48,7 +52,7 @@ def main(build: Path, commit: str) -> int:
             out.append(f"| {n} | {c['corner']} (code {c['code']}) | {b}{mi['dbm']:.1f} ({mi['device']} {mi['pair']}) | "
                        f"{rt['count']} | {w['margin']:+.3f} ({w['device']} {w['pair']}, {w['where']}) | "
                        + " | ".join(cells) + f" | {'ok' if not box else 'OUT: ' + '; '.join(box)} | "
-                       f"{area:.4f}{'' if area <= 0.04 else ' FAIL'} |")
+                       f"{area:.4f}{'' if area <= area_limit else ' FAIL'} |")
     print("\n".join(out))
     return 0
 

@@ -113,3 +113,24 @@ rows:
     unit: mA
     kind: max
     note: "pd pin at VDD; worst over the 8 trim codes and two port states (DC-blocked, and held to vss by 21 kohm as the bypass switch does in bypass mode); every corner set at 0/27/85 C"
+# The limits of the gates that are not rows, frozen as the rows are (issue 38: no limit is written
+# in code; tests/test_limits.py holds what the modules and mk/*.mk use against this section).
+checks:
+  trim_nominal_code: 3       # the typical design's trim code (room both ways: slow needs up, fast down)
+  trim_gain_tol_dB: 1.0      # BRIEF invariant: at every corner a code restores S21 to within 1 dB of typical
+  mc_yield_min: 1.0          # arquel check --mc: every sample meets s21, nf, s11, s22 and supply_current
+  # arquel optimize: typical-corner margins (row units) a candidate needs before it is tried for
+  # adoption; slow/fast, 0-85 C, trim steps and mismatch eat into them. S21 needs 1.5 dB: a first
+  # selection at 1.0 dB adopted a candidate that sat 0.43 dB above the limit at slow (MC min 15.33 dB)
+  select_margin: {s21: 1.5, nf: 0.5, s11: 1.0, s22: 1.0, supply_current: 1.5, supply_rejection: 2.0}
+  # arquel size: design-review margin targets (issue 15); the objective divides each margin by them
+  search_margin: {s21: 0.5, nf: 0.5, s11: 0.5, s22: 0.5, supply_current: 0.5, supply_rejection: 1.0,
+                  stability: 0.05, trim_err: 0.3, iip3: 1.0, p1db_in: 1.0}
+  # the datasheet's post-layout margins a design review asks for (issue 15)
+  postlayout_margin: {s21: 0.5, nf: 0.5, s11: 0.5, s22: 0.5, iip3: 1.0, p1db_in: 1.0, supply_current: 0.5}
+  guard_gap_um: 2.0          # make guardcheck: largest distance from the ring's Activ to a contact
+  centroid_um: 0.5           # make centroidcheck: largest centroid offset of a matched pair, x and y
+  centroid_grid_um: 0.005    # added to a limit counted in unit pitches (the layout grid's rounding)
+  # matched groups A:B, or A:B:Np (N unit pitches): Q2 copies Q1's current through their shared Vbe;
+  # P2/P1 is the mirror's matched ratio; PB (the reference) sits within one unit pitch of P1's centroid
+  centroid_pairs: ["Q1*:Q2*", "P1*:P2*", "PB:P1*:1p"]
