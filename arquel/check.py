@@ -368,6 +368,10 @@ def curves(res: dict, spec) -> dict:
     return out
 
 
+#: below this magnitude a figure prints with three significant digits (a print format, not a limit)
+SIG_DIGITS_BELOW = 0.01
+
+
 def print_table(rows: list[dict], out=sys.stdout) -> None:
     hdr = f"{'row':17s} {'starting figure':27s} {'limit':>9s} {'corner':8s} {'measured':>10s} {'margin':>8s}  pass"
     print(hdr, file=out)
@@ -375,7 +379,7 @@ def print_table(rows: list[dict], out=sys.stdout) -> None:
     for r in rows:
         v = r["measured"]
         # three decimals, or three significant digits below 0.01 (power-down current in mA)
-        meas = "n/a" if v is None else f"{v:.3f}" if abs(v) >= 0.01 or v == 0 else f"{v:.3g}"
+        meas = "n/a" if v is None else f"{v:.3f}" if abs(v) >= SIG_DIGITS_BELOW or v == 0 else f"{v:.3g}"
         marg = "" if r["margin"] is None else f"{r['margin']:+.3f}"
         if r["measured"] is None:
             flag = r.get("why", "not measured") if r["ok"] is None else "FAIL (not measured)"
@@ -415,7 +419,7 @@ def print_ratings(results: list[dict], spec, out=sys.stdout) -> None:
     """The ratings row's detail per corner: the pair nearest (or beyond) its rating, the
     compression sweep's maximum-input rating and every violation (device, pair, bench, level, V)."""
     top = spec.rows["p1db_in"].limit
-    print(f"\ndevice ratings (every rated terminal pair, npn13G2 <= 1.5 V incl. substrate; DC at every"
+    print(f"\ndevice ratings (every rated terminal pair, npn13G2 <= {M.V_PAIR_MAX:g} V incl. substrate; DC at every"
           f" operating point, maxima over every transient; compression levels judged up to {top:g} dBm):",
           file=out)
     for r in results:

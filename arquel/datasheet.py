@@ -334,7 +334,9 @@ def write(design: Path) -> Path:
         md += ["## Optimiser", "", "Pareto front: `pareto.csv`; report: `optimiser-report.md`.", ""]
         for png in sorted(design.glob("optimiser*.png")):
             md += [f"![{png.stem}]({png.name})", ""]
-    area = layout_area_mm2(design)
+    area, why = layout_area_mm2(design)
+    if area is None:
+        raise ValueError(f"area row: {why}")  # a datasheet never prints a row it could not read
     md += ["## Layout", "", f"Bounding box area without pads: {_fmt(area, 4)} mm2 (limit "
            f"{spec.rows['area'].limit:g} mm2).", ""]
     if (design / "layout.png").exists():

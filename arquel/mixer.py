@@ -55,6 +55,7 @@ LNA_CODE: int = load_spec(LNA_DIR / "spec.yaml").limit("trim_nominal_code")
 LO_PINS = ("lo0m", "lo1m", "lo2m", "lo3m")   #: phase 0/90/180/270 -> lo_ip lo_qp lo_in lo_qn
 AMP_SS = 1e-3        #: small-signal EMF per tone, V peak (-56 dBm available)
 IF_BW_TONES = (10e6, 20e6, 40e6, 80e6)       #: IF bins of the gain-vs-IF tones (USB)
+IF_BW_DROP_DB = 3.0  #: the if_bw row's definition: the -3 dB bandwidth (its limit is the spec's)
 K_MAX = 15           #: LO harmonics of the noise-folding sum
 
 
@@ -233,7 +234,7 @@ def smallsig(design_dir, corner, cands, workdir, f_lo: float, lna: bool = True, 
         vq = four(d["v(qp)"] - d["v(qm)"], IF_BW_TONES[:1])[0]
         g = 20 * np.log10(np.abs(vi) / (AMP_SS / 2))
         drop = g[0] - g
-        k = np.nonzero(drop >= 3.0)[0]
+        k = np.nonzero(drop >= IF_BW_DROP_DB)[0]
         if len(k):
             k = k[0]
             lf = np.interp(3.0, [drop[k - 1], drop[k]], np.log10([IF_BW_TONES[k - 1], IF_BW_TONES[k]]))

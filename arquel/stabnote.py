@@ -24,7 +24,7 @@ import numpy as np
 
 from . import benches as B
 from . import measure as M
-from .check import NOMINAL_CODE, code_bits, trim_codes
+from .check import code_bits, code_for, trim_codes
 from .corners import load_corners
 from .executor import Job, add_args as add_executor_args, make_executor, run_jobs
 from .netlist import load_sizing, render_netlist
@@ -161,8 +161,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--pex-after", type=Path, default=None, help="extracted netlist of the layout with the network")
     p.add_argument("--pex-before", type=Path, default=None, help="extracted netlist of the layout without it")
     p.add_argument("--codes-pex", type=Path, default=None, help="post-layout trim table for the extracted views")
-    p.add_argument("--corners", default="typ,slow,fast,sf,fs")
-    p.add_argument("--temps", default="0,27,85")
+    p.add_argument("--corners", default=None, help="default: the `signoff` set of corners.yaml")
+    p.add_argument("--temps", default=None, help="default: the temperatures of corners.yaml")
     p.add_argument("--build", type=Path, default=None)
     p.add_argument("--no-write", action="store_true", help="print the table only (nothing in the design folder)")
     add_executor_args(p)
@@ -179,7 +179,11 @@ def run(args: argparse.Namespace) -> int:
         vs = views(design, sizing, tuple(k.strip() for k in args.keys.split(",") if k.strip()),
                    args.pex_before, args.pex_after, src)
         sch_codes, pcodes = trim_codes(design), pex_codes(args.codes_pex)
-        pts = [cs.corner(c.strip()).at(float(t)) for c in args.corners.split(",") for t in args.temps.split(",")]
+        names = cs.named_set("signoff") if args.corners is None else [c.strip() for c in args.corners.split(",")]
+        temps = cs.temperatures if args.temps is None else [float(t) for t in args.temps.split(",")]
+        pts = [cs.corner(c).at(float(t)) for c in names for t in temps]
+        if not pts:
+            raise ValueError("no corner or temperature named")
     except Exception as exc:  # noqa: BLE001 - one clear line for every bad input
         print(f"arquel stability: error: {exc}", file=sys.stderr)
         return 1
@@ -188,7 +192,9 @@ def run(args: argparse.Namespace) -> int:
     for v, (nl, s) in vs.items():
         codes = pcodes if v.startswith("pex") and pcodes else sch_codes
         for c in pts:
-            code = codes.get((c.name.split("@")[0], float(c.temp_c)), NOMINAL_CODE)
+            # a pair the table does not calibrate is an error naming it (code_for), never code 3
+            code = code_for(codes, c,
+                            args.codes_pex if codes is pcodes else design / "trim_table.csv")
             cand = dict(s, **code_bits(code))
             jobs.append(Job(f"{v}/{c.name}", stab_run, (design, c, cand, nl, work / v / c.name.replace("@", "_"))))
             keys.append((v, c.name))

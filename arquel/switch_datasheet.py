@@ -183,7 +183,9 @@ def write(design: Path, sch_json: Path | None = None, pex_json: Path | None = No
     runs = {"schematic": load_run(sch_json or check_dir / "schematic.json"),
             "pex": load_run(pex_json or check_dir / "pex.json")}
     from .check import layout_area_mm2
-    area = layout_area_mm2(design)
+    area, why = layout_area_mm2(design)
+    if area is None:
+        raise ValueError(f"area row: {why}")  # a datasheet never prints a row it could not read
     out_dir = design / "datasheet"
     out_dir.mkdir(exist_ok=True)
     missing = plot_sparams(check_dir, block, spec, out_dir / "sparams.png")

@@ -69,9 +69,12 @@ def centroid(devs):
     return (sum(d[1] * d[3] for d in devs) / w, sum(d[2] * d[3] for d in devs) / w)
 
 
+SAME_ROW_UM = 0.01  #: instance centres closer than this in y share a row (the layout grid, not a limit)
+
+
 def pitch(devs, y):
     """Smallest centre spacing (um) between instances of *devs* on the row at *y*."""
-    xs = sorted(d[1] for d in devs if abs(d[2] - y) < 0.01)
+    xs = sorted(d[1] for d in devs if abs(d[2] - y) < SAME_ROW_UM)
     gaps = [b - a for a, b in zip(xs, xs[1:]) if b - a > 0.001]
     return min(gaps) if gaps else 0.0
 

@@ -90,3 +90,21 @@ def assert_signoff(drc: str, lvs: str, **var) -> str:
     assert r.returncode == 0, out[-3000:]
     assert "DRC total: 0" in out and "Congratulations! Netlists match." in out, out[-3000:]
     return out
+
+
+@pytest.fixture(scope="session")
+def lna_area() -> Path:
+    """The LNA's layout area report for `arquel check --area` (its area row reads the layout; a
+    missing report fails the run): `make area` into build/test_area/ once per CI run. A file lock
+    keeps two xdist workers from building the same folder at once; the second finds it made (make
+    rebuilds only when the netlist or the generator changed)."""
+    import fcntl
+    require_tools(klayout=True)
+    root = Path(__file__).resolve().parent.parent
+    d = root / "build" / "test_area"
+    d.mkdir(parents=True, exist_ok=True)
+    with open(d / ".lock", "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        r = make_targets("area", LAYOUT_BUILD=d / "layout", LNA_PNG=d / "layout" / "layout.png")
+    assert r.returncode == 0, (r.stdout + r.stderr)[-2000:]
+    return d / "layout" / "area.txt"

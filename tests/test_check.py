@@ -28,10 +28,10 @@ def _fault(tmp_path: Path, name: str, edit) -> Path:
     return p
 
 
-def test_check_ci_corners_and_mc(tmp_path):
+def test_check_ci_corners_and_mc(tmp_path, lna_area):
     """The CI gate: every row at typ, slow and fast plus 20 MC samples; exit 0."""
     js = tmp_path / "check.json"
-    r = arquel("check", str(DESIGN), "--corners", "typ,slow,fast", "--short", "--mc", "20",
+    r = arquel("check", str(DESIGN), "--corners", "typ,slow,fast", "--short", "--mc", "20", "--area", str(lna_area),
                "--seed", "1", "--json", str(js), "--build", str(tmp_path / "b"))
     print(r.stdout, r.stderr)
     assert r.returncode == 0, r.stdout + r.stderr
@@ -114,7 +114,7 @@ def test_interrupted_run_keeps_the_previous_result(tmp_path):
     assert json.loads(js.read_text()) == {"previous": True}
 
 
-def test_stability_row_fails_without_the_stabiliser(tmp_path):
+def test_stability_row_fails_without_the_stabiliser(tmp_path, lna_area):
     """The stability row is measured (mu over 10 MHz-50 GHz). The planted fault, the design
     without the input stabiliser (rs_w/cs_w), dips below 1 and fails the run (exit 2) when
     UNMET.md does not list the row; the same design with the stabiliser (its committed widths, or
@@ -130,7 +130,7 @@ def test_stability_row_fails_without_the_stabiliser(tmp_path):
 
     def check(design, tag, unmet=None):
         args = [sys.executable, "-m", "arquel.cli", "check", str(design), "--corners", "typ", "--short",
-                "--small-only", "--build", str(tmp_path / f"b{tag}"), "--json", str(tmp_path / f"{tag}.json")]
+                "--small-only", "--area", str(lna_area), "--build", str(tmp_path / f"b{tag}"), "--json", str(tmp_path / f"{tag}.json")]
         env = dict(os.environ, **({"ARQUEL_UNMET": str(unmet)} if unmet else {}))
         r = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
         mu = [x for x in json.loads((tmp_path / f"{tag}.json").read_text())["rows"] if x["row"] == "stability"][0]

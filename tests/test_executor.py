@@ -96,11 +96,12 @@ def _check(tmp: Path, extra: list[str]) -> dict:
     return json.loads(out.read_text())
 
 
-def test_dask_localcluster_matches_local(tmp_path):
+def test_dask_localcluster_matches_local(tmp_path, lna_area):
     """Also the run rule "same seed, same figures": a 3-sample Monte Carlo with --seed 4 run twice
     (two executors, so two sets of processes) gives identical samples."""
-    local = _check(tmp_path / "local", ["--jobs", "2", "--mc", "3", "--seed", "4"])
-    dask = _check(tmp_path / "dask", ["--jobs", "2", "--scheduler", "local", "--mc", "3", "--seed", "4"])
+    area = ["--area", str(lna_area)]
+    local = _check(tmp_path / "local", ["--jobs", "2", "--mc", "3", "--seed", "4"] + area)
+    dask = _check(tmp_path / "dask", ["--jobs", "2", "--scheduler", "local", "--mc", "3", "--seed", "4"] + area)
     assert local["mc"]["n"] == dask["mc"]["n"] == 3 and local["mc"]["seed"] == 4
     assert local["mc"]["samples"] == dask["mc"]["samples"]  # every figure of every sample, exactly
     assert len({round(s["s21"], 9) for s in local["mc"]["samples"]}) == 3  # three real draws

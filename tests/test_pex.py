@@ -163,7 +163,7 @@ def test_rf_short_fails_postlayout(runs):
 
 
 @needs_tools
-def test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch(runs):
+def test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch(runs, lna_area):
     """CI's short post-layout sign-off: the extracted view at typ, slow and fast (small-signal
     rows, stability included) plus a 10-sample Monte Carlo (the kit's mismatch sections applied
     to the extracted netlist's devices), every row passing."""
@@ -172,7 +172,7 @@ def test_clean_extraction_meets_rows_at_extreme_corners_with_mismatch(runs):
     r = subprocess.run([str(Path(sys.executable).parent / "arquel"), "check", str(ROOT / "designs" / "lna_nc"),
                         "--source", "pex", "--netlist", str(runs["clean"] / "lna_nc_pex.spice"),
                         "--corners", "typ,slow,fast",
-                        "--short", "--small-only", "--mc", "10", "--seed", "1",
+                        "--short", "--small-only", "--mc", "10", "--seed", "1", "--area", str(lna_area),
                         "--build", str(WORK / "chk_corners"), "--json", str(js)],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr

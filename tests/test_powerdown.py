@@ -56,13 +56,13 @@ def test_pd_is_the_last_pin_everywhere():
     assert "VPD pd 0 dc 0" in (ROOT / "benches" / "sw_lna.cir.j2").read_text()
 
 
-def test_powerdown_row_at_typ(tmp_path):
+def test_powerdown_row_at_typ(tmp_path, lna_area):
     """arquel check prints the row and its figures: nA-level current (limit 50 uA), ports held
     to 0 V by the bypass switch's 21 kohm, every trim code, no HBT DC violation."""
     require_tools(ngspice=True)
     js = tmp_path / "c.json"
     r = arquel("check", str(DESIGN), "--corners", "typ", "--short", "--small-only", "--json", str(js),
-               "--build", str(tmp_path / "b"))
+               "--area", str(lna_area), "--build", str(tmp_path / "b"))
     assert re.search(r"^powerdown_current <= 50 uA \(issue 16\)\s+0.05 mA typ .*PASS$", r.stdout, re.M), r.stdout
     row = _row(js, "powerdown_current")
     assert row["ok"] and 0 < row["measured"] < 1e-4        # < 0.1 uA, measured ~0.2 nA at typ

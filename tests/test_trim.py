@@ -49,7 +49,7 @@ def test_committed_table_matches_calibration(calibrated):
         assert table[(r["corner"], r["temp_c"])] == r["code"], r
 
 
-def test_slow_corner_needs_trim(calibrated, tmp_path):
+def test_slow_corner_needs_trim(calibrated, tmp_path, lna_area):
     """At slow/85 C the nominal code leaves S21 more than 1 dB from typical (the invariant
     broken); the calibrated code brings it back, and `arquel check` uses that code."""
     chosen, every = calibrated
@@ -58,7 +58,7 @@ def test_slow_corner_needs_trim(calibrated, tmp_path):
     best = [r for r in chosen if (r["corner"], r["temp_c"]) == ("slow", 85.0)][0]
     assert best["code"] != 3 and best["s21_err_db"] <= GAIN_TOL_DB and best["pass"], best
     good = arquel("check", str(DESIGN), "--corners", "slow", "--short", "--small-only",
-                  "--build", str(tmp_path / "b"))
+                  "--area", str(lna_area), "--build", str(tmp_path / "b"))
     assert good.returncode == 0, good.stdout + good.stderr
     assert f"code {best['code']}" in good.stderr
 
