@@ -87,12 +87,17 @@ def lvs(gds, netlist=NETLIST):
     return "Congratulations! Netlists match." in log and r.returncode == 0, log
 
 
-# the groups of `make centroidcheck` (mk/layout.mk)
-GROUPS = "Q1*:Q2*,P1*:P2*,PB:P1*:1p"
+# the groups and limits of `make centroidcheck`: the checks of designs/lna_nc/spec.yaml
+sys.path.insert(0, ROOT)
+from arquel.spec import load_spec  # noqa: E402
+
+_CHECKS = load_spec(os.path.join(ROOT, "designs", "lna_nc", "spec.yaml"))
+GROUPS = ",".join(_CHECKS.limit("centroid_pairs"))
 
 
 def centroid(gds):
-    r = klayout("centroid_check.py", gds=gds, topcell="lna_nc", groups=GROUPS)
+    r = klayout("centroid_check.py", gds=gds, topcell="lna_nc", groups=GROUPS,
+                limit=str(_CHECKS.limit("centroid_um")), grid=str(_CHECKS.limit("centroid_grid_um")))
     return r.returncode, r.stdout + r.stderr
 
 
@@ -127,7 +132,7 @@ def sized_netlist(name, drop=(), **over):
 
 
 def guard(gds):
-    r = klayout("guard_check.py", gds=gds, topcell="lna_nc", net="vss")
+    r = klayout("guard_check.py", gds=gds, topcell="lna_nc", net="vss", max_gap=str(_CHECKS.limit("guard_gap_um")))
     return r.returncode, r.stdout + r.stderr
 
 
@@ -240,7 +245,7 @@ def test_clean_layout_guard_ring(clean_gds):
 
 @needs_kit
 def test_clean_layout_area(clean_gds):
-    r = klayout("area.py", gds=clean_gds, limit="0.04", check="1")
+    r = klayout("area.py", gds=clean_gds, limit=str(_CHECKS.rows["area"].limit), check="1")
     assert r.returncode == 0, r.stdout + r.stderr
     assert "PASS" in r.stdout
 

@@ -50,6 +50,8 @@ def test_pd_is_the_last_pin_everywhere():
     cs = load_corners(DESIGN / "corners.yaml")
     s = load_sizing(DESIGN / "sizing.yaml")
     deck = render_bench("smallsig", DESIGN, cs.corner("typ"), [dict(s, **code_bits(3))], rs=50, rl=50,
+                        stab_lo=f"{load_spec(DESIGN).rows['stability'].band[0] * 1e9:g}",
+                        stab_hi=f"{load_spec(DESIGN).rows['stability'].band[1] * 1e9:g}",
                         cblock="100p", ppd=10, fstart=1e8, fstop=6e9)
     assert re.search(r"^X1 in out vdd 0 t0 t1 t2 pd lna_nc$", deck, re.M)
     assert re.search(r"^VPD pd 0 dc 0(\.0)?$", deck, re.M)

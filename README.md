@@ -81,14 +81,16 @@ LO phases, which LVS must catch).
 
 | module | job |
 | --- | --- |
-| `arquel/spec.py` | load and validate `spec.yaml` (frozen limits beside the brief's figures) |
-| `arquel/corners.py` | corner sets from the kit's cornerHBT/MOShv/RES/CAP sections (`corners.yaml`) |
+| `arquel/spec.py` | load and validate `spec.yaml` (frozen limits beside the brief's figures; the `checks:` section holds the limits of the gates that are not rows: design-review margins, the trim rule, the Monte Carlo yield target, the layout checks' limits) |
+| `arquel/limits.py` | one value of a block's spec files for the Makefiles (`$(SPEC_VALUE) designs/<block> KEY`): no limit, corner list or temperature is written in `mk/*.mk` or the code (issue 38; `tests/test_limits.py`) |
+| `arquel/kit_ratings.yaml` | the kit's device ratings and the npn13G2 model box, the one file they are read from, citing "SG13G2 Process Specification Rev. 1.2" and its sections; the npn13G2 1.5 V pair rule is the specification's invariant |
+| `arquel/corners.py` | corner sets from the kit's cornerHBT/MOShv/RES/CAP sections (`corners.yaml`), and its named sets (`sets:` `ci`, `signoff`) the commands and Makefiles use |
 | `arquel/handcalc.py` | Rin, Rout, AV and the cancellation relations; initial sizing |
 | `arquel/netlist.py` | render `lna_nc.spice.j2` from `sizing.yaml` (concrete or `{param}` for batches) |
 | `arquel/runner.py` | one ngspice process per corner runs a whole batch (`alterparam` + `reset`) |
 | `benches/*.cir.j2` | ngspice benches: `.sp` + `.noise` + supply `.ac`, two-tone, compression, supply tone |
 | `arquel/measure.py` | NF vs 4kT0RS (T0 = 290 K), IIP3 from coherent `fourier` bins, P1dB, the model box, device ratings and the maximum-input rating |
-| `arquel/check.py` | `arquel check`: every row at every corner, MC, exit 0 / 2 (spec) / 1 (error) |
+| `arquel/check.py` | `arquel check`: every row at every corner, MC, exit 0 / 2 (spec) / 1 (error); a row it cannot read fails (tests/README.md, "Gates that cannot decide fail"); the area row reads `--area` (default `build/<design>/layout/area.txt`, `make layout area`) |
 | `arquel/trim.py` | `arquel trim`: code per corner and temperature |
 | `arquel/size.py` | `arquel size`: search (unit-aware variables, typ + binding corner/temperature pairs at their best trim code, the last extraction's per-net capacitances and residual gap in the bench), area screen, qualification through layout/DRC/LVS/extraction/post-layout, adoption with provenance (`size-report.md`); `arquel retarget` (`make retarget`, `retarget.md`) |
 | `arquel/optimize.py` | `arquel optimize --mode fixed|free` (NSGA-II, Optuna control), Pareto CSV; `--pairs slow@85,fast@0` judges each candidate also at those corner/temperature pairs, each at its best trim code (first step of issue 14) |
@@ -124,7 +126,7 @@ LO phases, which LVS must catch).
   off and its collector overshoots the supply. The `ratings` row judges the sweep up to the
   p1db_in limit; the levels above it only locate P1dB and give the maximum-input rating.
 - **Device ratings over every transient (issue 40).** Every LNA bench probes every rated terminal
-  pair of every device (`arquel/measure.py` KIT_RATINGS; the npn13G2's six pairs, substrate
+  pair of every device (`arquel/kit_ratings.yaml`, read into `arquel/measure.py` KIT_RATINGS; the npn13G2's six pairs, substrate
   included) at each DC operating point and as the largest |V| over each transient
   (`benches/_pairs_dc.j2`, `_pairs_tran.j2`): the `ratings` row of `arquel check`, which names
   device, pair, bench, input level and voltage, and the maximum-input rating per corner (the
