@@ -14,6 +14,7 @@ import numpy as np
 from . import measure as M
 from .netlist import resolve_param
 from .runner import BatchRun, dut_pairs, hbt_probes, run_batch
+from .spec import load_spec
 
 RS = 50.0  #: source / port impedance, ohm
 RL = 50.0  #: load / port impedance, ohm
@@ -54,8 +55,7 @@ def _err(run: BatchRun, i: int) -> dict | None:
     return {"error": run.errors[i]} if i in run.errors else None
 
 
-FSTART, FSTOP = 1e8, 6e9       #: small-signal sweep, Hz
-FSTART_STAB, FSTOP_STAB = 1e7, 5e10  #: stability sweep, Hz
+FSTART, FSTOP = 1e8, 6e9       #: small-signal sweep, Hz (plots; the rows read their bands)
 
 
 def on_grid(fstart: float, fstop: float, ppd: int) -> float:
@@ -68,7 +68,6 @@ def on_grid(fstart: float, fstop: float, ppd: int) -> float:
 def band_edges(design_dir, lo: float, hi: float) -> list[float]:
     """Every band edge of the design's spec rows inside [lo, hi] Hz (one-point analyses beside
     the sweeps, so a band's extreme at its edge is measured)."""
-    from .spec import load_spec
     spec = load_spec(Path(design_dir) / "spec.yaml")
     return sorted({f * 1e9 for r in spec.rows.values() if r.band for f in r.band if lo <= f * 1e9 <= hi})
 
@@ -76,14 +75,16 @@ def band_edges(design_dir, lo: float, hi: float) -> list[float]:
 def smallsig(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_text=None, **extra):
     """S-parameters (.sp), NF (.noise vs 4kT0RS), VDD->out transfer (.ac), operating point; the
     three sweeps on one grid, plus a point at every band edge of the spec rows."""
+    # the stability sweep spans the stability row's band (spec.yaml), not a range of its own
+    lo, hi = (f * 1e9 for f in load_spec(Path(design_dir) / "spec.yaml").rows["stability"].band)
     run = run_batch("smallsig", design_dir, corner, cands, Path(workdir) / "smallsig",
                     netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, ppd=form.ppd,
                     # a hair above the grid point: ac and noise then count it in (printed to 12
                     # digits, the point itself can fall just below and lose the sweep's last step)
                     fstart=FSTART, fstop=f"{on_grid(FSTART, FSTOP, form.ppd) * (1 + 1e-9):.15g}",
                     edges=[f"{f:.12g}" for f in band_edges(design_dir, FSTART, FSTOP)],
-                    edges_stab=[f"{f:.12g}" for f in band_edges(design_dir, FSTART_STAB, FSTOP_STAB)
-                                if f > FSTART_STAB], **extra)
+                    stab_lo=f"{lo:g}", stab_hi=f"{hi:g}",
+                    edges_stab=[f"{f:.12g}" for f in band_edges(design_dir, lo, hi) if f > lo], **extra)
     pairs = _pairs(run, netlist_text)
     out = []
     for i in range(len(cands)):

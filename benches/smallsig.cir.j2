@@ -56,7 +56,7 @@ wrdata {{ i }}_pse{{ loop.index0 }}.txt tvdd
 alter vdd ac = 0
 {%- endfor %}
 * stability: S-parameters 10 MHz - 50 GHz (no noise) for Rollett K, |Delta| and Edwards-Sinsky mu
-sp dec {{ ppd_stab|default(20) }} 1e7 {{ fstop_stab|default(5e10) }}
+sp dec {{ ppd_stab|default(20) }} {{ stab_lo }} {{ stab_hi }}
 let s11 = s_1_1
 let s21 = s_2_1
 let s12 = s_1_2

@@ -50,19 +50,21 @@ def test_pd_is_the_last_pin_everywhere():
     cs = load_corners(DESIGN / "corners.yaml")
     s = load_sizing(DESIGN / "sizing.yaml")
     deck = render_bench("smallsig", DESIGN, cs.corner("typ"), [dict(s, **code_bits(3))], rs=50, rl=50,
+                        stab_lo=f"{load_spec(DESIGN).rows['stability'].band[0] * 1e9:g}",
+                        stab_hi=f"{load_spec(DESIGN).rows['stability'].band[1] * 1e9:g}",
                         cblock="100p", ppd=10, fstart=1e8, fstop=6e9)
     assert re.search(r"^X1 in out vdd 0 t0 t1 t2 pd lna_nc$", deck, re.M)
     assert re.search(r"^VPD pd 0 dc 0(\.0)?$", deck, re.M)
     assert "VPD pd 0 dc 0" in (ROOT / "benches" / "sw_lna.cir.j2").read_text()
 
 
-def test_powerdown_row_at_typ(tmp_path):
+def test_powerdown_row_at_typ(tmp_path, lna_area):
     """arquel check prints the row and its figures: nA-level current (limit 50 uA), ports held
     to 0 V by the bypass switch's 21 kohm, every trim code, no HBT DC violation."""
     require_tools(ngspice=True)
     js = tmp_path / "c.json"
     r = arquel("check", str(DESIGN), "--corners", "typ", "--short", "--small-only", "--json", str(js),
-               "--build", str(tmp_path / "b"))
+               "--area", str(lna_area), "--build", str(tmp_path / "b"))
     assert re.search(r"^powerdown_current <= 50 uA \(issue 16\)\s+0.05 mA typ .*PASS$", r.stdout, re.M), r.stdout
     row = _row(js, "powerdown_current")
     assert row["ok"] and 0 < row["measured"] < 1e-4        # < 0.1 uA, measured ~0.2 nA at typ
