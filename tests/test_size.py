@@ -218,7 +218,8 @@ def test_allowances_reach_the_bench(tmp_path):
     deck = render_bench("smallsig", DESIGN, load_corners(DESIGN / "corners.yaml").corner("typ"),
                         [{"tb0": 0, "tb1": 0, "tb2": 0}],
                         netlist_text=render_netlist(DESIGN, load_sizing(DESIGN / "sizing.yaml"), True),
-                        rs=50, rl=50, cblock="100p", ppd=2, fstart=1e8, fstop=1e9, allow=caps)
+                        rs=50, rl=50, cblock="100p", ppd=2, fstart=1e8, fstop=1e9, stab_lo=1e7, stab_hi=5e10,
+                        allow=caps)
     assert "CPAR1 x1.x 0 30.000f" in deck and "CPAR3 in out 2.000f" in deck
 
 
@@ -358,6 +359,7 @@ def test_refresh_option_and_round_zero_in_the_report(tmp_path):
     q = {"id": "r0-start", "search_objective": float("nan"), "brief": "the start point", "pass": False,
          "objective": -0.4, "failing": ["s21 at slow@85C (14.900 against 15)"], "waiting": []}
     meta = {"design": "lna_nc", "run": "x", "seed": 1, "rounds": 1, "budget": 1, "pop": 2, "pairs": "slow@85",
+            "nominal_code": 3, "margin_target": {"s21": 0.5},
             "seconds": 60.0, "jobs": 2, "binding": [],
             "round_info": [{"round": 0, "evals": 0, "feasible": 0, "allow_source": "r1-committed", "qualified": [q]},
                            {"round": 1, "evals": 2, "feasible": 0, "allow_source": "r0-start", "qualified": []}]}
