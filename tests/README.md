@@ -26,3 +26,66 @@ undamaged copy matching (`faults/lvs_damage.py`, a fixed list):
 | bypass_sw | `rfin` <-> `rfout` | port order (gate) |
 | mixer_iq | CIP (cap_cmim) `w` 20u -> 20.005u | none for MIM (as above): one 5 nm step |
 | mixer_iq | `lo_ip` <-> `lo_qp` | port order (gate) |
+
+## Every datasheet figure checked by a second route (issue 25)
+
+Each figure that `designs/*/datasheet.md` reports, recomputed at typ and at the corner (or
+corner/temperature pair) where the datasheet reports the row's worst, by a route of its own:
+the tests' own ngspice decks (`tests/second_route.py`: explicit 50 ohm source and load resistors
+where the benches use ports, a noisy source resistor at 290 K, complex Fourier bins, the
+committed netlist of the block) against the product run (same grid: tight) and against the
+number printed in the datasheet (FULL bench form: within the stated tolerance). Tolerances are
+in each test's docstring; the corners follow the datasheet's worst column (a new worst corner
+is run without editing the test). The mixer (`designs/mixer_iq`) has no datasheet yet: nothing
+to check.
+
+| figure | computed by | checked by | tolerance |
+| --- | --- | --- | --- |
+| LNA supply | corner's VDD (bench source) | `test_second_route_lna_small.py::test_supply_and_current_op_against_transient_average`: the DUT's vdd at .op | 1e-9 V; datasheet to its 2 decimals |
+| LNA supply_current (typ, slow) | `.op` -I(VDD) (smallsig) | same test: average of -I(VDD) over whole periods of a transient (Fourier DC term) | 0.5 %; datasheet 0.006 mA |
+| LNA S21, S11, S22 (typ, slow, fast) | `.sp`, band extreme (`check.figures`) | `::test_s_parameters_ac_two_port_against_sp[s21,s11,s22]`: `.ac` per driven port with explicit terminations and the two-port formulas; extreme on the same grid and on a 20 MHz grid holding the band edges | 0.01 dB same grid (frequency equal); 0.5 dB to the band's true extreme; datasheet nearer the worst than the best |
+| LNA NF (typ, slow) | `.noise` vs 4kT0RS | `::test_nf_noise_against_sp_and_hand_formula`: `.sp` NF brought to 290 K, and N_out / (4 k T0 RS \|H\|^2) with the source resistor at 290 K | 0.01 dB over 0.1-5.6 GHz; datasheet 0.5 dB |
+| LNA supply-aware NF curve (typ) | `measure.supply_aware_nf` (.noise + .ac transfer x tone) | `::test_supply_aware_nf_by_injected_supply_noise`: the tone's PSD injected as supply noise in `.noise` | 0.01 dB with the transfer on the .sp grid; 1 dB as plotted (finding 2) |
+| LNA supply_rejection (typ, slow) | `.ac` VDD -> out, band minimum | `::test_supply_rejection_ac_against_dft_at_three_frequencies`: DFT of a 50 mV supply-tone transient at 0.2, 0.9, 4 GHz (the band's worst among them) | DFT vs .ac 0.5 dB; figure and datasheet 0.5 dB of the band's worst (finding 1) |
+| LNA stability mu (typ, fast); K, \|Delta\| (plot) | `measure.stability` on the .sp sweep | `::test_stability_mu_k_delta`: `.ac` two-port S on the same grid and on 100/decade to 50 GHz; scikit-rf's K; direct search for \|Gamma_in\| >= 1 over passive loads at the worst frequency | mu 1e-4 same grid, 0.01 fine grid, datasheet 0.015; search 3e-3; K 1e-9 |
+| LNA iip3 (typ, fast) | two-tone transient, coherent bins | `test_second_route_lna_large.py::test_iip3_two_tone_against_one_tone_polynomial`: one-tone transients at 2 GHz, complex fundamental G = g0 + g1 A^2, A_IIP3^2 = \|g0/g1\| | 1 dB |
+| LNA p1db_in (typ, fast) | one-tone power sweep, interpolated drop | `::test_p1db_one_tone_against_polynomial_and_a_transient_at_the_reported_level`: the polynomial's 1 dB point; a transient at the reported level | 1 dB; drop 1 +- 0.25 dB |
+| LNA ratings: maximum input (typ) | `check.ratings_summary` over the compression sweep | `::test_maximum_input_rating_by_transients_either_side`: transients 1 dB either side (a bound: at its level) probing every rated pair | inside / beyond the rating |
+| LNA ratings: violations count | `check.ratings_summary` | `tests/test_ratings.py` (planted transients, one pair 10 mV past / inside its rating, through the benches' probe template) | 10 mV |
+| LNA powerdown_current | `benches.powerdown` .op, worst of 8 codes x 2 port states | not checked: not written in this round (route meant: a DC sweep of pd from the powered-up solution, which would also catch a false operating point) | - |
+| LNA area | `layout/area.py` (KLayout bbox of the GDS) | not checked by a second route: not written in this round (route meant: the generator's printed bbox against a GDS read without KLayout); `tests/test_layout.py::test_clean_layout_area` holds the limit | - |
+| LNA Monte Carlo mean / sigma / yield | `check.mc_summary` | `test_second_route_mc.py::test_mc_statistics_recomputed_from_the_stored_samples` (4-sample fixed-seed run: statistics module, yield counted per sample) and `::test_datasheet_prints_the_mc_mean_and_sigma` | 1e-9 relative; yield exact; printed 0.006 |
+| LNA post-layout columns, post-layout MC, trim table, loss report, power-down table | the same code on the extracted netlist / `arquel trim` / `arquel losses` | not checked by a second route: needs the extraction (minutes of kpex) or the 15-pair trim run, outside the 3-minute budget; the schematic typ and worst routes above cover the same code | - |
+| LNA reference figures (another process) | quoted from the reference's Table 2 | not ours: `tests/test_references.py` reads them from the document | - |
+| switch il, s11_bypass, s22_bypass (typ, slow@85C) | `.sp` band extremes (`switch.smallsig`) | `test_second_route_switch.py::test_bypass_s_parameters_by_ac_two_port[...]`: `.ac` two-port, explicit terminations, 20 MHz grid with edges | 0.1 dB; nearer the worst than the best |
+| switch supply_current (typ, fast@85C) | `.op` I(vdd) + I(en) | `::test_bypass_supply_current_op_against_transient_average` | 2 % (+1e-6 mA printed) |
+| switch iip3 (typ, slow@85C) | two-tone transient | `::test_bypass_iip3_from_one_tone_polynomial_and_p1db_bound`: one-tone polynomial at 2 GHz | 1 dB |
+| switch p1db_in (a bound, +2 dBm) and ratings (0) | compression sweep; rating probes | same test: a transient at +2 dBm moves the gain < 1 dB against -20 dBm, every rated pair inside | < 1 dB; margin > 0 |
+| switch mode_time (typ, slow@0C) | per-period lock-in after the en edges | `::test_mode_time_from_the_analytic_signal_envelope`: band-passed analytic-signal envelope, same edges | ratio 0.55-1.8 (finding 4) |
+| switch nf_delta, s21_delta, lna_rows, stability (typ, slow@85C, fast@0C) | `switch.lna_mode` (.sp, .noise) | `::test_lna_mode_deltas_rows_and_mu`: LNA alone beside LNA + switch, explicit terminations, hand-formula NF, mu on 100/decade to 50 GHz and the direct load search | 0.015 dB; rows exact; mu 0.005, search 3e-3 |
+| switch area | `layout/area.py` | not checked by a second route: not written in this round; `tests/test_switch.py::test_layout_drc_lvs_clean` holds the limit | - |
+| switch area_combined | none (not laid out whole; UNMET.md) | no figure to check | - |
+| switch post-layout columns | the same code on the extraction | not checked: extraction outside the budget | - |
+
+Findings of the second routes (the product's figures left as they are):
+
+1. **Supply rejection is read off the wrong frequencies.** ngspice's `ac dec 20 1e8 6e9` spreads
+   its points to end on 6 GHz, while `sp dec` / `noise dec` put them on 1e8 * 10^(k/20) and stop
+   at 5.62 GHz: `check.figures` pairs the `.ac` transfer with the `.sp` frequencies point by point.
+   At typ the reported band minimum (SHORT) is 20.71 dB, the rejection at 4.22 GHz (out of band);
+   the band's true worst is 21.17 dB at 4.0 GHz (datasheet, FULL: 21.01). At slow the reported
+   17.39 dB misses the band's worst, 17.24 dB at 0.2 GHz (datasheet 17.28).
+2. The supply-aware NF curve pairs the same two grids: up to 0.5 dB off at the top of the band
+   (exact, 1e-6 dB, when the transfer is taken on the .sp frequencies).
+3. **Band edges are not grid points.** S11 at typ: reported -17.26 dB (SHORT, 0.224 GHz) and
+   -17.03 dB (datasheet, FULL, 0.2075 GHz) against -16.91 dB at 0.2 GHz; at fast -14.47 / -14.33
+   against -14.26 dB. The stability sweep stops at 44.7 GHz (its band ends at 50 GHz; mu there
+   1.10 at typ, above the minimum).
+4. Mode time, falling edge at typ: 7.0 ns by the band-passed analytic-signal envelope against the
+   datasheet's 11 ns by the per-period lock-in (both far inside 1 us).
+5. At typ the ratings row's maximum input is at or below -36 dBm, the compression sweep's lowest
+   level: Q3's base-to-substrate pair is 1.457 V at DC (the UNMET ratings row, issue 40).
+6. For noise decks: ngspice's resistor instance parameter `temp=` did not give the resistor's
+   noise at that temperature (a 50 ohm divider read 317 K for `temp=16.85`); `dtemp=` did
+   (`second_route.T0_C`). A DC sweep is not the switch's RF circuit: its gates follow the
+   channel through RG at 2 GHz, not at DC (a DC polynomial gives IIP3 ~19 dBm against 31.7).
