@@ -105,7 +105,7 @@ to check.
 | switch area_combined | none (not laid out whole; UNMET.md) | no figure to check | - |
 | switch post-layout columns | the same code on the extraction | not checked: extraction outside the budget | - |
 
-Findings of the second routes (the product's figures left as they are):
+Findings of the second routes. Findings 1-3 are mended since in the LNA's small-signal bench (`benches/smallsig.cir.j2`, `arquel/benches.py`): the three sweeps stop on `.sp`'s grid (a grid mismatch is now an error in `measure.small_signal`), and every band edge of the spec rows (0.2, 0.5, 4 GHz; 50 GHz for stability) is a one-point analysis merged into the sweeps; `arquel check` at typ then gives supply rejection 21.17 dB (4 GHz) and S11 -16.91 dB (0.2 GHz), the second routes' figures. What the routes found:
 
 1. **Supply rejection is read off the wrong frequencies.** ngspice's `ac dec 20 1e8 6e9` spreads
    its points to end on 6 GHz, while `sp dec` / `noise dec` put them on 1e8 * 10^(k/20) and stop
