@@ -390,8 +390,10 @@ def make_context(design: Path, workdir: Path, corner: str = "typ") -> Context:
     # are a mismatch/layout choice made after it: q1_units, q2_units in sizing.yaml)
     nl = render_netlist(design, dict(base, q1_units=1, q2_units=1), symbolic=True)
     ctx = Context(design, spec, cs.corner(corner), nl, hbt_probes(nl), Path(workdir))
-    # the design's input stabiliser (not an arquel optimize variable) stays as committed
-    ctx.fixed = {k: base[k] for k in ("rs_w", "cs_w") if k in base}
+    # the committed sizing's keys that are not arquel optimize variables (the input stabiliser,
+    # RT, the trim switches: arquel size's) stay as committed; the netlist names them as
+    # parameters, and a candidate without them did not simulate (4155 of 4800 in one run)
+    ctx.fixed = {k: base[k] for k in STRUCT_KEYS if k in base and k not in ("q1_units", "q2_units")}
     return ctx
 
 

@@ -58,6 +58,11 @@ def test_free_mode_tiny_run(free_runs):
     assert (out / "optimiser-report.md").exists() and (out / "optimiser-mismatch-nf.png").exists()
     recs = json.loads((tmp / "build_a" / "s3" / "nsga2.json").read_text())["records"]
     assert recs[0]["source"] == "baseline"  # the hand/corner-tuned sizing is candidate 0
+    # every sizing key the netlist names reaches the deck (the committed RT and trim-switch widths
+    # were once left out, and 4155 of 4800 candidates did not simulate): the baseline simulates
+    # and most candidates do
+    assert "error" not in recs[0], recs[0].get("error")
+    assert sum("error" in r for r in recs) < len(recs) / 2, [r["error"] for r in recs if "error" in r][:3]
     assert any(r["source"] == "baseline" for r in
                json.loads((tmp / "build_a" / "s3" / "optuna.json").read_text())["records"][:1])
 
