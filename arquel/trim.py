@@ -46,6 +46,20 @@ def _codes_job(design: Path, corner, sizing: dict, workdir: Path, form: B.Form, 
     return res
 
 
+def code_passes(err_db: float, fig: dict, spec) -> bool:
+    """The specification's trim rule for one code: S21 within the trim tolerance of typical
+    (*err_db*, the largest |S21 - S21 typ| over the S21 band, dB) while NF, S11 and the supply
+    current meet their rows; a NaN anywhere fails."""
+    return bool(err_db <= spec.limit("trim_gain_tol_dB") and spec.check("nf", fig["nf"])[0]
+                and spec.check("s11", fig["s11"])[0] and spec.check("supply_current", fig["supply_current"])[0])
+
+
+def pick_code(rows: list[dict]) -> dict:
+    """The chosen code of one corner/temperature: a passing code before any failing one, then the
+    smallest S21 error (the first such code on a tie), whatever order *rows* come in."""
+    return min(rows, key=lambda r: (not r["pass"], r["s21_err_db"], r["code"]))
+
+
 def calibrate(design: Path, corners: list[str] | None = None, temps: list[float] | None = None,
               form: B.Form = B.SHORT, build: Path | None = None,
               netlist_text: str | None = None, executor=None) -> tuple[list[dict], dict]:
@@ -86,16 +100,14 @@ def calibrate(design: Path, corners: list[str] | None = None, temps: list[float]
             fig = figures(r, spec)
             _, s21 = _s21_curve(r, band)
             err = float(np.max(np.abs(s21 - s21_typ)))
-            ok = (err <= tol and spec.check("nf", fig["nf"])[0]
-                  and spec.check("s11", fig["s11"])[0] and spec.check("supply_current", fig["supply_current"])[0])
+            ok = code_passes(err, fig, spec)
             rows.append({"corner": name, "temp_c": float(temp), "code": code, "s21_err_db": err,
                          "s21_min_db": fig["s21"], "nf_max_db": fig["nf"], "s11_max_db": fig["s11"],
                          "current_ma": fig["supply_current"], "pass": ok})
         every[(name, float(temp))] = rows
         if len(rows) != 8 or not all(np.isfinite(r["s21_err_db"]) for r in rows):
             raise SimError(f"trim: corner '{name}' {temp:g} C: {len(rows)} of 8 codes with a finite S21 error")
-        # feasible codes first, then the smallest gain error
-        best = min(rows, key=lambda r: (not r["pass"], r["s21_err_db"]))
+        best = pick_code(rows)
         chosen.append(best)
         print(f"[trim] {name:5s} {temp:5.1f} C -> code {best['code']}  S21 err {best['s21_err_db']:.2f} dB"
               f"  NF {best['nf_max_db']:.2f}  S11 {best['s11_max_db']:.1f}  {'pass' if best['pass'] else 'FAIL'}",
