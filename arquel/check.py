@@ -313,6 +313,12 @@ def mc_summary(chunks: list[list], n: int, seed: int, spec) -> dict:
     return out
 
 
+def mc_passes(mc: dict, spec) -> bool:
+    """The Monte Carlo verdict: yield at least the spec's checks.mc_yield_min and no sample in
+    error (an errored or missing sample also counts against the yield)."""
+    return bool(mc["yield"] >= spec.limit("mc_yield_min") and not mc["errors"])
+
+
 ORDER = ("supply", "supply_current", "s21", "nf", "s11", "s22", "iip3", "p1db_in",
          "supply_rejection", "stability", "powerdown_current", "ratings", "area")
 
@@ -567,8 +573,8 @@ def run(args: argparse.Namespace) -> int:
                       f"min {d['min']:8.3f}  max {d['max']:8.3f}")
             ymin = spec.limit("mc_yield_min")
             print(f"  yield target {ymin * 100:g} % (spec checks.mc_yield_min): "
-                  f"{'PASS' if mc['yield'] >= ymin and not mc['errors'] else 'FAIL'}")
-            ok &= mc["yield"] >= ymin and not mc["errors"]
+                  f"{'PASS' if mc_passes(mc, spec) else 'FAIL'}")
+            ok &= mc_passes(mc, spec)
         if args.json:
             # written whole or not at all: an interrupted run keeps the previous file
             write_atomic(args.json, json.dumps({"rows": rows, "violations": viol, "mc": mc,

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from arquel import measure as M
-from arquel.check import figures, mc_summary
+from arquel.check import figures, mc_passes, mc_summary
 from arquel.datasheet import _worst
 from arquel.spec import load_spec
 
@@ -84,3 +84,18 @@ def test_datasheet_worst_is_the_least_margin_in_both_orders():
           for c, v in (("typ", 1.7), ("slow", 2.3), ("fast", 1.4))]
     for rs in (nf, nf[::-1]):
         assert _worst(SPEC, rs, "nf")["corner"] == "slow"
+
+
+def test_mc_one_sample_of_200_failing_fails_the_yield():
+    """199 samples just inside every row and one just past S21: yield 0.995 fails the target; all
+    200 inside pass; the failing sample first or last gives the same verdict."""
+    good = _ss(slice(None))
+    bad = _ss(slice(None))
+    bad.s = bad.s.copy()
+    bad.s[:, 1, 0] *= 10 ** ((SPEC.rows["s21"].limit - 0.01 - 15.2) / 20)  # its dip 0.01 dB under the limit
+    for samples in ([good] * 199 + [bad], [bad] + [good] * 199):
+        m = mc_summary([samples], 200, 1, SPEC)
+        assert m["yield"] == pytest.approx(0.995) and not mc_passes(m, SPEC)
+    assert mc_passes(mc_summary([[good] * 200], 200, 1, SPEC), SPEC)
+    short = mc_summary([[good] * 199], 200, 1, SPEC)  # a sample that never came back
+    assert not mc_passes(short, SPEC)
