@@ -25,5 +25,5 @@ figure is measured and met by the command named in its issue.
 | lna_nc | pair_s11 (pex) | extracted S11 (max over 0.2-4 GHz) <= -11 dB at slow@85C, its calibrated code (issue 20 layout target) | -10.51 dB at code 7 (-11.56 before the stabiliser; the spec row's -10 dB is met) | as the pair_s21 row (schematic S11 at slow/85C -20.33 -> -17.09 dB) |
 | lna_nc | gap_current (pex) | extracted supply current within 3 % of the schematic, typ, code 3 (issue 20) | -3.82 % (6.178 against 6.424 mA; the landed layout -8.2 %) | shorting one family at a time gives back: vdd 0.051 mA, x 0.057, vss 0.045, bias 0.044, trim 0.028. The trim legs' sources sit 5-6 mV below PB's with the supply on Metal3+4+5+TopMetal1, straps across the row and the pin at PB; moving the legs' supply side (unswapped, local trunks) gave -4.33 %. The reference path (PB drain -> RB -> XSRB, 17-19 ohm per side) holds PB at -2.4 %: RB is one square (~330 ohm), so every ohm there is 0.3 % of every branch |
 | all | every gate just past its limit (issues 24, 39) | for every gate, each side and kind, a case just past its limit that fails and one just inside that passes; one item failing among many for each check over corners, ports, pins, samples or layers, each side and each term of the verdict; each worst/least/greatest value tested on unequal inputs in both orders, with a min/max-swap patch the test catches; the wide asserts tightened | built: every spec row of the three blocks at limit -/+ 0.01 (tests/test_just_past.py, table-driven from the spec files), one corner just past among passing ones in arquel check's table for each LNA row, the HBT/device ratings 10 mV past and inside for each pair kind of one device among others (tests/test_ratings.py), worst values in both orders for the band figures, Monte Carlo min/max, the datasheet's worst corner, P1dB's first crossing, the maximum-input rating and the ratings' least margin (tests/test_worst_values.py; P1dB took the first point given as its small-signal gain, now mended); not built: the trim rule at 1.01 dB, the centroid and guard gap one grid past, Monte Carlo 199 of 200, DRC one grid under a rule per layer, the single-item cases of the switch and mixer tables, one LVS port, one HBT outside the ring, one DRC layer, the min/max-swap patches, the wide asserts | issue 39 after issues 38 and 41 (its patches need their scratch copies) |
-| all | independent check of each datasheet figure (issue 25) | every figure of designs/*/datasheet.md recomputed by a second method at typ and its worst corner, tight enough to catch a factor of 2, a swapped edge or sign, min for max | NF (.noise vs .sp), supply rejection at 0.9 GHz (transient DFT, 1 dB), mixer NF (two methods) | not started (issue 25 lists the methods) |
+| all | independent check of each datasheet figure (issue 25) | every figure of designs/*/datasheet.md recomputed by a second method at typ and its worst corner, tight enough to catch a factor of 2, a swapped edge or sign, min for max | built for the LNA's supply, current, S21/S11/S22, NF, supply-aware NF, supply rejection, mu, K and Delta, IIP3, P1dB, maximum input, ratings and Monte Carlo statistics, and the switch's rows (tests/README.md, "Every datasheet figure checked by a second route"); their findings (supply rejection read on another grid, band edges off the grid) mended in the LNA's bench; not checked: the LNA's power-down current and area, the switch's area, every post-layout column (an extraction outside CI's budget) | power-down and area routes not written; the post-layout columns need a second extraction route |
 | all | one check and one datasheet for every block (issue 26) | `arquel check` and `make signoff BLOCK=` through the same code for lna_nc, bypass_sw, mixer_iq | three flows: arquel check (LNA), arquel switch, arquel mixer | not started |
