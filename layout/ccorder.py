@@ -14,7 +14,7 @@ def interior_dummies(a, b):
     return (a + b) % 2 + (2 if a % 2 and b % 2 and 1 in (a, b) else 0)
 
 
-def mirror_order(a, b, nr=1, nd=0, grouped=False):
+def mirror_order(a, b, nr=1, nd=0):
     """Slot labels of the P1/P2 mirror array, left to right, without the two end dummies:
     'A' (a P1 units), 'B' (b P2 units), 'R' (nr reference units, XPB), 'D' (nd interior dummies).
 
@@ -26,10 +26,7 @@ def mirror_order(a, b, nr=1, nd=0, grouped=False):
     then the shortest P1 span (the x wiring). An odd unit count needs the centre slot or a
     zero-sum triple such as (-2, -1, +3); that is why the netlist's interior dummies are
     (mp1+mp2) % 2, plus 2 when one count is 1 and the other odd (lna_nc.spice.j2).
-    grouped=True: the planted `nopcentroid` fault (all A, then R, then all B, then D).
     Returns None when no exact order exists for these counts."""
-    if grouped:
-        return ["A"] * a + ["R"] * nr + ["B"] * b + ["D"] * nd
     n = a + b + nr + nd
     best = None
     for k in range(n % 2, n + 1, 2):

@@ -4,7 +4,8 @@ Run inside KLayout with the IHP SG13G2 technology on KLAYOUT_PATH:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
     klayout -zz -r layout/gen_lna.py -rd netlist=designs/lna_nc/lna_nc.spice \
-            -rd out=build/layout/lna_nc.gds [-rd fault=noguard|rfshort|spacing|ringgap|nocentroid|nostabcap]
+            -rd out=build/layout/lna_nc.gds [-rd width=UM] [-rd biasw=UM] [-rd swaplegs=0|1]
+            [-rd core=above|below] [-rd follower=left|right] [-rd pwrm4=0|1]
 
 Every device is an SG13_dev PCell (npn13G2, rppd, cmim, pmosHV, nmosHV) sized from
 the netlist. Devices sit in rows by kind (HBTs in a contacted p+ guard ring, NMOS +
@@ -13,14 +14,12 @@ brought out of its device on a Metal2 strap to a Metal3 track in the channel bes
 its row; nets that appear in more than one channel are joined by a Metal4 trunk in
 a column on the right. Pins are text labels on Metal2 (10/25).
 
-Faults (for the tests, never for sign-off):
-  noguard  leave out the HBT guard ring
-  ringgap  cut a 1 um gap through the guard ring (ring no longer closed)
-  rfshort  short the RF feedback resistor with a Metal1 shape
-  spacing  pull two HBTs together so their emitters violate spacing rules
-  narrowe  every HBT emitter strap at minimum width (the post-layout loss report must catch it)
-  nostabcap  the input stabiliser's MIM left out (its node open): LVS and the extracted
-           stability row must fail
+The other -rd options are floorplan explorations a designer compares on the extraction (each
+default is the floorplan that signs off; layout/README.md, "Post-layout losses", measures each):
+width (row width in um, 0 = automatic), biasw (bias-net track width, um), swaplegs (trim legs
+with their diffusions swapped), core (the CHP/RH row above or below the HBT row), follower (Q3 at
+the HBT row's left or right end), pwrm4 (supply tracks doubled on Metal4). Planted faults are
+patches under faults/, applied to a scratch copy (faults/README.md); this file has no fault switch.
 """
 import os
 import sys
@@ -99,7 +98,6 @@ TM1_SP = 1.70       # TopMetal1 space kept to other TopMetal1 (TM1.b 1.64)
 STRAP_PITCH = 12.0  # um between two such straps
 ROW_WIDTH = 0.0     # um; 0 = automatic (width of the HBT row)
 MAX_FINGERS = 16    # fingers per MOS PCell (keeps every P+ point near an n-tap, LU.a)
-FAULT_OVERLAP = 1.5  # um of PCell bbox overlap between two HBTs for fault=spacing (Act.b)
 
 
 BIG_ARRAY = 160     # cuts in one strap-on-track via array before its pitch coarsens
@@ -650,13 +648,10 @@ class NpnMacro(Macro):
     E: the emitter Metal2 plate continues down at its full width and, below the plate, widens out
        to the macro's right edge -> bottom pin. The emitter carries all of the device's current:
        the strap is short and wide (Nx 1: 4.2 um, was 0.45 um; 1.6 -> 0.2 ohm extracted) and lands
-       on the emitter bus with a Via2 array across its width.
-    narrow_e (the planted `narrowe` fault): the emitter strap at minimum width SW, as a careless
-    router would leave it."""
+       on the emitter bus with a Via2 array across its width."""
 
     BW_OUT = 1.5  # base Metal2 strap width out of the macro (to the in track): the base's series
     # resistance is input noise (0.6 um: +0.15 dB NF post-layout), its width in-to-vss capacitance
-    narrow_e = False
 
     def __init__(self, layout, dev, unit):
         Macro.__init__(self)
@@ -688,8 +683,6 @@ class NpnMacro(Macro):
         self.x_b = snap((self.bxo[0] + self.bxo[1]) / 2.0)
         # emitter strap width a multiple of 10 nm (its half-width stays on the 5 nm grid)
         self.ex = (snap(e[0]), snap(e[0] + int((bb[2] - 0.05 - e[0]) / 0.01) * 0.01))
-        if self.narrow_e:
-            self.ex = (snap(e[0]), snap(e[0] + SW))
         self.x_e = snap((self.ex[0] + self.ex[1]) / 2.0)
         self.y_cpad = 2.2
         self.y_bpad = -2.2
@@ -722,20 +715,16 @@ class NpnMacro(Macro):
         # crossed that island's 8 vias (1.13 ohm extracted against 0.28 ohm in silicon, where every
         # finger feeds its own vias): the plate lets the extracted network share it as silicon does.
         e = self.eplate
-        if not self.narrow_e:
-            isl = self.islands
-            x0, x1 = isl[0][0] + 0.35 - 0.875, isl[-1][0] + 0.35 + 0.875
-            cv.box("Metal1", ox + x0, oy + isl[0][1], ox + x1, oy + isl[0][3])
-            cols = [isl[0][0] + 0.35 - 0.70, isl[-1][0] + 0.35 + 0.70]
-            cols += [(a[2] + b[0]) / 2.0 for a, b in zip(isl, isl[1:])]
-            for xc in cols:
-                for yc in self.via_rows:
-                    cv.cbox("Via1", ox + snap(xc), oy + yc, VIA)
-        if self.narrow_e:
-            cv.box("Metal2", ox + self.ex[0], oy + self.y0, ox + self.ex[1], oy + e[1] + 0.01)
-        else:
-            cv.box("Metal2", ox + e[0], oy + self.y0, ox + e[2], oy + e[1] + 0.01)
-            cv.box("Metal2", ox + e[0], oy + self.y0, ox + self.ex[1], oy + b[1] - 0.3)
+        isl = self.islands
+        x0, x1 = isl[0][0] + 0.35 - 0.875, isl[-1][0] + 0.35 + 0.875
+        cv.box("Metal1", ox + x0, oy + isl[0][1], ox + x1, oy + isl[0][3])
+        cols = [isl[0][0] + 0.35 - 0.70, isl[-1][0] + 0.35 + 0.70]
+        cols += [(a[2] + b[0]) / 2.0 for a, b in zip(isl, isl[1:])]
+        for xc in cols:
+            for yc in self.via_rows:
+                cv.cbox("Via1", ox + snap(xc), oy + yc, VIA)
+        cv.box("Metal2", ox + e[0], oy + self.y0, ox + e[2], oy + e[1] + 0.01)
+        cv.box("Metal2", ox + e[0], oy + self.y0, ox + self.ex[1], oy + b[1] - 0.3)
 
 
 class CapMacro(Macro):
@@ -862,19 +851,17 @@ class SeriesRCMacro(Macro):
     from `in`, MIM to vss), one macro low enough for the HBT row: the rppd upright at the left,
     its top pad joined in Metal2 to the MIM's top-plate stack, so the private node never reaches
     a channel. Pins at the bottom: the resistor's other net (a strap BW_OUT wide, as the HBT
-    bases: its run across the emitter bus is capacitance to vss) and the MIM's bottom plate.
-    no_cap (the planted `nostabcap` fault): the MIM left out, the node open."""
+    bases: its run across the emitter bus is capacitance to vss) and the MIM's bottom plate."""
 
     BW = NpnMacro.BW_OUT
 
-    def __init__(self, layout, r_dev, c_dev, no_cap=False):
+    def __init__(self, layout, r_dev, c_dev):
         Macro.__init__(self)
         self.kind = "rc"
         self.name = r_dev.base
         self.dev = r_dev
         self.r = RppdMacro(layout, r_dev, 0)
         self.c = SideCapMacro(layout, c_dev, 0, pin_p=False)
-        self.no_cap = no_cap
         node = r_dev.net("b")
         if not self.r.upright or c_dev.net("p") != node:
             raise RuntimeError("SeriesRC %s/%s: expects an upright rppd whose second terminal is the "
@@ -911,9 +898,8 @@ class SeriesRCMacro(Macro):
                ry + r.y0 + 0.01)
         # its top pad to the MIM's top-plate stack (Metal2 pad IH tall at the stack)
         cv.box("Metal2", rx + r.sxb[0], ry + r.pad_b[1], ox + c.x_top, ry + r.y1)
-        if not self.no_cap:
-            c.draw(cv, ox, oy)
-            cv.box("Metal2", ox + c.x_bot - c.PW / 2, oy + self.y0 - self.dy, ox + c.x_bot + c.PW / 2, oy + c.y0 + 0.01)
+        c.draw(cv, ox, oy)
+        cv.box("Metal2", ox + c.x_bot - c.PW / 2, oy + self.y0 - self.dy, ox + c.x_bot + c.PW / 2, oy + c.y0 + 0.01)
 
 
 class Flip(Macro):
@@ -1001,7 +987,7 @@ class Row(object):
         self.extra_pins = []  # (net, abs_x, side, abs_edge_y) pins not in macros (ring)
 
 
-def mirror_units(sc, fault=""):
+def mirror_units(sc):
     """The P1/P2 mirror as common-centroid units (MirrorArray), or None.
 
     Joins: P1 and P2 (the matched pair: Q3's current is Q2's minus P2's, and Q2 copies Q1),
@@ -1028,7 +1014,7 @@ def mirror_units(sc, fault=""):
     ndum = int(round(pd.num("m")))
     if ndum < 2:
         raise RuntimeError("PD: %d dummy units, the mirror array needs one at each end" % ndum)
-    order = ccorder.mirror_order(a, b, 1 if ref else 0, ndum - 2, grouped=(fault == "nopcentroid"))
+    order = ccorder.mirror_order(a, b, 1 if ref else 0, ndum - 2)
     if order is None:
         raise RuntimeError("mirror array: no exact common-centroid order for P1 m=%d, P2 m=%d with "
                            "%d interior dummies (netlist PD m=%d)" % (a, b, ndum - 2, ndum))
@@ -1066,15 +1052,15 @@ def series_rc(sc):
     return out
 
 
-def build_macros(layout, sc, fault=""):
+def build_macros(layout, sc):
     macros = {"npn": [], "nmos": [], "rppd": [], "pmos": [], "cmim": [], "rc": []}
-    mir = mirror_units(sc, fault)
+    mir = mirror_units(sc)
     skip = set()
     if mir is not None:
         macros["pmos"].append(MirrorArray(layout, mir[0]))
         skip = set(id(d) for d in mir[1])
     for r, c in series_rc(sc):
-        macros["rc"].append(SeriesRCMacro(layout, r, c, no_cap=fault == "nostabcap"))
+        macros["rc"].append(SeriesRCMacro(layout, r, c))
         skip |= {id(r), id(c)}
     # a supply-fed MOS whose drain is another MOS's source (a trim leg PT/PU feeding its series
     # switch ST/SU) is drawn with its diffusions swapped: the inner node then leaves both devices
@@ -1164,7 +1150,7 @@ def row_width(rw):
     return max(m.ox + m.x1 for m in rw.macros) - min(m.ox + m.x0 for m in rw.macros)
 
 
-def generate(netlist, out, fault=""):
+def generate(netlist, out):
     """Build the layout for a few row widths, keep the one with the smallest bbox, write it."""
     sc = spice_parse.parse(netlist)
     if ROW_WIDTH:
@@ -1173,7 +1159,7 @@ def generate(netlist, out, fault=""):
         cands = [None, 1.25, 1.5, 1.75, 2.0]
     best = None
     for c in [(f, fill) for f in cands for fill in (False, True)]:
-        layout, top, bb = build_layout(sc, fault, c[0], c[1])
+        layout, top, bb = build_layout(sc, c[0], c[1])
         a = bb.width() * bb.height()
         if os.environ.get("GEN_LNA_DEBUG"):
             print("  width factor %s: %.1f x %.1f um" % (c, bb.width(), bb.height()))
@@ -1195,14 +1181,14 @@ def write_gds(layout, out):
     layout.write(out, opt)
 
 
-def build_layout(sc, fault="", width_factor=None, fill=True):
+def build_layout(sc, width_factor=None, fill=True):
     """Place and route sc into a new Layout. width_factor scales the row width relative
     to the HBT row (None = HBT row width, or ROW_WIDTH if set)."""
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(sc.name)
     cv = Canvas(layout, top)
-    macros = build_macros(layout, sc, fault)
+    macros = build_macros(layout, sc)
 
     rows = []
     npns = macros["npn"]
@@ -1250,7 +1236,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
 
     q1 = [m for m in npns if m.dev.base.upper().startswith("Q1")]
     q2 = [m for m in npns if m.dev.base.upper().startswith("Q2")]
-    if fault != "nocentroid" and len(q1) == len(q2) and len(q1) % 2 == 0 and q1:
+    if len(q1) == len(q2) and len(q1) % 2 == 0 and q1:
         # common centroid of the matched pair (Q2's current copies Q1's through their shared
         # Vbe): blocks [RC2 Q2 Q1 Q1 Q2 RC2], each a palindrome of macro widths, so both groups'
         # centroids sit at the centre of every block and of the row. Every Q1 unit sees one Q1
@@ -1278,7 +1264,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
             for m in rest:
                 items += [m] + own(m)
     else:
-        # grouped (the planted `nocentroid` fault, or no matched pair): netlist order; a
+        # grouped (no matched pair): netlist order; a
         # resistor goes before the first HBT it shares a net with if that is the first HBT,
         # else after it
         for i, m in enumerate(npns):
@@ -1292,14 +1278,8 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     r = Row("npn")
     ring_gap = GuardRing.GAP
     x = GuardRing.AW + ring_gap + 0.3
-    # the spacing fault: the first two side-by-side HBTs (plain macros: a turned follower is not one)
-    pair = [(a, b) for a, b in zip(items, items[1:]) if isinstance(a, NpnMacro) and isinstance(b, NpnMacro)]
     for m in items:
         m.ox = x - m.x0
-        if fault == "spacing" and pair and m is pair[0][1]:
-            # push the second HBT into the first one's keep-out (emitter spacing cut)
-            prev = pair[0][0]
-            m.ox = prev.ox + prev.bb[2] - m.bb[0] - FAULT_OVERLAP
         r.macros.append(m)
         x = m.ox + m.x1 + MACRO_GAP
     if npns:
@@ -1439,7 +1419,7 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
 
     # guard ring around the HBT row (row 0) becomes part of the row geometry
     for ri, rw in enumerate(rows):
-        if rw.kind == "npn" and fault != "noguard":
+        if rw.kind == "npn":
             ymin = min(m.y0 for m in rw.macros)
             ymax = max(m.y1 for m in rw.macros)
             xmin = min(m.ox + m.x0 for m in rw.macros)
@@ -1775,29 +1755,6 @@ def build_layout(sc, fault="", width_factor=None, fill=True):
     if missing:
         raise RuntimeError("ports without a device pin: %s" % missing)
 
-    # --- planted faults
-    if fault == "ringgap":
-        # cut a 1 um gap through the top side of the guard ring, between the first two HBTs
-        rw = [rw for rw in rows if rw.ring is not None][0]
-        a, b = rw.macros[0], rw.macros[min(1, len(rw.macros) - 1)]
-        xg = (a.ox + a.x1 + b.ox + b.x0) / 2.0 if b is not a else a.ox + a.x1 + 0.5
-        o = rw.ring.outer
-        cut = pya.Region(pya.Box(um(xg - 0.5), um(o[3] - GuardRing.AW - 0.5), um(xg + 0.5), um(o[3] + 0.5)))
-        for lay in ("Activ", "pSD", "Cont", "Metal1"):
-            sh = top.shapes(cv.li[lay])
-            reg = pya.Region(sh)
-            sh.clear()
-            sh.insert(reg - cut)
-    if fault == "rfshort":
-        rf = [m for rw in rows for m in rw.macros
-              if m.kind == "rppd" and m.dev.base.upper() == "RF"]
-        if not rf:
-            raise RuntimeError("no RF resistor to short")
-        m = rf[0]
-        r_ = m.inner if isinstance(m, Flip) else m
-        pa, pb = r_.pad_a, r_.pad_b
-        ya, yb = (-pa[3], -pa[1]) if isinstance(m, Flip) else (pa[1], pa[3])
-        cv.box("Metal1", m.ox + min(pa[0], pb[0]), m.oy + ya, m.ox + max(pa[2], pb[2]), m.oy + yb)
     layout.cleanup()
     return layout, top, top.dbbox()
 
@@ -1806,12 +1763,9 @@ def _main():
     g = globals()
     netlist = g.get("netlist") or os.environ.get("LNA_NETLIST", "designs/lna_nc/lna_nc.spice")
     out = g.get("out") or os.environ.get("LNA_GDS", "build/layout/lna_nc.gds")
-    fault = g.get("fault") or ""
-    global FAULT_OVERLAP, ROW_WIDTH
+    global ROW_WIDTH
     if g.get("width"):
         ROW_WIDTH = float(g.get("width"))
-    if g.get("overlap"):
-        FAULT_OVERLAP = float(g.get("overlap"))
     global POWER_M4, FOLLOWER_LEFT, CORE_ABOVE, SWAP_LEGS
     global BIAS_W
     if g.get("biasw") is not None:
@@ -1824,20 +1778,9 @@ def _main():
         FOLLOWER_LEFT = g.get("follower") == "left"
     if g.get("pwrm4") is not None:
         POWER_M4 = g.get("pwrm4") not in ("0", "")
-    if fault not in ("", "none", "noguard", "ringgap", "rfshort", "spacing", "nocentroid", "nopcentroid",
-                     "narrowe", "nostabcap"):
-        # klayout -zz swallows a SystemExit message: print it and exit non-zero
-        sys.stderr.write("gen_lna: unknown fault %r (noguard, ringgap, rfshort, spacing, nocentroid, "
-                         "nopcentroid, narrowe, nostabcap)\n" % fault)
-        sys.exit(2)
-    if fault == "none":
-        fault = ""
-    if fault == "narrowe":
-        NpnMacro.narrow_e = True
-    bb = generate(netlist, out, fault)
-    print("gen_lna: wrote %s  bbox %.2f x %.2f um = %.5f mm2%s" % (
-        out, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6,
-        ("  fault=" + fault) if fault else ""))
+    bb = generate(netlist, out)
+    print("gen_lna: wrote %s  bbox %.2f x %.2f um = %.5f mm2" % (
+        out, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6))
 
 
 # run by `klayout -r` (__name__ is "__main__" there); imported by gen_switch.py for its helpers

@@ -4,7 +4,7 @@ Run inside KLayout with the IHP SG13G2 technology on KLAYOUT_PATH:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
     klayout -zz -r layout/gen_mixer.py -rd netlist=designs/mixer_iq/mixer_iq.spice \\
-            -rd out=build/mixer_iq/layout/mixer_iq.gds [-rd fault=loswap]
+            -rd out=build/mixer_iq/layout/mixer_iq.gds
 
 Every device is an SG13_dev PCell (nmos for sg13_lv_nmos, rppd, cmim) sized from the netlist and
 drawn by gen_lna's macros; the channel router is gen_switch's (both imported, not copied). Two
@@ -13,9 +13,7 @@ rows: the switch row at the bottom (ptap | XMIP | ptap | XMQP | ptap | XMIN | pt
 it (XCIP XCQP XCIN XCQN XCC) with its pins leaving its bottom edge into the channel between the
 rows, which holds the IF, LO, rf, rfm and vss tracks; rfm (the switch sources) also has a track
 under the switch row, joined by a Metal4 trunk right of the rows.
-
-Fault (for the tests, never for sign-off):
-  loswap  XMIP's gate on lo_qp and XMQP's gate on lo_ip (two LO phases swapped: LVS must fail)
+Planted faults are patches under faults/, applied to a scratch copy; this file has no fault switch.
 """
 import os
 import sys
@@ -27,7 +25,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(globals().get("__file__") or 
 import gen_lna as G  # noqa: E402
 import gen_switch as S  # noqa: E402
 
-FAULTS = ("loswap",)
 WIDE_NETS = ("rf", "rfm", "vss")
 WIDE_W = 1.0
 SIG_W = 0.40
@@ -98,20 +95,7 @@ def clear_offset(row_a, macros_b, x_b, step=0.05):
     raise RuntimeError("gen_mixer: no switch-row offset clears the capacitor straps")
 
 
-def swap_lo(pins, m):
-    """fault=loswap: the gate pins of XMIP and XMQP exchange their nets."""
-    gi, gq = m["MIP"].dev.net("g"), m["MQP"].dev.net("g")
-    out = []
-    for net, x, side, ey, w, it in pins:
-        if it is m["MIP"] and net == gi:
-            net = gq
-        elif it is m["MQP"] and net == gq:
-            net = gi
-        out.append((net, x, side, ey, w, it))
-    return out
-
-
-def build(sc, fault=""):
+def build(sc):
     layout, top, cv, dev = S.new_top(sc, SWITCHES + CAPS + ("RB",), "gen_mixer")
     m = {n: macro_for(layout, dev[n]) for n in dev}
     row_b = cap_row(m)
@@ -131,20 +115,18 @@ def build(sc, fault=""):
         it.draw(cv, it.ox, it.oy)
     pins = S.macro_pins(macros_a) + [(p.net, it.ox + p.x, "top", it.edge_y(p.side), p.w, it)
                                      for it in macros_b for p in it.pins]
-    if fault == "loswap":
-        pins = swap_lo(pins, m)
     ty, _ = S.plan_tracks(pins, row_lo, row_hi, track_w)
     S.draw_routes(cv, sc, pins, ty, max(x_a, x_b), track_w)
     layout.cleanup()
     return layout, top
 
 
-def generate(netlist, out, fault=""):
-    return S.generate(netlist, out, fault, build)
+def generate(netlist, out):
+    return S.generate(netlist, out, build)
 
 
 def _main():
-    S.run_main(globals(), "gen_mixer", generate, FAULTS, "designs/mixer_iq/mixer_iq.spice", "build/mixer_iq/layout/mixer_iq.gds")
+    S.run_main(globals(), "gen_mixer", generate, "designs/mixer_iq/mixer_iq.spice", "build/mixer_iq/layout/mixer_iq.gds")
 
 
 if __name__ == "__main__":

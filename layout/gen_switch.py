@@ -4,7 +4,7 @@ Run inside KLayout with the IHP SG13G2 technology on KLAYOUT_PATH:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
     klayout -zz -r layout/gen_switch.py -rd netlist=designs/bypass_sw/bypass_sw.spice \\
-            -rd out=build/bypass_sw/layout/bypass_sw.gds [-rd fault=floatgate]
+            -rd out=build/bypass_sw/layout/bypass_sw.gds
 
 Every device is an SG13_dev PCell (nmos for sg13_lv_nmos, nmosHV/pmosHV, rppd) sized from the
 netlist, drawn by gen_lna's macros (imported, not copied). One row, left to right: the signal
@@ -13,9 +13,7 @@ row, then the thick-oxide enable inverter (ptap | XIN | ntap | XIP) under one Th
 XIP and its n-tap in an NWell. Each pin leaves its macro on a Metal2 strap to a Metal3 track of
 its net in the channel below or above the row; a net with tracks in both channels gets a Metal4
 trunk right of the row. Pins are labels on Metal2 (10/25) over a Metal2.pin shape.
-
-Fault (for the tests, never for sign-off):
-  floatgate  leave XS1's gate strap out: the gate floats (LVS must fail)
+Planted faults are patches under faults/, applied to a scratch copy; this file has no fault switch.
 """
 import os
 import sys
@@ -28,7 +26,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(globals().get("__file__") or 
 import gen_lna as G  # noqa: E402  (guarded: importing it does not generate the LNA)
 import spice_parse  # noqa: E402
 
-FAULTS = ("floatgate",)
 RF_NETS = ("rfin", "rfout", "mid")
 RF_TRK_W = 1.0      # Metal3 track width of the RF nets and power
 SIG_TRK_W = 0.40
@@ -82,7 +79,7 @@ def new_top(sc, need, tool):
     return layout, top, G.Canvas(layout, top), dev
 
 
-def build(sc, fault=""):
+def build(sc):
     layout, top, cv, dev = new_top(sc, ("S1", "S2", "SH", "IN", "IP"), "gen_switch")
     m = {n: macro_for(layout, dev[n]) for n in dev}
     lv_h = max(m[n].wf for n in ("S1", "S2", "SH"))
@@ -111,9 +108,6 @@ def build(sc, fault=""):
     row_lo = min(it.oy + it.y0 for it in macros)
     row_hi = max(it.oy + it.y1 for it in macros)
     pins = macro_pins(macros)
-    if fault == "floatgate":
-        g1 = dev["S1"].net("g")
-        pins = [p for p in pins if not (p[5] is m["S1"] and p[0] == g1)]
     ty, _ = plan_tracks(pins, row_lo, row_hi, track_w)
     draw_routes(cv, sc, pins, ty, x_end, track_w)
     layout.cleanup()
@@ -196,35 +190,27 @@ def draw_routes(cv, sc, pins, ty, x_end, track_w):
         raise RuntimeError("layout: ports without a device pin: %s" % left)
 
 
-def generate(netlist, out, fault="", build_fn=None):
+def generate(netlist, out, build_fn=None):
     """Parse the netlist, build the layout (*build_fn*, default this module's), write the GDS;
     return the top cell's bounding box."""
     sc = spice_parse.parse(netlist)
-    layout, top = (build_fn or build)(sc, fault)
+    layout, top = (build_fn or build)(sc)
     G.write_gds(layout, out)
     return top.dbbox()
 
 
-def run_main(g, tool, generate_fn, faults, netlist, out):
-    """The klayout -rd command line of a generator: netlist=, out=, fault= (one of *faults*),
-    read from *g*, the globals of the script klayout runs."""
+def run_main(g, tool, generate_fn, netlist, out):
+    """The klayout -rd command line of a generator: netlist=, out=, read from *g*, the globals of
+    the script klayout runs."""
     netlist = g.get("netlist") or netlist
     out = g.get("out") or out
-    fault = g.get("fault") or ""
-    if fault == "none":
-        fault = ""
-    if fault and fault not in faults:
-        # klayout -zz swallows a SystemExit message: print it and exit non-zero
-        sys.stderr.write("%s: unknown fault %r (%s)\n" % (tool, fault, ", ".join(faults)))
-        sys.exit(2)
-    bb = generate_fn(netlist, out, fault)
-    print("%s: wrote %s  bbox %.2f x %.2f um = %.5f mm2%s" % (
-        tool, out, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6,
-        ("  fault=" + fault) if fault else ""))
+    bb = generate_fn(netlist, out)
+    print("%s: wrote %s  bbox %.2f x %.2f um = %.5f mm2" % (
+        tool, out, bb.width(), bb.height(), bb.width() * bb.height() * 1e-6))
 
 
 def _main():
-    run_main(globals(), "gen_switch", generate, FAULTS, "designs/bypass_sw/bypass_sw.spice", "build/bypass_sw/layout/bypass_sw.gds")
+    run_main(globals(), "gen_switch", generate, "designs/bypass_sw/bypass_sw.spice", "build/bypass_sw/layout/bypass_sw.gds")
 
 
 if __name__ == "__main__":

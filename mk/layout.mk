@@ -14,9 +14,8 @@ KLAYOUT       ?= klayout
 KIT_KLAYOUT   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KL            := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT=$(KLAYOUT) mk/klayout.sh -zz
 LNA_NETLIST   ?= designs/lna_nc/lna_nc.spice
-# schematic the CDL (LVS reference) is written from, and a planted layout fault (make faults)
+# schematic the CDL (LVS reference) is written from
 LNA_SCH_NETLIST ?= $(LNA_NETLIST)
-LNA_FAULT     ?=
 LAYOUT_BUILD  ?= build/lna_nc/layout
 LNA_GDS       := $(LAYOUT_BUILD)/lna_nc.gds
 LNA_CDL       := $(LAYOUT_BUILD)/lna_nc.cdl
@@ -33,7 +32,7 @@ CENTROID_GROUPS ?= Q1*:Q2*,P1*:P2*,PB:P1*:1p
 
 $(LNA_GDS): $(LNA_NETLIST) $(LAYOUT_SRC)
 	@mkdir -p $(LAYOUT_BUILD)
-	$(KL) -r layout/gen_lna.py -rd netlist=$(LNA_NETLIST) -rd out=$@ $(if $(LNA_FAULT),-rd fault=$(LNA_FAULT))
+	$(KL) -r layout/gen_lna.py -rd netlist=$(LNA_NETLIST) -rd out=$@
 
 $(LNA_CDL): $(LNA_SCH_NETLIST) layout/write_cdl.py layout/spice_parse.py
 	@mkdir -p $(LAYOUT_BUILD)

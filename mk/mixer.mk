@@ -25,9 +25,7 @@ mixer-nf-xcheck: $(VENV_STAMP)
 #   make mixer-layout   GDS + area report (build/mixer_iq/layout/area.txt, limit MX_AREA_MM2)
 #   make mixer-drc      kit full DRC with --antenna (density off: not a finished tile); 0 markers
 #   make mixer-lvs      kit LVS (deep); fails unless "Congratulations! Netlists match."
-# MX_FAULT=loswap plants the layout fault (two LO phases swapped at the switch gates).
 MX_NETLIST    ?= designs/mixer_iq/mixer_iq.spice
-MX_FAULT      ?=
 MX_BUILD      ?= build/mixer_iq
 MX_LAYOUT     := $(MX_BUILD)/layout
 MX_GDS        := $(MX_LAYOUT)/mixer_iq.gds
@@ -41,10 +39,11 @@ MX_KL         := KLAYOUT_PATH=$(MX_KIT) KLAYOUT=$(or $(KLAYOUT),klayout) mk/klay
 
 .PHONY: mixer-layout mixer-drc mixer-lvs mixer-signoff
 
-# always regenerated: the fault switch changes the GDS without changing any input file
+# always regenerated (a few seconds; the GDS is the same bytes for the same netlist and generator,
+# so the DRC/LVS store of mk/cached.sh still reuses a check of it)
 mixer-layout:
 	@mkdir -p $(MX_LAYOUT)
-	$(MX_KL) -r layout/gen_mixer.py -rd netlist=$(MX_NETLIST) -rd out=$(MX_GDS) $(if $(MX_FAULT),-rd fault=$(MX_FAULT))
+	$(MX_KL) -r layout/gen_mixer.py -rd netlist=$(MX_NETLIST) -rd out=$(MX_GDS)
 	@$(MX_KL) -r layout/area.py -rd gds=$(MX_GDS) -rd limit=$(MX_AREA_MM2) -rd out=$(MX_LAYOUT)/area.txt -rd check=1
 
 $(MX_CDL): $(MX_NETLIST) layout/write_cdl.py layout/spice_parse.py

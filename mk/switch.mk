@@ -11,11 +11,9 @@
 #   make switch-postlayout  the same on the extracted view -> build/bypass_sw/check/pex.json
 #   make switch-signoff  layout, DRC, LVS, extraction, post-layout check (also: make signoff BLOCK=bypass_sw)
 #   make switch-datasheet  designs/bypass_sw/datasheet.md + datasheet/*.png from the two JSON files
-# SW_FAULT=floatgate plants the layout fault (XS1's gate left floating) for the tests.
 
 SW_NETLIST    ?= designs/bypass_sw/bypass_sw.spice
 SW_SCH_NETLIST ?= $(SW_NETLIST)
-SW_FAULT      ?=
 SW_BUILD      ?= build/bypass_sw
 SW_LAYOUT     := $(SW_BUILD)/layout
 SW_GDS        := $(SW_LAYOUT)/bypass_sw.gds
@@ -36,10 +34,11 @@ SW_KL         := KLAYOUT_PATH=$(SW_KIT) KLAYOUT=$(KLAYOUT) mk/klayout.sh -zz
 .PHONY: switch-layout switch-drc switch-lvs switch-pex switch-check switch-postlayout switch-signoff \
         switch-datasheet
 
-# always regenerated: the fault switch changes the GDS without changing any input file
+# always regenerated (a few seconds; the GDS is the same bytes for the same netlist and generator,
+# so the DRC/LVS/extraction store of mk/cached.sh still reuses a check of it)
 switch-layout:
 	@mkdir -p $(SW_LAYOUT)
-	$(SW_KL) -r layout/gen_switch.py -rd netlist=$(SW_NETLIST) -rd out=$(SW_GDS) $(if $(SW_FAULT),-rd fault=$(SW_FAULT))
+	$(SW_KL) -r layout/gen_switch.py -rd netlist=$(SW_NETLIST) -rd out=$(SW_GDS)
 	@$(SW_KL) -r layout/area.py -rd gds=$(SW_GDS) -rd limit=$(SW_AREA_MM2) -rd out=$(SW_LAYOUT)/area.txt -rd check=1
 
 $(SW_CDL): $(SW_SCH_NETLIST) layout/write_cdl.py layout/spice_parse.py
