@@ -196,18 +196,18 @@ RHOLD = "21k"   #: bypass-mode stand-in: the bypass switch's RM holds the LNA's 
 PD_LOW = 1.2    #: the bypass switch's en level, V: pd driven from it is reported beside the row
 
 
-def powerdown(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_text=None, pd: float = 1.0):
+def powerdown(design_dir, corner, cands, workdir, form: Form = SHORT, netlist_text=None):
     """Power-down bench: pd at VDD, the supply current and the ports' DC levels per candidate.
 
     Three operating points per candidate: ``float`` (ports behind the board DC blocks, as in the
     LNA benches), ``hold`` (each port also held to vss by :data:`RHOLD`, the bypass switch in
     bypass mode) and ``pd_low`` (as ``hold`` with pd at :data:`PD_LOW` V, a note). Returns per
     candidate ``{state: {idd_ma, vin, vout, ipd_ua, violations}}`` and ``idd_ma`` (worst of
-    ``float`` and ``hold``: the spec figure). *pd* is the pin's level as a fraction of VDD (1 =
-    powered down; 0 plants the fault "pd tied low in the bench").
+    ``float`` and ``hold``: the spec figure). The pin is driven at VDD (``pd=1.0``: the
+    template's level as a fraction of VDD) in ``float`` and ``hold``.
     """
     run = run_batch("powerdown", design_dir, corner, cands, Path(workdir) / "powerdown",
-                    netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, pd=pd, pd_low=PD_LOW,
+                    netlist_text=netlist_text, rs=RS, rl=RL, cblock=CBLOCK, pd=1.0, pd_low=PD_LOW,
                     rhold=RHOLD)
     hb = hbt_probes(netlist_text or (Path(workdir) / "powerdown" / "dut.spice").read_text())
     pairs = _pairs(run, netlist_text)

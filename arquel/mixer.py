@@ -349,7 +349,7 @@ def _interp_loglog(f, fx, y) -> np.ndarray:
 
 def _weighted_fold(h: P.Harmonics, dens: np.ndarray) -> float:
     """sum_k |H_k|^2 S(f_k) with the 1/k^2 tail of pnoise.fold_sum on the weighted terms."""
-    return P.fold_sum(h.k, h.h ** 2 * dens, tail=True, period=2)
+    return P.fold_sum(h.k, h.h ** 2 * dens, period=2)
 
 
 def noise(design_dir, corner, cands, workdir, f_lo: float, lna: bool = True, netlist_text=None,
@@ -533,13 +533,15 @@ ROW_ORDER = ("cg", "nf_dsb", "iip3", "p1db_in", "iq_gain", "iq_phase", "lo_leak"
              "area_combined", "lo_load", "lo_power", "ratings")
 
 
-def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | None) -> tuple[str, bool]:
-    """Markdown table: row | brief | limit | each corner | worst | pass; and whether all pass."""
+def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | None,
+          rows: tuple[str, ...] = ROW_ORDER) -> tuple[str, bool]:
+    """Markdown table: row | brief | limit | each corner | worst | pass; and whether all of *rows*
+    (default every row) pass."""
     names = list(results)
     lines = ["| row | brief | limit | " + " | ".join(names) + " | worst | pass |",
              "| --- | --- | --- | " + " | ".join("---" for _ in names) + " | --- | --- |"]
     ok_all = True
-    for row in ROW_ORDER:
+    for row in rows:
         r = spec.rows[row]
         lim = "report" if r.kind == "report" else f"{r.limit:g} {r.unit}"
         if row in ("iq_gain", "iq_phase"):
@@ -584,6 +586,9 @@ def add_args(p: argparse.ArgumentParser) -> None:
                      "typ,slow,fast", "FULL bench lengths (more f_LO points, full P1dB sweep)")
     c.add_argument("--mc", type=int, default=0, help="Monte Carlo samples of the I/Q rows (0: not run)")
     c.add_argument("--seed", type=int, default=1)
+    c.add_argument("--iq-only", action="store_true",
+                   help="the I/Q rows alone (the Monte Carlo, needs --mc): what a change to the four switches' "
+                        "matching moves, in a minute instead of every bench at every corner")
     c.add_argument("--json", type=Path, default=None)
     add_executor_args(c)
     s = size_parser(sub, "sizing by simulation (mixer alone, every candidate laid out): seeded search, "
@@ -614,9 +619,11 @@ def _check(args) -> int:
     corners = corners_at(design, args.corners, args.temps)
     cand = dict(load_sizing(design / "sizing.yaml"))
     form = FULL if args.full else SHORT
+    if args.iq_only and not args.mc:
+        raise MixerError("--iq-only needs --mc N (the I/Q rows are the Monte Carlo's)")
     t0 = time.time()
     with make_executor(_jobs(args), args.scheduler) as ex:
-        res = evaluate(design, [cand], corners, build_dir(design) / "check", ex, form)
+        res = {} if args.iq_only else evaluate(design, [cand], corners, build_dir(design) / "check", ex, form)
         mc_res = None
         if args.mc:
             mcc = load_corners(design).corner("mc")
@@ -624,7 +631,8 @@ def _check(args) -> int:
                         executor=ex, chunks=_jobs(args), form=form)
     res1 = {n: r[0] for n, r in res.items()}
     from .check import layout_area_mm2
-    text, ok = table(spec, res1, mc_res, layout_area_mm2(design))
+    text, ok = table(spec, res1, mc_res, layout_area_mm2(design),
+                     ("iq_gain", "iq_phase") if args.iq_only else ROW_ORDER)
     print(text)
     for n, r in res1.items():
         for v in r["violations"]:

@@ -2,9 +2,10 @@
 
 ``tests/test_mixer.py`` runs every ngspice bench of the module through :func:`run_ci` at typ
 (committed sizing) in :data:`arquel.mixer.SHORT`: the LNA -> mixer small signal (f_LO 1 GHz),
-noise (0.5 GHz), two-tone and compression (2 GHz), the I/Q Monte Carlo (mixer alone, 4 GHz),
-the mixer alone's noise against the known answer (1 GHz, 120 pF coupling cap) and the mis-sized
-switch (4 GHz). One pool of at most 2 processes, longest first, so both cores stay busy.
+noise (0.5 GHz), two-tone and compression (2 GHz), the I/Q Monte Carlo (mixer alone, 4 GHz) and
+the mixer alone's noise against the known answer (1 GHz, 120 pF coupling cap). The mis-sized
+switch is a planted fault (faults/mx_missized.patch, run by `make faults`). One pool of at most
+2 processes, longest first, so both cores stay busy.
 
     arquel mixer ci-form designs/mixer_iq --json tests/cases/mixer_iq_ci_form.json --jobs 2
 
@@ -51,7 +52,6 @@ TOL = {
     "mc_iq_gain": (0.005, "dB"), "mc_iq_phase": (0.1, "deg"),
     "mc_gain_samples": (0.005, "dB"), "mc_phase_samples": (0.1, "deg"),
     "alone_g_usb_db": (0.01, "dB"), "alone_nf_no_sw": (0.01, "dB"),
-    "missized_iq_gain": (0.005, "dB"), "missized_iq_phase": (0.1, "deg"),
 }
 
 #: files whose bytes set the CI benches' figures (the fixture is stale when one changes)
@@ -64,11 +64,6 @@ def known_answer_sizing(cand: dict) -> dict:
     return dict(cand, cc_w=f"{KNOWN_ANSWER_CC / 1.5e-3 / spice_value(cand['cif_w']) * 1e6:.0f}u")
 
 
-def missized_sizing(cand: dict) -> dict:
-    """Planted fault: the Q+ switch at 4x the width of the others (a wrong finger count)."""
-    return dict(cand, ws_qp=f"{spice_value(cand['ws']) * 4e6:g}u")
-
-
 def ci_jobs(design: Path, form: X.Form, workdir: Path, mc_n: int = MC_N, mc_seed: int = MC_SEED,
             chunks: int = 2) -> tuple[list[Job], dict]:
     """The CI benches as jobs, longest first; and the part each job belongs to (label -> part)."""
@@ -78,20 +73,18 @@ def ci_jobs(design: Path, form: X.Form, workdir: Path, mc_n: int = MC_N, mc_seed
     corners = load_corners(design)
     typ, mcc = corners.corner("typ"), corners.corner("mc")
     cand = dict(load_sizing(design / "sizing.yaml"))
-    big, bad = known_answer_sizing(cand), missized_sizing(cand)
+    big = known_answer_sizing(cand)
     w = workdir / "typ"
     mcj = X.mc_jobs(design, mcc, cand, workdir / "mc", mc_n, mc_seed, X.MC_F_LO, chunks=chunks, form=form)
     # longest first (CI form, 2 cores: p1db and noise ~55-65 s, ss ~40-55, two-tone ~30, each MC
-    # half ~20-25, alone ~20, mis-sized ~6): a pool of two then ends within one short job of the other
+    # half ~20-25, alone ~20): a pool of two then ends within one short job of the other
     jobs = [Job("p1db", X.compression, (design, typ, [cand], w, spec, form)),
             Job("noise", X.noise, (design, typ, [cand], w, 0.5e9), {"form": form}),
             Job("ss", X.smallsig, (design, typ, [cand], w, 1e9), {"form": form}),
             Job("twotone", X.twotone, (design, typ, [cand], w, spec, form))]
     jobs += mcj
     jobs += [Job("alone", X.noise, (design, typ, [big], workdir / "alone", 1e9),
-                 {"lna": False, "netlist_text": render_netlist(design, big, symbolic=True), "form": form}),
-             Job("missized", X.smallsig, (design, typ, [bad], workdir / "missized", X.MC_F_LO),
-                 {"lna": False, "netlist_text": render_netlist(design, bad, symbolic=True), "form": form})]
+                 {"lna": False, "netlist_text": render_netlist(design, big, symbolic=True), "form": form})]
     part = {j.label: ("mc" if j.label.startswith("mc ") else j.label) for j in jobs}
     return jobs, part
 
@@ -109,7 +102,7 @@ def _captured(fn):
 
 
 class CIRun:
-    """Results of :func:`run_ci` per part (p1db, ss, noise, twotone, mc, alone, missized)."""
+    """Results of :func:`run_ci` per part (p1db, ss, noise, twotone, mc, alone)."""
 
     def __init__(self, results: dict, errors: dict, seconds: dict, mc_n: int, mc_seed: int):
         self.results, self.errors, self.seconds = results, errors, seconds
@@ -122,7 +115,7 @@ class CIRun:
         return self.results[name]
 
     def all(self) -> dict:
-        return {n: self.part(n) for n in ("ss", "noise", "twotone", "p1db", "mc", "alone", "missized")}
+        return {n: self.part(n) for n in ("ss", "noise", "twotone", "p1db", "mc", "alone")}
 
 
 def run_ci(executor, design: Path, form: X.Form, workdir: Path, mc_n: int = MC_N, mc_seed: int = MC_SEED,
@@ -148,7 +141,7 @@ def run_ci(executor, design: Path, form: X.Form, workdir: Path, mc_n: int = MC_N
 
 def figures(r: dict) -> dict:
     """The figures the CI checks read, flat (floats or lists of floats)."""
-    ss, nz, tt, pc, mc, al, ms = (r[k] for k in ("ss", "noise", "twotone", "p1db", "mc", "alone", "missized"))
+    ss, nz, tt, pc, mc, al = (r[k] for k in ("ss", "noise", "twotone", "p1db", "mc", "alone"))
     return {"cg": ss["cg"], "cg_q": ss["cg_q"], "gain_if": ss["gain_if"], "if_bw": ss["if_bw"],
             "iq_gain": ss["iq_gain"], "iq_phase": ss["iq_phase"], "lo_leak": ss["lo_leak"], "lo_load": ss["lo_load"],
             "nf_dsb": nz["nf_dsb"], "nf_ssb": nz["nf_ssb"], "nz_g_usb_db": nz["g_usb_db"],
@@ -157,8 +150,7 @@ def figures(r: dict) -> dict:
             "mc_iq_gain": mc["iq_gain"], "mc_iq_phase": mc["iq_phase"],
             "mc_gain_samples": [s[0] for s in mc["samples"]], "mc_phase_samples": [s[1] for s in mc["samples"]],
             "alone_g_usb_db": al["g_usb_db"],
-            "alone_nf_no_sw": al["nf_dsb"] + 10 * math.log10(1 - al["shares"]["switches"]),
-            "missized_iq_gain": ms["iq_gain"], "missized_iq_phase": ms["iq_phase"]}
+            "alone_nf_no_sw": al["nf_dsb"] + 10 * math.log10(1 - al["shares"]["switches"])}
 
 
 def deviation(a, b) -> float:

@@ -246,15 +246,14 @@ class MethodB:
 
 
 def render_trnoise(b: MixerBench, t_settle: float, t_stop: float, seed: int, raw: str,
-                   f_sig: tuple[float, float], src_scale: float = 1.0) -> tuple[str, float]:
-    """Deck for method (b); returns (deck, reference NA). *src_scale* multiplies the EMF noise
-    density (a planted fault uses 2). *seed* (>= 1) seeds every noise source of the run
+                   f_sig: tuple[float, float]) -> tuple[str, float]:
+    """Deck for method (b); returns (deck, reference NA). *seed* (>= 1) seeds every noise source of the run
     (``setseed`` before the transient)."""
     if not (isinstance(seed, int) and seed >= 1):
         raise ValueError(f"seed={seed!r}: ngspice's setseed takes an integer >= 1")
     ctx = b.context()
     dens = b.densities()
-    na_src = P.trnoise_amplitude(dens["rs"] * src_scale, NT_SRC)
+    na_src = P.trnoise_amplitude(dens["rs"], NT_SRC)
     ctx["emf"] = [{"name": "ns", "spec": noise_spec(na_src, NT_SRC)},
                   {"name": "sigu", "spec": f"sin(0 {SIG_AMP} {b.f_lo + f_sig[0]!r})"},
                   {"name": "sigl", "spec": f"sin(0 {SIG_AMP} {b.f_lo - f_sig[1]!r})"}]
@@ -275,7 +274,7 @@ def _signal_bins(b: MixerBench) -> tuple[float, float]:
 
 
 def method_b(b: MixerBench, t_record: float, seed: int = DEFAULT_SEED, workdir: Path = BUILD / "trnoise",
-             t_settle: float = 20e-9, src_scale: float = 1.0, name: str | None = None) -> MethodB:
+             t_settle: float = 20e-9, name: str | None = None) -> MethodB:
     """Method (b): one transient with seeded Gaussian noise sources; band-mean IF density -> NF.
 
     Two signal tones (USB at f_lo + f_a, LSB at f_lo - f_b; f_a, f_b on segment bins inside the
@@ -290,7 +289,7 @@ def method_b(b: MixerBench, t_record: float, seed: int = DEFAULT_SEED, workdir: 
         raise ValueError(f"t_record={t_record!r} s: must be a whole number of {seg!r} s segments")
     name = name or f"{b.topology}_trn_s{seed}"
     raw = f"{name}.raw"
-    deck, _ = render_trnoise(b, t_settle, t_settle + t_record, seed, raw, _signal_bins(b), src_scale)
+    deck, _ = render_trnoise(b, t_settle, t_settle + t_record, seed, raw, _signal_bins(b))
     folder = Path(workdir) / name
     t0 = time.perf_counter()
     run_deck(deck, folder, name, outputs=[raw])

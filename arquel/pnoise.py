@@ -276,19 +276,17 @@ def tail_sum_inv_k2(k_after: int, period: int, residue: int) -> float:
     return float(polygamma(1, k1 / period)) / period ** 2
 
 
-def fold_sum(k: np.ndarray, h2: np.ndarray, tail: bool = True, period: int = 2) -> float:
+def fold_sum(k: np.ndarray, h2: np.ndarray, period: int = 2) -> float:
     """Noise-folding sum ``sum_k |H_k|^2`` over every (k, sideband) given, plus a 1/k^2 tail.
 
     The tail beyond k_max is fitted per residue class of k mod *period* (default 2: odd and even
     harmonics apart, since a balanced mixer has one class near zero): ``C_r = k_r^2 * sum of
     |H|^2 at the last measured k_r of the class (both sidebands)``, tail ``C_r * sum_{k > k_max,
-    k = r mod period} 1/k^2``. ``tail=False`` drops it (a truncation the tests plant as a fault).
+    k = r mod period} 1/k^2``.
     """
     k = np.asarray(k)
     h2 = np.asarray(h2, float)
     total = float(np.sum(h2))
-    if not tail:
-        return total
     kmax = int(k.max())
     for r in range(period):
         ks = [kk for kk in np.unique(k) if kk > 0 and kk % period == r]
@@ -332,8 +330,7 @@ class NoiseFigure:
 
 
 def noise_figure(harmonics: dict[str, Harmonics], densities: dict[str, float], signal: str,
-                 rs: float, weights: dict[str, float] | None = None, tail: bool = True,
-                 period: int = 2) -> NoiseFigure:
+                 rs: float, weights: dict[str, float] | None = None, period: int = 2) -> NoiseFigure:
     """F_SSB / F_DSB from measured HTFs: ``N_out = sum_i w_i S_i fold_sum(|H_i|^2)``.
 
     Args:
@@ -347,7 +344,7 @@ def noise_figure(harmonics: dict[str, Harmonics], densities: dict[str, float], s
     missing = set(densities) - set(harmonics)
     if missing:
         raise ValueError(f"densities given for sources without measured harmonics: {sorted(missing)}")
-    parts = {s: weights.get(s, 1.0) * densities[s] * fold_sum(harmonics[s].k, harmonics[s].h ** 2, tail, period)
+    parts = {s: weights.get(s, 1.0) * densities[s] * fold_sum(harmonics[s].k, harmonics[s].h ** 2, period)
              for s in densities}
     n_out = sum(parts.values())
     hs = harmonics[signal]
@@ -525,7 +522,7 @@ def iq25_rc_noise(f_lo: float, f_if: float, rs: float, rl: float, cl: float, ron
 
     def folded(h: np.ndarray) -> float:
         kk = np.abs(n)
-        return fold_sum(kk, np.abs(h) ** 2, tail=True, period=2)
+        return fold_sum(kk, np.abs(h) ** 2, period=2)
 
     s_rs, s_rl = 4 * K_B * T0 * rs, 4 * K_B * T0 / rl
     parts = {"rs": s_rs * folded(hsrc), "rl": 2 * s_rl * folded(hi)}

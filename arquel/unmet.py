@@ -7,15 +7,14 @@ it holds a row (``arquel unmet --release``).
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-#: the list; ARQUEL_UNMET points elsewhere (tests plant a list without a row)
-UNMET = Path(os.environ.get("ARQUEL_UNMET", ROOT / "UNMET.md"))
+#: the list (a test that needs another list runs a scratch copy of the checkout holding it: faults/scratch.py)
+UNMET = ROOT / "UNMET.md"
 COLUMNS = ("block", "row", "target", "measured", "why")
 
 

@@ -1,7 +1,7 @@
 """Run kpex (klayout-pex) with our tech-info override for IHP SG13G2.
 
 Run with the kpex venv's Python:  python pex/kpex_rc.py --tech-out T.json -- <kpex args...>
-                                  python pex/kpex_rc.py --selfcheck N [--perturb]
+                                  python pex/kpex_rc.py --selfcheck N
 
 kpex 0.6.12's IHP tech info has no layer derived from EmWind (33/0), the npn13G2 emitter window.
 The kit's (and kpex's) LVS deck connects the emitter terminal to Metal1 *through* EmWind
@@ -16,7 +16,9 @@ contact resistance itself is inside the kit's HBT model (re), so nothing is lost
 kpex has no CLI option for a tech file; we patch PDKConfig for the run (no file of the installed
 package is modified).
 
-Two speed patches (``speed_patches``; ``KPEX_SPEED=off`` runs kpex alone). On the clean LNA layout
+Two speed patches (``speed_patches``; ``KPEX_SPEED=off`` runs kpex alone: the reference a designer
+re-extracts with when a new layout's netlist is in doubt, the same netlist in minutes more, never
+a different one). On the clean LNA layout
 the reduced netlist was the same file as kpex's alone but for its date line (11 min -> 1 min 54 s
 on one core, with ``--log-level info``); ``--selfcheck N`` (tests/test_pex.py) compares the
 clipping with kpex's own on N random areas:
@@ -112,12 +114,12 @@ def speed_patches() -> None:
     cd.Area.clipped_to_cell = clipped_to_cell
 
 
-def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
+def selfcheck(n: int, seed: int = 1) -> int:
     """Compare the patched ``Area.clipped_to_cell`` with kpex's own on *n* random areas (boxes
     and polygons with holes and notches, 2-40 sites in and around them, every site's cell): each
     cell's area must agree within 1e-9 of the whole area (the half-planes are the same; only the
-    order of the clips, and so the rounding, differs). *perturb* checks the check: the patched
-    cell is computed without the site's nearest neighbour, which must be caught. Exit 0 if equal."""
+    order of the clips, and so the rounding, differs). Exit 0 if equal (tests/test_pex.py plants
+    faults/kpex_nearest_left_out.patch, a clipping that skips the nearest site, which must fail it)."""
     import random
 
     import klayout.db as kdb
@@ -149,24 +151,18 @@ def selfcheck(n: int, perturb: bool = False, seed: int = 1) -> int:
         whole = area.area()
         for i in range(len(sites)):
             a = orig(area, sites, i, origin).area()
-            sf, i_f = sites, i
-            if perturb:
-                s = sites[i]
-                drop = min((o for o in sites if o is not s), key=lambda o: (o.x - s.x) ** 2 + (o.y - s.y) ** 2)
-                sf = [o for o in sites if o is not drop]
-                i_f = sf.index(s)
-            f = fast(area, sf, i_f, origin).area()
+            f = fast(area, sites, i, origin).area()
             cells += 1
             worst = max(worst, abs(a - f) / whole)
             diff += abs(a - f) > 1e-9 * whole
     print(f"selfcheck: {n} random areas, {cells} cells: {diff} differ from kpex's clipping "
-          f"(largest difference {worst:.1e} of the area)" + (" (perturbed: nearest site left out)" if perturb else ""))
+          f"(largest difference {worst:.1e} of the area)")
     return 0 if diff == 0 and cells > 0 else 1
 
 
 def main(argv: list[str]) -> int:
     if argv[:1] == ["--selfcheck"] and len(argv) >= 2:
-        return selfcheck(int(argv[1]), perturb="--perturb" in argv)
+        return selfcheck(int(argv[1]))
     if len(argv) < 3 or argv[0] != "--tech-out" or "--" not in argv:
         print(__doc__, file=sys.stderr)
         return 1

@@ -19,7 +19,7 @@ XCC rfm rf cap_cmim w={{ v('cc_w') }} l={{ v('cif_w') }}
 XRB rfm vss vss rppd w=0.5u l={{ v('rb_l') }} b=0 m=1
 * the four switches (phase 0 -> I+, 90 -> Q+, 180 -> I-, 270 -> Q-), equal by construction
 XMIP ifi_p lo_ip rfm vss sg13_lv_nmos w={{ v('ws') }} l=0.13u ng={{ v('ngs') }} m=1
-XMQP ifq_p lo_qp rfm vss sg13_lv_nmos w={{ v('ws_qp') if has('ws_qp') else v('ws') }} l=0.13u ng={{ v('ngs') }} m=1
+XMQP ifq_p lo_qp rfm vss sg13_lv_nmos w={{ v('ws') }} l=0.13u ng={{ v('ngs') }} m=1
 XMIN ifi_n lo_in rfm vss sg13_lv_nmos w={{ v('ws') }} l=0.13u ng={{ v('ngs') }} m=1
 XMQN ifq_n lo_qn rfm vss sg13_lv_nmos w={{ v('ws') }} l=0.13u ng={{ v('ngs') }} m=1
 * IF capacitors, one per IF node to vss (bottom plate on vss): hold each node's sample
