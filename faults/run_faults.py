@@ -1,6 +1,20 @@
-"""`make faults`: build each planted fault in a scratch copy under build/faults/ and require the
-check meant for it to fail. Prints fault | check | expected | seen and exits 1 if any fault
-goes uncaught (or if the clean design itself fails a check, which would make the test vacuous).
+"""`make faults`: every planted fault built from its patch in a scratch copy, held to its own failure.
+
+Each fault of :data:`FAULTS` names its patches (``faults/*.patch``, applied by
+:func:`faults.scratch.planted` with ``git apply --check`` then ``git apply``), the check meant for it
+and the failure that check must report. A fault counts as caught only when that check ran to its
+verdict in the planted copy and reported the expected failure, and the same check on a clean copy
+passes: LVS by the kit log's own verdict ("Netlists don't match" against "Congratulations! Netlists
+match."), DRC by a marker of the named rule in the .lyrdb, the guard and centroid checks by their
+FAIL line for the named item, a spec row by that row's FAIL in the check's table (the clean copy's
+same row PASS). A crash, a missing tool, a missing or unparsed report is "not caught", whatever the
+exit code. Two planted errors of the checks themselves (a crashed guard check, a cut DRC report)
+must come out "not caught"; if either came out caught, the runner would count a crash.
+
+A fault the check does not catch fails the run, unless ``UNMET.md`` lists it (block, row
+``planted fault <name>``): then it prints as not caught, waiting, as `arquel check` prints a row
+that waits there. Prints ``fault | check | expected | seen | caught | s`` in the fixed order of
+:data:`FAULTS`; exit 0 when every fault is caught (or waits) and both planted errors are not, else 1.
 """
 from __future__ import annotations
 
@@ -10,235 +24,458 @@ import subprocess
 import sys
 import threading
 import time
+import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
-ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "designs" / "lna_nc" / "lna_nc.spice"
-SW_NETLIST = ROOT / "designs" / "bypass_sw" / "bypass_sw.spice"
-WORK = ROOT / "build" / "faults"
-ARQUEL = [str(ROOT / ".venv" / "bin" / "arquel")]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from faults import scratch as S  # noqa: E402
 
-
-def sh(cmd: list[str]) -> subprocess.CompletedProcess:
-    return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-
-
-def make(target: str, name: str, netlist: Path = NETLIST, sch: Path = NETLIST, fault: str = "") -> subprocess.CompletedProcess:
-    d = WORK / name
-    return sh(["make", "--no-print-directory", target, f"LNA_NETLIST={netlist}", f"LNA_SCH_NETLIST={sch}",
-               f"LNA_FAULT={fault}", f"LAYOUT_BUILD={d}", f"DRC_DIR={d}/drc", f"LVS_DIR={d}/lvs",
-               f"LNA_PNG={d}/layout.png"])
+ROOT = S.ROOT
+WORK = S.WORK
+LVS_MATCH = "Congratulations! Netlists match."
+LVS_MISMATCH = "Netlists don't match"
+#: the corners CI holds each block to (typ and the two extremes, each at its trim code)
+CORNERS = "typ,slow,fast"
+#: the mixer's I/Q Monte Carlo: the CI's sample count (arquel.mixer_ci.MC_N) and seed
+MX_MC = 10
 
 
-def edited(name: str, pattern: str, repl, netlist: Path = NETLIST) -> Path:
-    text = netlist.read_text()
-    bad = re.sub(pattern, repl, text, flags=re.M)
-    if bad == text:
-        raise SystemExit(f"fault {name}: the edit did not apply to {netlist}")
-    p = WORK / name / netlist.name
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(bad)
-    return p
+# ---------------------------------------------------------------- verdicts, parsed from reports
+@dataclass
+class Report:
+    """What one check reported in one copy: *items* (item -> verdict text) or *error* (why there is
+    no verdict: crash, missing or unparsed report). *log* is the file its output went to."""
+    items: dict[str, str] = field(default_factory=dict)
+    error: str = ""
+    log: Path | None = None
+
+    @property
+    def ok(self) -> bool:
+        """Whether the check ran to a verdict."""
+        return not self.error
 
 
-def check_nl(name: str, netlist: Path) -> subprocess.CompletedProcess:
-    # the corners CI holds the design to (typ and the two extremes, each at its trim code)
-    return sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ,slow,fast", "--short", "--small-only",
-                        "--netlist", str(netlist), "--build", str(WORK / name / "check")])
+def lvs_verdict(log: Path) -> Report:
+    """The kit LVS log's verdict: ``{"lvs": "match" | "mismatch"}``; an error when the log is
+    missing or holds neither line (LVS crashed or was cut short)."""
+    if not Path(log).is_file():
+        return Report(error=f"no LVS log ({log})")
+    text = Path(log).read_text(errors="replace")
+    if LVS_MATCH in text:
+        return Report({"lvs": "match"})
+    if LVS_MISMATCH in text:
+        return Report({"lvs": "mismatch"})
+    return Report(error=f"LVS log without a verdict ({Path(log).name}: neither {LVS_MATCH!r} nor {LVS_MISMATCH!r})")
 
 
-def failed_rows(out: str) -> str:
-    return ",".join(sorted({m.group(1) for m in re.finditer(r"^(\w+)\s.*FAIL$", out, re.M)})) or "none"
+def drc_markers(lyrdb: Path | None) -> Report:
+    """Markers per rule of a KLayout .lyrdb: ``{rule: count}`` (an empty dict: no marker); an error
+    when the report is missing, does not parse as XML or is not a report database."""
+    if lyrdb is None or not Path(lyrdb).is_file():
+        return Report(error=f"no DRC report ({lyrdb})")
+    try:
+        root = ET.parse(lyrdb).getroot()
+    except ET.ParseError as exc:
+        return Report(error=f"DRC report does not parse ({Path(lyrdb).name}: {exc})")
+    if root.tag != "report-database" or root.find("categories") is None:
+        return Report(error=f"{Path(lyrdb).name}: not a KLayout report database")
+    per: dict[str, int] = {}
+    for it in (root.find("items") or []):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        per[cat] = per.get(cat, 0) + 1
+    return Report({k: str(v) for k, v in per.items()})
 
 
-def sw_check(name: str, netlist: Path) -> subprocess.CompletedProcess:
-    # bypass_sw small-signal rows at typ and the two extremes (IL, S11/S22, LNA-mode rows)
-    return sh(ARQUEL + ["switch", "check", "designs/bypass_sw", "--corners", "typ,slow,fast", "--small-only",
-                        "--netlist", str(netlist), "--build", str(WORK / name / "check")])
+def guard_verdict(text: str) -> Report:
+    """layout/guard_check.py's report: item -> ``FAIL <why>`` per FAIL line, ``ok`` per ring found,
+    and ``verdict`` -> PASS | FAIL from its last line; an error without that last line."""
+    m = re.search(r"^guard_check: (PASS|FAIL)\b", text, re.M)
+    if not m:
+        return Report(error="guard check without a verdict line (crashed?)")
+    items = {"verdict": m.group(1)}
+    for label, why in re.findall(r"^\s+FAIL (\S+?): (.*)$", text, re.M):
+        items[label] = "FAIL " + why
+    for label in re.findall(r"^\s+(\S+?): ring .*, ok$", text, re.M):
+        items[label] = "ok"
+    return Report(items)
 
 
-def sw_failed_rows(out: str) -> set[str]:
-    """Rows of the `arquel switch check` table that FAIL (waiting rows included)."""
-    return {m.group(1) for m in re.finditer(r"^\| (\w+) \|.*\| FAIL[^|]*\|$", out, re.M)}
+def centroid_verdict(text: str) -> Report:
+    """layout/centroid_check.py's report: ``A vs B`` -> ``ok`` | ``FAIL (offset ...)`` per pair and
+    ``verdict``; an error without its last line."""
+    m = re.search(r"^centroid_check: (PASS|FAIL)$", text, re.M)
+    if not m:
+        return Report(error="centroid check without a verdict line (crashed?)")
+    items = {"verdict": m.group(1)}
+    for pair, dx, v in re.findall(r"^\s+(\S+ vs \S+): .*offset dx (\S+) .*: (ok|FAIL)$", text, re.M):
+        items[pair] = v if v == "ok" else f"FAIL (offset dx {dx} um)"
+    return Report(items)
 
 
-def switch_faults(record) -> None:
-    """The bypass switch's planted faults (issue 16), recorded with *record* like the LNA's."""
-    # bypass_sw (issue 16): the series devices at a quarter of their width -> IL (the row meant
-    # for it) fails where the committed sizing passes it
-    nl = edited("sw_missized", r"^(XS[12] .* sg13_lv_nmos w=)(\d+)u (l=\S+ ng=)(\d+)",
-                lambda m: f"{m.group(1)}{int(m.group(2)) // 4}u {m.group(3)}{max(1, int(m.group(4)) // 4)}", SW_NETLIST)
-    bad, clean = sw_check("sw_missized", nl), sw_check("sw_clean", SW_NETLIST)
-    fb, fc = sw_failed_rows(bad.stdout), sw_failed_rows(clean.stdout)
-    il = re.search(r"^\| il \|(?:[^|]*\|){2}([^|]*)\|([^|]*)\|([^|]*)\|([^|]*)\|", bad.stdout, re.M)
-    record("switch mis-sized (1/4 W)", "switch check", "IL FAIL (clean passes)", bad,
-           "il" in fb and "il" not in fc and bad.returncode == 2,
-           f"exit {bad.returncode}, FAIL rows {','.join(sorted(fb)) or 'none'}"
-           + (f" (IL typ/slow/fast {il.group(1).strip()}/{il.group(2).strip()}/{il.group(3).strip()} dB)" if il else "")
-           + f"; clean FAIL rows {','.join(sorted(fc)) or 'none'}")
-    # bypass_sw: XS1's gate left floating in the layout -> LVS
-    d = WORK / "sw_floatgate"
-    r = sh(["make", "--no-print-directory", "switch-lvs", "SW_FAULT=floatgate", f"SW_BUILD={d}"])
-    record("switch gate floating in layout", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
-           "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
+def spec_rows(text: str) -> Report:
+    """`arquel check`'s table: row -> PASS | FAIL | FAIL (waiting) over its lines (FAIL when any
+    line fails); an error without the table's header."""
+    if not re.search(r"^row\s+brief\s+limit\s+corner\s+measured\s+margin\s+pass$", text, re.M):
+        return Report(error="arquel check printed no table")
+    items: dict[str, str] = {}
+    for row, v, wait in re.findall(r"^(\w+)\s.*\s(PASS|FAIL)( \(waiting: UNMET\.md\))?$", text, re.M):
+        v = "FAIL (waiting)" if v == "FAIL" and wait else v
+        if items.get(row, "PASS") == "PASS":
+            items[row] = v
+    return Report(items)
 
 
-def q2_halved(record) -> None:
-    """Q2 multiplicity halved in the netlist: cancellation breaks, NF crosses its limit."""
-    nl = edited("q2_halved", r"^(XQ2[AB]\S* .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) // 2}")
-    r = check_nl("q2_halved", nl)
-    record("Q2 multiplicity halved", "arquel check", "exit 2, NF FAIL", r,
-           r.returncode == 2 and "nf" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
+def md_rows(text: str) -> Report:
+    """The markdown tables of `arquel switch check` and `arquel mixer check`: row -> PASS | FAIL |
+    FAIL (waiting) from the last cell; an error without a ``| row |`` header."""
+    if not re.search(r"^\| row \| brief \| limit \|", text, re.M):
+        return Report(error="no row table printed")
+    items = {}
+    for row, v in re.findall(r"^\| (\w+) \|.*\| (pass|FAIL[^|]*?) \|$", text, re.M):
+        items[row] = "PASS" if v == "pass" else "FAIL (waiting)" if "waiting" in v else "FAIL"
+    return Report(items)
 
 
-def rf_halved(record) -> None:
-    """A key device mis-sized in the netlist (RF halved): gain falls."""
-    nl = edited("rf_halved", r"(XRF x in vss rppd w=\S+ l=)(\d+(?:\.\d+)?)u",
-                lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u")
-    r = check_nl("rf_halved", nl)
-    record("RF mis-sized (halved)", "arquel check", "exit 2, S21 FAIL", r,
-           r.returncode == 2 and "s21" in failed_rows(r.stdout), f"exit {r.returncode}, FAIL rows {failed_rows(r.stdout)}")
+# ---------------------------------------------------------------- checks run in a copy
+def _run(tree: Path, cmd: list[str], log: Path) -> subprocess.CompletedProcess:
+    return S.run(tree, cmd, log)
 
 
-def pex_check(name: str, fault: str) -> tuple[subprocess.CompletedProcess | None, str]:
-    """Lay out (with *fault*) in build/faults/<name>, extract (mk/cached.sh: the same GDS bytes are
-    extracted once whichever group asks) and run the small-signal rows at typ on the extraction.
-    (check result, "") or (None, why the extraction failed)."""
-    d = WORK / name
-    mk = make("layout", name, fault=fault)
-    cdl = make(str(d / "lna_nc.cdl"), name)
-    sh(["make", "--no-print-directory", "kpex-venv"])
-    x = sh(["bash", "pex/extract.sh", str(d / "lna_nc.gds"), str(d / "lna_nc.cdl"), str(NETLIST),
-            str(d / "pex"), "--layout-names-on-mismatch"])
-    pexnl = d / "pex" / "lna_nc_pex.spice"
-    if mk.returncode or cdl.returncode or x.returncode or not pexnl.exists():
-        return None, f"extraction failed: {(mk.stderr + cdl.stderr + x.stdout + x.stderr)[-200:]}"
-    return sh(ARQUEL + ["check", "designs/lna_nc", "--corners", "typ", "--short", "--small-only",
-                        "--netlist", str(pexnl), "--build", str(d / "check")]), ""
+def _make(tree: Path, log: Path, *args: str) -> subprocess.CompletedProcess:
+    return _run(tree, ["make", "--no-print-directory", *args], log)
 
 
-def rf_short(record) -> None:
-    """RF shorted in the layout: LVS fails, and post-layout a row fails that the clean passes."""
-    r = make("lvs", "rfshort", fault="rfshort")
-    record("RF shorted in layout", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
-           "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
-    # ... and post-layout: extract the faulty layout and hold it against the clean extraction
-    seen = {}
-    for name, fault in (("pex_clean", ""), ("rfshort", "rfshort")):
-        r, why = pex_check(name, fault)
-        seen[name] = (r, failed_rows(r.stdout) if r is not None else why)
-    rc, rf = seen["pex_clean"], seen["rfshort"]
-    seen_txt = f"faulty FAIL rows {rf[1]}; clean FAIL rows {rc[1]}"
-    # caught when the faulty extraction fails a row that the clean extraction passes.
-    # S11 itself is not the row: a collector-base short turns Q1 into a diode (1/gm1 to
-    # ground), which matches the input on its own (S11 -14.6 dB at typ); gain and NF are
-    # what collapse (S21 7.5 dB, NF 7.6 dB). See README, engineering notes.
-    clean_rows = set(rc[1].split(",")) if rc[0] is not None else set()
-    new_rows = [x for x in (rf[1].split(",") if rf[0] is not None else []) if x and x != "none" and x not in clean_rows]
-    if rc[0] is None or rf[0] is None:
-        record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0], False, seen_txt)
-    else:
-        record("RF shorted in layout", "post-layout", "a row FAIL that clean passes", rf[0],
-               bool(new_rows), seen_txt)
+def _jobs() -> str:
+    """ngspice processes per arquel command: JOBS (make's, default nproc), at most the cores given."""
+    cores = len(os.sched_getaffinity(0))
+    return str(max(1, min(cores, int(os.environ.get("JOBS") or cores))))
 
 
-def stab_cap(record) -> None:
-    """The input stabiliser's MIM left out of the layout (its node open): LVS fails, and the
-    extracted stability row (mu, 10 MHz - 50 GHz, typ) fails where the clean extraction passes."""
-    r = make("lvs", "nostabcap", fault="nostabcap")
-    record("stabiliser MIM left out", "LVS", "no match", r, r.returncode != 0 and "FAIL" in r.stdout,
-           "no match" if "FAIL" in r.stdout else f"exit {r.returncode}")
-    mu = {}
-    # its own clean folder (rf_short lays out pex_clean at the same time); the extraction of the
-    # same GDS bytes is done once (mk/cached.sh)
-    for name, fault in (("stab_clean", ""), ("nostabcap", "nostabcap")):
-        c, why = pex_check(name, fault)
-        if c is None:
-            mu[name] = (None, why)
-            continue
-        m = re.search(r"^stability\s.*\s(\S+)\s+\S+\s+(PASS|FAIL)$", c.stdout, re.M)
-        mu[name] = (c, (float(m.group(1)), m.group(2)) if m else f"no stability row (exit {c.returncode})")
-    ok = all(isinstance(v[1], tuple) for v in mu.values()) and \
-        mu["nostabcap"][1][1] == "FAIL" and mu["stab_clean"][1][1] == "PASS"
-    seen = "; ".join(f"{n} " + (f"mu_min {v[1][0]:.3f} {v[1][1]}" if isinstance(v[1], tuple) else v[1])
-                     for n, v in (("faulty", mu["nostabcap"]), ("clean", mu["stab_clean"])))
-    record("stabiliser MIM left out", "post-layout stability", "mu < 1 (clean >= 1)", mu["nostabcap"][0], ok, seen)
+def _arquel(tree: Path) -> str:
+    """The venv's arquel entry point; run in the copy it imports the copy's package (PYTHONPATH)."""
+    return str(tree / ".venv" / "bin" / "arquel")
 
 
-def spacing(record) -> None:
-    """Emitter spacing cut: two HBTs pushed together -> DRC (Act.b is the first rule to fire)."""
-    r = make("drc", "spacing", fault="spacing")
-    rules = re.findall(r"^\s+(\S+)\s+\d+\s*$", r.stdout, re.M)
-    record("HBT spacing cut", "DRC", "violations", r, r.returncode != 0,
-           f"exit {r.returncode}, rules {','.join(rules[:5]) or r.stdout.strip()[-80:]}")
+def _clean_schematic(tree: Path, rel: str) -> Path:
+    """The copy's committed (pre-patch) *rel*, written beside the build: the LVS reference when a
+    patch plants a fault in the netlist the layout is generated from."""
+    out = tree / "build" / "clean_schematic" / Path(rel).name
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=tree, capture_output=True, text=True,
+                                  check=True).stdout)
+    return out
 
 
-def guard_ring(record) -> None:
-    """Guard ring deleted, and broken: our own check (DRC/LVS/extraction cannot see it)."""
-    r = make("guardcheck", "noguard", fault="noguard")
-    record("guard ring deleted", "guard check", "fail", r, r.returncode != 0, f"exit {r.returncode}")
-    r = make("guardcheck", "ringgap", fault="ringgap")
-    record("guard ring broken", "guard check", "fail", r, r.returncode != 0, f"exit {r.returncode}")
+@dataclass(frozen=True)
+class Check:
+    """A check: *label* (table), *run(tree, logdir) -> Report*, *failed(report, item)*, the failure
+    expected in the planted copy, *passed(report, item)*, the pass required of the clean copy."""
+    label: str
+    key: str
+    run: Callable[[Path, Path], Report]
+    failed: Callable[[Report, str], bool]
+    passed: Callable[[Report, str], bool]
 
 
-def centroid(record) -> None:
-    """Matched units in groups instead of common centroid (Q1/Q2, and the P1/P2 mirror)."""
-    r = make("centroidcheck", "nocentroid", fault="nocentroid")
-    m = re.search(r"^\s+Q1\* vs Q2\*: .*offset dx (\S+) .*: (ok|FAIL)$", r.stdout, re.M)
-    record("Q1/Q2 not common-centroid", "centroid check", "fail", r,
-           r.returncode != 0 and m is not None and m.group(2) == "FAIL",
-           f"exit {r.returncode}, offset dx {m.group(1) if m else '?'} um")
-    r = make("centroidcheck", "nopcentroid", fault="nopcentroid")
-    m = re.search(r"^\s+P1\* vs P2\*: .*offset dx (\S+) .*: (ok|FAIL)$", r.stdout, re.M)
-    record("P1/P2 not common-centroid", "centroid check", "fail", r,
-           r.returncode != 0 and m is not None and m.group(2) == "FAIL",
-           f"exit {r.returncode}, P1/P2 offset dx {m.group(1) if m else '?'} um")
+def lvs_check(block: str, sch_from_head: bool = False) -> Check:
+    """The kit LVS of *block* (lna, switch, mixer); *sch_from_head*: the CDL from the copy's clean
+    netlist, the layout from the patched one."""
+    target, var, rel, logrel = {
+        "lna": ("lvs", "LNA_SCH_NETLIST", "designs/lna_nc/lna_nc.spice", "build/lna_nc/lvs/run_lvs.log"),
+        "switch": ("switch-lvs", "SW_SCH_NETLIST", "designs/bypass_sw/bypass_sw.spice", "build/bypass_sw/lvs/run_lvs.log"),
+        "mixer": ("mixer-lvs", "", "designs/mixer_iq/mixer_iq.spice", "build/mixer_iq/lvs/run_lvs.log")}[block]
+
+    def run(tree: Path, logdir: Path) -> Report:
+        extra = [f"{var}={_clean_schematic(tree, rel)}"] if sch_from_head else []
+        if block == "mixer":
+            extra.append("MX_AREA_MM2=1")  # the verdict is LVS's; a planted layout may be larger
+        _make(tree, logdir / f"{target}.log", target, *extra)
+        # the recipe removes its run folder first: a log here is this run's (none: LVS never ran)
+        rep = lvs_verdict(tree / logrel)
+        rep.log = logdir / f"{target}.log"
+        return rep
+    return Check("LVS", f"lvs-{block}" + ("-sch" if sch_from_head else ""), run,
+                 lambda r, _i: r.items.get("lvs") == "mismatch", lambda r, _i: r.items.get("lvs") == "match")
 
 
-def layout_lvs(record) -> None:
-    """General classes: a net opened in the layout, a device mis-sized in the layout -> LVS."""
-    nl = edited("open_net", r"^(XRF x) in ", lambda m: f"{m.group(1)} in_open ")
-    r = make("lvs", "open_net", netlist=nl)
-    record("net opened in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
-    nl = edited("missized", r"^(XQ1(?:_0)? .*Nx=)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) + 1}")
-    r = make("lvs", "missized", netlist=nl)
-    record("Q1 mis-sized in layout", "LVS", "no match", r, r.returncode != 0, "no match" if r.returncode else "match")
+def drc_check() -> Check:
+    def run(tree: Path, logdir: Path) -> Report:
+        _make(tree, logdir / "drc.log", "drc")
+        found = sorted((tree / "build" / "lna_nc" / "drc").glob("*_full.lyrdb"))
+        rep = drc_markers(found[0] if found else None)
+        rep.log = logdir / "drc.log"
+        return rep
+    return Check("DRC", "drc-lna", run, lambda r, rule: int(r.items.get(rule, 0)) > 0, lambda r, _i: not r.items)
 
 
-#: the planted faults in the order of the table; each records one row per check it plants
-FAULTS = (q2_halved, rf_halved, rf_short, stab_cap, spacing, guard_ring, centroid, layout_lvs, switch_faults)
+def guard_check() -> Check:
+    def run(tree: Path, logdir: Path) -> Report:
+        r = _make(tree, logdir / "guardcheck.log", "guardcheck")
+        rep = guard_verdict(r.stdout)
+        rep.log = logdir / "guardcheck.log"
+        return rep
+
+    def failed(r: Report, items: str) -> bool:
+        # every named HBT group (Q1, Q2) has a FAIL line saying its ring is gone or open
+        return all(any(k.upper().startswith(p) and v.startswith("FAIL") and "no closed contacted p+" in v
+                       for k, v in r.items.items()) for p in items.split(","))
+    return Check("guard check", "guard-lna", run, failed, lambda r, _i: r.items.get("verdict") == "PASS")
 
 
-def main() -> int:
-    """Run the fault groups side by side (one per core this run may use: each is a chain of
-    make/arquel steps in its own folder; a check of a layout another group also builds is
-    waited for in mk/cached.sh, never repeated) and print their rows in FAULTS' order."""
-    WORK.mkdir(parents=True, exist_ok=True)
-    lock = threading.Lock()
+def centroid_check() -> Check:
+    def run(tree: Path, logdir: Path) -> Report:
+        r = _make(tree, logdir / "centroidcheck.log", "centroidcheck")
+        rep = centroid_verdict(r.stdout)
+        rep.log = logdir / "centroidcheck.log"
+        return rep
+    return Check("centroid check", "centroid-lna", run, lambda r, pair: r.items.get(pair, "").startswith("FAIL"),
+                 lambda r, pair: r.items.get(pair) == "ok")
 
-    def run(job):
-        rows, last = [], [time.time()]
 
-        def record(fault, check, expected, r, ok, seen):
-            # seconds since this group's previous verdict: this check's share (CI time table)
-            took, last[0] = time.time() - last[0], time.time()
-            rows.append((fault, check, expected, seen, ok, took))
+def _row_failed(r: Report, row: str) -> bool:
+    return r.items.get(row) == "FAIL"
+
+
+def _row_passed(r: Report, row: str) -> bool:
+    return r.items.get(row) == "PASS"
+
+
+def lna_spec_check() -> Check:
+    def run(tree: Path, logdir: Path) -> Report:
+        r = _run(tree, [_arquel(tree), "check", "designs/lna_nc", "--corners", CORNERS, "--short", "--small-only",
+                        "--netlist", "designs/lna_nc/lna_nc.spice", "--build", "build/faults_check", "--jobs", _jobs()],
+                 logdir / "arquel_check.log")
+        rep = spec_rows(r.stdout)
+        rep.log = logdir / "arquel_check.log"
+        return rep
+    return Check("arquel check", "spec-lna", run, _row_failed, _row_passed)
+
+
+def postlayout_check() -> Check:
+    """Lay out the copy, extract it (pex/extract.sh; mk/cached.sh keys it on the GDS bytes) and run
+    the small-signal rows on the extraction at the CI corners."""
+    def run(tree: Path, logdir: Path) -> Report:
+        lay = tree / "build" / "lna_nc" / "layout"
+        r = _make(tree, logdir / "layout.log", "layout", str(lay.relative_to(tree) / "lna_nc.cdl"))
+        if r.returncode:
+            return Report(error=f"make layout exit {r.returncode}", log=logdir / "layout.log")
+        pex = tree / "build" / "lna_nc" / "pex_fault"
+        x = _run(tree, ["bash", "pex/extract.sh", str(lay / "lna_nc.gds"), str(lay / "lna_nc.cdl"),
+                        "designs/lna_nc/lna_nc.spice", str(pex), "--layout-names-on-mismatch"], logdir / "extract.log")
+        net = pex / "lna_nc_pex.spice"
+        if x.returncode or not net.is_file():
+            return Report(error=f"extraction failed (exit {x.returncode}; {logdir / 'extract.log'})", log=logdir / "extract.log")
+        c = _run(tree, [_arquel(tree), "check", "designs/lna_nc", "--corners", CORNERS, "--short", "--small-only",
+                        "--netlist", str(net), "--build", "build/faults_pexcheck", "--jobs", _jobs()], logdir / "arquel_check_pex.log")
+        rep = spec_rows(c.stdout)
+        rep.log = logdir / "arquel_check_pex.log"
+        return rep
+    return Check("post-layout", "pex-lna", run, _row_failed, _row_passed)
+
+
+def switch_spec_check() -> Check:
+    def run(tree: Path, logdir: Path) -> Report:
+        r = _run(tree, [_arquel(tree), "switch", "check", "designs/bypass_sw", "--corners", CORNERS, "--small-only",
+                        "--netlist", "designs/bypass_sw/bypass_sw.spice", "--build", "build/faults_check", "--jobs", _jobs()],
+                 logdir / "switch_check.log")
+        rep = md_rows(r.stdout)
+        rep.log = logdir / "switch_check.log"
+        return rep
+    return Check("switch check", "spec-switch", run, _row_failed, _row_passed)
+
+
+def mixer_iq_check() -> Check:
+    def run(tree: Path, logdir: Path) -> Report:
+        r = _run(tree, [_arquel(tree), "mixer", "check", "designs/mixer_iq", "--corners", "typ", "--mc", str(MX_MC),
+                        "--iq-only", "--jobs", _jobs()], logdir / "mixer_check.log")
+        rep = md_rows(r.stdout)
+        rep.log = logdir / "mixer_check.log"
+        return rep
+    return Check("mixer check --iq-only", "iq-mixer", run, _row_failed, _row_passed)
+
+
+# ---------------------------------------------------------------- the fixed list
+@dataclass(frozen=True)
+class Fault:
+    """One row: *name*, its *patches*, the *check* meant for it, the *item* it must fail (a rule,
+    a row, a pair, HBT groups) and the *expected* failure in words. *planted_error*: a fault of
+    the checks themselves, which must come out not caught."""
+    name: str
+    patches: tuple[str, ...]
+    check: Check
+    item: str
+    expected: str
+    planted_error: bool = False
+
+
+LVS_LNA, LVS_LNA_SCH, DRC, GUARD, CENTROID = lvs_check("lna"), lvs_check("lna", True), drc_check(), guard_check(), centroid_check()
+SPEC, PEX = lna_spec_check(), postlayout_check()
+NOGUARD = ("lna_noguard.patch",)
+
+#: groups run side by side (one thread each); rows print in this order. No fault is picked by
+#: chance, date or commit: every landing runs all of them.
+FAULTS: tuple[tuple[Fault, ...], ...] = (
+    (Fault("Q2 multiplicity halved", ("lna_q2_halved.patch",), SPEC, "nf", "nf row FAIL"),),
+    (Fault("RF mis-sized (halved)", ("lna_rf_halved.patch",), SPEC, "s21", "s21 row FAIL"),),
+    (Fault("RF shorted in layout", ("lna_rfshort.patch",), LVS_LNA, "lvs", "Netlists don't match"),
+     Fault("RF shorted in layout", ("lna_rfshort.patch",), PEX, "s11", "s11 row FAIL (extracted)")),
+    (Fault("stabiliser MIM left out", ("lna_nostabcap.patch",), LVS_LNA, "lvs", "Netlists don't match"),
+     Fault("stabiliser MIM left out", ("lna_nostabcap.patch",), PEX, "stability", "stability row FAIL (extracted)")),
+    (Fault("HBT spacing cut", ("lna_spacing.patch",), DRC, "Act.b", "Act.b marker"),),
+    (Fault("guard ring deleted", NOGUARD, GUARD, "Q1,Q2", "Q1, Q2: FAIL no closed ring"),
+     Fault("guard ring broken", ("lna_ringgap.patch",), GUARD, "Q1,Q2", "Q1, Q2: FAIL no closed ring")),
+    (Fault("Q1/Q2 not common-centroid", ("lna_nocentroid.patch",), CENTROID, "Q1* vs Q2*", "Q1* vs Q2* FAIL"),
+     Fault("P1/P2 not common-centroid", ("lna_nopcentroid.patch",), CENTROID, "P1* vs P2*", "P1* vs P2* FAIL")),
+    (Fault("net opened in layout", ("lna_open_net.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match"),
+     Fault("Q1 mis-sized in layout", ("lna_q1_missized.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match")),
+    (Fault("switch mis-sized (1/4 W)", ("sw_missized.patch",), switch_spec_check(), "il", "il row FAIL"),
+     Fault("switch gate floating in layout", ("sw_floatgate.patch",), lvs_check("switch"), "lvs", "Netlists don't match")),
+    (Fault("mixer Q+ switch mis-sized (4x)", ("mx_missized.patch",), mixer_iq_check(), "iq_gain", "iq_gain row FAIL"),
+     Fault("mixer LO phases swapped in layout", ("mx_loswap.patch",), lvs_check("mixer"), "lvs", "Netlists don't match")),
+    (Fault("planted error: guard check crashes", NOGUARD + ("guard_check_crash.patch",), GUARD, "Q1,Q2",
+           "not caught (no verdict)", planted_error=True),
+     Fault("planted error: DRC report cut", ("lna_spacing.patch", "drc_report_truncated.patch"), DRC, "Act.b",
+           "not caught (report unparsed)", planted_error=True)),
+)
+
+
+@dataclass
+class Row:
+    fault: Fault
+    seen: str
+    caught: bool
+    seconds: float
+    waiting: bool = False
+
+    @property
+    def good(self) -> bool:
+        """Whether the row is as the run requires: caught (or waiting in UNMET.md); a planted error not caught."""
+        return (not self.caught) if self.fault.planted_error else (self.caught or self.waiting)
+
+
+def describe(rep: Report, check: Check, item: str) -> str:
+    """A report in a few words: the item's verdict, or why there is none."""
+    if not rep.ok:
+        return f"no verdict: {rep.error}"
+    if item == "lvs":
+        return "Netlists don't match" if rep.items.get("lvs") == "mismatch" else "Netlists match"
+    if check.key.startswith("drc"):  # markers per rule
+        rules = sorted(rep.items.items(), key=lambda kv: (kv[0] != item, kv[0]))
+        return ", ".join(f"{k} x{v}" for k, v in rules[:4]) + (" ..." if len(rules) > 4 else "") if rules else "0 markers"
+    if "," in item:  # the guard check: per HBT group, its failing units and why
+        out = []
+        for p in item.split(","):
+            units = [v for k, v in rep.items.items() if k.upper().startswith(p)]
+            fails = [v for v in units if v.startswith("FAIL")]
+            out.append(f"{p}: {len(fails)}/{len(units)} units " + (fails[0] if fails else "ok"))
+        return "; ".join(out)
+    return f"{item} {rep.items.get(item, 'not in the report')}"
+
+
+def judge(fault: Fault, faulty: Report, clean: Report) -> tuple[bool, str]:
+    """(caught, seen): caught only when the check reached its verdict in both copies, reported the
+    expected failure in the planted copy and passed in the clean one."""
+    c = fault.check
+    seen = f"{describe(faulty, c, fault.item)}; clean: {describe(clean, c, fault.item)}"
+    ok = faulty.ok and clean.ok and c.failed(faulty, fault.item) and c.passed(clean, fault.item)
+    return ok, seen
+
+
+def waiting_faults() -> set[str]:
+    """Faults UNMET.md lists as not caught yet (row cell ``planted fault <name>``)."""
+    from arquel.unmet import UNMET, load
+    return {r["row"][len("planted fault "):].strip() for r in load(UNMET) if r["row"].startswith("planted fault ")}
+
+
+class Runner:
+    """Builds the copies and runs the checks; a clean copy's report per check is made once (the
+    first group that needs it runs it, the others wait for it)."""
+
+    def __init__(self, work: Path = WORK):
+        self.work = Path(work)
+        self.clean: dict[str, Report] = {}
+        self.locks: dict[str, threading.Lock] = {}
+        self.guard = threading.Lock()
+
+    def clean_report(self, check: Check) -> Report:
+        with self.guard:
+            lock = self.locks.setdefault(check.key, threading.Lock())
+        with lock:
+            if check.key not in self.clean:
+                try:
+                    tree = S.planted(f"clean-{check.key}", (), self.work)
+                    self.clean[check.key] = check.run(tree, self.work / f"clean-{check.key}")
+                except (S.FaultError, OSError, subprocess.SubprocessError) as exc:
+                    self.clean[check.key] = Report(error=f"clean copy: {exc}")
+            return self.clean[check.key]
+
+    def faulty_report(self, fault: Fault) -> Report:
+        name = re.sub(r"\W+", "_", fault.name).strip("_").lower() + "-" + fault.check.key
+        try:
+            tree = S.planted(name, fault.patches, self.work)
+        except S.FaultError as exc:
+            return Report(error=str(exc))  # a patch that no longer applies, named
+        return fault.check.run(tree, self.work / name)
+
+    def row(self, fault: Fault, waits: set[str]) -> Row:
+        t0 = time.time()
+        faulty = self.faulty_report(fault)
+        clean = self.clean_report(fault.check)
+        caught, seen = judge(fault, faulty, clean)
+        return Row(fault, seen, caught, time.time() - t0, waiting=not caught and fault.name in waits)
+
+
+def table(rows: list[Row]) -> str:
+    """The printed table: expected and seen side by side."""
+    out = ["| fault | check | expected | seen | caught | s |", "| --- | --- | --- | --- | --- | --- |"]
+    for r in rows:
+        f = r.fault
+        if f.planted_error:
+            mark = "no (as required)" if not r.caught else "YES: a crash or cut report counted"
+        else:
+            mark = "yes" if r.caught else "NO (waiting: UNMET.md)" if r.waiting else "NO"
+        out.append(f"| {f.name} | {f.check.label} | {f.expected} | {r.seen} | {mark} | {r.seconds:.0f} |")
+    return "\n".join(out)
+
+
+def main(groups: tuple[tuple[Fault, ...], ...] = FAULTS, work: Path = WORK) -> int:
+    """Run the groups side by side (threads: each a chain of make/arquel steps in its own copies;
+    a DRC/LVS/extraction of a layout already checked is read from mk/cached.sh's store) and print
+    the rows in the order of *groups*."""
+    Path(work).mkdir(parents=True, exist_ok=True)
+    for g in groups:  # every patch is named up front: a missing file fails here, by name
+        for f in g:
+            for p in f.patches:
+                S.header(S.FAULTS / p)
+    waits = waiting_faults()
+    runner, lock = Runner(Path(work)), threading.Lock()
+
+    def run_group(group: tuple[Fault, ...]) -> list[Row]:
+        rows = []
+        for f in group:
+            r = runner.row(f, waits)
+            rows.append(r)
             with lock:
-                print(f"[faults] {fault:22s} {check:14s} {'caught' if ok else 'NOT CAUGHT'}: {seen}  ({took:.0f} s)",
-                      flush=True)
-        job(record)
+                state = "caught" if r.caught else "not caught"
+                print(f"[faults] {f.name:34s} {f.check.label:14s} {state}: {r.seen}  ({r.seconds:.0f} s)", flush=True)
         return rows
 
-    workers = max(1, len(os.sched_getaffinity(0)))
+    cores = len(os.sched_getaffinity(0))
+    workers = max(1, min(cores, int(os.environ.get("JOBS") or cores)))
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        rows = [row for group in ex.map(run, FAULTS) for row in group]
-    print("\n| fault | check | expected | seen | caught | s |\n| --- | --- | --- | --- | --- | --- |")
-    for f, c, e, s, ok, took in rows:
-        print(f"| {f} | {c} | {e} | {s} | {'yes' if ok else 'NO'} | {took:.0f} |")
-    missed = [r for r in rows if not r[4]]
-    print(f"\n{len(rows) - len(missed)}/{len(rows)} faults caught")
-    return 1 if missed else 0
+        rows = [r for group in ex.map(run_group, groups) for r in group]
+    print("\n" + table(rows))
+    faults = [r for r in rows if not r.fault.planted_error]
+    errors = [r for r in rows if r.fault.planted_error]
+    caught = sum(r.caught for r in faults)
+    waiting = [r.fault.name for r in faults if r.waiting]
+    print(f"\n{caught}/{len(faults)} faults caught" + (f" ({len(waiting)} waiting in UNMET.md: {', '.join(waiting)})"
+                                                      if waiting else ""))
+    print(f"{sum(not r.caught for r in errors)}/{len(errors)} planted check errors not caught, as required")
+    return 0 if all(r.good for r in rows) else 1
 
 
 if __name__ == "__main__":
