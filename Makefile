@@ -57,7 +57,7 @@ lna: $(VENV_STAMP)
 # overlap the other's; each test's own ngspice pool still takes the cores this run may use (nproc)
 TEST_WORKERS ?= 2
 # CI: the pytest suite (short benches at typ/slow/fast + 20-sample MC, trim invariant, layout
-# sign-off, extraction) and then every planted fault.
+# sign-off, extraction) and then every fault of faults/ (make faults).
 test: tools $(VENV_STAMP)
 	@$(VENV)/bin/arquel unmet
 	$(VENV)/bin/pytest -q -n $(TEST_WORKERS) --dist loadfile --no-loadscope-reorder --durations=25 tests
@@ -75,7 +75,8 @@ clean-venv:
 
 -include mk/*.mk
 
-# Planted faults (BRIEF): each must be caught by the check meant for it (table printed).
+# The faults of faults/*.patch, each applied to a scratch copy and held to the failure its own
+# check must report (faults/run_faults.py; table of expected and seen printed).
 .PHONY: faults
 faults: $(VENV_STAMP)
 	$(VENV)/bin/python faults/run_faults.py

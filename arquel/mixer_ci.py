@@ -4,7 +4,7 @@
 (committed sizing) in :data:`arquel.mixer.SHORT`: the LNA -> mixer small signal (f_LO 1 GHz),
 noise (0.5 GHz), two-tone and compression (2 GHz), the I/Q Monte Carlo (mixer alone, 4 GHz) and
 the mixer alone's noise against the known answer (1 GHz, 120 pF coupling cap). The mis-sized
-switch is a planted fault (faults/mx_missized.patch, run by `make faults`). One pool of at most
+switch is a patch applied to a scratch copy by `make faults` (faults/). One pool of at most
 2 processes, longest first, so both cores stay busy.
 
     arquel mixer ci-form designs/mixer_iq --json tests/cases/mixer_iq_ci_form.json --jobs 2

@@ -413,7 +413,7 @@ def add_args(p: argparse.ArgumentParser) -> None:
     c.add_argument("--source", choices=("schematic", "pex"), default="schematic",
                    help="pex: the extracted view build/<design>/pex/<design>_pex.spice (make switch-pex)")
     c.add_argument("--netlist", type=Path, default=None,
-                   help="check this concrete netlist of the block (e.g. a planted fault, or an extraction)")
+                   help="check this concrete netlist of the block (e.g. a scratch copy's, or an extraction)")
     c.add_argument("--build", type=Path, default=None, help="scratch folder (default build/<design>/check/<source>)")
     c.add_argument("--small-only", action="store_true",
                    help="small-signal benches only (sw_smallsig, sw_lna): no transients")

@@ -12,7 +12,7 @@ exit code. Two planted errors of the checks themselves (a crashed guard check, a
 must come out "not caught"; if either came out caught, the runner would count a crash.
 
 A fault the check does not catch fails the run, unless ``UNMET.md`` lists it (block, row
-``planted fault <name>``): then it prints as not caught, waiting, as `arquel check` prints a row
+``planted fault <name> (<check>)``): then it prints as not caught, waiting, as `arquel check` prints a row
 that waits there. Prints ``fault | check | expected | seen | caught | s`` in the fixed order of
 :data:`FAULTS`; exit 0 when every fault is caught (or waits) and both planted errors are not, else 1.
 """
@@ -135,6 +135,8 @@ def md_rows(text: str) -> Report:
         return Report(error="no row table printed")
     items = {}
     for row, v in re.findall(r"^\| (\w+) \|.*\| (pass|FAIL[^|]*?) \|$", text, re.M):
+        if row == "row":
+            continue  # the header's last cell is "pass"
         items[row] = "PASS" if v == "pass" else "FAIL (waiting)" if "waiting" in v else "FAIL"
     return Report(items)
 
@@ -385,7 +387,8 @@ def judge(fault: Fault, faulty: Report, clean: Report) -> tuple[bool, str]:
 
 
 def waiting_faults() -> set[str]:
-    """Faults UNMET.md lists as not caught yet (row cell ``planted fault <name>``)."""
+    """Faults UNMET.md lists as not caught yet: ``<name> (<check>)`` from a row cell
+    ``planted fault <name> (<check>)``."""
     from arquel.unmet import UNMET, load
     return {r["row"][len("planted fault "):].strip() for r in load(UNMET) if r["row"].startswith("planted fault ")}
 
@@ -425,7 +428,8 @@ class Runner:
         faulty = self.faulty_report(fault)
         clean = self.clean_report(fault.check)
         caught, seen = judge(fault, faulty, clean)
-        return Row(fault, seen, caught, time.time() - t0, waiting=not caught and fault.name in waits)
+        return Row(fault, seen, caught, time.time() - t0,
+                   waiting=not caught and not fault.planted_error and f"{fault.name} ({fault.check.label})" in waits)
 
 
 def table(rows: list[Row]) -> str:
@@ -467,14 +471,15 @@ def main(groups: tuple[tuple[Fault, ...], ...] = FAULTS, work: Path = WORK) -> i
     workers = max(1, min(cores, int(os.environ.get("JOBS") or cores)))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         rows = [r for group in ex.map(run_group, groups) for r in group]
-    print("\n" + table(rows))
+    print("\n" + table(rows) + "\n")
     faults = [r for r in rows if not r.fault.planted_error]
     errors = [r for r in rows if r.fault.planted_error]
-    caught = sum(r.caught for r in faults)
-    waiting = [r.fault.name for r in faults if r.waiting]
-    print(f"\n{caught}/{len(faults)} faults caught" + (f" ({len(waiting)} waiting in UNMET.md: {', '.join(waiting)})"
-                                                      if waiting else ""))
     print(f"{sum(not r.caught for r in errors)}/{len(errors)} planted check errors not caught, as required")
+    waiting = [f"{r.fault.name} ({r.fault.check.label})" for r in faults if r.waiting]
+    if waiting:
+        print(f"not caught, waiting in UNMET.md: {', '.join(waiting)}")
+    # last: the count line mk/ci_times.py reads (the elapsed time follows it)
+    print(f"{sum(r.caught for r in faults)}/{len(faults)} faults caught")
     return 0 if all(r.good for r in rows) else 1
 
 

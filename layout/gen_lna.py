@@ -18,8 +18,8 @@ The other -rd options are floorplan explorations a designer compares on the extr
 default is the floorplan that signs off; layout/README.md, "Post-layout losses", measures each):
 width (row width in um, 0 = automatic), biasw (bias-net track width, um), swaplegs (trim legs
 with their diffusions swapped), core (the CHP/RH row above or below the HBT row), follower (Q3 at
-the HBT row's left or right end), pwrm4 (supply tracks doubled on Metal4). Planted faults are
-patches under faults/, applied to a scratch copy (faults/README.md); this file has no fault switch.
+the HBT row's left or right end), pwrm4 (supply tracks doubled on Metal4). Faults for the tests
+are patches under faults/, applied to a scratch copy (tests/README.md); nothing here switches one on.
 """
 import os
 import sys

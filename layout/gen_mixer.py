@@ -13,7 +13,7 @@ rows: the switch row at the bottom (ptap | XMIP | ptap | XMQP | ptap | XMIN | pt
 it (XCIP XCQP XCIN XCQN XCC) with its pins leaving its bottom edge into the channel between the
 rows, which holds the IF, LO, rf, rfm and vss tracks; rfm (the switch sources) also has a track
 under the switch row, joined by a Metal4 trunk right of the rows.
-Planted faults are patches under faults/, applied to a scratch copy; this file has no fault switch.
+Faults for the tests are patches under faults/, applied to a scratch copy; nothing here switches one on.
 """
 import os
 import sys

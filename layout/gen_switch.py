@@ -13,7 +13,7 @@ row, then the thick-oxide enable inverter (ptap | XIN | ntap | XIP) under one Th
 XIP and its n-tap in an NWell. Each pin leaves its macro on a Metal2 strap to a Metal3 track of
 its net in the channel below or above the row; a net with tracks in both channels gets a Metal4
 trunk right of the row. Pins are labels on Metal2 (10/25) over a Metal2.pin shape.
-Planted faults are patches under faults/, applied to a scratch copy; this file has no fault switch.
+Faults for the tests are patches under faults/, applied to a scratch copy; nothing here switches one on.
 """
 import os
 import sys

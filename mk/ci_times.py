@@ -51,7 +51,9 @@ def ci_block(log: str, name: str) -> list[str]:
     if not fm:
         raise SystemExit(f"ci_times: {name}: no 'N/M faults caught' and '(S s)' lines from make faults")
     durs = re.findall(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)", log, re.M)
-    faults = re.findall(r"^\| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \| (yes|NO) \| (\d+) \|$", log, re.M)
+    # caught column: yes | NO | NO (waiting: UNMET.md) | no (as required) (a planted check error)
+    faults = re.findall(r"^\| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \| (yes|NO[^|]*|no \(as required\)) \| (\d+) \|$",
+                        log, re.M)
     rc = exit_status(log, name)
     ok = "green" if rc == 0 else f"FAILED, exit {rc}"
     out = [f"| step | wall time |", "| --- | --- |",
@@ -65,7 +67,7 @@ def ci_block(log: str, name: str) -> list[str]:
            "| s | phase | test |", "| --- | --- | --- |"]
     out += [f"| {float(s):.1f} | {ph} | `{t}` |" for s, ph, t in durs[:TOP]]
     if faults:
-        out += ["", "Each planted fault's share of `make faults` (its groups run side by side, one per "
+        out += ["", "Each fault's share of `make faults` (its groups run side by side, one per "
                 "core; a check already run on the same GDS by pytest is read from `mk/cached.sh`'s store):", "",
                 "| s | fault | check |", "| --- | --- | --- |"]
         out += [f"| {s} | {f.strip()} | {c.strip()} |" for f, c, _, s in faults]

@@ -7,7 +7,7 @@
 #              PEX_TAU (TICER time constant, default 0.1p), PEX_CC_MIN (fF, default 0.1).
 # One extraction per layout (mk/cached.sh): kpex's result is keyed on what it reads (the GDS and
 # CDL bytes, the cell, the TICER tau, kpex_rc.py, the kpex venv's pins); another extraction of the
-# same layout (a test, a planted fault's clean reference, make pex, arquel size) copies it.
+# same layout (a test, make faults' clean copy, make pex, arquel size) copies it.
 # kpex2spice.py always runs (cheap; it takes this call's schematic and options).
 set -euo pipefail
 [ $# -ge 4 ] || { sed -n 2,7p "$0"; exit 1; }

@@ -574,7 +574,7 @@ LETTER = {"sg13_hv_pmos": "MP", "sg13_hv_nmos": "MN", "sg13_lv_pmos": "MLP", "sg
 
 
 def layout_view(kpex_text: str, cell: str, pin_order=None, cc_min: float = 0.0) -> tuple[str, dict]:
-    """Fallback for a layout that does not match its schematic (e.g. the planted RF short): every
+    """Fallback for a layout that does not match its schematic (e.g. RF shorted by faults/lna_rfshort.patch): every
     layout device (MOS fingers apart) as ``X<kind>_<kpex id>`` with layout net names, parameters in
     the schematic's syntax (MOS w l ng=1 m=1; npn13G2 Nx; rppd w l b=0 m=1; cap_cmim w l)."""
     kpins, kdevs, els = parse(kpex_text, cell)

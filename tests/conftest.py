@@ -3,9 +3,13 @@ from __future__ import annotations
 
 import os
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
+
+# the project root on the path: tests import faults/ (the planted-fault runner and its scratch copies)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -90,3 +94,23 @@ def assert_signoff(drc: str, lvs: str, **var) -> str:
     assert r.returncode == 0, out[-3000:]
     assert "DRC total: 0" in out and "Congratulations! Netlists match." in out, out[-3000:]
     return out
+
+
+ROOT = Path(__file__).resolve().parent.parent
+#: scratch copies of the checkout made by the tests (faults/scratch.py), one folder per copy name
+FAULT_WORK = ROOT / "build" / "test_faults"
+
+
+def planted(name: str, *patches: str) -> Path:
+    """A scratch copy of the checkout (``build/test_faults/<name>/tree``, its own git repository)
+    with *patches* (``faults/*.patch``) applied by ``git apply --check`` then ``git apply``: the
+    planted fault lives only there. *name* is unique per test (xdist workers run files side by side)."""
+    from faults import scratch
+    return scratch.planted(name, patches, FAULT_WORK)
+
+
+def in_copy(tree: Path, cmd: list, **kw):
+    """*cmd* run in the copy *tree* with its own ``arquel`` package first on PYTHONPATH."""
+    import subprocess
+    from faults import scratch
+    return subprocess.run([str(c) for c in cmd], cwd=tree, env=scratch.env(tree), capture_output=True, text=True, **kw)

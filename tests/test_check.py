@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import in_copy, planted
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "lna_nc"
 
@@ -120,19 +122,19 @@ def test_stability_row_fails_without_the_stabiliser(tmp_path):
     UNMET.md does not list the row; the same design with the stabiliser (its committed widths, or
     rs_w 6u / cs_w 12.8u) meets it; the committed design either meets it or, with the project's
     list, waits there."""
-    import os
     import shutil
 
     from arquel.netlist import load_sizing, render_netlist
 
-    empty = tmp_path / "UNMET.md"
-    empty.write_text("| block | row | target | measured | why |\n| --- | --- | --- | --- | --- |\n")
+    # a scratch copy of the checkout whose UNMET.md lists nothing: its arquel runs the check
+    # without the project's list (the product has no switch for another list)
+    empty = planted("test_check_empty_unmet")
+    (empty / "UNMET.md").write_text("| block | row | target | measured | why |\n| --- | --- | --- | --- | --- |\n")
 
     def check(design, tag, unmet=None):
         args = [sys.executable, "-m", "arquel.cli", "check", str(design), "--corners", "typ", "--short",
                 "--small-only", "--build", str(tmp_path / f"b{tag}"), "--json", str(tmp_path / f"{tag}.json")]
-        env = dict(os.environ, **({"ARQUEL_UNMET": str(unmet)} if unmet else {}))
-        r = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
+        r = in_copy(unmet, args) if unmet else subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
         mu = [x for x in json.loads((tmp_path / f"{tag}.json").read_text())["rows"] if x["row"] == "stability"][0]
         return r, mu
 

@@ -1,13 +1,16 @@
 """Layout sign-off of lna_nc and its planted faults (slow: a few minutes, runs KLayout).
 
 The clean layout must pass DRC (full kit deck with antenna, density off: `make drc`), LVS (`make lvs`), the guard-ring check and
-the area limit. Each planted fault is a scratch build under build/test_layout/ and must be
-caught by the check meant for it:
-  noguard  guard ring deleted            -> guard check fails
-  rfshort  RF resistor shorted in metal  -> LVS fails
-  spacing  two HBTs pushed together      -> DRC fails (Act.b)
-  nocentroid  Q1/Q2 units in two groups  -> centroid check fails
-  nopcentroid P1/P2 mirror units grouped  -> centroid check fails (P1*/P2* pair)
+the area limit. Each planted fault is a patch under faults/ applied to a scratch copy of the
+checkout (conftest.planted); the layout its generator draws there must be caught by the check
+meant for it, read from that check's own verdict (a crash is never a catch):
+  lna_noguard     guard ring deleted            -> guard check: FAIL lines for Q1 and Q2
+  lna_ringgap     gap cut through the ring      -> guard check: FAIL lines for Q1 and Q2
+  lna_rfshort     RF resistor shorted in metal  -> LVS log: "Netlists don't match"
+  lna_nostabcap   stabiliser MIM left out       -> LVS log: "Netlists don't match"
+  lna_spacing     two HBTs pushed together      -> DRC: Act.b markers
+  lna_nocentroid  Q1/Q2 units in two groups     -> centroid check: Q1* vs Q2* FAIL
+  lna_nopcentroid P1/P2 mirror units grouped    -> centroid check: P1* vs P2* FAIL
 The P1/P2 mirror array is generic over the sizing: its order is exact for every mp1 1..6,
 mp2 2..16 (fast tests), and two other sizings (the largest, with the Q2 collector stoppers, and
 mp1 1 with mp2 odd, which needs interior dummies) are laid out and held to DRC, LVS and the
@@ -20,7 +23,7 @@ import sys
 
 import pytest
 
-from conftest import make_targets
+from conftest import make_targets, planted
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
@@ -29,6 +32,9 @@ import ccorder  # noqa: E402
 import lyrdb_count  # noqa: E402
 import spice_parse  # noqa: E402
 import write_cdl  # noqa: E402
+
+sys.path.insert(0, ROOT)
+from faults import run_faults as R  # noqa: E402  (the verdict parsers make faults uses)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout")
@@ -40,21 +46,22 @@ NPROC = str(len(os.sched_getaffinity(0)))
 needs_kit = pytest.mark.usefixtures("layout_tools")
 
 
-def klayout(script, **rd):
-    cmd = [os.path.join(ROOT, "mk", "klayout.sh"), "-zz", "-r", os.path.join(ROOT, "layout", script)]
+def klayout(script, root=ROOT, **rd):
+    """KLayout running *root*'s layout/<script> (root: the checkout or a scratch copy)."""
+    cmd = [os.path.join(ROOT, "mk", "klayout.sh"), "-zz", "-r", os.path.join(str(root), "layout", script)]
     for k, v in rd.items():
         cmd += ["-rd", "%s=%s" % (k, v)]
     env = dict(os.environ, KLAYOUT_PATH=KIT)
     return subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-def build(name, fault="", netlist=NETLIST):
+def build(name, patch="", netlist=NETLIST):
+    """GDS of *netlist* under build/test_layout/<name>/, drawn by the checkout's generator or, with
+    *patch*, by a scratch copy's with that patch applied."""
     gds = os.path.join(WORK, name, "lna_nc.gds")
     os.makedirs(os.path.dirname(gds), exist_ok=True)
-    rd = {"netlist": netlist, "out": gds}
-    if fault:
-        rd["fault"] = fault
-    r = klayout("gen_lna.py", **rd)
+    root = planted("test_layout_" + name, patch) if patch else ROOT
+    r = klayout("gen_lna.py", root=root, netlist=netlist, out=gds)
     assert r.returncode == 0 and os.path.exists(gds), r.stdout + r.stderr
     return gds
 
@@ -85,6 +92,13 @@ def lvs(gds, netlist=NETLIST):
     r = _make("lvs", gds, netlist)
     log = r.stdout + r.stderr
     return "Congratulations! Netlists match." in log and r.returncode == 0, log
+
+
+def lvs_verdict(gds, netlist=NETLIST):
+    """The kit LVS log's own verdict on *gds* (match / mismatch), or why there is none."""
+    _make("lvs", gds, netlist)
+    rep = R.lvs_verdict(os.path.join(os.path.dirname(gds), "lvs", "run_lvs.log"))
+    return rep.items.get("lvs") if rep.ok else rep.error
 
 
 # the groups of `make centroidcheck` (mk/layout.mk)
@@ -186,8 +200,6 @@ def test_mirror_order_exact_over_the_sizing_range():
             # interleaved: both groups present on each side of the centre when each has >= 2 units
             if a >= 2:
                 assert min(pos["A"]) < c < max(pos["A"]), (a, b, seq)
-    grouped = ccorder.mirror_order(3, 7, 1, 0, grouped=True)
-    assert "".join(grouped) == "AAARBBBBBBB"
 
 
 def test_template_dummies_follow_the_layout_rule():
@@ -247,17 +259,21 @@ def test_clean_layout_area(clean_gds):
 
 @needs_kit
 def test_fault_noguard_caught_by_guard_check():
-    gds = build("noguard", "noguard")
-    rc, out = guard(gds)
-    assert rc != 0, out
-    assert "FAIL" in out and "Q1" in out
+    gds = build("noguard", "lna_noguard.patch")
+    _, out = guard(gds)
+    _assert_ring_fails(out)
+
+
+def _assert_ring_fails(out):
+    """The guard check reached its verdict (FAIL) with a no-ring line for Q1 and for Q2 units."""
+    rep = R.guard_verdict(out)
+    assert rep.ok and rep.items["verdict"] == "FAIL", out
+    assert R.GUARD.failed(rep, "Q1,Q2"), out
 
 
 @needs_kit
 def test_fault_rfshort_caught_by_lvs():
-    gds = build("rfshort", "rfshort")
-    ok, log = lvs(gds)
-    assert not ok, "LVS matched a layout with RF shorted"
+    assert lvs_verdict(build("rfshort", "lna_rfshort.patch")) == "mismatch"
 
 
 #: an input stabiliser inside the search bounds (designs/lna_nc/spec.yaml: rs_w_um, cs_w_um)
@@ -292,26 +308,25 @@ def test_stabiliser_in_hbt_row_adds_no_height():
 def test_fault_nostabcap_caught_by_lvs():
     """The stabiliser's MIM left out of the layout (`make faults` also extracts it: mu < 1)."""
     nl = sized_netlist("nostabcap_nl", **STAB)
-    gds = build("nostabcap", "nostabcap", netlist=nl)
-    ok, log = lvs(gds, nl)
-    assert not ok, "LVS matched a layout without the stabiliser's MIM"
+    assert lvs_verdict(build("nostabcap", "lna_nostabcap.patch", netlist=nl), nl) == "mismatch"
 
 
 @needs_kit
 def test_fault_spacing_caught_by_drc():
-    gds = build("spacing", "spacing")
-    per = drc(gds)
-    assert per, "DRC passed two HBTs pushed together"
-    assert "Act.b" in per, per
+    gds = build("spacing", "lna_spacing.patch")
+    _make("drc", gds)
+    run_dir = os.path.join(os.path.dirname(gds), "drc")
+    reports = sorted(f for f in os.listdir(run_dir) if f.endswith("_full.lyrdb"))
+    rep = R.drc_markers(os.path.join(run_dir, reports[0]) if reports else None)
+    assert rep.ok, rep.error
+    assert int(rep.items.get("Act.b", 0)) > 0, rep.items
 
 
 @needs_kit
 def test_fault_ringgap_caught_by_guard_check():
     """A guard ring with a gap cut through it is not closed: the guard check must fail."""
-    gds = build("ringgap", "ringgap")
-    rc, out = guard(gds)
-    assert rc != 0, out
-    assert "FAIL" in out
+    _, out = guard(build("ringgap", "lna_ringgap.patch"))
+    _assert_ring_fails(out)
 
 
 @needs_kit
@@ -337,19 +352,17 @@ def test_clean_layout_p1_p2_common_centroid(clean_gds):
 @needs_kit
 def test_fault_nocentroid_caught_by_centroid_check():
     """Q1 and Q2 units in two groups (the earlier placement): the centroids sit tens of um apart."""
-    gds = build("nocentroid", "nocentroid")
-    rc, out = centroid(gds)
-    assert rc != 0, out
-    dx = float(re.search(r"dx (-?[\d.]+)", out).group(1))
-    assert abs(dx) > 10.0, out
+    _, out = centroid(build("nocentroid", "lna_nocentroid.patch"))
+    assert R.centroid_verdict(out).items.get("Q1* vs Q2*", "").startswith("FAIL"), out
+    off = offsets(out)
+    assert abs(off["Q1*"][0]) > 10.0, out
 
 
 @needs_kit
 def test_fault_nopcentroid_caught_by_centroid_check():
     """P1 units, then PB, then P2 units in one run (grouped): P1's centroid sits units away."""
-    gds = build("nopcentroid", "nopcentroid")
-    rc, out = centroid(gds)
-    assert rc != 0, out
+    _, out = centroid(build("nopcentroid", "lna_nopcentroid.patch"))
+    assert R.centroid_verdict(out).items.get("P1* vs P2*", "").startswith("FAIL"), out
     off = offsets(out)
     assert not off["P1*"][2] and abs(off["P1*"][0]) > 3.0, out
     assert off["Q1*"][2], out   # only the mirror is disturbed

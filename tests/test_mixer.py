@@ -17,7 +17,7 @@ from arquel import pnoise as P
 from arquel.corners import kit_models_dir, load_corners, missing_sections
 from arquel.netlist import NetlistError, load_sizing, render_netlist, spice_value
 
-from conftest import assert_signoff, block_basics, make_targets, require_tools
+from conftest import assert_signoff, block_basics, in_copy, planted, require_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "mixer_iq"
@@ -139,17 +139,6 @@ def test_mc_iq_rows(spec, ci):
     assert r["violations"] == []
 
 
-def test_missized_switch_fails_iq_rows(spec, ci, cand):
-    """Planted fault: the Q+ switch at 4x the width of the others (a wrong finger count): the I/Q
-    rows must fail (the nominal error alone exceeds the limit, so the Monte Carlo |mean| + 3
-    sigma does too)."""
-    bad = XC.missized_sizing(cand)
-    assert spice_value(bad["ws_qp"]) == pytest.approx(4 * spice_value(cand["ws"])), bad
-    r = ci.part("missized")
-    fails = [row for row in ("iq_gain", "iq_phase") if not spec.check(row, abs(r[row]))[0]]
-    assert fails, (r["iq_gain"], r["iq_phase"])
-
-
 def test_ci_form_matches_long_form(ci):
     """The CI form (SHORT: large-signal runs settle 30 ns and step at most 4 ps, no small-signal
     step under 2 ps behind the LNA nor under 4 ps for the mixer alone, noise runs step at
@@ -193,7 +182,23 @@ def test_layout_drc_lvs_clean(layout_tools, spec):
 
 
 def test_loswap_fault_fails_lvs(layout_tools):
-    r = make_targets("mixer-lvs", MX_FAULT="loswap", MX_BUILD="build/mixer_iq/test_loswap", MX_AREA_MM2=1)
-    out = r.stdout + r.stderr
-    assert r.returncode != 0 and "Congratulations" not in out, out[-2000:]
-    assert "LVS: FAIL" in out
+    """faults/mx_loswap.patch (two LO phases swapped at the switch gates) in a scratch copy: the
+    kit LVS log's own verdict is a mismatch (a crashed LVS, with no verdict, fails this test)."""
+    from faults.run_faults import lvs_verdict
+    tree = planted("test_mixer_loswap", "mx_loswap.patch")
+    r = in_copy(tree, ["make", "--no-print-directory", "mixer-lvs", "MX_AREA_MM2=1"])
+    rep = lvs_verdict(tree / "build" / "mixer_iq" / "lvs" / "run_lvs.log")
+    assert rep.ok and rep.items["lvs"] == "mismatch", (rep.error, r.stdout[-2000:] + r.stderr[-2000:])
+
+
+def test_missized_switch_fails_iq_rows(layout_tools):
+    """faults/mx_missized.patch (the Q+ switch drawn as 4 in parallel) in a scratch copy:
+    `arquel mixer check --iq-only` (10-sample Monte Carlo, as CI's) prints the iq_gain row FAIL.
+    The clean rows pass in test_mc_iq_rows (the same Monte Carlo on the committed template)."""
+    from faults.run_faults import md_rows
+    tree = planted("test_mixer_missized", "mx_missized.patch")
+    r = in_copy(tree, [tree / ".venv" / "bin" / "arquel", "mixer", "check", "designs/mixer_iq", "--corners", "typ",
+                       "--mc", str(MC_CI), "--iq-only", "--jobs", "2"])
+    rep = md_rows(r.stdout)
+    assert rep.ok and rep.items.get("iq_gain") == "FAIL", r.stdout[-3000:] + r.stderr[-2000:]
+    assert r.returncode == 2, r.stdout[-3000:]

@@ -1,8 +1,9 @@
 """RC extraction (pex/): the extracted view keeps the schematic's devices, adds R and C parasitics,
 and the planted RF-short layout fault shows up in the post-layout small-signal check.
 
-Runs the whole chain on scratch copies under build/test_pex: layout/gen_lna.py (clean and
-fault=rfshort) -> pex/extract.sh (kpex 2.5D RC + pex/kpex2spice.py) -> arquel check --netlist.
+Runs the whole chain on scratch copies under build/test_pex: layout/gen_lna.py (clean, and the
+generators of scratch copies with faults/lna_rfshort.patch and faults/lna_narrowe.patch applied)
+-> pex/extract.sh (kpex 2.5D RC + pex/kpex2spice.py) -> arquel check --netlist.
 The two extractions run side by side. Needs KLayout, the kit and the kpex venv (`make kpex-venv`,
 which the fixture runs). About 1.5-3 min.
 """
@@ -19,6 +20,7 @@ from pathlib import Path
 import pytest
 
 from arquel.netlist import parse_subckt
+from conftest import planted
 from spice_util import assert_view_keeps_devices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,11 +34,14 @@ HBTS = ("XQ1", "XQ3", "XQ2A", "XQ2B")  # name prefixes: Q1/Q2 are split into uni
 needs_tools = pytest.mark.usefixtures("pex_tools")
 
 
-def _gen(out: Path, netlist: Path, fault: str = "") -> Path:
+def _gen(out: Path, netlist: Path, patch: str = "") -> Path:
+    """GDS of *netlist* in *out*, drawn by the checkout's generator or, with *patch*, by that of a
+    scratch copy with the patch applied."""
     out.mkdir(parents=True, exist_ok=True)
     gds = out / "lna_nc.gds"
-    cmd = [str(ROOT / "mk" / "klayout.sh"), "-zz", "-r", str(ROOT / "layout" / "gen_lna.py"), "-rd", f"netlist={netlist}",
-           "-rd", f"out={gds}"] + (["-rd", f"fault={fault}"] if fault else [])
+    root = planted("test_pex_" + out.name, patch) if patch else ROOT
+    cmd = [str(ROOT / "mk" / "klayout.sh"), "-zz", "-r", str(root / "layout" / "gen_lna.py"), "-rd", f"netlist={netlist}",
+           "-rd", f"out={gds}"]
     r = subprocess.run(cmd, env=dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT)), cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 0 and gds.exists(), r.stdout + r.stderr
@@ -79,8 +84,8 @@ def runs():
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     clean = _gen(WORK / "clean", netlist)
-    fault = _gen(WORK / "rfshort", netlist, "rfshort")
-    narrow = _gen(WORK / "narrowe", netlist, "narrowe")
+    fault = _gen(WORK / "rfshort", netlist, "lna_rfshort.patch")
+    narrow = _gen(WORK / "narrowe", netlist, "lna_narrowe.patch")
     procs = {"clean": _extract_start(clean, cdl, netlist, WORK / "clean" / "pex"),
              "rfshort": _extract_start(fault, cdl, netlist, WORK / "rfshort" / "pex",
                                        "--layout-names-on-mismatch"),
@@ -205,7 +210,8 @@ def _losses(view: Path, tag: str) -> tuple[int, dict, str]:
 def test_loss_report_meets_layout_targets_and_catches_a_narrow_emitter_strap(runs):
     """Issue 20: the post-layout loss report (arquel losses) holds the extracted view's supply
     current and S21 gaps against designs/lna_nc/postlayout.yaml's targets at typ, code 3; the same
-    report on the planted `narrowe` layout (every HBT emitter strap at minimum width) misses them."""
+    report on the planted `narrowe` layout (faults/lna_narrowe.patch: every HBT emitter strap at
+    minimum width) misses them."""
     from arquel.losses import gaps, load_plan, mark_waiting, target_rows
     plan = load_plan(ROOT / "designs" / "lna_nc")
     t = plan["targets"]
@@ -246,8 +252,9 @@ def test_loss_report_meets_layout_targets_and_catches_a_narrow_emitter_strap(run
 @needs_tools
 def test_kpex_speed_patches_clip_as_kpex_does():
     """pex/kpex_rc.py's speed patch of kpex's capacitance distribution gives every Voronoi cell
-    kpex's own area (within 1e-9 of the whole) on random areas and sites; a cell cut without its
-    nearest neighbour is caught, so the comparison can fail."""
+    kpex's own area (within 1e-9 of the whole) on random areas and sites; a clipping that leaves
+    each site's nearest neighbour out (faults/kpex_nearest_left_out.patch, in a scratch copy) is
+    caught, so the comparison can fail."""
     r = subprocess.run(["make", "--no-print-directory", "kpex-venv"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     py = str(ROOT / "build" / "kpex-venv" / "bin" / "python")
@@ -256,7 +263,8 @@ def test_kpex_speed_patches_clip_as_kpex_does():
     assert r.returncode == 0, r.stdout + r.stderr
     m = re.search(r"(\d+) cells: 0 differ .*largest difference (\S+) of the area", r.stdout)
     assert m and int(m.group(1)) > 1000 and float(m.group(2)) < 1e-12, r.stdout
-    r = subprocess.run([py, str(ROOT / "pex" / "kpex_rc.py"), "--selfcheck", "200", "--perturb"], cwd=ROOT,
+    tree = planted("test_pex_kpex_nearest", "kpex_nearest_left_out.patch")
+    r = subprocess.run([py, str(tree / "pex" / "kpex_rc.py"), "--selfcheck", "200"], cwd=tree,
                        capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
     m = re.search(r"(\d+) cells: (\d+) differ", r.stdout)

@@ -3,9 +3,13 @@ answers (issue 17 item 2). The ngspice part runs in one module fixture, its proc
 min(3, nproc) workers: about a minute on 2 cores."""
 from __future__ import annotations
 
+import json
 import math
+import pickle
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -15,7 +19,22 @@ from arquel import mixernf as M
 from arquel import pnoise as P
 from arquel.measure import K_B, T0
 
-from conftest import require_tools
+from conftest import in_copy, planted, require_tools
+
+
+def _no_tail_nf(cases: dict) -> dict[str, float]:
+    """NF_SSB (dB) of each case, name -> (harmonics, densities, signal, rs, weights), computed by the
+    noise_figure of a scratch copy with faults/pnoise_no_tail.patch applied (its folding sum
+    without the 1/k^2 tail): the planted truncation lives only in that copy."""
+    tree = planted("test_pnoise_no_tail", "pnoise_no_tail.patch")
+    inp = tree / "build" / "nf_cases.pkl"
+    inp.parent.mkdir(parents=True, exist_ok=True)
+    inp.write_bytes(pickle.dumps(cases))
+    code = ("import json, pickle, sys; from arquel import pnoise as P; c = pickle.load(open(sys.argv[1], 'rb')); "
+            "print(json.dumps({k: P.noise_figure(*v).nf_ssb_db for k, v in c.items()}))")
+    r = in_copy(tree, [sys.executable, "-c", code, inp])
+    assert r.returncode == 0, r.stdout + r.stderr
+    return json.loads(r.stdout.splitlines()[-1])
 
 # ------------------------------------------------------------------ pure functions
 
@@ -87,7 +106,7 @@ def test_fold_sum_tail_restores_truncation():
     k = np.repeat(np.arange(0, 16), 2)[1:]
     h2 = np.array([P.db50_htf(int(kk), 1.0, 1e30) ** 2 for kk in k])
     assert abs(P.fold_sum(k, h2) - 1) < 1e-9
-    short = P.fold_sum(k, h2, tail=False)
+    short = float(np.sum(h2))  # the measured terms alone
     assert 0.02 < 1 - short < 0.03
 
 
@@ -140,8 +159,8 @@ def test_truncated_exact_htf_shows_the_tail_bias():
     dens = {"rs": 4 * K_B * T0 * b.rs, "rl_ip": 4 * K_B * T0 / b.rl}
     nf = P.noise_figure({"rs": src, "rl_ip": load}, dens, "rs", b.rs, {"rl_ip": 2.0})
     assert abs(nf.nf_ssb_db - ka.nf.nf_ssb_db) < 0.05
-    nf_cut = P.noise_figure({"rs": src, "rl_ip": load}, dens, "rs", b.rs, {"rl_ip": 2.0}, tail=False)
-    assert ka.nf.nf_ssb_db - nf_cut.nf_ssb_db > 0.2
+    nf_cut = _no_tail_nf({"cut": ({"rs": src, "rl_ip": load}, dens, "rs", b.rs, {"rl_ip": 2.0})})["cut"]
+    assert ka.nf.nf_ssb_db - nf_cut > 0.2
 
 
 # ------------------------------------------------------------------ ngspice known answers
@@ -165,6 +184,18 @@ def _pooled_nf(runs: list[M.MethodB], b: M.MixerBench) -> float:
     return 10 * math.log10(n_out / (g * 4 * K_B * T0 * b.rs))
 
 
+def _method_b_src_x2(workdir) -> SimpleNamespace:
+    """Method (b) at seed 3 run by a scratch copy with faults/mixernf_src_x2.patch applied (twice
+    the source EMF's noise density in the deck): its n_out and g_usb."""
+    tree = planted("test_pnoise_src_x2", "mixernf_src_x2.patch")
+    code = ("import json, sys; from pathlib import Path; from arquel import mixernf as M; "
+            "r = M.method_b(M.DB50, float(sys.argv[1]), 3, Path(sys.argv[2])); "
+            "print(json.dumps({'n_out': r.n_out, 'g_usb': r.g_usb}))")
+    r = in_copy(tree, [sys.executable, "-c", code, repr(TRN_RECORD), workdir])
+    assert r.returncode == 0, r.stdout + r.stderr
+    return SimpleNamespace(**json.loads(r.stdout.splitlines()[-1]))
+
+
 @pytest.fixture(scope="module")
 def sims(tmp_path_factory):
     """Every ngspice run of this module, spread over min(3, nproc) processes."""
@@ -178,7 +209,7 @@ def sims(tmp_path_factory):
         # seeded: the same three draws every run; each run in its own folder
         "trn1": lambda: M.method_b(M.DB50, TRN_RECORD, 1, root / "trn1"),
         "trn2": lambda: M.method_b(M.DB50, TRN_RECORD, 2, root / "trn2"),
-        "trn_x2": lambda: M.method_b(M.DB50, TRN_RECORD, 3, root / "trn_x2", src_scale=2.0),
+        "trn_x2": lambda: _method_b_src_x2(root / "trn_x2"),
     }
     with ThreadPoolExecutor(max_workers=M.jobs_allowed()) as pool:
         futs = {k: pool.submit(f) for k, f in jobs.items()}
@@ -218,8 +249,9 @@ def test_iq25_matches_derivation(sims):
 
 
 def test_iq25_dropped_harmonic_sets_fail(sims):
-    """Planted faults on the same measured data: keeping only k <= 1, or dropping the 1/k^2
-    tail, puts the NF outside the 0.2 dB limit."""
+    """Planted faults on the same measured data, summed by a copy without the 1/k^2 tail
+    (faults/pnoise_no_tail.patch): all harmonics, or only k <= 1, put the NF outside the 0.2 dB
+    limit."""
     a, ka = sims["iq25"], M.known_answer(M.IQ25)
     dens = {s: d for s, d in M.IQ25.densities().items() if s in a.harmonics}
 
@@ -228,15 +260,15 @@ def test_iq25_dropped_harmonic_sets_fail(sims):
         return P.Harmonics(h.source, h.k[m], h.sideband[m], h.f_if[m], h.h[m])
 
     few = {s: cut(h, 1) for s, h in a.harmonics.items()}
-    nf_few = P.noise_figure(few, dens, "rs", M.IQ25.rs, {"rl_ip": 2.0}, tail=False)
-    nf_notail = P.noise_figure(a.harmonics, dens, "rs", M.IQ25.rs, {"rl_ip": 2.0}, tail=False)
-    assert abs(nf_few.nf_ssb_db - ka.nf_ssb_db) > NF_TOL_DB
-    assert abs(nf_notail.nf_ssb_db - ka.nf_ssb_db) > NF_TOL_DB
+    nf = _no_tail_nf({"few": (few, dens, "rs", M.IQ25.rs, {"rl_ip": 2.0}),
+                      "notail": (a.harmonics, dens, "rs", M.IQ25.rs, {"rl_ip": 2.0})})
+    assert abs(nf["few"] - ka.nf_ssb_db) > NF_TOL_DB
+    assert abs(nf["notail"] - ka.nf_ssb_db) > NF_TOL_DB
 
 
 def test_trnoise_short_record_agrees_and_catches_a_density_error(sims):
     """Method (b), short record, against pi^2/4; a doubled EMF noise density (planted in the
-    deck) must fall outside the same tolerance."""
+    deck by faults/mixernf_src_x2.patch in a scratch copy) must fall outside the same tolerance."""
     ka = M.known_answer(M.DB50)
     good = _pooled_nf([sims["trn1"], sims["trn2"]], M.DB50)
     bad = _pooled_nf([sims["trn_x2"]], M.DB50)

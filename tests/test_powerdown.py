@@ -15,9 +15,8 @@ from arquel.check import code_bits
 from arquel.corners import load_corners
 from arquel.netlist import load_sizing, parse_subckt, render_netlist
 from arquel.runner import DUT_NETS, render_bench
-from arquel.spec import load_spec
 
-from conftest import require_tools
+from conftest import in_copy, planted, require_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "lna_nc"
@@ -77,16 +76,17 @@ def test_powerdown_row_at_typ(tmp_path):
 
 
 def test_pd_tied_low_in_the_bench_fails_the_row(tmp_path):
-    """Planted fault: the bench drives pd low (enabled): the full supply current, row fails."""
+    """Planted fault (faults/bench_pd_low.patch, in a scratch copy): the power-down bench drives
+    pd low (enabled): `arquel check` of that copy measures the full supply current and prints the
+    powerdown_current row FAIL (exit 2)."""
     require_tools(ngspice=True)
-    cs = load_corners(DESIGN / "corners.yaml")
-    s = load_sizing(DESIGN / "sizing.yaml")
-    spec = load_spec(DESIGN / "spec.yaml")
-    r, _ = B.powerdown(DESIGN, cs.corner("typ"), [dict(s, **code_bits(3))], tmp_path, B.SHORT,
-                       render_netlist(DESIGN, s, symbolic=True), pd=0.0)
-    assert r[0]["idd_ma"] > 6.0
-    ok, margin = spec.check("powerdown_current", r[0]["idd_ma"])
-    assert not ok and margin < -5.0
+    tree = planted("test_powerdown_pd_low", "bench_pd_low.patch")
+    js = tmp_path / "c.json"
+    r = in_copy(tree, [sys.executable, "-m", "arquel.cli", "check", "designs/lna_nc", "--corners", "typ", "--short",
+                       "--small-only", "--json", js, "--build", tmp_path / "b"])
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert re.search(r"^powerdown_current .*FAIL$", r.stdout, re.M), r.stdout
+    assert _row(js, "powerdown_current")["measured"] > 6.0   # mA: the enabled block's current
 
 
 def test_reference_switch_bypassed_fails_the_row(tmp_path):

@@ -16,7 +16,7 @@ from arquel.corners import kit_models_dir, load_corners, missing_sections
 from arquel.netlist import Device, load_sizing, render_netlist
 from arquel.spec import load_spec
 
-from conftest import require_tools
+from conftest import in_copy, planted, require_tools
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "bypass_sw"
@@ -144,10 +144,13 @@ def test_layout_drc_lvs_clean(layout_tools):
 
 
 def test_floatgate_fault_fails_lvs(layout_tools):
-    r = _make("switch-lvs", SW_FAULT="floatgate", SW_BUILD="build/bypass_sw/test_floatgate")
-    out = r.stdout + r.stderr
-    assert r.returncode != 0 and "Congratulations" not in out, out[-2000:]
-    assert "LVS: FAIL" in out
+    """faults/sw_floatgate.patch (XS1's gate left unrouted) in a scratch copy: the kit LVS log's
+    own verdict is a mismatch (a crashed LVS, with no verdict, fails this test)."""
+    from faults.run_faults import lvs_verdict
+    tree = planted("test_switch_floatgate", "sw_floatgate.patch")
+    r = in_copy(tree, ["make", "--no-print-directory", "switch-lvs"])
+    rep = lvs_verdict(tree / "build" / "bypass_sw" / "lvs" / "run_lvs.log")
+    assert rep.ok and rep.items["lvs"] == "mismatch", (rep.error, r.stdout[-2000:] + r.stderr[-2000:])
 
 
 def test_table_lets_only_unmet_rows_wait(spec):

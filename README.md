@@ -63,7 +63,7 @@ size|check|datasheet designs/bypass_sw`; `make switch-layout switch-drc switch-l
 `build/bypass_sw/check/{schematic,pex}.json`), `make switch-signoff` (= `make signoff
 BLOCK=bypass_sw`: DRC 0, LVS match, extraction, post-layout check; non-zero on any failure) and
 `make switch-datasheet` (`designs/bypass_sw/datasheet.md` + `datasheet/*.png`). `make xschem`
-compares both blocks' xschem views; `make faults` includes the switch's two planted faults.
+compares both blocks' xschem views; `make faults` includes the switch's two faults.
 `make mixer-nf` (passive-mixer NF by harmonic transfer functions on the ideal known-answer mixers,
 ~1 min) and `make mixer-nf-xcheck` (the same plus the seeded transient-noise cross-check at a few % scatter,
 ~15 min on 2 cores; `mk/mixer.mk`, `designs/mixer_iq/nf-method.md`).
@@ -73,8 +73,8 @@ bias resistor, mixer alone behind 50 ohm at typ/slow/fast x 0/27/85 C, every can
 for its area; writes `sizing.yaml` with provenance), `make mixer-check` (`arquel mixer check`:
 every row on the LNA -> mixer bench at typ/slow/fast plus a 50-sample I/Q Monte Carlo, table
 against the frozen spec, `--full` for more f_LO points), `make mixer-layout mixer-drc mixer-lvs`
-(GDS, kit DRC with antenna: 0 markers, LVS deep: match; `MX_FAULT=loswap` plants two swapped
-LO phases, which LVS must catch).
+(GDS, kit DRC with antenna: 0 markers, LVS deep: match); `make faults` plants the mixer's
+swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must fail).
 
 ## The tool
 

@@ -49,10 +49,10 @@
   top-plate stack, so `sn` never reaches a channel; the MIM (l = 5 um) has both via stacks
   beside its plate (`SideCapMacro`), so the macro is no taller than the HBTs and the layout
   keeps its height (a test holds it). Pins at the bottom: `in` (1.5 um strap, as the HBT bases)
-  and the MIM's bottom plate on the emitter bus. The planted `nostabcap` fault leaves the MIM
+  and the MIM's bottom plate on the emitter bus. faults/lna_nostabcap.patch leaves the MIM
   out: LVS fails, and the extracted stability row fails where the clean extraction passes
   (`make faults`). The earlier grouped
-  order (Q1 units, then Q2 units) is the planted `nocentroid` fault: offset 67 um, check fails.
+  order (Q1 units, then Q2 units) is faults/lna_nocentroid.patch: offset 67 um, check fails.
   Cost, measured on the extraction: S11 at slow -11.8 -> -11.1 dB, S21 at slow/85 C -0.1 dB, NF
   -0.1 dB (better).
 - PMOS mirror, common centroid (issue 15): P1 (mp1 units) and P2 (mp2 units) copy the reference
@@ -82,7 +82,7 @@
   lp 0.6u: DRC 0, LVS match, offsets 0.000 um (PB one pitch, 1.40 or 1.55 um, where it cannot
   sit on the centre),
   area at most 0.03989 mm2 (the same as the old packer gives those sizings). The grouped order
-  (P1 units, PB, P2 units) is the planted `nopcentroid` fault: offset 8.4 um, check fails.
+  (P1 units, PB, P2 units) is faults/lna_nopcentroid.patch: offset 8.4 um, check fails.
   Post-layout cost, `make pex postlayout PEX_CORNERS=typ,slow,fast PEX_TEMPS=27 PEX_MC=0` on
   this machine against the packed PCells (before -> after, typ/slow/fast; every row passes):
   S21 within 0.01 dB, NF within 0.003 dB, S11 -11.85/-10.93/-13.17 -> -11.80/-10.90/-13.09 dB
@@ -102,9 +102,12 @@
   (as the CRIT nets have): 186.8 x 210.9 um = 0.0394 mm2 (was 186.8 x 203.6 = 0.0380 without the
   pin; the extra height is the three tracks in the channels and the NMOS row's 2 um fingers).
   Kit DRC with antenna 0 markers, LVS match.
-- Faults (tests only): `-rd fault=noguard|ringgap|rfshort|spacing|nocentroid|nopcentroid|narrowe`
-  (`narrowe`: every HBT emitter strap at the minimum 0.31 um; the loss report must catch it,
-  tests/test_pex.py).
+- Faults for the tests are patches to these generators under faults/ (`lna_*.patch`,
+  `sw_floatgate.patch`, `mx_loswap.patch`), each applied to a scratch copy of the checkout by
+  `make faults` or by the test that needs it (tests/README.md lists them); the generators carry
+  no fault option. Each patched generator draws the same GDS bytes the generator's former
+  fault options drew (checked by sha256 when the options were removed). faults/lna_narrowe.patch (every HBT
+  emitter strap at the minimum 0.31 um) is for the loss report (tests/test_pex.py).
 
 ## Post-layout losses (issue 20)
 `make pex` prints `arquel losses` (designs/lna_nc/postlayout.yaml, arquel/losses.py): at typ,
@@ -204,5 +207,5 @@ step 4's 1.0 um x/b3 tracks gave back x's resistance but cost S11 (x's capacitan
 - NW.e1: NWell must enclose a hand-drawn n-tap by 0.62 um (inside ThickGateOx).
 - There is no rule on the spacing between two separate npn13G2 devices as such: pushing two
   HBT PCells together is caught first by Act.b (their substrate-tie Activ rings, 1.5 um bbox
-  overlap), then pSD.b / pSD.e / pSD.g / LU.d1, and at full overlap CntB.g2. The `spacing`
-  fault uses 1.5 um (Act.b). npnG2.d.* ("unrelated" N+Activ to TRANS) does not fire.
+  overlap), then pSD.b / pSD.e / pSD.g / LU.d1, and at full overlap CntB.g2.
+  faults/lna_spacing.patch uses 1.5 um (Act.b). npnG2.d.* ("unrelated" N+Activ to TRANS) does not fire.

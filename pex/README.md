@@ -130,7 +130,7 @@ scale with 1/sqrt(m*w*l), so they are unchanged in distribution, but its w and l
 drawn per instance and were shared by the m copies of a merged device (a 10-sample run at typ
 on the per-finger view: yield 1.0).
 
-If the layout does not match the schematic, for example the planted RF short, the strict
+If the layout does not match the schematic, for example a layout with RF shorted (faults/lna_rfshort.patch), the strict
 conversion (what `make pex` runs) fails. `--layout-names-on-mismatch` writes a layout-named view
 instead: every layout device appears as `X<kind>_<kpex id>` with layout net names, in the same
 syntax. The test uses it to simulate the faulty layout.

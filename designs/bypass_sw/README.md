@@ -161,9 +161,9 @@ check) was last timed with the old macro: PASS, 8 min 14 s on the shared machine
 took several minutes under the machine's load; ~20 s when it is idle).
 
 Planted faults, in `make faults` (faults/run_faults.py) and in `tests/test_switch.py`: the
-series devices at a quarter of their width fail IL (2.72 / 3.08 / 2.61 dB at typ / slow / fast;
-the committed sizing passes), and XS1's gate left floating in the layout (`fault=floatgate`)
-fails LVS.
+series devices at a quarter of their width (faults/sw_missized.patch) fail IL (2.72 / 3.08 /
+2.61 dB at typ / slow / fast; the committed sizing passes), and XS1's gate left unrouted in the
+layout (faults/sw_floatgate.patch, a patch to the generator) fails LVS.
 
 ![layout](layout.png)
 

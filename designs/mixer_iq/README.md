@@ -39,7 +39,8 @@ part of the block.
     arquel mixer size designs/mixer_iq --seed 1 --n 10 --jobs 2     # make mixer-size
     arquel mixer check designs/mixer_iq --corners typ,slow,fast --mc 50 --seed 1 --jobs 2 [--full]  # make mixer-check
     arquel netlist designs/mixer_iq
-    make mixer-layout mixer-drc mixer-lvs [MX_FAULT=loswap]
+    make mixer-layout mixer-drc mixer-lvs
+    arquel mixer check designs/mixer_iq --corners typ --mc 10 --iq-only   # the I/Q rows alone
     .venv/bin/pytest tests/test_mixer.py
     arquel mixer ci-form designs/mixer_iq --jobs 2 --json tests/cases/mixer_iq_ci_form.json   # make mixer-ci-form
 
@@ -128,9 +129,11 @@ switch row (a ptap beside every switch, the four switches alike, then XRB) and a
 capacitor row (XCIP XCQP XCIN XCQN XCC), both routed in the channel between them; the switch
 row is placed where none of its Metal2 straps lies under a capacitor strap. Kit DRC (full deck
 with the extra rules, `--antenna`, density off): **0 markers**. LVS (deep): **match**. Area
-0.00752 mm2. Planted fault `MX_FAULT=loswap` (XMIP's gate on lo_qp and XMQP's on lo_ip): LVS
-fails. The mis-sized switch (Q+ at 4x the width, `ws_qp` in the sizing): the I/Q rows fail
-(tests).
+0.00752 mm2. Planted faults, each a patch applied to a scratch copy by `make faults` and by
+tests/test_mixer.py: faults/mx_loswap.patch (XMIP's gate on lo_qp and XMQP's on lo_ip): the LVS
+log says "Netlists don't match"; faults/mx_missized.patch (the Q+ switch drawn as 4 in parallel
+in the template): `arquel mixer check --iq-only --mc 10` prints the iq_gain row FAIL where the
+committed template passes it.
 
 ## CI form (issue 21: `tests/test_mixer.py` under 4 min on 2 cores)
 
