@@ -116,7 +116,7 @@ def test_cut_and_missing_reports_are_not_caught():
     that is not there."""
     drc = R.drc_markers(CASES / "truncated_full.lyrdb")
     assert not drc.ok and "does not parse" in drc.error
-    lvs = R.lvs_verdict(CASES / "truncated_run_lvs.log")
+    lvs = R.lvs_verdict(CASES / "truncated_run_lvs.txt")
     assert not lvs.ok and "without a verdict" in lvs.error
     assert not R.drc_markers(None).ok and not R.lvs_verdict(CASES / "nokit.log").ok
     spacing = next(f for g in R.FAULTS for f in g if f.check.key == "drc-lna" and not f.planted_error)
