@@ -39,6 +39,9 @@ LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
 #: the corners CI holds each block to (typ and the two extremes, each at its trim code)
 CORNERS = "typ,slow,fast"
+#: the extracted view at typ only: `arquel check --small-only` runs the power-down bench too,
+#: ~90 s per corner on the extracted netlist (one core), three extractions per run
+PEX_CORNERS = "typ"
 #: the mixer's I/Q Monte Carlo: the CI's sample count (arquel.mixer_ci.MC_N) and seed
 MX_MC = 10
 
@@ -143,10 +146,12 @@ def md_rows(text: str) -> Report:
 
 # ---------------------------------------------------------------- checks run in a copy
 def _run(tree: Path, cmd: list[str], log: Path) -> subprocess.CompletedProcess:
+    """*cmd* in the copy *tree* (faults.scratch.run), its output kept in *log*."""
     return S.run(tree, cmd, log)
 
 
 def _make(tree: Path, log: Path, *args: str) -> subprocess.CompletedProcess:
+    """``make ARGS`` in the copy *tree*, its output kept in *log*."""
     return _run(tree, ["make", "--no-print-directory", *args], log)
 
 
@@ -182,16 +187,21 @@ class Check:
     passed: Callable[[Report, str], bool]
 
 
-def lvs_check(block: str, sch_from_head: bool = False) -> Check:
-    """The kit LVS of *block* (lna, switch, mixer); *sch_from_head*: the CDL from the copy's clean
-    netlist, the layout from the patched one."""
-    target, var, rel, logrel = {
-        "lna": ("lvs", "LNA_SCH_NETLIST", "designs/lna_nc/lna_nc.spice", "build/lna_nc/lvs/run_lvs.log"),
-        "switch": ("switch-lvs", "SW_SCH_NETLIST", "designs/bypass_sw/bypass_sw.spice", "build/bypass_sw/lvs/run_lvs.log"),
-        "mixer": ("mixer-lvs", "", "designs/mixer_iq/mixer_iq.spice", "build/mixer_iq/lvs/run_lvs.log")}[block]
+def lvs_check(block: str, clean_side: str = "") -> Check:
+    """The kit LVS of *block* (lna, switch, mixer) in the copy. *clean_side*: "" (layout and CDL
+    from the copy's netlist), "schematic" (the CDL from the copy's committed, pre-patch netlist:
+    a patch to the netlist the layout is drawn from) or "layout" (the layout from the committed
+    netlist: a patch to the schematic the CDL is written from)."""
+    target, lay_var, sch_var, rel, logrel = {
+        "lna": ("lvs", "LNA_NETLIST", "LNA_SCH_NETLIST", "designs/lna_nc/lna_nc.spice", "build/lna_nc/lvs/run_lvs.log"),
+        "switch": ("switch-lvs", "SW_NETLIST", "SW_SCH_NETLIST", "designs/bypass_sw/bypass_sw.spice",
+                   "build/bypass_sw/lvs/run_lvs.log"),
+        "mixer": ("mixer-lvs", "MX_NETLIST", "MX_SCH_NETLIST", "designs/mixer_iq/mixer_iq.spice",
+                  "build/mixer_iq/lvs/run_lvs.log")}[block]
 
     def run(tree: Path, logdir: Path) -> Report:
-        extra = [f"{var}={_clean_schematic(tree, rel)}"] if sch_from_head else []
+        extra = {"": [], "schematic": [f"{sch_var}={_clean_schematic(tree, rel)}"],
+                 "layout": [f"{lay_var}={_clean_schematic(tree, rel)}", f"{sch_var}={rel}"]}[clean_side]
         if block == "mixer":
             extra.append("MX_AREA_MM2=1")  # the verdict is LVS's; a planted layout may be larger
         _make(tree, logdir / f"{target}.log", target, *extra)
@@ -199,11 +209,13 @@ def lvs_check(block: str, sch_from_head: bool = False) -> Check:
         rep = lvs_verdict(tree / logrel)
         rep.log = logdir / f"{target}.log"
         return rep
-    return Check("LVS", f"lvs-{block}" + ("-sch" if sch_from_head else ""), run,
+    return Check("LVS", f"lvs-{block}" + (f"-clean-{clean_side}" if clean_side else ""), run,
                  lambda r, _i: r.items.get("lvs") == "mismatch", lambda r, _i: r.items.get("lvs") == "match")
 
 
 def drc_check() -> Check:
+    """The kit's full DRC of the LNA (`make drc`): caught on a marker of the named rule; the clean
+    copy must have none."""
     def run(tree: Path, logdir: Path) -> Report:
         _make(tree, logdir / "drc.log", "drc")
         found = sorted((tree / "build" / "lna_nc" / "drc").glob("*_full.lyrdb"))
@@ -214,6 +226,8 @@ def drc_check() -> Check:
 
 
 def guard_check() -> Check:
+    """layout/guard_check.py (`make guardcheck`): caught when every named HBT group has a no-ring
+    FAIL line; the clean copy must PASS."""
     def run(tree: Path, logdir: Path) -> Report:
         r = _make(tree, logdir / "guardcheck.log", "guardcheck")
         rep = guard_verdict(r.stdout)
@@ -228,6 +242,8 @@ def guard_check() -> Check:
 
 
 def centroid_check() -> Check:
+    """layout/centroid_check.py (`make centroidcheck`): caught when the named pair's line FAILs;
+    the clean copy's same line must be ok."""
     def run(tree: Path, logdir: Path) -> Report:
         r = _make(tree, logdir / "centroidcheck.log", "centroidcheck")
         rep = centroid_verdict(r.stdout)
@@ -238,14 +254,17 @@ def centroid_check() -> Check:
 
 
 def _row_failed(r: Report, row: str) -> bool:
+    """The row FAILs (a FAIL that UNMET.md lets wait does not count: it is not this fault's)."""
     return r.items.get(row) == "FAIL"
 
 
 def _row_passed(r: Report, row: str) -> bool:
+    """The row PASSes at every corner of the run."""
     return r.items.get(row) == "PASS"
 
 
 def lna_spec_check() -> Check:
+    """`arquel check` of the copy's LNA netlist at :data:`CORNERS` (short benches, small signal)."""
     def run(tree: Path, logdir: Path) -> Report:
         r = _run(tree, [_arquel(tree), "check", "designs/lna_nc", "--corners", CORNERS, "--short", "--small-only",
                         "--netlist", "designs/lna_nc/lna_nc.spice", "--build", "build/faults_check", "--jobs", _jobs()],
@@ -258,7 +277,7 @@ def lna_spec_check() -> Check:
 
 def postlayout_check() -> Check:
     """Lay out the copy, extract it (pex/extract.sh; mk/cached.sh keys it on the GDS bytes) and run
-    the small-signal rows on the extraction at the CI corners."""
+    the small-signal rows on the extraction at :data:`PEX_CORNERS`."""
     def run(tree: Path, logdir: Path) -> Report:
         lay = tree / "build" / "lna_nc" / "layout"
         r = _make(tree, logdir / "layout.log", "layout", str(lay.relative_to(tree) / "lna_nc.cdl"))
@@ -270,7 +289,7 @@ def postlayout_check() -> Check:
         net = pex / "lna_nc_pex.spice"
         if x.returncode or not net.is_file():
             return Report(error=f"extraction failed (exit {x.returncode}; {logdir / 'extract.log'})", log=logdir / "extract.log")
-        c = _run(tree, [_arquel(tree), "check", "designs/lna_nc", "--corners", CORNERS, "--short", "--small-only",
+        c = _run(tree, [_arquel(tree), "check", "designs/lna_nc", "--corners", PEX_CORNERS, "--short", "--small-only",
                         "--netlist", str(net), "--build", "build/faults_pexcheck", "--jobs", _jobs()], logdir / "arquel_check_pex.log")
         rep = spec_rows(c.stdout)
         rep.log = logdir / "arquel_check_pex.log"
@@ -279,6 +298,7 @@ def postlayout_check() -> Check:
 
 
 def switch_spec_check() -> Check:
+    """`arquel switch check` of the copy's switch netlist at :data:`CORNERS` (small signal)."""
     def run(tree: Path, logdir: Path) -> Report:
         r = _run(tree, [_arquel(tree), "switch", "check", "designs/bypass_sw", "--corners", CORNERS, "--small-only",
                         "--netlist", "designs/bypass_sw/bypass_sw.spice", "--build", "build/faults_check", "--jobs", _jobs()],
@@ -290,6 +310,8 @@ def switch_spec_check() -> Check:
 
 
 def mixer_iq_check() -> Check:
+    """`arquel mixer check --iq-only` of the copy (typ, :data:`MX_MC` Monte Carlo samples, seed 1):
+    the I/Q rows alone."""
     def run(tree: Path, logdir: Path) -> Report:
         r = _run(tree, [_arquel(tree), "mixer", "check", "designs/mixer_iq", "--corners", "typ", "--mc", str(MX_MC),
                         "--iq-only", "--jobs", _jobs()], logdir / "mixer_check.log")
@@ -313,7 +335,9 @@ class Fault:
     planted_error: bool = False
 
 
-LVS_LNA, LVS_LNA_SCH, DRC, GUARD, CENTROID = lvs_check("lna"), lvs_check("lna", True), drc_check(), guard_check(), centroid_check()
+LVS_LNA, DRC, GUARD, CENTROID = lvs_check("lna"), drc_check(), guard_check(), centroid_check()
+#: a fault in the netlist the layout is drawn from (CDL clean), and in the schematic copy (layout clean)
+LVS_LNA_LAY, LVS_LNA_SCH = lvs_check("lna", "schematic"), lvs_check("lna", "layout")
 SPEC, PEX = lna_spec_check(), postlayout_check()
 NOGUARD = ("lna_noguard.patch",)
 
@@ -323,20 +347,25 @@ FAULTS: tuple[tuple[Fault, ...], ...] = (
     (Fault("Q2 multiplicity halved", ("lna_q2_halved.patch",), SPEC, "nf", "nf row FAIL"),),
     (Fault("RF mis-sized (halved)", ("lna_rf_halved.patch",), SPEC, "s21", "s21 row FAIL"),),
     (Fault("RF shorted in layout", ("lna_rfshort.patch",), LVS_LNA, "lvs", "Netlists don't match"),
-     Fault("RF shorted in layout", ("lna_rfshort.patch",), PEX, "s11", "s11 row FAIL (extracted)")),
+     Fault("RF shorted in layout", ("lna_rfshort.patch",), PEX, "s11", "s11 row FAIL (extracted, typ)")),
     (Fault("stabiliser MIM left out", ("lna_nostabcap.patch",), LVS_LNA, "lvs", "Netlists don't match"),
-     Fault("stabiliser MIM left out", ("lna_nostabcap.patch",), PEX, "stability", "stability row FAIL (extracted)")),
+     Fault("stabiliser MIM left out", ("lna_nostabcap.patch",), PEX, "stability", "stability row FAIL (extracted, typ)")),
     (Fault("HBT spacing cut", ("lna_spacing.patch",), DRC, "Act.b", "Act.b marker"),),
     (Fault("guard ring deleted", NOGUARD, GUARD, "Q1,Q2", "Q1, Q2: FAIL no closed ring"),
      Fault("guard ring broken", ("lna_ringgap.patch",), GUARD, "Q1,Q2", "Q1, Q2: FAIL no closed ring")),
     (Fault("Q1/Q2 not common-centroid", ("lna_nocentroid.patch",), CENTROID, "Q1* vs Q2*", "Q1* vs Q2* FAIL"),
      Fault("P1/P2 not common-centroid", ("lna_nopcentroid.patch",), CENTROID, "P1* vs P2*", "P1* vs P2* FAIL")),
-    (Fault("net opened in layout", ("lna_open_net.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match"),
-     Fault("Q1 mis-sized in layout", ("lna_q1_missized.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match")),
+    (Fault("net opened in layout", ("lna_open_net.patch",), LVS_LNA_LAY, "lvs", "Netlists don't match"),
+     Fault("Q1 mis-sized in layout", ("lna_q1_missized.patch",), LVS_LNA_LAY, "lvs", "Netlists don't match"),
+     Fault("XPB W 1 nm past (schematic copy)", ("lna_sch_w_past.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match")),
     (Fault("switch mis-sized (1/4 W)", ("sw_missized.patch",), switch_spec_check(), "il", "il row FAIL"),
-     Fault("switch gate floating in layout", ("sw_floatgate.patch",), lvs_check("switch"), "lvs", "Netlists don't match")),
+     Fault("switch gate floating in layout", ("sw_floatgate.patch",), lvs_check("switch"), "lvs", "Netlists don't match"),
+     Fault("XS1 W 1 nm past (schematic copy)", ("sw_sch_w_past.patch",), lvs_check("switch", "layout"), "lvs",
+           "Netlists don't match")),
     (Fault("mixer Q+ switch mis-sized (4x)", ("mx_missized.patch",), mixer_iq_check(), "iq_gain", "iq_gain row FAIL"),
-     Fault("mixer LO phases swapped in layout", ("mx_loswap.patch",), lvs_check("mixer"), "lvs", "Netlists don't match")),
+     Fault("mixer LO phases swapped in layout", ("mx_loswap.patch",), lvs_check("mixer"), "lvs", "Netlists don't match"),
+     Fault("XMIP W 1 nm past (schematic copy)", ("mx_sch_w_past.patch",), lvs_check("mixer", "layout"), "lvs",
+           "Netlists don't match")),
     (Fault("planted error: guard check crashes", NOGUARD + ("guard_check_crash.patch",), GUARD, "Q1,Q2",
            "not caught (no verdict)", planted_error=True),
      Fault("planted error: DRC report cut", ("lna_spacing.patch", "drc_report_truncated.patch"), DRC, "Act.b",
@@ -346,6 +375,7 @@ FAULTS: tuple[tuple[Fault, ...], ...] = (
 
 @dataclass
 class Row:
+    """One printed row: the fault, what was seen, whether caught, its seconds (wall, this group)."""
     fault: Fault
     seen: str
     caught: bool

@@ -51,7 +51,7 @@ def ci_block(log: str, name: str) -> list[str]:
     if not fm:
         raise SystemExit(f"ci_times: {name}: no 'N/M faults caught' and '(S s)' lines from make faults")
     durs = re.findall(r"^([\d.]+)s (setup|call|teardown)\s+(\S+)", log, re.M)
-    # caught column: yes | NO | NO (waiting: UNMET.md) | no (as required) (a planted check error)
+    # caught column: yes | NO | NO (waiting: UNMET.md) | no (as required): an error of a check itself
     faults = re.findall(r"^\| ([^|]+) \| ([^|]+) \| [^|]+ \| [^|]+ \| (yes|NO[^|]*|no \(as required\)) \| (\d+) \|$",
                         log, re.M)
     rc = exit_status(log, name)

@@ -26,6 +26,8 @@ mixer-nf-xcheck: $(VENV_STAMP)
 #   make mixer-drc      kit full DRC with --antenna (density off: not a finished tile); 0 markers
 #   make mixer-lvs      kit LVS (deep); fails unless "Congratulations! Netlists match."
 MX_NETLIST    ?= designs/mixer_iq/mixer_iq.spice
+# schematic the CDL (LVS reference) is written from
+MX_SCH_NETLIST ?= $(MX_NETLIST)
 MX_BUILD      ?= build/mixer_iq
 MX_LAYOUT     := $(MX_BUILD)/layout
 MX_GDS        := $(MX_LAYOUT)/mixer_iq.gds
@@ -46,9 +48,9 @@ mixer-layout:
 	$(MX_KL) -r layout/gen_mixer.py -rd netlist=$(MX_NETLIST) -rd out=$(MX_GDS)
 	@$(MX_KL) -r layout/area.py -rd gds=$(MX_GDS) -rd limit=$(MX_AREA_MM2) -rd out=$(MX_LAYOUT)/area.txt -rd check=1
 
-$(MX_CDL): $(MX_NETLIST) layout/write_cdl.py layout/spice_parse.py
+$(MX_CDL): $(MX_SCH_NETLIST) layout/write_cdl.py layout/spice_parse.py
 	@mkdir -p $(MX_LAYOUT)
-	python3 layout/write_cdl.py $(MX_NETLIST) $@
+	python3 layout/write_cdl.py $(MX_SCH_NETLIST) $@
 
 mixer-drc: mixer-layout
 	$(call kit_drc,$(MX_GDS),mixer_iq,$(MX_DRC_DIR),$(MX_NPROC))

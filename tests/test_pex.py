@@ -143,10 +143,9 @@ def test_extraction_keeps_schematic_devices_and_adds_parasitics(runs):
 @needs_tools
 def test_rf_short_fails_postlayout(runs):
     """RF shorted in the layout: the strict mapping refuses it, the layout-named extracted view
-    simulates, and the post-layout check fails (exit 2) with S21 far below the clean one.
-
-    S11 is not asserted: with the port pins on the layout (kpex ports at the labels) the shorted
-    feedback leaves the input near 50 ohm, so S11 of the faulty layout can pass; the gain cannot.
+    simulates, and the post-layout check fails (exit 2): the S11 row (the brief's row for this
+    fault, `make faults`; -9.76 dB at typ, a 0.24 dB miss: the shorted feedback leaves the input
+    near 50 ohm) and S21 far below the clean one.
     """
     assert runs["rcs"]["rfshort"] == 0, runs["logs"]["rfshort"]
     assert "does not match the schematic" in runs["logs"]["rfshort"]
@@ -161,6 +160,7 @@ def test_rf_short_fails_postlayout(runs):
     rc, rows, out = _check(fault, WORK / "chk_rfshort")
     assert rc == 2, out
     assert rows["s21"]["ok"] is False, out
+    assert rows["s11"]["ok"] is False, out
     assert runs["rcs"]["clean"] == 0, runs["logs"]["clean"]
     rc0, rows0, out0 = _check(runs["clean"] / "lna_nc_pex.spice", WORK / "chk_clean")
     assert rc0 in (0, 2), out0

@@ -39,7 +39,8 @@ rename), so a run killed half-way keeps the previous complete results and says w
 not finish.
 
 Other targets: `make layout drc lvs guardcheck area signoff` (layout/README.md), `make faults`
-(planted faults table), `make pex postlayout` (pex/README.md), `make bench` (candidates/s batched
+(every fault of `faults/*.patch` applied to a scratch copy and held to the failure its own check
+must report, expected beside seen: tests/README.md), `make pex postlayout` (pex/README.md), `make bench` (candidates/s batched
 vs per-candidate vs split over workers, and `arquel check --jobs 1` vs `--jobs nproc`, as ratios;
 `BENCH_FULL=1` adds the full 5-corner + MC 200 check), `make release`.
 `make size` (`arquel size designs/lna_nc`, the long closed-loop search: `SIZE_SEED`,
@@ -141,10 +142,14 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
   legs (triode, gate near 0.1 V) were starved by 4 um switches, so code 7 added almost nothing.
   P1 is now 3 fixed units with 16 um legs behind 8 um switches: typical current 7.0 -> 6.5 mA,
   and code 7 restores S21 to 0.52 dB (schematic) / 0.7 dB (extracted) at slow/85 C.
-- **RF short in the layout is caught by LVS and by the post-layout gain and NF, not by S11.**
-  A collector-base short makes Q1 a diode (1/gm1 to ground), which matches the input by itself:
-  post-layout S11 -14.6 dB, S21 7.5 dB, NF 7.6 dB at typ. `make faults` counts the fault caught
-  post-layout when the faulty extraction fails a row the clean one passes.
+- **RF short in the layout: LVS and the post-layout S11 row** (the brief's pair). A
+  collector-base short makes Q1 a diode (1/gm1 to ground), which on the first layouts matched the
+  input by itself (post-layout S11 -14.6 dB, S21 7.5 dB, NF 7.6 dB at typ), so an earlier runner
+  counted any failing row. `make faults` now holds the fault to the S11 row alone
+  (faults/lna_rfshort.patch; issue 41). With the input stabiliser (issue 22) the extraction of the
+  shorted layout fails it: S11 -9.76 / -9.50 / -9.48 dB at typ / slow / fast (S21 6.9 / 6.4 /
+  7.2 dB, NF 8.5 / 9.4 / 8.0 dB), where the clean extraction passes. Its margin at typ is 0.24 dB:
+  a change that lifts it past -10 dB shows as the fault not caught.
 - **Supply-aware NF** (reference 001, eq. 7) is plotted with the 50 mV tone placed at each frequency
   and a 1 MHz resolution bandwidth; the spec row is the VDD-to-output rejection from `.ac`, checked
   against the transient spur's DFT in `tests/test_benches.py`.

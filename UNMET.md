@@ -15,7 +15,7 @@ figure is measured and met by the command named in its issue.
 | bypass_sw | mode change with the LNA (issue 16) | gain within 0.5 dB of final <= 1 us after the en edge, LNA power-up included | switch alone: tens of ns (sw_mode bench) | the LNA's pd pin exists (nA powered down, ports 0 V when held by RM); the combined transient bench (LNA pd driven by en) named in designs/bypass_sw/README.md is not written |
 | mixer_iq | post-layout figures (issue 17) | every row of designs/mixer_iq/spec.yaml after extraction, worst corner | schematic only: every row met at typ/slow/fast (CG 25.4 dB, DSB NF 3.59 dB at 0.5 GHz, IIP3 -11.73 dBm, P1dB >= -22 dBm, I/Q 0.038 dB / 0.30 deg MC 50, LO leak -132 dBm, IF BW 39 MHz, area 0.0075 mm2) | extraction and the post-layout re-run not started; IIP3 has 0.27 dB of margin at slow (designs/mixer_iq/README.md) |
 | mixer_iq | area_combined (issue 17) | LNA + switch + mixer laid out whole <= 0.06 mm2 | mixer alone 0.0075 mm2, switch 0.0053, LNA 0.039; not laid out whole | front-end layout not started |
-| mixer_iq | xschem view, datasheet, planted faults (issue 17; issue 30) | xschem netlist equal to the tool's; datasheet; the mixer's planted faults caught | none | not started |
+| mixer_iq | xschem view, datasheet (issue 17; issue 30) | xschem netlist equal to the tool's; datasheet | none (the mixer's planted faults, mis-sized Q+ switch and swapped LO phases, are caught by `make faults` since issue 41) | not started |
 | lna_nc | ratings (schematic) | no npn13G2 terminal pair above 1.5 V (substrate pairs included) in any bench, up to the specification's levels (compression to the p1db_in limit -22 dBm, two tones at -30 dBm each, the supply tone), every corner (issue 40) | XQ3 B-sub 1.692 V at -22 dBm, 1.651 V in the two-tone, 1.500 V in the supply-tone bench at typ (arquel check --corners typ --short); maximum input <= -36 dBm | PLACEHOLDER |
 | lna_nc | ratings (pex) | as above, on the extracted netlist, every corner/temperature pair (issue 40) | not yet run on the extracted view with the substrate pairs | as the schematic row |
 | lna_nc | gap_s21 (pex) | extracted S21 (min over 0.2-4 GHz) within 0.8 dB of the schematic, same sizing, typ, code 3 (issue 20; designs/lna_nc/postlayout.yaml) | 1.11 dB (schematic 17.41, extracted 16.30; the landed layout lost 1.63 dB); slow@85C at its code: 15.61 dB, target >= 15.5 met | `arquel losses` splits it: every wiring resistor shorted gives back 0.68 dB, every wiring capacitor removed 0.47 dB (x 0.17, b3 0.13, out 0.14). Attempts, each measured (layout/README.md, "Post-layout losses"): (1) Via1 columns + full-width emitter straps 1.58 dB; (2) emitter plate, pins on buses, mirror source plate 1.15 dB; (3) vss bus nearest + Metal4 doubles 1.26 dB; (4) 1 um x/b3 tracks 1.17 dB; (5-9) trim-leg swap, supply straps, M5/TM1 doubles, follower at the left 1.16 dB; (10) core row (CHP, RH) above the HBT row with the follower turned over 1.09-1.11 dB. What is left is x's and b3's length (the Q1/Q2 common-centroid blocks spread x's collectors over the row) and Q2's emitter return (vss still 0.19 dB): the next step is a floorplan with P1, the trim switches and CHP over the Q1 units |

@@ -35,6 +35,13 @@ LVS log cut before its verdict) and a KLayout that is not there. A fault that it
 catch may wait only as a row of `UNMET.md` (row `planted fault <name> (<check>)`): it prints as not caught,
 waiting.
 
+The brief's "one device's W or L just past the LVS deck's tolerance in a copy of the schematic
+netlist" is the `*_sch_w_past.patch` of each block: the kit deck compares MOS W and L exactly and
+the CDL writer carries 1 nm, so 1 nm past is the smallest difference there is. Its "two ports
+swapped in the subcircuit line" is not in the list: the kit LVS matches pins by name, so a swap
+of the order alone still gives "Congratulations! Netlists match." (tried on bypass_sw, issue 41);
+UNMET.md holds it.
+
 ### The faults of `make faults` (every landing, every block; the list is fixed)
 
 | patch | block | check | expected failure |
@@ -42,9 +49,9 @@ waiting.
 | `lna_q2_halved.patch` (netlist: Q2 units Nx 4 -> 2) | lna_nc | `arquel check` typ/slow/fast | nf row FAIL |
 | `lna_rf_halved.patch` (netlist: RF l 3u -> 1.5u) | lna_nc | `arquel check` typ/slow/fast | s21 row FAIL |
 | `lna_rfshort.patch` (gen_lna: Metal1 across RF's pads) | lna_nc | LVS | Netlists don't match |
-| `lna_rfshort.patch` | lna_nc | extraction + `arquel check` typ/slow/fast | s11 row FAIL |
+| `lna_rfshort.patch` | lna_nc | extraction + `arquel check` typ | s11 row FAIL |
 | `lna_nostabcap.patch` (gen_lna: stabiliser MIM left out) | lna_nc | LVS | Netlists don't match |
-| `lna_nostabcap.patch` | lna_nc | extraction + `arquel check` typ/slow/fast | stability row FAIL |
+| `lna_nostabcap.patch` | lna_nc | extraction + `arquel check` typ | stability row FAIL |
 | `lna_spacing.patch` (gen_lna: two HBTs 1.5 um into each other) | lna_nc | kit DRC | Act.b marker (two npn13G2 pushed together: no npnG2 rule fires first, layout/README.md) |
 | `lna_noguard.patch` (gen_lna: no guard ring) | lna_nc | guard check | Q1, Q2: no closed ring |
 | `lna_ringgap.patch` (gen_lna: 1 um gap in the ring) | lna_nc | guard check | Q1, Q2: no closed ring |
@@ -52,10 +59,13 @@ waiting.
 | `lna_nopcentroid.patch` (ccorder: P1/P2 units grouped) | lna_nc | centroid check | P1* vs P2* FAIL |
 | `lna_open_net.patch` (layout netlist: RF's in end on its own net) | lna_nc | LVS against the clean schematic | Netlists don't match |
 | `lna_q1_missized.patch` (layout netlist: a Q1 unit Nx 1 -> 2) | lna_nc | LVS against the clean schematic | Netlists don't match |
+| `lna_sch_w_past.patch` (schematic copy: XPB W 14u -> 14.001u) | lna_nc | LVS of the clean layout against it | Netlists don't match |
 | `sw_missized.patch` (netlist: XS1/XS2 at 1/4 W) | bypass_sw | `arquel switch check` typ/slow/fast | il row FAIL |
 | `sw_floatgate.patch` (gen_switch: XS1's gate unrouted) | bypass_sw | LVS | Netlists don't match |
+| `sw_sch_w_past.patch` (schematic copy: XS1 W 140u -> 140.001u) | bypass_sw | LVS of the clean layout against it | Netlists don't match |
 | `mx_missized.patch` (template: XMQP m=4) | mixer_iq | `arquel mixer check --iq-only --mc 10` | iq_gain row FAIL |
 | `mx_loswap.patch` (gen_mixer: two LO phases swapped) | mixer_iq | LVS | Netlists don't match |
+| `mx_sch_w_past.patch` (schematic copy: XMIP W 2.5u -> 2.501u) | mixer_iq | LVS of the clean layout against it | Netlists don't match |
 | `lna_noguard.patch` + `guard_check_crash.patch` | runner | guard check | not caught (no verdict) |
 | `lna_spacing.patch` + `drc_report_truncated.patch` | runner | kit DRC | not caught (report unparsed) |
 
