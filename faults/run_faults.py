@@ -402,7 +402,10 @@ def describe(rep: Report, check: Check, item: str) -> str:
         for p in item.split(","):
             units = [v for k, v in rep.items.items() if k.upper().startswith(p)]
             fails = [v for v in units if v.startswith("FAIL")]
-            out.append(f"{p}: {len(fails)}/{len(units)} units " + (fails[0] if fails else "ok"))
+            if fails:  # the first failing unit's reason, without the layer list
+                out.append(f"{p}: {len(fails)}/{len(units)} units {re.sub(r' [(][^)]*[)]', '', fails[0])}")
+            else:
+                out.append(f"{p}: {len(units)}/{len(units)} units ok")
         return "; ".join(out)
     return f"{item} {rep.items.get(item, 'not in the report')}"
 
