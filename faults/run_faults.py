@@ -5,7 +5,8 @@ Each fault of :data:`FAULTS` names its patches (``faults/*.patch``, applied by
 and the failure that check must report. A fault counts as caught only when that check ran to its
 verdict in the planted copy and reported the expected failure, and the same check on a clean copy
 passes: LVS by the kit log's own verdict ("Netlists don't match" against "Congratulations! Netlists
-match."), DRC by a marker of the named rule in the .lyrdb, the guard and centroid checks by their
+match."; the port order by the LVS gate's own line, layout/lvs_gate.py), DRC by a marker of the
+named rule in the .lyrdb, the guard and centroid checks by their
 FAIL line for the named item, a spec row by that row's FAIL in the check's table (the clean copy's
 same row PASS). A crash, a missing tool, a missing or unparsed report is "not caught", whatever the
 exit code. Two planted errors of the checks themselves (a crashed guard check, a cut DRC report)
@@ -72,6 +73,17 @@ def lvs_verdict(log: Path) -> Report:
     if LVS_MISMATCH in text:
         return Report({"lvs": "mismatch"})
     return Report(error=f"LVS log without a verdict ({Path(log).name}: neither {LVS_MATCH!r} nor {LVS_MISMATCH!r})")
+
+
+def lvs_gate(text: str) -> str:
+    """The LVS gate's verdict from `make lvs`'s output (layout/lvs_gate.py): ``pass``, ``port order``
+    (the schematic's .subckt order is not the interface's), ``fail`` (another of its failures) or
+    ``none`` (the gate did not print: it never ran)."""
+    if re.search(r"^LVS: Congratulations! Netlists match\. Interface: ", text, re.M):
+        return "pass"
+    if re.search(r"^\s+schematic port order .* is not the interface's", text, re.M):
+        return "port order"
+    return "fail" if re.search(r"^LVS: FAIL", text, re.M) else "none"
 
 
 def drc_markers(lyrdb: Path | None) -> Report:
@@ -204,13 +216,22 @@ def lvs_check(block: str, clean_side: str = "") -> Check:
                  "layout": [f"{lay_var}={_clean_schematic(tree, rel)}", f"{sch_var}={rel}"]}[clean_side]
         if block == "mixer":
             extra.append("MX_AREA_MM2=1")  # the verdict is LVS's; a planted layout may be larger
-        _make(tree, logdir / f"{target}.log", target, *extra)
+        r = _make(tree, logdir / f"{target}.log", target, *extra)
         # the recipe removes its run folder first: a log here is this run's (none: LVS never ran)
         rep = lvs_verdict(tree / logrel)
         rep.log = logdir / f"{target}.log"
+        if rep.ok:
+            rep.items["gate"] = lvs_gate(r.stdout)
         return rep
-    return Check("LVS", f"lvs-{block}" + (f"-clean-{clean_side}" if clean_side else ""), run,
-                 lambda r, _i: r.items.get("lvs") == "mismatch", lambda r, _i: r.items.get("lvs") == "match")
+
+    def failed(r: Report, item: str) -> bool:
+        # "lvs": the kit deck's mismatch; "port order": the deck matched (it compares pins by
+        # name) and the gate named the schematic's port order
+        if item == "port order":
+            return r.items.get("lvs") == "match" and r.items.get("gate") == "port order"
+        return r.items.get("lvs") == "mismatch"
+    return Check("LVS", f"lvs-{block}" + (f"-clean-{clean_side}" if clean_side else ""), run, failed,
+                 lambda r, _i: r.items.get("lvs") == "match" and r.items.get("gate") == "pass")
 
 
 def drc_check() -> Check:
@@ -357,15 +378,21 @@ FAULTS: tuple[tuple[Fault, ...], ...] = (
      Fault("P1/P2 not common-centroid", ("lna_nopcentroid.patch",), CENTROID, "P1* vs P2*", "P1* vs P2* FAIL")),
     (Fault("net opened in layout", ("lna_open_net.patch",), LVS_LNA_LAY, "lvs", "Netlists don't match"),
      Fault("Q1 mis-sized in layout", ("lna_q1_missized.patch",), LVS_LNA_LAY, "lvs", "Netlists don't match"),
-     Fault("XPB W 1 nm past (schematic copy)", ("lna_sch_w_past.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match")),
+     Fault("RF l 5 nm past (schematic copy)", ("lna_sch_rf_step.patch",), LVS_LNA_SCH, "lvs", "Netlists don't match"),
+     Fault("in/out swapped (schematic .subckt)", ("lna_sch_ports_swapped.patch",), LVS_LNA_SCH, "port order",
+           "gate: port order")),
     (Fault("switch mis-sized (1/4 W)", ("sw_missized.patch",), switch_spec_check(), "il", "il row FAIL"),
      Fault("switch gate floating in layout", ("sw_floatgate.patch",), lvs_check("switch"), "lvs", "Netlists don't match"),
-     Fault("XS1 W 1 nm past (schematic copy)", ("sw_sch_w_past.patch",), lvs_check("switch", "layout"), "lvs",
-           "Netlists don't match")),
+     Fault("XS1 W 5 nm past (schematic copy)", ("sw_sch_w_step.patch",), lvs_check("switch", "layout"), "lvs",
+           "Netlists don't match"),
+     Fault("rfin/rfout swapped (schematic .subckt)", ("sw_sch_ports_swapped.patch",), lvs_check("switch", "layout"),
+           "port order", "gate: port order")),
     (Fault("mixer Q+ switch mis-sized (4x)", ("mx_missized.patch",), mixer_iq_check(), "iq_gain", "iq_gain row FAIL"),
      Fault("mixer LO phases swapped in layout", ("mx_loswap.patch",), lvs_check("mixer"), "lvs", "Netlists don't match"),
-     Fault("XMIP W 1 nm past (schematic copy)", ("mx_sch_w_past.patch",), lvs_check("mixer", "layout"), "lvs",
-           "Netlists don't match")),
+     Fault("XCIP w 5 nm past (schematic copy)", ("mx_sch_cip_step.patch",), lvs_check("mixer", "layout"), "lvs",
+           "Netlists don't match"),
+     Fault("lo_ip/lo_qp swapped (schematic .subckt)", ("mx_sch_ports_swapped.patch",), lvs_check("mixer", "layout"),
+           "port order", "gate: port order")),
     (Fault("planted error: guard check crashes", NOGUARD + ("guard_check_crash.patch",), GUARD, "Q1,Q2",
            "not caught (no verdict)", planted_error=True),
      Fault("planted error: DRC report cut", ("lna_spacing.patch", "drc_report_truncated.patch"), DRC, "Act.b",
@@ -392,8 +419,9 @@ def describe(rep: Report, check: Check, item: str) -> str:
     """A report in a few words: the item's verdict, or why there is none."""
     if not rep.ok:
         return f"no verdict: {rep.error}"
-    if item == "lvs":
-        return "Netlists don't match" if rep.items.get("lvs") == "mismatch" else "Netlists match"
+    if item in ("lvs", "port order"):
+        kit = "Netlists don't match" if rep.items.get("lvs") == "mismatch" else "Netlists match"
+        return kit if item == "lvs" and rep.items.get("gate") in ("pass", None) else f"{kit}, gate {rep.items.get('gate')}"
     if check.key.startswith("drc"):  # markers per rule
         rules = sorted(rep.items.items(), key=lambda kv: (kv[0] != item, kv[0]))
         return ", ".join(f"{k} x{v}" for k, v in rules[:4]) + (" ..." if len(rules) > 4 else "") if rules else "0 markers"

@@ -122,12 +122,19 @@ def test_cut_and_missing_reports_are_not_caught():
     spacing = next(f for g in R.FAULTS for f in g if f.check.key == "drc-lna" and not f.planted_error)
     rfshort = next(f for g in R.FAULTS for f in g if f.check.key == "lvs-lna")
     assert R.judge(spacing, drc, R.Report({}))[0] is False
-    assert R.judge(rfshort, lvs, R.Report({"lvs": "match"}))[0] is False
+    assert R.judge(rfshort, lvs, R.Report({"lvs": "match", "gate": "pass"}))[0] is False
     # the same checks with their verdicts: caught only with the expected failure and a clean pass
     assert R.judge(spacing, R.Report({"Act.b": "2"}), R.Report({}))[0] is True
     assert R.judge(spacing, R.Report({"pSD.b": "2"}), R.Report({}))[0] is False      # another rule
     assert R.judge(spacing, R.Report({"Act.b": "2"}), R.Report({"Act.b": "1"}))[0] is False  # clean fails too
-    assert R.judge(rfshort, R.Report({"lvs": "mismatch"}), R.Report({"lvs": "match"}))[0] is True
+    clean_lvs = R.Report({"lvs": "match", "gate": "pass"})
+    assert R.judge(rfshort, R.Report({"lvs": "mismatch", "gate": "fail"}), clean_lvs)[0] is True
+    assert R.judge(rfshort, R.Report({"lvs": "mismatch"}), R.Report({"lvs": "match", "gate": "fail"}))[0] is False
+    # a port swap: the deck matches by name, the gate names the order; a mismatch is not that failure
+    swap = next(f for g in R.FAULTS for f in g if f.item == "port order")
+    assert R.judge(swap, R.Report({"lvs": "match", "gate": "port order"}), clean_lvs)[0] is True
+    assert R.judge(swap, R.Report({"lvs": "mismatch", "gate": "fail"}), clean_lvs)[0] is False
+    assert R.judge(swap, R.Report({"lvs": "match", "gate": "none"}), clean_lvs)[0] is False
 
 
 def test_verdict_parsers():
@@ -149,6 +156,11 @@ def test_verdict_parsers():
     assert rep.items["verdict"] == "FAIL" and rep.items["Q2A_0"] == "ok" and rep.items["Q1_0"].startswith("FAIL no closed")
     assert not R.GUARD.failed(rep, "Q1,Q2") and R.GUARD.failed(rep, "Q1")
     assert not R.guard_verdict(guard.rsplit("guard_check:", 1)[0]).ok
+    assert R.lvs_gate("LVS: Congratulations! Netlists match. Interface: 8 pins in order, each labelled once. (log x)\n") == "pass"
+    assert R.lvs_gate("LVS: FAIL (lna_nc; log x)\n  schematic port order ['out', 'in'] is not the interface's ['in', 'out'] (c)\n") \
+        == "port order"
+    assert R.lvs_gate("LVS: FAIL (lna_nc; log x)\n  netlists do not match (kit deck; log x)\n") == "fail"
+    assert R.lvs_gate("make: *** [lvs] Error 1\n") == "none"
     cen = ("centroid_check g.gds (limit 0.50 um)\n  Q1* vs Q2*: 4 vs 4 units, centroids (1, 2) / (1, 2) um, offset dx 0.000 "
            "dy 0.000 um (limit 0.50): ok\n  P1* vs P2*: 3 vs 7 units, centroids (1, 2) / (9, 2) um, offset dx -8.400 dy "
            "0.000 um (limit 0.50): FAIL\ncentroid_check: FAIL\n")

@@ -40,7 +40,8 @@ not finish.
 
 Other targets: `make layout drc lvs guardcheck area signoff` (layout/README.md), `make faults`
 (every fault of `faults/*.patch` applied to a scratch copy and held to the failure its own check
-must report, expected beside seen: tests/README.md), `make pex postlayout` (pex/README.md), `make bench` (candidates/s batched
+must report, expected beside seen: tests/README.md), `make headroom` (issue 40: the HBT 1.5 V headroom attempts, each held by
+`arquel check` at typ/slow/fast and laid out for its area -> `designs/lna_nc/headroom/table.md`), `make pex postlayout` (pex/README.md), `make bench` (candidates/s batched
 vs per-candidate vs split over workers, and `arquel check --jobs 1` vs `--jobs nproc`, as ratios;
 `BENCH_FULL=1` adds the full 5-corner + MC 200 check), `make release`.
 `make size` (`arquel size designs/lna_nc`, the long closed-loop search: `SIZE_SEED`,
@@ -87,7 +88,7 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
 | `arquel/netlist.py` | render `lna_nc.spice.j2` from `sizing.yaml` (concrete or `{param}` for batches) |
 | `arquel/runner.py` | one ngspice process per corner runs a whole batch (`alterparam` + `reset`) |
 | `benches/*.cir.j2` | ngspice benches: `.sp` + `.noise` + supply `.ac`, two-tone, compression, supply tone |
-| `arquel/measure.py` | NF vs 4kT0RS (T0 = 290 K), IIP3 from coherent `fourier` bins, P1dB, invariants |
+| `arquel/measure.py` | NF vs 4kT0RS (T0 = 290 K), IIP3 from coherent `fourier` bins, P1dB, the model box, device ratings and the maximum-input rating |
 | `arquel/check.py` | `arquel check`: every row at every corner, MC, exit 0 / 2 (spec) / 1 (error) |
 | `arquel/trim.py` | `arquel trim`: code per corner and temperature |
 | `arquel/size.py` | `arquel size`: search (unit-aware variables, typ + binding corner/temperature pairs at their best trim code, the last extraction's per-net capacitances and residual gap in the bench), area screen, qualification through layout/DRC/LVS/extraction/post-layout, adoption with provenance (`size-report.md`); `arquel retarget` (`make retarget`, `retarget.md`) |
@@ -108,7 +109,7 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
 
 ## Engineering notes (what differs from the brief, and why)
 
-- **RF = (A-1)*RS**, not (1+A)*RS: reference section 2 and an ideal-element ngspice test agree
+- **RF = (A-1)*RS**, not (1+A)*RS: "Synthesis of a wideband SiGe noise-canceling LNA, two generations", section 2, and an ideal-element ngspice test agree
   (`designs/lna_nc/spec-freeze.md`).
 - **Trim.** Binary legs on Q2 and P2 alone (the first draft) moved S21 by only 0.25 dB over all
   eight codes, against a 2 dB slow-to-typical spread: S21 is set by gm1*RF. The trim legs now add
@@ -119,10 +120,18 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
   (P1dB -23.6 dBm). Q3 now runs ~1.7 mA with a ~30 ohm emitter resistor keeping Rout near 50 ohm.
 - **Supply rejection.** The mirror gates are RC-filtered (10 kohm rppd, 1.35 pF MIM to VDD), Q3's
   base bias is RC-filtered, Q3's collector has a resistor and a MIM bypass so its collector-substrate
-  voltage stays below 1.5 V even with the 50 mV supply tone of reference 001.
+  voltage stays below 1.5 V even with the 50 mV supply tone of "Noise figure of a 900 MHz UHF RFID LNA under power/ground noise" (sections 3 and 4).
 - **Compression sweep** stops at -16 dBm (6 dB above the -22 dBm limit): further overdrive cuts Q3
-  off and its collector overshoots the supply, which would break the 1.5 V invariant in the bench
-  rather than in use.
+  off and its collector overshoots the supply. The `ratings` row judges the sweep up to the
+  p1db_in limit; the levels above it only locate P1dB and give the maximum-input rating.
+- **Device ratings over every transient (issue 40).** Every LNA bench probes every rated terminal
+  pair of every device (`arquel/measure.py` KIT_RATINGS; the npn13G2's six pairs, substrate
+  included) at each DC operating point and as the largest |V| over each transient
+  (`benches/_pairs_dc.j2`, `_pairs_tran.j2`): the `ratings` row of `arquel check`, which names
+  device, pair, bench, input level and voltage, and the maximum-input rating per corner (the
+  datasheet's "Device ratings and maximum input"). Q3's base-to-substrate pair breaks the 1.5 V
+  rule at the specification's levels at every corner; the analysis and the attempts are in
+  `designs/lna_nc/headroom/` (`make headroom`), the row waits in UNMET.md.
 - **Post-layout retune (issue 7).** The extracted wiring on x (Q1's collector) and b3 (behind
   CHP) collapses the input loop gain gm1*Zx near 4 GHz and lifts Rin toward 120 ohm (S11 -7.4 dB
   with the first layout). Two fixes, each measured on the extraction: a placement that keeps x
@@ -150,7 +159,7 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
   shorted layout fails it: S11 -9.76 / -9.50 / -9.48 dB at typ / slow / fast (S21 6.9 / 6.4 /
   7.2 dB, NF 8.5 / 9.4 / 8.0 dB), where the clean extraction passes. Its margin at typ is 0.24 dB:
   a change that lifts it past -10 dB shows as the fault not caught.
-- **Supply-aware NF** (reference 001, eq. 7) is plotted with the 50 mV tone placed at each frequency
+- **Supply-aware NF** ("Noise figure of a 900 MHz UHF RFID LNA under power/ground noise", section 4, eq. (7)) is plotted with the 50 mV tone placed at each frequency
   and a 1 MHz resolution bandwidth; the spec row is the VDD-to-output rejection from `.ac`, checked
   against the transient spur's DFT in `tests/test_benches.py`.
 
@@ -182,6 +191,15 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
   allowances of the pre-issue-20 layout the start point was predicted 0.5 dB of S21 and 0.75 dB of
   S11 worse at slow/85 C than its own extraction, outside the 0.3 window, and nothing was qualified. Rows that `UNMET.md` lists as waiting in both views are measured and reported but
   are neither constraints nor part of the objective, as `arquel check` treats them.
+  The search itself (issue 42) is a seeded trust-region local search from the committed sizing:
+  each batch holds neighbours of the incumbent (each variable moved with probability
+  max(0.3, 2/n) by a normal step of the radius times its range, snapped to the layout grid),
+  ranked feasibility first (a feasible candidate beats any infeasible one, then the larger worst
+  margin; among infeasible ones the smaller total violation); a better batch moves the incumbent
+  and widens the radius (x1.6 from 0.08 of each range, at most 0.5), a batch without one narrows
+  it (x0.5, at least 0.02). It replaced Optuna's TPE, whose first batch was random in the whole
+  box of 19 variables, where nearly nothing meets every row at four corner/temperature pairs
+  (issue 22's run: 24 evaluations, one feasible, the start point).
 - **Power-down pin `pd` (issue 16).** Last pin of the subckt (`... trim2 pd`); pd at VDD (1.5 V)
   powers the block down, every bench drives it low unless it is the power-down bench. Six hv
   devices, fixed sizes in the template: XSRB (NMOS, 40 x 2/0.45 um) in RB's foot cuts the

@@ -1,7 +1,7 @@
 # Tests
 
-`make test` (CI, `.ci/run`) runs this suite with two pytest workers, then `make faults`. A
-missing tool fails its test with the tool's name; nothing is skipped.
+`make test` runs `pytest` over this folder (two xdist workers, longest files first:
+`conftest.py`), then `make faults`. A missing tool or kit fails a test by name; nothing is skipped.
 
 ## Planted faults (issue 41)
 
@@ -21,7 +21,7 @@ reported the expected failure, and the same check passes on a clean copy:
 
 | check | verdict read from | caught when |
 | --- | --- | --- |
-| LVS | the kit's `run_lvs.log` | "Netlists don't match" (clean: "Congratulations! Netlists match.") |
+| LVS | the kit's `run_lvs.log`; the port order from the LVS gate's line (`layout/lvs_gate.py`) | "Netlists don't match", or for a port swap the gate's "schematic port order" line (clean: "Congratulations! Netlists match." and the gate passing) |
 | DRC | the `*_full.lyrdb` report (XML) | a marker of the named rule (clean: no marker) |
 | guard check | `layout/guard_check.py`'s lines | a FAIL "no closed contacted p+ ring" line for Q1 and for Q2 units (clean: PASS) |
 | centroid check | `layout/centroid_check.py`'s lines | the named pair's line FAIL (clean: ok) |
@@ -34,13 +34,6 @@ plants them too, with the cut reports of `tests/cases/faults/` (a DRC report's f
 LVS log cut before its verdict) and a KLayout that is not there. A fault that its check does not
 catch may wait only as a row of `UNMET.md` (row `planted fault <name> (<check>)`): it prints as not caught,
 waiting.
-
-The brief's "one device's W or L just past the LVS deck's tolerance in a copy of the schematic
-netlist" is the `*_sch_w_past.patch` of each block: the kit deck compares MOS W and L exactly and
-the CDL writer carries 1 nm, so 1 nm past is the smallest difference there is. Its "two ports
-swapped in the subcircuit line" is not in the list: the kit LVS matches pins by name, so a swap
-of the order alone still gives "Congratulations! Netlists match." (tried on bypass_sw, issue 41);
-UNMET.md holds it.
 
 ### The faults of `make faults` (every landing, every block; the list is fixed)
 
@@ -59,13 +52,16 @@ UNMET.md holds it.
 | `lna_nopcentroid.patch` (ccorder: P1/P2 units grouped) | lna_nc | centroid check | P1* vs P2* FAIL |
 | `lna_open_net.patch` (layout netlist: RF's in end on its own net) | lna_nc | LVS against the clean schematic | Netlists don't match |
 | `lna_q1_missized.patch` (layout netlist: a Q1 unit Nx 1 -> 2) | lna_nc | LVS against the clean schematic | Netlists don't match |
-| `lna_sch_w_past.patch` (schematic copy: XPB W 14u -> 14.001u) | lna_nc | LVS of the clean layout against it | Netlists don't match |
+| `lna_sch_rf_step.patch` (schematic copy: RF l 3u -> 3.005u) | lna_nc | LVS of the clean layout against it | Netlists don't match |
+| `lna_sch_ports_swapped.patch` (schematic copy: `in` <-> `out` in `.subckt`) | lna_nc | LVS of the clean layout against it | the gate's port-order line (the deck matches) |
 | `sw_missized.patch` (netlist: XS1/XS2 at 1/4 W) | bypass_sw | `arquel switch check` typ/slow/fast | il row FAIL |
 | `sw_floatgate.patch` (gen_switch: XS1's gate unrouted) | bypass_sw | LVS | Netlists don't match |
-| `sw_sch_w_past.patch` (schematic copy: XS1 W 140u -> 140.001u) | bypass_sw | LVS of the clean layout against it | Netlists don't match |
+| `sw_sch_w_step.patch` (schematic copy: XS1 W 140u -> 140.005u) | bypass_sw | LVS of the clean layout against it | Netlists don't match |
+| `sw_sch_ports_swapped.patch` (schematic copy: `rfin` <-> `rfout`) | bypass_sw | LVS of the clean layout against it | the gate's port-order line |
 | `mx_missized.patch` (template: XMQP m=4) | mixer_iq | `arquel mixer check --iq-only --mc 10` | iq_gain row FAIL |
 | `mx_loswap.patch` (gen_mixer: two LO phases swapped) | mixer_iq | LVS | Netlists don't match |
-| `mx_sch_w_past.patch` (schematic copy: XMIP W 2.5u -> 2.501u) | mixer_iq | LVS of the clean layout against it | Netlists don't match |
+| `mx_sch_cip_step.patch` (schematic copy: XCIP w 20u -> 20.005u) | mixer_iq | LVS of the clean layout against it | Netlists don't match |
+| `mx_sch_ports_swapped.patch` (schematic copy: `lo_ip` <-> `lo_qp`) | mixer_iq | LVS of the clean layout against it | the gate's port-order line |
 | `lna_noguard.patch` + `guard_check_crash.patch` | runner | guard check | not caught (no verdict) |
 | `lna_spacing.patch` + `drc_report_truncated.patch` | runner | kit DRC | not caught (report unparsed) |
 
@@ -84,3 +80,28 @@ UNMET.md holds it.
 Other tests edit a netlist or a sizing in their own temporary folder (`tests/test_check.py`,
 `test_benches.py`, `test_xschem*.py`, `test_powerdown.py`'s bypassed reference switch): those are
 inputs of one test, not switches of the product.
+
+## LVS: the gate and the damage cases (issue 37)
+
+The LVS gate of every block is the kit deck's verdict plus the block's interface
+(`layout/lvs_gate.py`, called by `mk/kitcheck.mk`'s `kit_lvs`): the schematic CDL's `.SUBCKT` port
+names and order against `designs/<block>/interface.yaml` (the order its benches and parent cells
+connect by), and the layout's pin labels (the extracted `.SUBCKT` line) one for one against the
+same list. `tests/test_lvs_gate.py` holds: the clean LNA passes; an empty layout, a layout with the
+`trim2` label removed and a schematic with `in`/`out` swapped each fail (real kit LVS runs); a log cut
+before its verdict line, a missing log, an extracted netlist with no device, a missing or doubled
+pin, and an unparsed interface file each fail.
+
+`make faults` also damages a copy of each block's schematic netlist two ways (`*_sch_*.patch`,
+applied to a scratch copy; issue 41) and requires LVS alone to fail each against the block's
+clean layout (drawn from the committed netlist: the GDS that DRC and the layout checks pass), the
+clean copy matching:
+
+| block | damage | tolerance stepped past, and where it was read |
+| --- | --- | --- |
+| lna_nc | RF (rppd) `l` 3u -> 3.005u | none for rppd: the kit deck (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/custom_devices.lvs`) sets `EqualDeviceParameters` tolerances only for inductors (5 % on w, s, d; line 84) and diodes (1 % on A, P; line 140), so rppd, MOS and MIM parameters compare exactly; one step is the kit's 5 nm manufacturing grid |
+| lna_nc | `in` <-> `out` in `.SUBCKT lna_nc` | the deck matches pins by name (it says "match"): caught by the gate's port-order check |
+| bypass_sw | MS1 (sg13_lv_nmos) `W` 140u -> 140.005u | none for MOS (as above): one 5 nm step |
+| bypass_sw | `rfin` <-> `rfout` | port order (gate) |
+| mixer_iq | CIP (cap_cmim) `w` 20u -> 20.005u | none for MIM (as above): one 5 nm step |
+| mixer_iq | `lo_ip` <-> `lo_qp` | port order (gate) |
