@@ -1,21 +1,22 @@
 """`make faults`: every planted fault built from its patch in a scratch copy, held to its own failure.
 
 Each fault of :data:`FAULTS` names its patches (``faults/*.patch``, applied by
-:func:`faults.scratch.planted` with ``git apply --check`` then ``git apply``), the check meant for it
-and the failure that check must report. A fault counts as caught only when that check ran to its
-verdict in the planted copy and reported the expected failure, and the same check on a clean copy
-passes: LVS by the kit log's own verdict ("Netlists don't match" against "Congratulations! Netlists
-match."; the port order by the LVS gate's own line, layout/lvs_gate.py), DRC by a marker of the
-named rule in the .lyrdb, the guard and centroid checks by their
-FAIL line for the named item, a spec row by that row's FAIL in the check's table (the clean copy's
-same row PASS). A crash, a missing tool, a missing or unparsed report is "not caught", whatever the
-exit code. Two planted errors of the checks themselves (a crashed guard check, a cut DRC report)
-must come out "not caught"; if either came out caught, the runner would count a crash.
+:func:`faults.scratch.planted` with ``git apply --check`` then ``git apply``), the check meant for
+it and the failure that check must report. A fault counts as caught only when that check ran to
+its verdict in the planted copy and reported the expected failure, and the same check on a clean
+copy passes: LVS by the kit log's own verdict ("Netlists don't match" against "Congratulations!
+Netlists match.") and, for a port swap, the LVS gate's port-order line (layout/lvs_gate.py); DRC by
+a marker of the named rule in the .lyrdb; the guard and centroid checks by their FAIL line for the
+named item; a spec row by that row's FAIL in the check's table (the clean copy's same row PASS).
+A crash, a missing tool, a missing or unparsed report is "not caught", whatever the exit code.
+Two planted errors of the checks themselves (a crashed guard check, a cut DRC report) must come
+out "not caught"; if either came out caught, the runner would be counting a crash.
 
 A fault the check does not catch fails the run, unless ``UNMET.md`` lists it (block, row
-``planted fault <name> (<check>)``): then it prints as not caught, waiting, as `arquel check` prints a row
-that waits there. Prints ``fault | check | expected | seen | caught | s`` in the fixed order of
-:data:`FAULTS`; exit 0 when every fault is caught (or waits) and both planted errors are not, else 1.
+``planted fault <name> (<check>)``): then it prints as not caught, waiting, as `arquel check`
+prints a row that waits there. Prints ``fault | check | expected | seen | caught | s`` in the
+fixed order of :data:`FAULTS`; exit 0 when every fault is caught (or waits) and both planted
+errors are not, else 1.
 """
 from __future__ import annotations
 
