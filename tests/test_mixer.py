@@ -1,7 +1,8 @@
 """mixer_iq (issue 17): figures at typ against the frozen limits (LNA -> mixer, schematic), the
-noise method on the kit mixer against the ideal known answer, the I/Q Monte Carlo, the planted
-faults (a mis-sized switch must fail the I/Q rows; two LO phases swapped in the layout must fail
-LVS), a bad sizing value named with its file, field and value, and DRC/LVS sign-off."""
+noise method on the kit mixer against the ideal known answer, the I/Q Monte Carlo, a planted
+fault (faults/mx_loswap.patch: two LO phases swapped in the layout must fail LVS; the mis-sized
+switch, faults/mx_missized.patch, is held by `make faults`, which runs the I/Q check on it and on
+the clean copy), a bad sizing value named with its file, field and value, and DRC/LVS sign-off."""
 from __future__ import annotations
 
 import json
@@ -189,16 +190,3 @@ def test_loswap_fault_fails_lvs(layout_tools):
     r = in_copy(tree, ["make", "--no-print-directory", "mixer-lvs", "MX_AREA_MM2=1"])
     rep = lvs_verdict(tree / "build" / "mixer_iq" / "lvs" / "run_lvs.log")
     assert rep.ok and rep.items["lvs"] == "mismatch", (rep.error, r.stdout[-2000:] + r.stderr[-2000:])
-
-
-def test_missized_switch_fails_iq_rows(layout_tools):
-    """faults/mx_missized.patch (the Q+ switch drawn as 4 in parallel) in a scratch copy:
-    `arquel mixer check --iq-only` (10-sample Monte Carlo, as CI's) prints the iq_gain row FAIL.
-    The clean rows pass in test_mc_iq_rows (the same Monte Carlo on the committed template)."""
-    from faults.run_faults import md_rows
-    tree = planted("test_mixer_missized", "mx_missized.patch")
-    r = in_copy(tree, [tree / ".venv" / "bin" / "arquel", "mixer", "check", "designs/mixer_iq", "--corners", "typ",
-                       "--mc", str(MC_CI), "--iq-only", "--jobs", "2"])
-    rep = md_rows(r.stdout)
-    assert rep.ok and rep.items.get("iq_gain") == "FAIL", r.stdout[-3000:] + r.stderr[-2000:]
-    assert r.returncode == 2, r.stdout[-3000:]

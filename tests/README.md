@@ -69,7 +69,7 @@ waiting.
 
 | patch | test | expected failure |
 | --- | --- | --- |
-| the layout patches above | `tests/test_layout.py`, `test_switch.py`, `test_mixer.py` | the same verdicts as `make faults` |
+| the layout patches above (not `mx_missized.patch`: `make faults` alone runs its I/Q check) | `tests/test_layout.py`, `test_switch.py`, `test_mixer.py` | the same verdicts as `make faults` |
 | `lna_rfshort.patch`, `lna_narrowe.patch` (every HBT emitter strap at the minimum width) | `tests/test_pex.py` | RF short: the strict extraction refuses it, post-layout S21 collapses; narrow straps: the loss report misses its layout targets |
 | `kpex_nearest_left_out.patch` (the kpex speed patch skips each site's nearest neighbour) | `tests/test_pex.py` | `kpex_rc.py --selfcheck` exit 1, cells differ |
 | `bench_pd_low.patch` (power-down bench drives pd low) | `tests/test_powerdown.py` | powerdown_current row FAIL, exit 2 |
