@@ -134,10 +134,13 @@ def centroid_verdict(text: str) -> Report:
 def spec_rows(text: str) -> Report:
     """`arquel check`'s table: row -> PASS | FAIL | FAIL (waiting) over its lines (FAIL when any
     line fails); an error without the table's header."""
-    if not re.search(r"^row\s+brief\s+limit\s+corner\s+measured\s+margin\s+pass$", text, re.M):
+    # the header: row | starting figure (the brief's, before issue 37) | limit | corner | measured | margin | pass
+    m = re.search(r"^row\s+(starting figure|brief)\s+limit\s+corner\s+measured\s+margin\s+pass\n", text, re.M)
+    if not m:
         return Report(error="arquel check printed no table")
+    body = text[m.end():].split("\n\n", 1)[0]  # the table ends at the first blank line
     items: dict[str, str] = {}
-    for row, v, wait in re.findall(r"^(\w+)\s.*\s(PASS|FAIL)( \(waiting: UNMET\.md\))?$", text, re.M):
+    for row, v, wait in re.findall(r"^(\w+)\s.*\s(PASS|FAIL)( \(waiting: UNMET\.md\))?$", body, re.M):
         v = "FAIL (waiting)" if v == "FAIL" and wait else v
         if items.get(row, "PASS") == "PASS":
             items[row] = v
@@ -147,7 +150,7 @@ def spec_rows(text: str) -> Report:
 def md_rows(text: str) -> Report:
     """The markdown tables of `arquel switch check` and `arquel mixer check`: row -> PASS | FAIL |
     FAIL (waiting) from the last cell; an error without a ``| row |`` header."""
-    if not re.search(r"^\| row \| brief \| limit \|", text, re.M):
+    if not re.search(r"^\| row \| (brief|starting figure) \| limit \|", text, re.M):
         return Report(error="no row table printed")
     items = {}
     for row, v in re.findall(r"^\| (\w+) \|.*\| (pass|FAIL[^|]*?) \|$", text, re.M):

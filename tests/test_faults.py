@@ -140,7 +140,7 @@ def test_cut_and_missing_reports_are_not_caught():
 def test_verdict_parsers():
     """The tables and report lines the runner reads, each with its verdict; without the line that
     closes a report (its table header, its verdict line) there is no verdict."""
-    table = ("row               brief                           limit corner     measured   margin  pass\n"
+    table = ("row               starting figure                 limit corner     measured   margin  pass\n"
              "nf                <= 3.5 dB                       3.5 dB typ           1.735   +1.765  PASS\n"
              "nf                <= 3.5 dB                       3.5 dB slow          3.900   -0.400  FAIL\n"
              "s11               <= -10 dB                       -10 dB typ         -17.258   +7.258  PASS\n"
