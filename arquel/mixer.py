@@ -352,7 +352,7 @@ def _interp_loglog(f, fx, y) -> np.ndarray:
 
 def _weighted_fold(h: P.Harmonics, dens: np.ndarray) -> float:
     """sum_k |H_k|^2 S(f_k) with the 1/k^2 tail of pnoise.fold_sum on the weighted terms."""
-    return P.fold_sum(h.k, h.h ** 2 * dens, tail=True, period=2)
+    return P.fold_sum(h.k, h.h ** 2 * dens, period=2)
 
 
 def noise(design_dir, corner, cands, workdir, f_lo: float, lna: bool = True, netlist_text=None,
@@ -545,12 +545,12 @@ def _finite(v) -> bool:
 
 
 def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | None, area_why: str = "",
-          listed: set[str] | None = None) -> tuple[str, bool]:
+          listed: set[str] | None = None, rows: tuple[str, ...] = ROW_ORDER) -> tuple[str, bool]:
     """Markdown table: row | brief | limit | each corner | worst | pass; and whether all pass.
 
     A figure missing or not finite at any corner fails its row ("not measured", naming the
     corners), a report row included, unless UNMET.md lists the row (*listed*, default read from
-    it), which then prints "waiting (UNMET.md)"."""
+    it), which then prints "waiting (UNMET.md)". Only *rows* (default every row) are judged."""
     listed = listed_rows(spec.design.name or "mixer_iq") if listed is None else listed
     names = list(results)
     lines = ["| row | brief | limit | " + " | ".join(names) + " | worst | pass |",
@@ -563,7 +563,7 @@ def table(spec, results: dict[str, dict], mc_res: dict | None, area: float | Non
         ok_all &= wait
         lines.append(f"| {row} | {r.brief} | {lim} | {cells} | {what} | {'waiting (UNMET.md)' if wait else 'FAIL'} |")
 
-    for row in ROW_ORDER:
+    for row in rows:
         r = spec.rows[row]
         lim = "report" if r.kind == "report" else f"{r.limit:g} {r.unit}"
         dashes = " | ".join("-" for _ in names)
@@ -609,6 +609,9 @@ def add_args(p: argparse.ArgumentParser) -> None:
     c.add_argument("--area", type=Path, default=None,
                    help="the layout's area report (default build/<design>/layout/area.txt, make mixer-layout)")
     c.add_argument("--seed", type=int, default=1)
+    c.add_argument("--iq-only", action="store_true",
+                   help="the I/Q rows alone (the Monte Carlo, needs --mc): what a change to the four switches' "
+                        "matching moves, in a minute instead of every bench at every corner")
     c.add_argument("--json", type=Path, default=None)
     add_executor_args(c)
     s = size_parser(sub, "sizing by simulation (mixer alone, every candidate laid out): seeded search, "
@@ -639,9 +642,11 @@ def _check(args) -> int:
     corners = corners_at(design, args.corners, args.temps)
     cand = dict(load_sizing(design / "sizing.yaml"))
     form = FULL if args.full else SHORT
+    if args.iq_only and not args.mc:
+        raise MixerError("--iq-only needs --mc N (the I/Q rows are the Monte Carlo's)")
     t0 = time.time()
     with make_executor(_jobs(args), args.scheduler) as ex:
-        res = evaluate(design, [cand], corners, build_dir(design) / "check", ex, form)
+        res = {} if args.iq_only else evaluate(design, [cand], corners, build_dir(design) / "check", ex, form)
         mc_res = None
         if args.mc:
             mcc = load_corners(design).corner("mc")
@@ -650,7 +655,8 @@ def _check(args) -> int:
     res1 = {n: r[0] for n, r in res.items()}
     from .check import layout_area_mm2
     area, area_why = layout_area_mm2(design, args.area)
-    text, ok = table(spec, res1, mc_res, area, area_why)
+    text, ok = table(spec, res1, mc_res, area, area_why,
+                     rows=("iq_gain", "iq_phase") if args.iq_only else ROW_ORDER)
     print(text)
     for n, r in res1.items():
         for v in r["violations"]:

@@ -32,8 +32,8 @@ define kit_lvs
   { grep -iE "error|mismatch" $(4)/run_lvs.log 2>/dev/null | tail -5; exit 1; }
 endef
 
-# The same recipe on any GDS/CDL pair (the LVS damage cases of faults/lvs_damage.py: a block's
-# clean layout against a damaged copy of its schematic CDL):
+# The same recipe on any GDS/CDL pair (e.g. a block's clean layout against a CDL written from
+# another copy of its schematic):
 #   make kit-lvs LVS_GDS=X.gds LVS_CDL=Y.cdl LVS_TOP=block LVS_RUN=dir
 .PHONY: kit-lvs
 kit-lvs:
