@@ -238,7 +238,7 @@ def test_concurrent_jobs_on_one_folder_one_runs_one_is_refused(tmp_path, monkeyp
     def job():
         try:
             runner.run_batch("smallsig", LNA, corner, [cand], tmp_path / "shared", rs=50, rl=50,
-                             cblock="100p", ppd=5, fstart=1e8, fstop=6e9)
+                             cblock="100p", ppd=5, fstart=1e8, fstop=6e9, stab_lo=1e7, stab_hi=5e10)
             ran.append(1)
         except runner.SimError as exc:
             refused.append(str(exc))
