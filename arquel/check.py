@@ -172,11 +172,12 @@ def powerdown_job(design_dir: Path, corner, cand: dict, workdir: Path, form: B.F
 
 
 def corner_jobs(design_dir: Path, corner, code: int, form: B.Form, workdir: Path, spec,
-                sizing: dict, netlist_text: str, large_signal: bool = True) -> list[Job]:
-    """The independent bench jobs of one corner: smallsig, power-down, and two-tone, the
-    compression sweep (in :data:`P1DB_PARTS` slices) and the supply tone."""
+                sizing: dict, netlist_text: str, large_signal: bool = True, powerdown: bool = True) -> list[Job]:
+    """The independent bench jobs of one corner: smallsig, power-down (unless *powerdown* is
+    False: ``--no-powerdown``), and two-tone, the compression sweep (in :data:`P1DB_PARTS`
+    slices) and the supply tone."""
     cand = dict(sizing, **code_bits(code))
-    benches: list[tuple[str, dict]] = [("smallsig", {}), ("powerdown", {})]
+    benches: list[tuple[str, dict]] = [("smallsig", {})] + ([("powerdown", {})] if powerdown else [])
     if large_signal:
         f0 = spec.rows["iip3"].f_ghz * 1e9
         df = spec.rows["iip3"].tone_spacing_mhz * 1e6
@@ -218,24 +219,26 @@ def ratings_summary(entries: list[dict], spec) -> dict:
     return out
 
 
-def assemble(corner, code: int, parts: list, spec, hbts: list[dict], cand: dict) -> dict:
+def assemble(corner, code: int, parts: list, spec, hbts: list[dict], cand: dict, powerdown: bool = True) -> dict:
     """Figures, curves and violations of one corner from its bench results (corner_jobs order).
 
     ``violations`` holds the npn13G2 model box at DC; every rated terminal pair (DC and over each
     transient) is the ratings row (``fig["ratings"]``: violations counted, ``ratings``: detail).
     """
-    ss, pd = parts[0], parts[1]
+    ss, pd = parts[0], (parts[1] if powerdown else None)
+    rest = parts[2:] if powerdown else parts[1:]
     hb = [dict(q, nx=resolve_param(q["nx"], cand)) for q in hbts]
     if "vdd_pin" not in ss.op:
         raise CheckError(f"smallsig at corner '{corner.name}': no v(vdd) at the block's pin in its op file "
                          f"(<i>_op.txt): the supply row cannot be read")
     res = {"corner": corner.name, "temp_c": corner.temp_c, "code": code, "ss": ss, "powerdown": pd,
-           "fig": figures(ss, spec) | {"supply": ss.op["vdd_pin"], "powerdown_current": pd["idd_ma"]},
-           "violations": M.op_violations(ss.op, hb, pairs=False) + pd["violations"]}
-    entries = list(ss.ratings or []) + pd["ratings"]
-    if len(parts) > 2:
-        res["twotone"], res["supply"] = parts[2], parts[3]
-        res["p1db"] = B.merge_compression(parts[4:])
+           "fig": figures(ss, spec) | {"supply": ss.op["vdd_pin"],
+                                       "powerdown_current": pd["idd_ma"] if pd else None},
+           "violations": M.op_violations(ss.op, hb, pairs=False) + (pd["violations"] if pd else [])}
+    entries = list(ss.ratings or []) + (pd["ratings"] if pd else [])
+    if rest:
+        res["twotone"], res["supply"] = rest[0], rest[1]
+        res["p1db"] = B.merge_compression(rest[2:])
         for name in ("twotone", "supply", "p1db"):
             entries += res[name]["ratings"]
         res["fig"]["iip3"] = float(res["twotone"]["iip3_dbm"])
@@ -270,7 +273,7 @@ def mc_jobs(design_dir: Path, corner, n: int, seed: int, code: int, form: B.Form
 
 def check_jobs(design: Path, picked: list, form: B.Form, build: Path, spec, sizing: dict,
                netlist_text: str, large_signal: bool, mc_corner, mc: int, seed: int,
-               workers: int, mc_code: int | None = None) -> tuple[list[Job], list[tuple[int, int]], int]:
+               workers: int, mc_code: int | None = None, powerdown: bool = True) -> tuple[list[Job], list[tuple[int, int]], int]:
     """The job list of one `arquel check`: every (corner, code) of *picked*, each in
     ``<build>/<corner name>``, then the Monte Carlo chunks in ``<build>/mc`` (when *mc*).
 
@@ -280,7 +283,7 @@ def check_jobs(design: Path, picked: list, form: B.Form, build: Path, spec, sizi
     spans = []
     for c, code in picked:
         js = corner_jobs(design, c, code, form, Path(build) / c.name, spec, sizing, netlist_text,
-                         large_signal)
+                         large_signal, powerdown)
         spans.append((len(jobs), len(js)))
         jobs += js
     mc_start = len(jobs)
@@ -324,12 +327,13 @@ ORDER = ("supply", "supply_current", "s21", "nf", "s11", "s22", "iip3", "p1db_in
 
 
 def table(spec, results: list[dict], area: float | None, area_why: str = "",
-          small_only: bool = False) -> tuple[list[dict], bool]:
+          small_only: bool = False, no_powerdown: bool = False) -> tuple[list[dict], bool]:
     """Rows of the report and whether every row passes.
 
     A figure that is missing or not finite is ``ok`` False with ``why`` (the bench and file it
     comes from): it fails, as a failing figure does (:func:`run` lets it wait when UNMET.md lists
-    it). The one exception: the large-signal rows under *small_only* are ``ok`` None, "not run".
+    it). The exceptions, rows the command line asked not to run: the large-signal rows under
+    *small_only* and the power-down row under *no_powerdown* are ``ok`` None, "not run".
     """
     rows, ok = [], True
     for name in ORDER:
@@ -340,6 +344,9 @@ def table(spec, results: list[dict], area: float | None, area_why: str = "",
             if v is None or not math.isfinite(float(v)):
                 if small_only and name in LARGE_SIGNAL_ROWS and v is None:
                     rows.append(base | dict(measured=None, margin=None, ok=None, why="not run (--small-only)"))
+                    continue
+                if no_powerdown and name == "powerdown_current" and v is None:
+                    rows.append(base | dict(measured=None, margin=None, ok=None, why="not run (--no-powerdown)"))
                     continue
                 src = area_why if name == "area" else (
                     f"{'no figure' if v is None else f'figure {v!r}'} from {ROW_SOURCE.get(name, 'its bench')}")
@@ -366,7 +373,7 @@ def curves(res: dict, spec) -> dict:
     out |= {"stab_freq": ss.stab_freq.tolist(), "mu": st["mu"].tolist(), "k": st["k"].tolist(),
             "delta": st["delta"].tolist()}
     for k in ("twotone", "p1db", "supply", "powerdown"):
-        if k in res:
+        if res.get(k):
             out[k] = {a: (float(b) if isinstance(b, (float, np.floating)) else
                           [float(x) for x in b] if isinstance(b, list) and b and not isinstance(b[0], str) else b)
                       for a, b in res[k].items() if a != "ratings"}
@@ -460,6 +467,9 @@ def add_args(p: argparse.ArgumentParser) -> None:
                    help="run every corner set at each of these temperatures, C (e.g. 0,27,85)")
     p.add_argument("--codes", type=Path, default=None,
                    help="trim table to take the codes from (default <design>/trim_table.csv)")
+    p.add_argument("--no-powerdown", action="store_true",
+                   help="leave the power-down bench out (its row prints 'not run'; ~100 s per corner on an "
+                        "extracted netlist): for a check that reads the small-signal rows alone")
     p.add_argument("--small-only", action="store_true",
                    help="small-signal benches only (no transients): S, NF, supply transfer, DC")
     p.add_argument("--area", type=Path, default=None,
@@ -530,15 +540,17 @@ def run(args: argparse.Namespace) -> int:
               + ", ".join(f"{c.name} code {code}" for c, code in picked), file=sys.stderr, flush=True)
         jobs, spans, mc_start = check_jobs(design, picked, form, build / args.source, spec, sizing,
                                            netlist, not args.small_only, mc_corner, args.mc,
-                                           args.seed, ex.workers)
+                                           args.seed, ex.workers, powerdown=not args.no_powerdown)
         out = run_jobs(ex, jobs, "check")
         results = []
         for (c, code), (a, n) in zip(picked, spans):
-            res = assemble(c, code, out[a:a + n], spec, hbts, dict(sizing, **code_bits(code)))
+            res = assemble(c, code, out[a:a + n], spec, hbts, dict(sizing, **code_bits(code)),
+                           powerdown=not args.no_powerdown)
             write_touchstone(res["ss"], build / args.source / c.name / f"{design.name}.s2p",
                              f"{design.name} {args.source} corner {c.name} code {code}")
             results.append(res)
-        rows, ok = table(spec, results, *layout_area_mm2(design, args.area), small_only=args.small_only)
+        rows, ok = table(spec, results, *layout_area_mm2(design, args.area), small_only=args.small_only,
+                         no_powerdown=args.no_powerdown)
         # a failing row listed in UNMET.md (row, view, corner@temp) waits there: it prints as
         # FAIL and stays in the JSON, but does not fail the run (BRIEF: the one list)
         waits = waiting(design.resolve().name)

@@ -41,8 +41,8 @@ LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
 #: the corners CI holds each block to (typ and the two extremes, each at its trim code)
 CORNERS = "typ,slow,fast"
-#: the extracted view at typ only: `arquel check --small-only` runs the power-down bench too,
-#: ~90 s per corner on the extracted netlist (one core), three extractions per run
+#: the extracted view at typ only, without the power-down bench (`--no-powerdown`: ~90 s per
+#: corner on the extracted netlist, one core; the rows held here are S11 and stability)
 PEX_CORNERS = "typ"
 #: the mixer's I/Q Monte Carlo: the CI's sample count (arquel.mixer_ci.MC_N) and seed
 MX_MC = 10
@@ -315,7 +315,7 @@ def postlayout_check() -> Check:
         if x.returncode or not net.is_file():
             return Report(error=f"extraction failed (exit {x.returncode}; {logdir / 'extract.log'})", log=logdir / "extract.log")
         c = _run(tree, [_arquel(tree), "check", "designs/lna_nc", "--corners", PEX_CORNERS, "--short", "--small-only",
-                        "--netlist", str(net), "--build", "build/faults_pexcheck", "--jobs", _jobs()], logdir / "arquel_check_pex.log")
+                        "--no-powerdown", "--netlist", str(net), "--build", "build/faults_pexcheck", "--jobs", _jobs()], logdir / "arquel_check_pex.log")
         rep = spec_rows(c.stdout)
         rep.log = logdir / "arquel_check_pex.log"
         return rep

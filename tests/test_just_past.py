@@ -60,3 +60,15 @@ def test_one_corner_just_past_among_passing_ones_fails_the_table(row, bad):
     rows, ok = table(LNA, [dict(x, fig=dict(x["fig"], **{row: inside})) for x in res],
                      area=LNA.rows["area"].limit - STEP)
     assert ok and all(x["ok"] for x in rows)
+
+
+def test_power_down_row_not_run_only_when_asked():
+    """--no-powerdown: the power-down row prints "not run" and does not fail; without the option
+    a missing power-down figure fails as not measured."""
+    fig = {n: _sides(LNA.rows[n])[0] for n in LNA_ROWS} | {"powerdown_current": None}
+    res = [{"corner": "typ", "fig": fig}]
+    rows, ok = table(LNA, res, area=LNA.rows["area"].limit - STEP, no_powerdown=True)
+    pd = [r for r in rows if r["row"] == "powerdown_current"][0]
+    assert ok and pd["ok"] is None and "not run (--no-powerdown)" in pd["why"]
+    rows, ok = table(LNA, res, area=LNA.rows["area"].limit - STEP)
+    assert not ok and [r for r in rows if r["row"] == "powerdown_current"][0]["ok"] is False
