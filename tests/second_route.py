@@ -25,8 +25,9 @@ T0_C = M.T0 - 273.15  #: 290 K in C (ngspice resistor temperatures are in C)
 #: ``ac dec`` spreads its points so that the last one is fstop itself. An ``.ac`` run that is to
 #: be compared point by point with them stops on their last point.
 SP_LAST_K = 35                                   #: 1e8 * 10**(35/20) = 5.62 GHz, the last below 6 GHz
-SP_STOP = 1e8 * 10 ** (SP_LAST_K / 20)
-STAB_STOP = 1e7 * 10 ** (73 / 20)               #: the stability sweep's last point below 50 GHz
+# a hair above the grid point (as arquel.benches does): ac then counts it in, never one short
+SP_STOP = 1e8 * 10 ** (SP_LAST_K / 20) * (1 + 1e-9)
+STAB_STOP = 1e7 * 10 ** (73 / 20) * (1 + 1e-9)  #: the stability sweep's last point below 50 GHz
 
 
 def datasheet_table(path: Path, first: str) -> dict[str, list[str]]:
@@ -118,7 +119,7 @@ def two_port(a1: dict, a2: dict) -> tuple[np.ndarray, np.ndarray]:
     *a1* drives port 1 (vectors ``v1``, ``v2``: the port voltages), *a2* drives port 2.
     S11 = 2 V1/E - 1, S21 = 2 V2/E (port 1 driven); S22 = 2 V2/E - 1, S12 = 2 V1/E."""
     f = a1["frequency"].real
-    assert np.allclose(f, a2["frequency"].real)
+    assert np.allclose(f, a2["frequency"].real, rtol=1e-6)
     s = np.empty((len(f), 2, 2), complex)
     s[:, 0, 0], s[:, 1, 0] = 2 * a1["v1"] - 1, 2 * a1["v2"]
     s[:, 0, 1], s[:, 1, 1] = 2 * a2["v1"], 2 * a2["v2"] - 1

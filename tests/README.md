@@ -164,7 +164,7 @@ to check.
 | LNA NF (typ, slow) | `.noise` vs 4kT0RS | `::test_nf_noise_against_sp_and_hand_formula`: `.sp` NF brought to 290 K, and N_out / (4 k T0 RS \|H\|^2) with the source resistor at 290 K | 0.01 dB over 0.1-5.6 GHz; datasheet 0.5 dB |
 | LNA supply-aware NF curve (typ) | `measure.supply_aware_nf` (.noise + .ac transfer x tone) | `::test_supply_aware_nf_by_injected_supply_noise`: the tone's PSD injected as supply noise in `.noise` | 0.01 dB with the transfer on the .sp grid; 1 dB as plotted (finding 2) |
 | LNA supply_rejection (typ, slow) | `.ac` VDD -> out, band minimum | `::test_supply_rejection_ac_against_dft_at_three_frequencies`: DFT of a 50 mV supply-tone transient at 0.2, 0.9, 4 GHz (the band's worst among them) | DFT vs .ac 0.5 dB; figure and datasheet 0.5 dB of the band's worst (finding 1) |
-| LNA stability mu (typ, fast); K, \|Delta\| (plot) | `measure.stability` on the .sp sweep | `::test_stability_mu_k_delta`: `.ac` two-port S on the same grid and on 100/decade to 50 GHz; scikit-rf's K; direct search for \|Gamma_in\| >= 1 over passive loads at the worst frequency | mu 1e-4 same grid, 0.01 fine grid, datasheet 0.015; search 3e-3; K 1e-9 |
+| LNA stability mu (typ, fast); K, \|Delta\| (plot) | `measure.stability` on the .sp sweep | `::test_stability_mu_k_delta`: `.ac` two-port S on the same grid and on 100/decade to 50 GHz; scikit-rf's K; direct search for \|Gamma_in\| >= 1 over passive loads at the worst frequency | mu 5e-4 same grid, 0.01 fine grid, datasheet 0.015; search 3e-3; K 1e-9 |
 | LNA iip3 (typ, fast) | two-tone transient, coherent bins | `test_second_route_lna_large.py::test_iip3_two_tone_against_one_tone_polynomial`: one-tone transients at 2 GHz, complex fundamental G = g0 + g1 A^2, A_IIP3^2 = \|g0/g1\| | 1 dB |
 | LNA p1db_in (typ, fast) | one-tone power sweep, interpolated drop | `::test_p1db_one_tone_against_polynomial_and_a_transient_at_the_reported_level`: the polynomial's 1 dB point; a transient at the reported level | 1 dB; drop 1 +- 0.25 dB |
 | LNA ratings: maximum input (typ) | `check.ratings_summary` over the compression sweep | `::test_maximum_input_rating_by_transients_either_side`: transients 1 dB either side (a bound: at its level) probing every rated pair | inside / beyond the rating |

@@ -5,11 +5,11 @@ Written by `arquel optimize` (arquel/optimize.py) from the run(s) below; regener
 
 ## Runs
 
-- `fixed`: seed 1, 40 generations x 40 candidates, 1601 evaluations (1298 distinct simulated), 160 batches, 90 s
-- `nsga2`: seed 1, 40 generations x 40 candidates, 1601 evaluations (1035 distinct simulated), 159 batches, 80 s
-- `optuna`: seed 1, 40 generations x 40 candidates, 1600 evaluations (1600 distinct simulated), 160 batches, 258 s
+- `fixed`: seed 1, 10 generations x 16 candidates, 161 evaluations (149 distinct simulated), 20 batches, 398 s
+- `nsga2`: seed 1, 10 generations x 16 candidates, 161 evaluations (154 distinct simulated), 20 batches, 192 s
+- `optuna`: seed 1, 10 generations x 16 candidates, 160 evaluations (160 distinct simulated), 20 batches, 136 s
 
-Candidates that did not simulate: 4155 (counted as infeasible).
+Candidates that did not simulate: 0 (counted as infeasible).
 
 Every generation is one ngspice process per bench at the typical corner (27 C, nominal trim code 3): `benches/smallsig.cir.j2` (.op, .sp, .noise, VDD .ac) and `benches/paths.cir.j2` (path gains). Candidate 0 of every run is the hand/corner-tuned `sizing.yaml` (the baseline).
 
@@ -32,19 +32,29 @@ Every generation is one ngspice process per bench at the typical corner (27 C, n
 
 ## Results
 
-### fixed (3 feasible of 237)
+### fixed (45 feasible of 160)
 
 | id | run | Nx Q1/Q3/Q2 | P1/P2 units | RF l | S21 dB | NF max dB | NF min dB | P mW | BW GHz | S11 dB | S22 dB | mismatch | H1/H2 | FOM |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fixed-3 | fixed | 2/2/8+7 | 4/27 | 1.3u | 15.29 | 2.35 | 2.25 | 9.78 | 9.90 | -15.3 | -10.5 | 0.269 | 1.19 | 3.426  lowest max NF, lowest min NF, lowest mismatch, highest FOM |
+| fixed-156 | fixed | 3/3/10+9 | 3/10 | 1.7u | 15.04 | 2.40 | 2.22 | 11.08 | 10.22 | -18.2 | -11.3 | 0.303 | 1.21 | 2.998  lowest max NF, lowest min NF, lowest mismatch, highest FOM |
 
-### nsga2 (1 feasible of 407)
+### nsga2 (87 feasible of 160)
 
 | id | run | Nx Q1/Q3/Q2 | P1/P2 units | RF l | S21 dB | NF max dB | NF min dB | P mW | BW GHz | S11 dB | S22 dB | mismatch | H1/H2 | FOM |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nsga2-1 | nsga2 | 4/4/8+8 | 3/7 | 3u | 17.33 | 1.76 | 1.68 | 9.59 | 7.83 | -16.9 | -13.2 | 0.419 | 0.59 | 4.009  lowest max NF, lowest min NF, lowest mismatch, highest FOM |
+| nsga2-160 | nsga2 | 4/5/8+8 | 3/8 | 3u | 17.55 | 1.66 | 1.58 | 10.73 | 7.90 | -15.5 | -12.4 | 0.345 | 0.67 | 3.790  lowest max NF, lowest min NF |
+| nsga2-91 | nsga2 | 4/5/8+8 | 3/8 | 2.75u | 17.24 | 1.69 | 1.62 | 10.73 | 8.43 | -15.0 | -12.4 | 0.302 | 0.72 | 3.878  lowest mismatch |
+| nsga2-156 | nsga2 | 4/5/8+8 | 3/7 | 2.9u | 15.16 | 2.16 | 2.08 | 5.63 | 7.62 | -14.5 | -14.1 | 0.532 | 0.47 | 4.713  highest FOM |
 
-Pareto front: `pareto.csv`, 2 non-dominated candidates (constrained domination over all runs: a feasible candidate dominates an infeasible one), plot `optimiser-pareto.png`.
+### optuna (91 feasible of 159)
+
+| id | run | Nx Q1/Q3/Q2 | P1/P2 units | RF l | S21 dB | NF max dB | NF min dB | P mW | BW GHz | S11 dB | S22 dB | mismatch | H1/H2 | FOM |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| optuna-80 | optuna | 4/1/8+7 | 3/6 | 2.8u | 16.67 | 1.90 | 1.82 | 6.90 | 7.58 | -18.4 | -12.3 | 0.477 | 0.53 | 4.837  lowest max NF, lowest min NF |
+| optuna-135 | optuna | 4/1/8+7 | 4/2 | 1.9u | 15.03 | 2.04 | 1.94 | 6.20 | 10.03 | -20.5 | -10.9 | 0.330 | 0.70 | 5.706  lowest mismatch |
+| optuna-128 | optuna | 4/1/7+6 | 4/2 | 2u | 15.07 | 2.20 | 2.11 | 5.62 | 9.56 | -20.9 | -12.3 | 0.474 | 0.53 | 5.803  highest FOM |
+
+Pareto front: `pareto.csv`, 57 non-dominated candidates (constrained domination over all runs: a feasible candidate dominates an infeasible one), plot `optimiser-pareto.png`.
 
 ![Pareto front](optimiser-pareto.png)
 
@@ -52,12 +62,12 @@ Pareto front: `pareto.csv`, 2 non-dominated candidates (constrained domination o
 
 ![mismatch vs NF](optimiser-mismatch-nf.png)
 
-- Lowest mismatch of all feasible candidates: fixed-3 (fixed), mismatch 0.269, minimum NF 2.25 dB, max NF 2.35 dB, P 9.78 mW.
-- Lowest minimum NF: baseline (baseline), 1.68 dB at mismatch 0.419 (H1/H2 = 0.59), P 9.59 mW.
-- Lowest maximum NF (the spec row): baseline (baseline), 1.76 dB at mismatch 0.419.
-- Rank correlation of mismatch with minimum NF over the 5 feasible candidates: -0.60.
-- Lowest minimum NF per mismatch bin (count): 0.2-0.3: 2.25 dB (3); 0.4-0.5: 1.68 dB (2).
-- Verdict: the lowest NF does **not** sit at the lowest mismatch: as in the reference (Figure 8, section 5.3), the best NF comes with incomplete cancellation. Reference: "Synthesis of a wideband SiGe noise-canceling LNA, two generations", section 5.1 ("maximum first stage noise cancellation doesn't necessarily lead to best overall NF") and section 5.3 / Figure 8. We measured the mismatch; no run forced it.
+- Lowest mismatch of all feasible candidates: nsga2-91 (nsga2), mismatch 0.302, minimum NF 1.62 dB, max NF 1.69 dB, P 10.73 mW.
+- Lowest minimum NF: nsga2-160 (nsga2), 1.58 dB at mismatch 0.345 (H1/H2 = 0.67), P 10.73 mW.
+- Lowest maximum NF (the spec row): nsga2-160 (nsga2), 1.66 dB at mismatch 0.345.
+- Rank correlation of mismatch with minimum NF over the 224 feasible candidates: +0.25.
+- Lowest minimum NF per mismatch bin (count): 0.3-0.4: 1.58 dB (71); 0.4-0.5: 1.65 dB (38); 0.5-0.7: 1.66 dB (108); 0.7-1: 2.30 dB (7).
+- Verdict: the lowest NF sits at (or within 0.05 of) the lowest mismatch: here best NF and full cancellation coincide, unlike the reference's second-generation finding. Reference: "Synthesis of a wideband SiGe noise-canceling LNA, two generations", section 5.1 ("maximum first stage noise cancellation doesn't necessarily lead to best overall NF") and section 5.3 / Figure 8. We measured the mismatch; no run forced it.
 
 ## Batching benchmark (`make bench`)
 
@@ -90,7 +100,7 @@ Pareto front: `pareto.csv`, 2 non-dominated candidates (constrained domination o
 | | S21 dB | BW GHz | NF dB | P mW | FOM | process |
 |---|---|---|---|---|---|---|
 | ours, baseline (sim, typ) | 17.33 | 7.83 | 1.76 | 9.59 | 4.009 | SG13G2 (ours) |
-| ours, best FOM baseline (sim, typ) | 17.33 | 7.83 | 1.76 | 9.59 | 4.009 | SG13G2 (ours) |
+| ours, best FOM optuna-128 (sim, typ) | 15.07 | 9.56 | 2.20 | 5.62 | 5.803 | SG13G2 (ours) |
 | reference, Tables 1-2 | see quoted lines | | | | see quoted lines | 0.35 um SiGe, not comparable |
 
 ## Chosen candidate
