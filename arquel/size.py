@@ -58,9 +58,8 @@ ROOT = Path(__file__).resolve().parent.parent
 #: rows the search measures (small-signal bench), and whether larger is better
 SEARCH_ROWS = {"s21": True, "nf": False, "s11": False, "s22": False, "supply_current": False,
                "stability": True}
-#: corner/temperature pairs the search judges beside typ (found binding: slow/85 C sets S21,
-#: S11 and the trim reach; fast/0 C and fast/85 C set the current and the stability dip)
-DEFAULT_PAIRS = "slow@85,fast@0,fast@85"
+#: the corner/temperature pairs the search judges beside typ: the spec's checks.search_pairs
+#: (--pairs overrides)
 #: post-layout qualification: the `ci` corner set of corners.yaml at its temperatures (every
 #: small-signal row at the pair's own calibrated trim code), large-signal rows at typ
 QUAL_SET = "ci"
@@ -658,7 +657,8 @@ def add_args(p: argparse.ArgumentParser) -> None:
     p.add_argument("--pop", type=int, default=16, help="candidates per batch")
     p.add_argument("--rounds", type=int, default=1, help="search/qualify/refresh rounds")
     p.add_argument("--top", type=int, default=2, help="candidates qualified per round beside candidate 0")
-    p.add_argument("--pairs", default=DEFAULT_PAIRS, help=f"binding corner@temperature pairs (default {DEFAULT_PAIRS})")
+    p.add_argument("--pairs", default=None,
+                   help="binding corner@temperature pairs (default: the spec's checks.search_pairs)")
     p.add_argument("--refresh", action="store_true",
                    help="qualify the start point first and refresh the allowances from its extraction "
                         "(after the layout generator or the structure changed)")
@@ -679,6 +679,9 @@ def run(args: argparse.Namespace) -> int:
     t_start = time.time()
     try:
         src = Path(args.design)
+        if args.pairs is None:
+            args.pairs = ",".join(load_spec(Path(args.spec) if getattr(args, "spec", None) else src / "spec.yaml")
+                                  .limit("search_pairs"))
         if args.budget < 1 or args.pop < 2 or args.rounds < 1 or args.top < 0:
             raise SizeError("--budget, --rounds must be >= 1, --pop >= 2, --top >= 0")
         # the design the run writes: the design itself, or a copy (retarget variants)

@@ -28,6 +28,7 @@ field (``rows.s21.band`` style).
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
@@ -104,7 +105,7 @@ _LNA_MARGIN_ROWS = {"s21", "nf", "s11", "s22", "supply_current", "supply_rejecti
 #: Fields of each block's ``checks`` section and their kind: ``number`` (finite), ``positive``,
 #: ``fraction`` (0..1], ``code`` (trim code 0..7), ``margins:<keys>`` (a mapping of some of those
 #: keys to positive numbers), ``pairs`` (centroid groups ``A:B`` or ``A:B:Np``, N unit pitches),
-#: ``tols`` (figure -> [tolerance >= 0, unit]).
+#: ``tols`` (figure -> [tolerance >= 0, unit]), ``corner_pairs`` (``name@temperature`` strings).
 BLOCK_CHECKS: dict[str, dict[str, str]] = {
     "lna_nc": {
         "trim_nominal_code": "code",     # the typical design's trim code
@@ -117,6 +118,7 @@ BLOCK_CHECKS: dict[str, dict[str, str]] = {
         "centroid_um": "positive",       # layout/centroid_check.py: centroid offset
         "centroid_grid_um": "positive",  # added to a pitch-counted limit (layout grid rounding)
         "centroid_pairs": "pairs",
+        "search_pairs": "corner_pairs",  # arquel size: the binding corner@temperature pairs beside typ
     },
     "bypass_sw": {
         "mode_time_settle_dB": "positive",  # mode_time: gain within this of its final value
@@ -368,6 +370,11 @@ def _parse_checks(path: Path, raw: Any, block: str) -> dict[str, Any]:
                 if not ok:
                     raise _err(path, f"{where}[{k}]", f"expected 'A:B' or 'A:B:Np', got {p!r}")
             out[name] = [str(p) for p in v]
+        elif kind == "corner_pairs":
+            if not isinstance(v, list) or not v or not all(
+                    isinstance(x, str) and re.fullmatch(r"[A-Za-z_]\w*@-?\d+(\.\d+)?", x) for x in v):
+                raise _err(path, where, f"expected a list of 'corner@temperature', got {v!r}")
+            out[name] = [str(x) for x in v]
         elif kind == "tols":
             if not isinstance(v, dict) or not v:
                 raise _err(path, where, "expected a mapping figure: [tolerance, unit]")

@@ -39,13 +39,22 @@ ROOT = S.ROOT
 WORK = S.WORK
 LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
-#: the corners CI holds each block to (typ and the two extremes, each at its trim code)
-CORNERS = "typ,slow,fast"
+
+
+def _corner_set(block: str, name: str) -> str:
+    """A named corner set of the block's corners.yaml, comma-joined (no corner list in code)."""
+    from arquel.corners import load_corners
+    return ",".join(load_corners(ROOT / "designs" / block / "corners.yaml").named_set(name))
+
+
+#: the corners CI holds each block to (the `ci` set: typ and the two extremes, each at its trim code)
+CORNERS = _corner_set("lna_nc", "ci")
+SW_CORNERS = _corner_set("bypass_sw", "ci")
 #: the extracted view at typ only, without the power-down bench (`--no-powerdown`: ~90 s per
 #: corner on the extracted netlist, one core; the rows held here are S11 and stability)
-PEX_CORNERS = "typ"
+PEX_CORNERS = _corner_set("lna_nc", "faults_pex")
 #: the mixer's I/Q Monte Carlo: the CI's sample count (arquel.mixer_ci.MC_N) and seed
-MX_MC = 10
+from arquel.mixer_ci import MC_N as MX_MC  # noqa: E402 (the mixer CI form's own count)
 
 
 # ---------------------------------------------------------------- verdicts, parsed from reports
@@ -325,7 +334,7 @@ def postlayout_check() -> Check:
 def switch_spec_check() -> Check:
     """`arquel switch check` of the copy's switch netlist at :data:`CORNERS` (small signal)."""
     def run(tree: Path, logdir: Path) -> Report:
-        r = _run(tree, [_arquel(tree), "switch", "check", "designs/bypass_sw", "--corners", CORNERS, "--small-only",
+        r = _run(tree, [_arquel(tree), "switch", "check", "designs/bypass_sw", "--corners", SW_CORNERS, "--small-only",
                         "--netlist", "designs/bypass_sw/bypass_sw.spice", "--build", "build/faults_check", "--jobs", _jobs()],
                  logdir / "switch_check.log")
         rep = md_rows(r.stdout)

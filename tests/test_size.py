@@ -153,12 +153,15 @@ def test_search_keeps_the_committed_structure(tmp_path):
     # arquel optimize does not move the stabiliser: its context holds the committed widths as
     # fixed values and an adopted candidate keeps them (STRUCT_KEYS)
     octx = O.make_context(d, tmp_path / "o")
-    assert octx.fixed == {"rs_w": "5u", "cs_w": "10u"} and "w={rs_w}" in octx.netlist
+    assert {k: octx.fixed[k] for k in ("rs_w", "cs_w")} == {"rs_w": "5u", "cs_w": "10u"} and "w={rs_w}" in octx.netlist
+    # ... and every other committed key the netlist names that is not an optimiser variable
+    assert {k: octx.fixed[k] for k in ("rt_l", "wst", "wsu")} == {k: own[k] for k in ("rt_l", "wst", "wsu")}
     cand = O.decode([O.encode_free(own)[k] for k in O.FREE_VARS], O.FREE_VARS, "free",
                     O.bounds_for(octx.spec, "free"))
     assert "rs_w" not in cand
     assert {k: O.with_struct(d, cand)[k] for k in ("rs_w", "cs_w")} == {"rs_w": "5u", "cs_w": "10u"}
-    assert O.make_context(pd, tmp_path / "p").fixed == {}
+    # a design without the stabiliser holds no stabiliser widths fixed
+    assert not {"rs_w", "cs_w"} & set(O.make_context(pd, tmp_path / "p").fixed)
 
 
 def test_stabiliser_flag_on_size_and_retarget():

@@ -134,3 +134,6 @@ checks:
   # matched groups A:B, or A:B:Np (N unit pitches): Q2 copies Q1's current through their shared Vbe;
   # P2/P1 is the mirror's matched ratio; PB (the reference) sits within one unit pitch of P1's centroid
   centroid_pairs: ["Q1*:Q2*", "P1*:P2*", "PB:P1*:1p"]
+  # arquel size: the corner/temperature pairs judged beside typ, each at its best trim code (found
+  # binding: slow/85 C sets S21, S11 and the trim reach; fast/0 C and fast/85 C the current and stability)
+  search_pairs: [slow@85, fast@0, fast@85]
