@@ -19,7 +19,10 @@ RHO out 0 1e15
 .options rshunt=1e12
 * the powered-down levels as the first guess (without it fs 27 C code 7 met a singular matrix
 * at Q3's emitter before gmin stepping recovered)
+{#- only when the bench does power the block down: the enabled levels of _header.j2 otherwise #}
+{%- if pd|default(0) %}
 .nodeset v(in)=0 v(x1.pdb)=0 v(x1.pg)={{ vdd }} v(x1.pgm)={{ vdd }} v(x1.m)=0 v(x1.b3)=0 v(x1.c3)={{ vdd }}
+{%- endif %}
 .control
 * one OpenMP thread per ngspice process, whatever --jobs: parallel runs are processes
 set num_threads=1

@@ -15,6 +15,7 @@ from arquel.check import code_bits
 from arquel.corners import load_corners
 from arquel.netlist import load_sizing, parse_subckt, render_netlist
 from arquel.runner import DUT_NETS, render_bench
+from arquel.spec import load_spec
 
 from conftest import in_copy, planted, require_tools
 
@@ -77,7 +78,7 @@ def test_powerdown_row_at_typ(tmp_path, lna_area):
     assert 6.0 < cur < 7.0
 
 
-def test_pd_tied_low_in_the_bench_fails_the_row(tmp_path):
+def test_pd_tied_low_in_the_bench_fails_the_row(tmp_path, lna_area):
     """Planted fault (faults/bench_pd_low.patch, in a scratch copy): the power-down bench drives
     pd low (enabled): `arquel check` of that copy measures the full supply current and prints the
     powerdown_current row FAIL (exit 2)."""
@@ -85,7 +86,7 @@ def test_pd_tied_low_in_the_bench_fails_the_row(tmp_path):
     tree = planted("test_powerdown_pd_low", "bench_pd_low.patch")
     js = tmp_path / "c.json"
     r = in_copy(tree, [sys.executable, "-m", "arquel.cli", "check", "designs/lna_nc", "--corners", "typ", "--short",
-                       "--small-only", "--json", js, "--build", tmp_path / "b"])
+                       "--small-only", "--area", lna_area, "--json", js, "--build", tmp_path / "b"])
     assert r.returncode == 2, r.stdout + r.stderr
     assert re.search(r"^powerdown_current .*FAIL$", r.stdout, re.M), r.stdout
     assert _row(js, "powerdown_current")["measured"] > 6.0   # mA: the enabled block's current
