@@ -3,6 +3,9 @@
 # and by `make faults` say, is checked once and the verdict read from the stored run folder.
 #   $(call kit_drc,GDS,TOPCELL,RUN_DIR,NPROC)  full deck with the extra rules and antenna, density
 #                                               off; fails on any marker (layout/lyrdb_count.py)
+# A run that leaves no report (KLayout itself crashed: a segfault, exit 11, in the maximal deck
+# was seen on the LNA, twice in one session) runs again, up to three runs; three crashes leave no
+# report and the count fails (exit 2: not judged, never a pass).
 # The DRC runs the kit script's one-process mode (--mp=1: all tables in one KLayout run, then
 # antenna, then the extra rules), NPROC its KLayout threads. --mp=N starts one KLayout per table
 # (~40, each loading the deck and the GDS again): on the LNA that was 3 min of CPU (106 s on 2
@@ -19,7 +22,9 @@ define kit_drc
 @rm -rf $(3) && mkdir -p $(3)
 -mk/cached.sh --key "kit DRC --no_density --antenna --mp=1 topcell $(2)" --dir $(3) --done '*_full.lyrdb' \
   --input $(1) --input $(KIT_TECH)/drc/run_drc.py -- \
-  "$(EDA_PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density --antenna --mp=1 --density_thr=$(4) > $(3)/run_drc.log 2>&1"
+  "for k in 1 2 3; do $(EDA_PYTHON) $(KIT_TECH)/drc/run_drc.py --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density --antenna --mp=1 --density_thr=$(4) > $(3)/run_drc.log 2>&1; rc=\$$?; \
+   ls $(3)/*_full.lyrdb >/dev/null 2>&1 && exit \$$rc; \
+   echo \"kit DRC: no report after run \$$k (KLayout crashed: exit 11 seen in the maximal deck); run again\"; mv $(3)/run_drc.log $(3)/run_drc.crash\$$k.log; done; exit 1"
 @python3 layout/lyrdb_count.py $(3)/*_full.lyrdb
 endef
 
