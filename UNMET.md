@@ -27,3 +27,4 @@ figure is measured and met by the command named in its issue.
 | all | every gate just past its limit (issues 24, 39) | for every gate, each side and kind, a case just past its limit that fails and one just inside that passes; one item failing among many for each check over corners, ports, pins, samples or layers, each side and each term of the verdict; each worst/least/greatest value tested on unequal inputs in both orders, with a min/max-swap patch the test catches; the wide asserts tightened | built: every spec row of the three blocks at limit -/+ 0.01 (tests/test_just_past.py, table-driven from the spec files), one corner just past among passing ones in arquel check's table for each LNA row, the HBT/device ratings 10 mV past and inside for each pair kind of one device among others (tests/test_ratings.py), worst values in both orders for the band figures, Monte Carlo min/max, the datasheet's worst corner, P1dB's first crossing, the maximum-input rating and the ratings' least margin (tests/test_worst_values.py; P1dB took the first point given as its small-signal gain, now mended); not built: the trim rule at 1.01 dB, the centroid and guard gap one grid past, Monte Carlo 199 of 200, DRC one grid under a rule per layer, the single-item cases of the switch and mixer tables, one LVS port, one HBT outside the ring, one DRC layer, the min/max-swap patches, the wide asserts | issue 39 after issues 38 and 41 (its patches need their scratch copies) |
 | all | independent check of each datasheet figure (issue 25) | every figure of designs/*/datasheet.md recomputed by a second method at typ and its worst corner, tight enough to catch a factor of 2, a swapped edge or sign, min for max | built for the LNA's supply, current, S21/S11/S22, NF, supply-aware NF, supply rejection, mu, K and Delta, IIP3, P1dB, maximum input, ratings and Monte Carlo statistics, and the switch's rows (tests/README.md, "Every datasheet figure checked by a second route"); their findings (supply rejection read on another grid, band edges off the grid) mended in the LNA's bench; not checked: the LNA's power-down current and area, the switch's area, every post-layout column (an extraction outside CI's budget) | power-down and area routes not written; the post-layout columns need a second extraction route |
 | all | one check and one datasheet for every block (issue 26) | `arquel check` and `make signoff BLOCK=` through the same code for lna_nc, bypass_sw, mixer_iq | three flows: arquel check (LNA), arquel switch, arquel mixer | not started |
+| all | CI time on 2 cores (issues 37, 40, 41) | `.ci/run` on a clean clone under 45 minutes on 2 cores | not measured on 2 cores this session: clean clones on more cores gave pytest 35 min 6 s on 6 cores (commit 4e99c45; the retarget test 1398 s) and 24 min 5 s on 8 cores (commit 6cabce2); a 2-core clean-clone run of the issue-41 branch under a load average of 9-10 gave pytest 50 min 37 s and make faults 14 min 40 s (before `--no-powerdown` cut its two post-layout rows) | the retarget test (one worker's 23 min), test_pex's three LNA extractions and make faults' scratch-copy checks; the retarget test is issue 42's to replace |
