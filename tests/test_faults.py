@@ -114,7 +114,7 @@ def test_cut_and_missing_reports_are_not_caught():
     """A DRC report cut short (the first 4 KB of a real one) and an LVS log cut before its verdict
     give no verdict, so the fault is not caught whatever the clean copy says; so does a report
     that is not there."""
-    drc = R.drc_markers(CASES / "truncated_full.lyrdb")
+    drc = R.drc_markers(CASES / "truncated_full_lyrdb.txt")
     assert not drc.ok and "does not parse" in drc.error
     lvs = R.lvs_verdict(CASES / "truncated_run_lvs.txt")
     assert not lvs.ok and "without a verdict" in lvs.error

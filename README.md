@@ -82,7 +82,7 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
 
 | module | job |
 | --- | --- |
-| `arquel/spec.py` | load and validate `spec.yaml` (frozen limits beside the brief's figures; the `checks:` section holds the limits of the gates that are not rows: design-review margins, the trim rule, the Monte Carlo yield target, the layout checks' limits) |
+| `arquel/spec.py` | load and validate `spec.yaml` (the specification's frozen limits beside their starting figures; the `checks:` section holds the limits of the gates that are not rows: design-review margins, the trim rule, the Monte Carlo yield target, the layout checks' limits) |
 | `arquel/limits.py` | one value of a block's spec files for the Makefiles (`$(SPEC_VALUE) designs/<block> KEY`): no limit, corner list or temperature is written in `mk/*.mk` or the code (issue 38; `tests/test_limits.py`) |
 | `arquel/kit_ratings.yaml` | the kit's device ratings and the npn13G2 model box, the one file they are read from, citing "SG13G2 Process Specification Rev. 1.2" and its sections; the npn13G2 1.5 V pair rule is the specification's invariant |
 | `arquel/corners.py` | corner sets from the kit's cornerHBT/MOShv/RES/CAP sections (`corners.yaml`), and its named sets (`sets:` `ci`, `signoff`) the commands and Makefiles use |
@@ -153,7 +153,7 @@ swapped LO phases (LVS must fail) and its mis-sized Q+ switch (the I/Q rows must
   legs (triode, gate near 0.1 V) were starved by 4 um switches, so code 7 added almost nothing.
   P1 is now 3 fixed units with 16 um legs behind 8 um switches: typical current 7.0 -> 6.5 mA,
   and code 7 restores S21 to 0.52 dB (schematic) / 0.7 dB (extracted) at slow/85 C.
-- **RF short in the layout: LVS and the post-layout S11 row** (the brief's pair). A
+- **RF short in the layout: LVS and the post-layout S11 row** (the pair the brief names for this fault). A
   collector-base short makes Q1 a diode (1/gm1 to ground), which on the first layouts matched the
   input by itself (post-layout S11 -14.6 dB, S21 7.5 dB, NF 7.6 dB at typ), so an earlier runner
   counted any failing row. `make faults` now holds the fault to the S11 row alone

@@ -200,5 +200,5 @@ layout (faults/sw_floatgate.patch, a patch to the generator) fails LVS.
 - **Mode change on the extracted view** runs (sw_mode: 10-11 ns), but it is the switch alone;
   the combined bench waits for the LNA's power-down pin (above).
 - **No Monte Carlo** (nothing in the switch is matched).
-- **sf/fs corners** were not run post-layout (the brief's sign-off set is typ and the extremes
+- **sf/fs corners** were not run post-layout (the sign-off set of the specification is typ and the extremes
   at 0/27/85 C); `SW_CORNERS=typ,slow,fast,sf,fs make switch-postlayout` runs them.
